@@ -1,0 +1,240 @@
+# ------------------------------------------------------------------
+# kits/__init__.py   kit loader and checks of the kit data
+# ------------------------------------------------------------------
+
+import dataclasses
+import math
+import os
+import tomllib
+from pathlib import Path
+
+FOLDER = Path(__file__).parent
+KNOWN = ("sky130", "sg13g2")
+
+# ------------------------------------------------------------------
+# keys every kit file must hold
+# ------------------------------------------------------------------
+
+KIT_KEYS = ("name", "process", "signoff_kit", "supply", "grid")
+LAYER_KEYS = ("nwell", "diff", "tap", "poly", "contact", "pimplant", "local",
+              "metal1", "via1", "metal2", "via2", "metal3", "boundary")
+LABEL_KEYS = ("local", "metal1", "metal2", "metal3")
+LEF_KEYS = LABEL_KEYS
+STACK_KEYS = ("conductors", "cuts", "row", "column", "supply")
+RULE_KEYS = (
+    "diff_width", "diff_space", "diff_extension", "tap_contact_enclosure_end",
+    "poly_width", "poly_space", "poly_endcap", "poly_diff_space", "poly_tap_space",
+    "contact_size", "contact_space", "diff_contact_enclosure", "diff_contact_enclosure_end",
+    "poly_contact_enclosure", "poly_contact_enclosure_end", "contact_gate_space",
+    "poly_contact_diff_space", "poly_contact_pdiff_space",
+    "local_width", "local_space", "local_contact_enclosure", "local_contact_enclosure_end", "local_area",
+    "metal1_width", "metal1_space", "metal1_area",
+    "via1_size", "via1_space", "metal1_via1_enclosure", "metal1_via1_enclosure_end",
+    "metal2_via1_enclosure", "metal2_via1_enclosure_end",
+    "metal2_width", "metal2_space", "metal2_area",
+    "via2_size", "via2_space", "metal2_via2_enclosure", "metal2_via2_enclosure_end",
+    "metal3_via2_enclosure", "metal3_via2_enclosure_end",
+    "metal3_width", "metal3_space", "metal3_area",
+    "nwell_width", "nwell_space", "nwell_pdiff_enclosure", "nwell_ndiff_space",
+    "nwell_ntap_enclosure", "nwell_ptap_space",
+    "implant_width", "implant_space", "implant_diff_enclosure", "implant_ndiff_space", "implant_area",
+    "implant_tap_space",
+    "pimplant_pgate_enclosure", "pimplant_ngate_space",
+)
+CUT1_RULE_KEYS = ("cut1_size", "cut1_space", "local_cut1_enclosure", "local_cut1_enclosure_end",
+                  "metal1_cut1_enclosure", "metal1_cut1_enclosure_end")
+NPC_RULE_KEYS = ("npc_contact_enclosure", "npc_diff_contact_space", "npc_width", "npc_space")
+DEVICE_KEYS = ("name", "model", "min_width", "min_length")
+BITCELL_KEYS = ("write_width", "write_length", "read_width", "read_length")
+CORNERS = ("tt", "ss", "ff")
+
+
+class KitError(ValueError):
+    """A kit that is unknown or whose file is incomplete or garbled."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Rule:
+    value: float
+    rule: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    min_width: Rule
+    min_length: Rule
+
+
+@dataclasses.dataclass(frozen=True)
+class Kit:
+    name: str
+    process: str
+    signoff_kit: str
+    supply: float
+    grid: float
+    layers: dict
+    labels: dict
+    lef_names: dict
+    stack: dict
+    rules: dict
+    devices: dict
+    bitcell: dict
+    model_library: str
+    corners: dict
+
+    def rule(self, key):
+        """The value of a rule, in um."""
+        if key not in self.rules:
+            raise KitError(f"{self.name}: no rule '{key}' in the kit file")
+        return self.rules[key].value
+
+    def rule_name(self, key):
+        return self.rules[key].rule
+
+    def has(self, layer):
+        return layer in self.layers
+
+    def snap(self, value):
+        """Round up to the manufacturing grid."""
+        steps = value / self.grid
+        return math.ceil(round(steps, 6)) * self.grid
+
+    def model_path(self):
+        return os.path.expandvars(self.model_library)
+
+
+# ------------------------------------------------------------------
+# parsing helpers
+# ------------------------------------------------------------------
+
+def _table(data, key, where):
+    if key not in data:
+        raise KitError(f"{where}: missing key '{key}'")
+    if not isinstance(data[key], dict):
+        raise KitError(f"{where}: key '{key}' is not a table")
+    return data[key]
+
+
+def _number(value, key, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise KitError(f"{where}: key '{key}' holds {value!r}, not a number")
+    return float(value)
+
+
+def _positive(value, key, where):
+    number = _number(value, key, where)
+    if number < 0:
+        raise KitError(f"{where}: key '{key}' holds {value!r}, a negative size")
+    return number
+
+
+def _pair(value, key, where):
+    if (not isinstance(value, list) or len(value) != 2
+            or not all(isinstance(one, int) and not isinstance(one, bool) and 0 <= one < 65536 for one in value)):
+        raise KitError(f"{where}: key '{key}' holds {value!r}, not [layer, datatype]")
+    return tuple(value)
+
+
+def _rule(value, key, where):
+    if not isinstance(value, dict) or set(value) != {"value", "rule"}:
+        raise KitError(f"{where}: key '{key}' holds {value!r}, not {{ value = ..., rule = \"...\" }}")
+    if not isinstance(value["rule"], str) or not value["rule"]:
+        raise KitError(f"{where}: key '{key}' has no rule name")
+    return Rule(_positive(value["value"], key, where), value["rule"])
+
+
+def _string(value, key, where):
+    if not isinstance(value, str) or not value:
+        raise KitError(f"{where}: key '{key}' holds {value!r}, not a name")
+    return value
+
+
+def _require(table, keys, where):
+    for key in keys:
+        if key not in table:
+            raise KitError(f"{where}: missing key '{key}'")
+
+
+# ------------------------------------------------------------------
+# loader
+# ------------------------------------------------------------------
+
+def path_of(name):
+    if name not in KNOWN:
+        raise KitError(f"unknown kit '{name}'; the known kits are {', '.join(KNOWN)}")
+    return FOLDER / f"{name}.toml"
+
+
+def load(name, path=None):
+    """The kit of this name, from its file or from path."""
+    path = Path(path) if path else path_of(name)
+    where = path.name
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise KitError(f"{where}: no such kit file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"{where}: not readable as TOML ({error})") from None
+
+    head = _table(data, "kit", where)
+    _require(head, KIT_KEYS, f"{where} [kit]")
+    layers = _table(data, "layers", where)
+    _require(layers, LAYER_KEYS, f"{where} [layers]")
+    labels = _table(data, "labels", where)
+    _require(labels, LABEL_KEYS, f"{where} [labels]")
+    lef = _table(data, "lef", where)
+    _require(lef, LEF_KEYS, f"{where} [lef]")
+    stack = _table(data, "stack", where)
+    _require(stack, STACK_KEYS, f"{where} [stack]")
+    rules = _table(data, "rules", where)
+    needed = (RULE_KEYS + (CUT1_RULE_KEYS if "cut1" in layers else ()) + (NPC_RULE_KEYS if "npc" in layers else ()))
+    _require(rules, needed, f"{where} [rules]")
+    devices = _table(data, "devices", where)
+    bitcell = _table(data, "bitcell", where)
+    _require(bitcell, BITCELL_KEYS, f"{where} [bitcell]")
+    models = _table(data, "models", where)
+    _require(models, ("library",), f"{where} [models]")
+    corners = _table(models, "corners", f"{where} [models]")
+    _require(corners, CORNERS, f"{where} [models.corners]")
+
+    parsed_devices = {}
+    for kind in ("nmos", "pmos"):
+        device = _table(devices, kind, f"{where} [devices]")
+        _require(device, DEVICE_KEYS, f"{where} [devices.{kind}]")
+        parsed_devices[kind] = Device(_string(device["name"], "name", f"{where} [devices.{kind}]"),
+                                      _string(device["model"], "model", f"{where} [devices.{kind}]"),
+                                      _rule(device["min_width"], "min_width", f"{where} [devices.{kind}]"),
+                                      _rule(device["min_length"], "min_length", f"{where} [devices.{kind}]"))
+
+    for key in ("conductors", "cuts"):
+        if not isinstance(stack[key], list) or not all(one in layers for one in stack[key]):
+            raise KitError(f"{where} [stack]: key '{key}' holds {stack[key]!r}, not a list of drawn layers")
+    if len(stack["conductors"]) != len(stack["cuts"]):
+        raise KitError(f"{where} [stack]: keys 'conductors' and 'cuts' differ in length")
+    for key in ("row", "column", "supply"):
+        if stack[key] not in stack["conductors"]:
+            raise KitError(f"{where} [stack]: key '{key}' holds {stack[key]!r}, not a conductor of the stack")
+
+    kit = Kit(
+        name=_string(head["name"], "name", f"{where} [kit]"),
+        process=_string(head["process"], "process", f"{where} [kit]"),
+        signoff_kit=_string(head["signoff_kit"], "signoff_kit", f"{where} [kit]"),
+        supply=_positive(head["supply"], "supply", f"{where} [kit]"),
+        grid=_positive(head["grid"], "grid", f"{where} [kit]"),
+        layers={key: _pair(value, key, f"{where} [layers]") for key, value in layers.items()},
+        labels={key: _pair(value, key, f"{where} [labels]") for key, value in labels.items()},
+        lef_names={key: _string(value, key, f"{where} [lef]") for key, value in lef.items()},
+        stack=dict(stack),
+        rules={key: _rule(value, key, f"{where} [rules]") for key, value in rules.items()},
+        devices=parsed_devices,
+        bitcell={key: _positive(bitcell[key], key, f"{where} [bitcell]") for key in BITCELL_KEYS},
+        model_library=_string(models["library"], "library", f"{where} [models]"),
+        corners={key: _string(corners[key], key, f"{where} [models.corners]") for key in CORNERS},
+    )
+    if kit.grid <= 0:
+        raise KitError(f"{where} [kit]: key 'grid' must be above zero")
+    if name != kit.name:
+        raise KitError(f"{where} [kit]: key 'name' holds '{kit.name}', not '{name}'")
+    return kit
