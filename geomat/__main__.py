@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -26,10 +27,14 @@ def build(kit_name, folder):
     tie.write(folder / f"{tap.NAME}.gds")
     (folder / f"{bitcell.NAME}.spice").write_text(netlist.bitcell_netlist(kit, sizes))
     (folder / f"{tap.NAME}.spice").write_text(netlist.tap_netlist(kit, tap.NAME))
+
+    # one row site that both widths fill
+    step = math.gcd(round(shape.width * 1000), round(tap_width * 1000)) / 1000
+    site = ("gc_site", step)
     lef.write(kit, folder / f"{bitcell.NAME}.gds", bitcell.NAME, shape.width, shape.height, BITCELL_DIRECTIONS,
-              folder / f"{bitcell.NAME}.lef")
+              folder / f"{bitcell.NAME}.lef", site)
     lef.write(kit, folder / f"{tap.NAME}.gds", tap.NAME, tap_width, shape.height,
-              {"VDD": "INOUT", "VSS": "INOUT"}, folder / f"{tap.NAME}.lef")
+              {"VDD": "INOUT", "VSS": "INOUT"}, folder / f"{tap.NAME}.lef", site)
 
     # bare arrays
     for rows, columns in SIZES:

@@ -67,12 +67,18 @@ def read_pins(kit, gds_path, cell_name):
     return pins, obstructions
 
 
-def write(kit, gds_path, cell_name, width, height, directions, path, symmetry="X Y"):
-    """A LEF macro of the cell, its size and its labelled pins."""
+def write(kit, gds_path, cell_name, width, height, directions, path, site=None, symmetry="X Y"):
+    """A LEF macro of the cell, its size and its labelled pins; site is (name, width) for a row cell."""
     pins, obstructions = read_pins(kit, gds_path, cell_name)
-    lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
-             f"MACRO {cell_name}", "  CLASS BLOCK ;", f"  FOREIGN {cell_name} 0 0 ;", "  ORIGIN 0 0 ;",
-             f"  SIZE {width:.3f} BY {height:.3f} ;", f"  SYMMETRY {symmetry} ;"]
+    lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+    if site:
+        name, step = site
+        lines += [f"SITE {name}", "  CLASS CORE ;", "  SYMMETRY X Y ;", f"  SIZE {step:.3f} BY {height:.3f} ;",
+                  f"END {name}", ""]
+    lines += [f"MACRO {cell_name}", f"  CLASS {'CORE' if site else 'BLOCK'} ;", f"  FOREIGN {cell_name} 0 0 ;",
+              "  ORIGIN 0 0 ;", f"  SIZE {width:.3f} BY {height:.3f} ;", f"  SYMMETRY {symmetry} ;"]
+    if site:
+        lines.append(f"  SITE {site[0]} ;")
     for name in sorted(pins):
         if name not in directions:
             raise ValueError(f"{gds_path}: label {name} names no port of {cell_name}")

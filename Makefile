@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------
+# Makefile   views of both kits, unit tests and sign-off
+# ------------------------------------------------------------------
+
+KITS      = sky130 sg13g2
+BASE      ?= python3
+VENV      = build/venv
+PYTHON    = $(VENV)/bin/python
+INSTALLED = $(VENV)/.installed
+
+.PHONY: all views test signoff clean $(KITS)
+
+all: views
+
+# ------------------------------------------------------------------
+# tools
+# ------------------------------------------------------------------
+
+$(INSTALLED): pyproject.toml
+	$(BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# ------------------------------------------------------------------
+# views
+# ------------------------------------------------------------------
+
+views: $(KITS)
+
+$(KITS): $(INSTALLED)
+	$(PYTHON) -m geomat $@
+
+# ------------------------------------------------------------------
+# checks
+# ------------------------------------------------------------------
+
+test: $(INSTALLED)
+	$(PYTHON) -m pytest -q tests
+
+signoff: views
+	signoff run signoff/geomat_sky130.toml
+	signoff run signoff/geomat_sg13g2.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,229 @@
+==========================
+Geomat design review table
+==========================
+
+1. Scope
+========
+
+This table restates in the project's terms the twelve findings of Design
+review of the architecture, section 1, and the five cases of issue 5, a second
+review of the design. Each row gives the failing case, its severity, the fix
+and the bench, check or fault entry that covers it. Section numbers in the Fix
+column refer to Geomat architecture.
+
+The parts built now are the kit data and its loader, the bitcell gc2t, the tie
+cell gc_tap and the bare arrays gc_core_8x8 and gc_core_16x16, with their
+SPICE, GDS and LEF views, listed for DRC and LVS in both sign-off
+configurations. A row whose cover is a bench or a part not built yet says so
+and names the part or bench that will cover it. Such a case is carried as a
+rule of that part and as a row of the pending list until it is covered.
+
+The cases of issue 5 were found by reading the design, without simulation.
+Each is to be checked by the shortest simulation that shows it once its part
+exists.
+
+2. Findings of the first review
+===============================
+
+The following table gives the twelve findings of the first review, in its
+order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A reference device with its gate held at VREF reads a fresh 1 as 0.
+       The falling RWL pulls the selected SN down by 0.34 to 0.76 V through
+       the gate of NR, so RBLR falls faster than the RBL of a fresh 1 at every
+       corner on both kits.
+     - Breaks pattern_errors and retention_us.
+     - The reference column gc_refcol is made of ordinary bitcells on the same
+       RWL, written to VMID on every write (section 4.1).
+     - Not covered yet. The read bench, reading a fresh 1 and a fresh 0 at
+       every corner, and both pattern rows will cover it once gc_refcol exists.
+   * - 2
+     - Unselected cells holding a kicked 1 conduct from RWL at VDD into RBL
+       once RBL falls. With 15 of them a read of 1 stalls near 1.04 to 1.16 V
+       on SKY130 and 0.75 to 0.83 V on SG13G2.
+     - Breaks pattern_errors if SAE is late.
+     - SAE is timed against the reference cell, whose neighbours on RBLR hold
+       VMID (section 4.1).
+     - Not covered yet. The read bench will cover it with read_swing_ns beside
+       15 cells holding 1 and a read of 0 beside the same neighbours.
+   * - 3
+     - A static pair with a mirror load has almost no gain at the read common
+       mode, 0.04 at 1.8 V on SKY130 and 0.16 at 1.2 V on SG13G2, because the
+       mirror holds the pair in triode.
+     - Breaks pattern_errors.
+     - The column sense amplifier is a clocked latch comparator with an NMOS
+       input pair (section 4.2).
+     - Not covered yet. The read bench at every corner and sample and both
+       pattern rows will cover it once gc_col has its sense amplifier.
+   * - 4
+     - A 0 written through PW with WWL at 0 V follows a subthreshold tail of
+       about 80 mV a decade. From VDD with a 50 ps edge, PW of 0.42/0.20 on
+       SKY130 settles in 2.3 to 2.6 ns.
+     - Breaks write_settle_ns.
+     - Starting PW of 0.42/0.18 on SKY130 and 0.15/0.30 on SG13G2, WBL settled
+       before WWL falls, and a bootstrapped WWL underdrive as a sizing option
+       (sections 2.2 and 5).
+     - gc2t is drawn at the starting sizes on both kits. write_settle_ns and
+       its mismatch row are not covered yet, and the write bench on gc_col and
+       gc_rowdrv will cover them.
+   * - 5
+     - The storage capacitance was taken as 1.2 fF on SKY130 and 0.8 fF on
+       SG13G2. Since NR adds little in hold, SN is 0.44 to 0.62 fF and 0.49 to
+       0.54 fF before wiring.
+     - Degrades margin and puts the retention cross-check off by up to 2.7
+       times.
+     - The figures are corrected, and every capacitance is taken from the
+       extracted netlist (section 2.2).
+     - The bench benches/hold.sp, run with ``signoff sim``, prints the
+       capacitance of SN in the extracted gc2t and is not a spec row. The
+       retention cross-check test, which will cover it, is not built yet.
+   * - 6
+     - A stored 1 is held by the cut-off of PW, whose leakage falls about 180
+       times within 0.1 V below VDD. On SKY130 at ff a one-point C dV / I
+       predicts 140 us while SN stays above 1.58 V for 10 ms, and a gmin of
+       1e-12 S alone holds SN at 1.69 V.
+     - Breaks the retention cross-check and hides the real weaker level.
+     - A gmin of 1e-15 S or lower, C(V)/I(V) integrated over the decay, a 1 ms
+       retention window, WBL idling at 0 V and the row retention0_us (sections
+       2.1, 2.2 and 6).
+     - Both sign-off configurations set gmin=1e-15 for every run, and
+       benches/hold.sp prints the leakage of PW at hold bias without a spec
+       row. The cross-check test and retention0_us are not covered yet and
+       will come with the retention bench.
+   * - 7
+     - PW at twice its width cannot break retention, since at SKY130 ff the
+       wider device falls in another model bin and leaks 1.91 pA against
+       4.26 pA. A layout-only patch fails LVS and voids any bench that probes
+       SN.
+     - Breaks the fault check as first planned.
+     - Two fault entries, a layout-only patch that must fail lvs and a
+       layout-and-netlist patch that must fail retention_us, which stays listed
+       as a miss with its figures if not caught (section 11.3).
+     - Not covered yet. Two ``[[fault]]`` entries will cover it, the second
+       once the retention bench exists.
+   * - 8
+     - A deleted guard ring passes every kit deck, since no deck requires a
+       ring, LVS treats ties as wires and the tap columns keep every NMOS within
+       about 13 to 16 um of a tie. A check that asks the generator for its
+       rings also passes when the generator is patched.
+     - Breaks the fault check.
+     - The tiler writes each macro's ring list as data, the fault deletes ring
+       shapes from the built GDS, and the guard-ring check reads the GDS
+       against the list (sections 3 and 8.3).
+     - Not covered yet. The guard-ring ``[[fault]]`` entry on the built
+       gc_macro_16x16 and the guard-ring check in rules/ will cover it.
+   * - 9
+     - A spacing cut at one tile abutment can pass DRC, because wells,
+       implants and continuous wordline and bitline metals overlap across the
+       boundary.
+     - Breaks the fault check.
+     - The bitcell pitch is set by the tightest rule at its edges, and gc2t
+       records the rule that binds in x and in y (section 2.3).
+     - The ``[[fault]]`` entry abutment_cut in both sign-off configurations,
+       with the patch tests/faults/abutment_cut.patch and ``fails = "drc"``.
+   * - 10
+     - The pattern rows do not fit CI. A 16x16 stand-in of 1,371 transistors
+       runs at 0.38 s (SKY130) and 0.47 s (SG13G2) of one core per simulated
+       ns, so 256 cycles of 10 ns take 17 to 20 minutes a run.
+     - Breaks the CI limit of 60 minutes.
+     - A plain and a mismatch row per figure, a short pattern of about 120
+       cycles at 5 ns, the 40-sample pattern row on gc_macro_16x2 and the
+       40-sample run of gc_macro_16x16 outside CI before each release
+       (sections 6 and 13). CI on 2 cores still exceeds 60 minutes.
+     - Not covered yet. The pattern time measured in the issue that builds the
+       first macro and the CI time in every closing note will cover it.
+   * - 11
+     - ngspice runs two threads whatever OMP_NUM_THREADS says, because its
+       shipped initialisation sets two.
+     - Doubles the core budget.
+     - ``set num_threads=1`` in the ngspice initialisation of every bench
+       (section 11.2).
+     - The ``[spice]`` init of both sign-off configurations sets
+       ``num_threads=1`` for every run, and the CI time in every closing note
+       covers it.
+   * - 12
+     - With WBL idling at VDD, a stored 0 on SG13G2 at ff reaches 0.85 V in
+       24 us, so the 0 is the first level to fail.
+     - Degrades the weaker level.
+     - WBL idles at 0 V (section 5), and retention0_us measures the 0 with WBL
+       held at VDD (section 6).
+     - Not covered yet. retention0_us in the retention bench will cover it,
+       timed to the limit for a 0 of case 2 in section 3.
+
+3. Cases of the second review
+=============================
+
+The following table gives the five cases of issue 5, each of which waits on a
+part or bench not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - RBLR carries one amplifier input per data column, 16 in gc_macro_16x16,
+       2 in gc_macro_16x2 and 1 in the column benches, so at 10 fF per bitline
+       and 2 fF per input it is 42, 14 or 12 fF against 12 fF on RBL. A cell
+       then reads as 1 above 0.29, 0.86 or 1.0 of the reference current, and
+       the column benches time SAE without gc_ctrl.
+     - Hides a loss of data within 10 us in the macro behind passing
+       retention and pattern rows.
+     - The column benches and gc_macro_16x2 connect all sixteen amplifier
+       inputs and their wiring to RBLR, and take SAE from gc_ctrl.
+     - Not covered yet. It is a rule of gc_refcol, gc_macro_16x2 and the
+       retention, read and qmc benches, which will cover it.
+   * - 2
+     - retention0_us times a stored 0 to the sense limit, whose worst case has
+       the other 15 cells holding 1 and is therefore high. A 0 is misread at a
+       lower level with the other 15 cells holding 0, so on SG13G2 at ff a gap
+       of 0.1 V reports 10 us for a 0 misread at 7.5 us.
+     - Breaks retention0_us while the row passes.
+     - A separate limit for a 0, the highest SN level still read as 0 with the
+       other 15 cells holding 0, and retention0_us timed to it.
+     - Not covered yet. It is a rule of the retention bench, which will cover
+       it with a trim search for each limit.
+   * - 3
+     - Nothing holds Q after SAE falls, and no bench states when Q is sampled.
+       Q is lost in precharge or changes at the next rising CLK edge, and it is
+       undefined in a write cycle.
+     - Breaks pattern_errors in a synchronous system, while a bench that
+       samples with SAE high counts no errors.
+     - An output latch per column holds Q until the next read result, through
+       write cycles too. The Verilog view models it, and the pattern benches
+       sample Q at the next rising CLK edge.
+     - Not covered yet. It is a rule of gc_col, the Verilog writer and the
+       pattern and pattern_trim benches, which will cover it.
+   * - 4
+     - write_settle_ns does not fix the starting SN level of a 0 written over
+       a 1. PW of 0.42/0.20 on SKY130 settles in 1.65 to 1.84 ns from a kicked
+       1 and in 2.3 to 2.6 ns from VDD, and a held 1 sits below VDD in use.
+     - Breaks write_settle_ns while the row passes.
+     - The 0 is written from a kicked 1, from VDD and from a 1 aged to the
+       10 us retention limit, and the slowest is reported.
+     - Not covered yet. It is a rule of the write bench, which will cover it.
+   * - 5
+     - The write bench loads the row driver with one cell, while in
+       gc_macro_16x16 WWL drives 17 PW gates and the wire across the array.
+       With a 5 fF boot capacitor, 3 fF of driver load, 1 fF per cell and a
+       1.2 V step, the bootstrap step on WWL is 0.67 V in the bench and 0.24 V
+       in the macro.
+     - Breaks write_settle_ns in the macro while the bench row passes.
+     - The row driver in the write bench drives a full extracted row of 17
+       cells, and SN is measured in the cell farthest from the driver.
+     - Not covered yet. It is a rule of gc_rowdrv and the write bench, which
+       will cover it.

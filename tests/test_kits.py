@@ -1,0 +1,105 @@
+# ------------------------------------------------------------------
+# test_kits.py   kit loader refusals and kit contents
+# ------------------------------------------------------------------
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from geomat import kits
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def names_key(error, key):
+    return re.search(rf"\b{re.escape(key)}\b", str(error.value)) is not None
+
+
+# ------------------------------------------------------------------
+# refusals
+# ------------------------------------------------------------------
+
+def test_unknown_kit_names_the_known_ones():
+    with pytest.raises(kits.KitError) as error:
+        kits.load("nokit")
+    assert "sky130" in str(error.value)
+    assert "sg13g2" in str(error.value)
+
+
+def test_unknown_kit_stops_the_build(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "geomat", "nokit", "--out", str(tmp_path / "nokit")],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "sky130" in run.stderr and "sg13g2" in run.stderr
+    assert not (tmp_path / "nokit").exists()
+
+
+MISSING = [
+    # kit      table      key
+    ("sky130", "rules",   "poly_space"),
+    ("sky130", "rules",   "npc_width"),
+    ("sky130", "rules",   "cut1_size"),
+    ("sg13g2", "rules",   "via1_space"),
+    ("sg13g2", "rules",   "contact_gate_space"),
+    ("sg13g2", "layers",  "boundary"),
+    ("sky130", "bitcell", "write_length"),
+]
+
+
+@pytest.mark.parametrize("name, table, key", MISSING)
+def test_missing_key_is_named(kit_copy, name, table, key):
+    path = kit_copy(name, table, key)
+    with pytest.raises(kits.KitError) as error:
+        kits.load(name, path)
+    assert names_key(error, key), str(error.value)
+
+
+GARBLED = [
+    # kit      table           key             line
+    ("sky130", "rules",        "poly_width",   'poly_width = { value = "0.150", rule = "poly.1a" }'),
+    ("sg13g2", "rules",        "poly_width",   'poly_width = { value = "0.130", rule = "Gat.a" }'),
+    ("sky130", "rules",        "diff_width",   "diff_width = 0.150"),
+    ("sky130", "rules",        "metal1_space", 'metal1_space = { value = 0.140, rule = "" }'),
+    ("sg13g2", "rules",        "via1_size",    'via1_size = { value = -0.190, rule = "V1.a" }'),
+    ("sky130", "layers",       "poly",         "poly = [66]"),
+    ("sg13g2", "layers",       "metal2",       'metal2 = "10/0"'),
+    ("sky130", "labels",       "metal1",       "metal1 = [68, 5, 0]"),
+    ("sky130", "kit",          "grid",         'grid = "0.005"'),
+    ("sg13g2", "devices.pmos", "min_length",   'min_length = { value = "0.130", rule = "Gat.a2" }'),
+    ("sky130", "bitcell",      "read_width",   'read_width = "0.42"'),
+    ("sg13g2", "stack",        "row",          'row = "metal7"'),
+]
+
+
+@pytest.mark.parametrize("name, table, key, line", GARBLED)
+def test_garbled_value_is_named(kit_copy, name, table, key, line):
+    path = kit_copy(name, table, key, line)
+    with pytest.raises(kits.KitError) as error:
+        kits.load(name, path)
+    assert names_key(error, key), str(error.value)
+
+
+def test_copy_with_no_change_loads(kit, kit_copy):
+    path = kit_copy(kit.name, "kit", "grid", "grid = 0.005")
+    assert kits.load(kit.name, path) == kit
+
+
+# ------------------------------------------------------------------
+# contents
+# ------------------------------------------------------------------
+
+def test_kit_loads_with_every_layer(kit):
+    assert kit.name in ("sky130", "sg13g2")
+    assert set(kits.LAYER_KEYS) <= set(kit.layers)
+    assert kit.grid == pytest.approx(0.005)
+
+
+def test_every_rule_is_named(kit):
+    unnamed = [key for key, rule in kit.rules.items() if not rule.rule.strip()]
+    assert not unnamed
+    for device in kit.devices.values():
+        assert device.min_width.rule.strip()
+        assert device.min_length.rule.strip()

@@ -1,0 +1,52 @@
+# Geomat
+
+Geomat is a gain-cell eDRAM layout library and array compiler for one design on two open process kits, SKY130 (sky130A, 1.8 V) and SG13G2 (ihp-sg13g2, 1.2 V). It draws its own devices and a 2T bitcell, `gc2t`, with a PMOS write device and an NMOS read device, and tiles it into arrays of 8x8 to 16x16 bits. It writes SPICE, GDS and LEF views of every cell and array from one Python code base.
+
+## 1. Set-up and use
+
+Two commands do all set-up. The first builds every view of both kits from source, and the second runs the unit tests.
+
+```sh
+make
+make test
+```
+
+`make` creates a Python virtual environment in `build/venv`, installs the packages of section 3 into it, and writes the views of each kit under `build/<kit>/`. `make test` runs the pytest cases under `tests/`.
+
+## 2. Sign-off
+
+The project needs the sign-off command `signoff`, which is installed on the build machine and is not part of this repository. Its configurations are `signoff/geomat_sky130.toml` and `signoff/geomat_sg13g2.toml`, each of which includes its locked limits file unchanged. A design is signed off only when the last line of `signoff run` is SIGNOFF PASS. Every item that is not met yet stands in `signoff/pending` with its reason, and CI prints that list.
+
+```sh
+make signoff
+```
+
+## 3. Packages
+
+The following table lists the packages that the project uses. All are installed by `make` from PyPI, and none is substituted.
+
+| Package | Use |
+|---------|-----|
+| klayout | drawing of cells and arrays (klayout.db) |
+| gdstk   | reading GDS labels back for the LEF writer |
+| numpy   | numerical work of the sizing and yield estimators |
+| scipy   | refinement in the sizing loop |
+| jinja2  | bench templates |
+| pytest  | unit tests |
+
+The build machine also provides ngspice, Magic, Netgen and KLayout with the kits under `$PDK_ROOT`, which `signoff` runs.
+
+## 4. Source tree
+
+The following table gives the layout of the repository.
+
+| Path | Contents |
+|------|----------|
+| `geomat/kits/`     | kit loader and the kit descriptions |
+| `geomat/layout/`   | drawing helpers |
+| `geomat/cells/`    | bitcell and tie cell generators |
+| `geomat/compiler/` | netlister, tiler and LEF writer |
+| `benches/`         | ngspice decks |
+| `signoff/`         | sign-off configurations, locked limits and the pending list |
+| `tests/`           | pytest cases, own inputs in `tests/cases/` and fault patches in `tests/faults/` |
+| `doc/`             | design review table and short reports |
