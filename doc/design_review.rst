@@ -6,8 +6,8 @@ Geomat design review table
 ========
 
 This table restates in the project's terms the twelve findings of Design
-review of the architecture, section 1, and the five cases of issue 5, a second
-review of the design. Each row gives the failing case, its severity, the fix
+review of the architecture, section 1, and the five cases of a second review
+of the design. Each row gives the failing case, its severity, the fix
 and the bench, check or fault entry that covers it. Section numbers in the Fix
 column refer to Geomat architecture.
 
@@ -18,9 +18,10 @@ configurations. A row whose cover is a bench or a part not built yet says so
 and names the part or bench that will cover it. Such a case is carried as a
 rule of that part and as a row of the pending list until it is covered.
 
-The cases of issue 5 were found by reading the design, without simulation.
-Each is to be checked by the shortest simulation that shows it once its part
-exists.
+The cases of the second review were found by reading the design, without
+simulation. Each is checked by the shortest simulation that shows it once its
+part exists. Case 4 needs only the bitcell, and was simulated on the extracted
+gc2t (First numbers of the gc2t bitcell, section 5).
 
 2. Findings of the first review
 ===============================
@@ -85,8 +86,10 @@ order.
      - The figures are corrected, and every capacitance is taken from the
        extracted netlist (section 2.2).
      - The bench benches/hold.sp, run with ``signoff sim``, prints the
-       capacitance of SN in the extracted gc2t and is not a spec row. The
-       retention cross-check test, which will cover it, is not built yet.
+       capacitance of SN in the extracted gc2t and is not a spec row. It gives
+       0.80 to 0.95 fF with wiring and matches a hand calculation within 1 %
+       (First numbers of the gc2t bitcell, section 3). The retention
+       cross-check test, which will cover the row, is not built yet.
    * - 6
      - A stored 1 is held by the cut-off of PW, whose leakage falls about 180
        times within 0.1 V below VDD. On SKY130 at ff a one-point C dV / I
@@ -163,8 +166,8 @@ order.
 3. Cases of the second review
 =============================
 
-The following table gives the five cases of issue 5, each of which waits on a
-part or bench not built yet.
+The following table gives the five cases of the second review. Each waits on
+a part or bench not built yet, and case 4 was shown on the bitcell alone.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +218,11 @@ part or bench not built yet.
      - Breaks write_settle_ns while the row passes.
      - The 0 is written from a kicked 1, from VDD and from a 1 aged to the
        10 us retention limit, and the slowest is reported.
-     - Not covered yet. It is a rule of the write bench, which will cover it.
+     - Shown on the extracted gc2t by benches/write_zero.sp. From VDD or
+       after a 10 us hold the 0 takes 2.09 to 2.48 ns on SKY130 and up to
+       2.03 ns on SG13G2 (First numbers of the gc2t bitcell, section 5). The
+       row itself is not covered yet. It is a rule of the write bench, which
+       will cover it.
    * - 5
      - The write bench loads the row driver with one cell, while in
        gc_macro_16x16 WWL drives 17 PW gates and the wire across the array.

@@ -1,0 +1,25 @@
+* decay of a stored 1 in gc2t over the first microsecond
+*-------------------------------------------------------------------
+* cell under test, at hold bias, SN released from VDD
+*-------------------------------------------------------------------
+xdut wwl wbl rwl rbl vdd vss gc2t
+vvdd  vdd  0  {vdd}
+vvss  vss  0  0
+vwwl  wwl  0  {vdd}
+vrwl  rwl  0  {vdd}
+vrbl  rbl  0  {vdd}
+vwbl  wbl  0  0
+.ic v(xdut.sn)={vdd}
+
+.control
+set num_threads=1
+
+* the drop is a few mV, so the tolerances are tightened
+option reltol=1e-6 abstol=1e-15 vntol=1e-8
+tran 1n 1u
+meas tran start find v(xdut.sn) at=0
+meas tran finish find v(xdut.sn) at=1u
+let drop = (start - finish) * 1e3
+echo "dv_sn_1us_mv = $&drop"
+.endc
+.end

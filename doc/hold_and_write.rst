@@ -1,0 +1,306 @@
+First numbers of the gc2t bitcell
+=================================
+
+1. Scope
+--------
+
+This report gives the first simulated figures of the drawn bitcell ``gc2t`` on
+both kits. Every figure comes from the netlist that ``signoff`` extracts from
+the layout, at 27 C and nominal supply, with one ngspice thread and a gmin of
+1e-15 S. None of these figures is a row of the specification yet. The benches
+are ``benches/hold.sp``, ``benches/hold_decay.sp`` and ``benches/write_zero.sp``,
+and each table names the command that made it. Mismatch, 85 C and the column
+periphery were not simulated.
+
+2. Cell
+-------
+
+The bitcell is drawn by ``geomat.cells.bitcell`` at the starting sizes of the
+architecture, section 2.2. The following table gives its boundary, as
+``signoff run`` reports it in the figure ``gc2t.area_um2``, and the rule that
+sets the pitch in each direction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - PW W/L (um)
+     - NR W/L (um)
+     - Width x height (um)
+     - Area (um2)
+     - Pitch set by, x and y
+   * - SKY130
+     - 0.42/0.18
+     - 0.42/0.15
+     - 1.020 x 2.585
+     - 2.637
+     - difftap.3, poly.2
+   * - SG13G2
+     - 0.15/0.30
+     - 0.30/0.13
+     - 1.250 x 2.470
+     - 3.088
+     - Act.b, Gat.b
+
+Both are under the limit of 4.0 um2. The SG13G2 cell is 0.2 um2 larger than
+the hand layout of the architecture, section 2.3, mainly because its write
+device needs widened contact regions (Cnt.c) held off the gate (Gat.d).
+
+3. Storage capacitance
+----------------------
+
+The bench holds SN with a voltage source at hold bias (WWL, RWL and RBL at
+VDD) and reads the node's capacitance from the reactive current at 1 MHz.
+V0 is taken as VDD/3, which is 0.6 V on SKY130 and 0.4 V on SG13G2 and lies
+within 0.05 V of the settled 0 of section 5 at the typical corner. The next
+table gives the capacitance from ``signoff sim signoff/geomat_<kit>.toml hold``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit, corner
+     - SN at VDD, WBL 0 V (fF)
+     - SN at VDD, WBL at VDD (fF)
+     - SN at V0, WBL 0 V (fF)
+     - SN at V0, WBL at VDD (fF)
+   * - SKY130 tt
+     - 0.942
+     - 0.951
+     - 0.871
+     - 0.871
+   * - SKY130 ss
+     - 0.953
+     - 0.958
+     - 0.880
+     - 0.880
+   * - SKY130 ff
+     - 0.936
+     - 0.923
+     - 0.867
+     - 0.867
+   * - SG13G2 tt
+     - 0.800
+     - 0.800
+     - 0.748
+     - 0.748
+   * - SG13G2 ss
+     - 0.803
+     - 0.803
+     - 0.752
+     - 0.752
+   * - SG13G2 ff
+     - 0.797
+     - 0.797
+     - 0.745
+     - 0.745
+
+Wiring adds 0.316 fF on SKY130 and 0.315 fF on SG13G2, which is twice the
+0.15 fF that the architecture, section 2.2, assumed. The same bench on the
+schematic netlist (``--schematic``, no wiring and no drawn junction areas)
+gives 0.440 fF on SKY130 and 0.532 fF on SG13G2 at tt. These agree with the
+0.44 to 0.62 fF and 0.49 to 0.54 fF of design review finding 5, and with the
+0.45 to 0.6 fF of the architecture, section 2.1. The drawn cell therefore has
+1.5 to 2.1 times the capacitance of the schematic, which lengthens retention
+and slows the write of section 5.
+
+3.1 Hand calculation
+~~~~~~~~~~~~~~~~~~~~
+
+The capacitance at SN with SN at VDD and WBL at 0 V was also added up by hand
+from the model cards of each kit (BSIM4 on SKY130, PSP with JUNCAP2 on SG13G2)
+and the extracted device geometry. The following table gives the parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - SKY130 (fF)
+     - SG13G2 (fF)
+   * - PW drain junction, area, sidewall and gate edge, at 0 V
+     - 0.287
+     - 0.129
+   * - PW overlap and fringe to WWL
+     - 0.031
+     - 0.050
+   * - PW channel, device off
+     - 0.005
+     - 0.000
+   * - NR overlaps and fringe to RBL and RWL
+     - 0.207
+     - 0.290
+   * - NR channel in depletion, Vgs = 0
+     - 0.096
+     - 0.010
+   * - Wiring, from the extraction
+     - 0.316
+     - 0.315
+   * - Total
+     - 0.941
+     - 0.795
+   * - Simulated, section 3
+     - 0.942
+     - 0.800
+
+The hand totals lie within 1 % of the simulation on both kits. The junction
+areas and perimeters are the extracted ones (0.1197 um2 and 1.41 um on
+SKY130, 0.1005 um2 and 1.34 um on SG13G2), which the schematic lacks.
+
+4. Leakage at SN
+----------------
+
+The bench reads the current that the source must supply to hold SN. A
+positive figure flows out of SN and discharges it, and a negative figure
+charges it. The next table gives the current from the same runs as section 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit, corner
+     - SN at VDD, WBL 0 V (pA)
+     - SN at VDD, WBL at VDD (pA)
+     - SN at V0, WBL 0 V (pA)
+     - SN at V0, WBL at VDD (pA)
+   * - SKY130 tt
+     - 1.81
+     - 0.00
+     - -0.011
+     - -1.00
+   * - SKY130 ss
+     - 0.187
+     - 0.00
+     - -0.014
+     - -0.132
+   * - SKY130 ff
+     - 15.6
+     - 0.00
+     - -0.009
+     - -7.56
+   * - SG13G2 tt
+     - 1.75
+     - 0.00
+     - -0.132
+     - -1.83
+   * - SG13G2 ss
+     - 0.147
+     - 0.00
+     - -0.034
+     - -0.177
+   * - SG13G2 ff
+     - 24.5
+     - 0.00
+     - -0.526
+     - -24.3
+
+A stored 0 with WBL at VDD takes 7.56 pA at ff on SKY130 and 24.3 pA on
+SG13G2. The architecture, section 2.2, gives 7.9 pA and 24 pA for the same
+sizes, so the drawn cell matches the figures behind the starting sizes. At
+that rate a 0 on SG13G2 rises by about 30 mV/us, which makes retention0_us the
+first row to watch on that kit (design review finding 12). A stored 1 held at
+VDD with WBL at 0 V leaks 15.6 pA and 24.5 pA at ff. This is the current at
+the top of the decay only. Below VDD the source-gate voltage of PW turns
+negative and the current falls by decades (design review finding 6), so no
+retention figure is taken from it.
+
+4.1 Second simulation
+~~~~~~~~~~~~~~~~~~~~~
+
+``benches/hold_decay.sp`` releases SN from VDD with WBL at 0 V and reports the
+drop after 1 us at tt. The drop that the held current and capacitance predict
+is I t / C. The following table compares the two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - I t / C (mV)
+     - Simulated drop (mV)
+   * - SKY130
+     - 1.92
+     - 1.86
+   * - SG13G2
+     - 2.19
+     - 2.11
+
+The simulated drop is 3 to 4 % smaller, as expected from a current that falls
+while SN falls, and it confirms the sign and scale of both figures.
+
+5. Write of a 0 from three starting levels
+------------------------------------------
+
+``benches/write_zero.sp`` writes a 0 into three copies of the cell, with ideal
+100 ps word-line edges, WBL settled 2 ns before WWL falls, and WWL at 0 V. The
+first copy holds a 1 written and kicked by the rising WWL. The second holds
+SN at VDD. The third holds the kicked 1 for 10 us with WBL at 0 V before the
+write. Each time is measured as write_settle_ns is defined in the
+specification, from the WWL 50 % edge to 90 % of the swing towards the level
+20 ns later. The next table gives the figures from
+``signoff sim signoff/geomat_<kit>.toml write_zero``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit, corner
+     - Kicked 1 (V)
+     - 1 after 10 us (V)
+     - Settled 0, V0 (V)
+     - From kicked 1 (ns)
+     - From VDD (ns)
+     - From 10 us hold (ns)
+   * - SKY130 tt
+     - 1.987
+     - 1.815
+     - 0.619
+     - 1.65
+     - 2.30
+     - 2.24
+   * - SKY130 ss
+     - 1.996
+     - 1.880
+     - 0.678
+     - 1.74
+     - 2.48
+     - 2.15
+   * - SKY130 ff
+     - 1.975
+     - 1.748
+     - 0.556
+     - 1.54
+     - 2.09
+     - 2.30
+   * - SG13G2 tt
+     - 1.345
+     - 1.209
+     - 0.374
+     - 1.36
+     - 1.88
+     - 1.84
+   * - SG13G2 ss
+     - 1.350
+     - 1.278
+     - 0.435
+     - 1.42
+     - 2.03
+     - 1.68
+   * - SG13G2 ff
+     - 1.330
+     - 1.129
+     - 0.301
+     - 1.29
+     - 1.71
+     - 2.01
+
+From a kicked 1 the times agree with the architecture, section 2.2 (1.59,
+1.59 and 1.50 ns on SKY130 and 1.30, 1.37 and 1.20 ns on SG13G2), and are
+0.04 to 0.15 ns slower because the drawn wiring is twice the 0.15 fF assumed
+there. For the same reason the kicked 1 lies below the 2.06 to 2.21 V and
+1.38 to 1.50 V of section 2.1. V0 lies within the ranges of section 2.1 on
+both kits.
+
+From VDD and after a 10 us hold, the write of a 0 exceeds 2 ns at every corner
+on SKY130. On SG13G2 it exceeds 2 ns from VDD at ss and after the hold at ff.
+This confirms case 4 of the second
+review. The smaller swing puts the 90 % point closer to V0, where PW is nearly
+off. With WWL at 0 V the starting sizes cannot meet write_settle_ns for a 1
+that has aged. The fix belongs to the row driver, through the bootstrapped
+underdrive of the architecture, section 2.2, or a shorter PW through the
+sizing loop, and the write bench will report the slowest of the three starts.
