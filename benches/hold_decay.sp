@@ -1,4 +1,4 @@
-* decay of a stored 1 in gc2t over the first microsecond
+* decay of a stored 1 in gc2t, from VDD over 10 ms
 *-------------------------------------------------------------------
 * cell under test, at hold bias, SN released from VDD
 *-------------------------------------------------------------------
@@ -16,10 +16,13 @@ set num_threads=1
 
 * the drop is a few mV, so the tolerances are tightened
 option reltol=1e-6 abstol=1e-15 vntol=1e-8
-tran 1n 1u
+tran 1n 10m 0 100u
 meas tran start find v(xdut.sn) at=0
 meas tran finish find v(xdut.sn) at=1u
 let drop = (start - finish) * 1e3
 echo "dv_sn_1us_mv = $&drop"
+meas tran v_sn_100us_v find v(xdut.sn) at=100u
+meas tran v_sn_1ms_v find v(xdut.sn) at=1m
+meas tran v_sn_10ms_v find v(xdut.sn) at=10m
 .endc
 .end

@@ -205,7 +205,7 @@ retention figure is taken from it.
 ~~~~~~~~~~~~~~~~~~~~~
 
 ``benches/hold_decay.sp`` releases SN from VDD with WBL at 0 V and reports the
-drop after 1 us at tt. The drop that the held current and capacitance predict
+drop after 1 us, from ``signoff sim signoff/geomat_<kit>.toml hold_decay``. The drop that the held current and capacitance predict
 is I t / C. The following table compares the two.
 
 .. list-table::
@@ -219,10 +219,54 @@ is I t / C. The following table compares the two.
      - 1.86
    * - SG13G2
      - 2.19
-     - 2.11
+     - 2.10
 
 The simulated drop is 3 to 4 % smaller, as expected from a current that falls
 while SN falls, and it confirms the sign and scale of both figures.
+
+4.2 Decay of a 1 over 10 ms
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same run follows SN for 10 ms. The next table gives its level at three
+times. The decay slows by decades as SN falls below VDD, so a stored 1 is
+held by the cut-off of PW, as design review finding 6 found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit, corner
+     - 100 us (V)
+     - 1 ms (V)
+     - 10 ms (V)
+   * - SKY130 tt
+     - 1.741
+     - 1.679
+     - 1.619
+   * - SKY130 ss
+     - 1.785
+     - 1.742
+     - 1.685
+   * - SKY130 ff
+     - 1.678
+     - 1.612
+     - 1.552
+   * - SG13G2 tt
+     - 1.136
+     - 1.072
+     - 1.032
+   * - SG13G2 ss
+     - 1.186
+     - 1.142
+     - 1.081
+   * - SG13G2 ff
+     - 1.057
+     - 1.002
+     - 0.995
+
+Finding 6 reports a 1 near 1.62 V and still at 1.585 V after 10 ms on SKY130
+at ff. Here the drawn cell at the starting PW of 0.42/0.18 is at 1.612 V after
+1 ms and 1.552 V after 10 ms. The retention of a 1 therefore rests on the
+sense limit, which only the column can set.
 
 5. Write of a 0 from three starting levels
 ------------------------------------------

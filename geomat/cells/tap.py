@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 
 from ..kits import KitError
-from ..layout.draw import Drawing, pad, stack, stack_pads
+from ..layout.draw import Drawing, stack, stack_pads
 from .bitcell import strap_via
 
 NAME = "gc_tap"
