@@ -10,6 +10,7 @@ from pathlib import Path
 from . import kits
 from .cells import bitcell, tap
 from .compiler import lef, netlist, tiler
+from .layout import primitives
 
 SIZES = ((8, 8), (16, 16))
 BITCELL_DIRECTIONS = {"WWL": "INPUT", "WBL": "INPUT", "RWL": "INPUT", "RBL": "INOUT", "VDD": "INOUT", "VSS": "INOUT"}
@@ -45,6 +46,13 @@ def build(kit_name, folder):
                       for port in netlist.core_ports(rows, columns)}
         lef.write(kit, folder / f"{array.name}.gds", array.name, array.width, array.height, directions,
                   folder / f"{array.name}.lef")
+
+    # one cell of each primitive
+    for name, (sizing, arrangement) in primitives.INSTANCES.items():
+        drawing, fingers, width, length, ports = primitives.draw(kit, sizing, arrangement, name)
+        drawing.write(folder / f"{name}.gds")
+        text = netlist.primitive_netlist(kit, name, primitives.device_kind(sizing), ports, fingers, width, length)
+        (folder / f"{name}.spice").write_text(text)
 
     report = folder / "bitcell.txt"
     report.write_text(f"kit            {kit.name}\n"

@@ -60,3 +60,16 @@ def core_netlist(kit, sizes, name, rows, columns):
 def tap_netlist(kit, name):
     """The tie cell: two supply ports and no device."""
     return BANNER.format(name=name, kit=kit.name) + f"\n.subckt {name} VDD VSS\n.ends\n"
+
+
+# ------------------------------------------------------------------
+# primitives
+# ------------------------------------------------------------------
+
+def primitive_netlist(kit, name, kind, ports, fingers, width, length):
+    """One device line per drawn finger; dummies appear with their gate on the bulk."""
+    lines = [BANNER.format(name=name, kit=kit.name), f".subckt {name} {' '.join(ports)}"]
+    for index, (left, gate, right) in enumerate(fingers):
+        lines.append(mos(kit, f"M{index}", kind, left, gate, right, "B", width, length))
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"

@@ -1,6 +1,6 @@
 # Geomat
 
-Geomat is a gain-cell eDRAM layout library and array compiler for one design on two open process kits, SKY130 (sky130A, 1.8 V) and SG13G2 (ihp-sg13g2, 1.2 V). It draws its own devices and a 2T bitcell, `gc2t`, with a PMOS write device and an NMOS read device, and tiles it into arrays of 8x8 to 16x16 bits. It writes SPICE, GDS and LEF views of every cell and array from one Python code base.
+Geomat is a gain-cell eDRAM layout library and array compiler for one design on two open process kits, SKY130 (sky130A, 1.8 V) and SG13G2 (ihp-sg13g2, 1.2 V). It draws its own devices and a 2T bitcell, `gc2t`, with a PMOS write device and an NMOS read device, and tiles it into arrays of 8x8 to 16x16 bits. Five layout primitives, a multi-finger MOS, a current mirror, a differential pair, a common-centroid array and a guard ring, choose their finger arrangement from a shape function and an aspect-ratio window. It writes SPICE, GDS and LEF views of every cell and array from one Python code base.
 
 ## 1. Set-up and use
 
@@ -43,7 +43,7 @@ The following table gives the layout of the repository.
 | Path | Contents |
 |------|----------|
 | `geomat/kits/`     | kit loader and the kit descriptions |
-| `geomat/layout/`   | drawing helpers |
+| `geomat/layout/`   | drawing helpers, the primitives and their shape functions |
 | `geomat/cells/`    | bitcell and tie cell generators |
 | `geomat/compiler/` | netlister, tiler and LEF writer |
 | `benches/`         | ngspice decks |
