@@ -16,9 +16,9 @@ following table gives the templates and their parameters.
      - Parameters
      - Drawn as
    * - Multi-finger MOS
-     - kind, W, L, fingers
+     - kind, W, L, fingers, both
      - fingers on one diffusion, sources and drains shared, gate contacts above
-       the diffusion
+       the diffusion, or above and below it
    * - Current mirror
      - kind, W, L, ratio, fingers
      - finger pairs of the reference spread evenly among those of the output,
@@ -39,7 +39,7 @@ W is the width of one device, and fingers is the finger count of one device
 (of the reference, for a mirror). Every block has a guard ring of the tie
 that its bulk needs, a p+ ring for NMOS and an n+ ring in an n-well for PMOS.
 Each net runs on its own track of the second metal, above the row for gates
-and below it for sources and drains, and the tracks of one net are joined by
+and below it for sources and drains and for the lower gate contacts, and the tracks of one net are joined by
 a line of the third metal on the left, where the net is labelled. Dummies
 share the diffusion of the outermost source, and their gates and outer
 diffusions are tied to the ring on the local layer.
@@ -96,6 +96,10 @@ cells.
      - PMOS, W 2 um, L 0.5 um, 4 fingers
      - 4 fingers in one row
      - D G S B
+   * - prim_mos_n_nf4_2g
+     - NMOS, W 2 um, L 0.5 um, 4 fingers, gates contacted on both sides
+     - 4 fingers in one row
+     - D G S B
    * - prim_mirror_1to4
      - NMOS mirror, W 1 um, L 0.5 um, 1:4, 2 fingers
      - 10 fingers and 2 dummies in one row
@@ -118,5 +122,5 @@ cells.
      - D G S B
 
 A guard ring alone has no device, which LVS refuses, so each ring cell holds
-one device whose bulk is the ring. All seven cells pass drc, lvs and pex on
+one device whose bulk is the ring. All eight cells pass drc, lvs and pex on
 both kits in the sign-off run of the landing that added them.

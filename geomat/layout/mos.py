@@ -15,10 +15,12 @@ class Row:
     """Gate nets of the fingers, and the nets of the diffusions between them.
 
     A gate net of DUMMY marks a dummy finger, tied to the guard ring with its
-    outer diffusion. A row whose gates are all DUMMY is a dummy row.
+    outer diffusion. A row whose gates are all DUMMY is a dummy row. With both
+    set, each gate is contacted below the diffusion too.
     """
     gates: tuple
     diffusions: tuple
+    both: bool = False
 
     def __post_init__(self):
         if len(self.diffusions) != len(self.gates) + 1:
@@ -44,7 +46,7 @@ class Block:
 class Sizes:
     """Pitches and pads of one device kind at one finger size."""
 
-    def __init__(self, kit, kind, width, length):
+    def __init__(self, kit, kind, width, length, both=False):
         rule, snap = kit.rule, kit.snap
         self.kit, self.width, self.length = kit, width, length
         self.first = kit.stack["conductors"][0]
@@ -67,11 +69,14 @@ class Sizes:
                                                   else rule("local_contact_enclosure_end"))
         self.track = max(rule("metal2_width"), pad(kit, "metal2", ["via1", "via2"], area=False)[0])
         self.connector = max(rule("metal3_width"), pad(kit, "metal3", ["via2"], area=False)[0])
+        # with gate stubs below too, they run between the source and drain stubs
         self.pitch = snap(max(length + 2 * self.gap + contact,
                               self.poly_pad[0] + rule("poly_space"),
                               self.local + rule("local_space"),
-                              self.stub + rule("metal1_space")))
-        self.reach = max(self.end + contact + self.gap, rule("diff_extension"))
+                              (2 if both else 1) * (self.stub + rule("metal1_space"))))
+        # the outer stubs keep clear of the lower gate stubs beside them
+        self.edge = snap(max(self.gap, self.stub + rule("metal1_space") - length / 2 - contact / 2)) if both else self.gap
+        self.reach = max(self.end + contact + self.edge, rule("diff_extension"))
 
         # gate contact row above the diffusion
         strip_top = width / 2 + self.span / 2 + self.local_end
@@ -99,7 +104,7 @@ class Sizes:
 def _tracks(row, below):
     """Nets that need a track, in order of first use."""
     seen = []
-    nets = row.diffusions if below else row.gates
+    nets = (row.diffusions + (row.gates if row.both else ())) if below else row.gates
     for position, net in enumerate(nets):
         if net is DUMMY or net in seen:
             continue
@@ -126,25 +131,29 @@ def draw_row(drawing, sizes, row, x0, y0, ties):
     fingers = len(row.gates)
     pitch2 = sizes.track + rule("metal2_space")
     below, above = _tracks(row, True), _tracks(row, False)
-    base = y0 + (0 if row.dummy else len(below) * pitch2) + rule("poly_endcap")
+    under = sizes.gate_y - sizes.width + sizes.poly_pad[1] / 2 if row.both else rule("poly_endcap")
+    base = y0 + (0 if row.dummy else len(below) * pitch2) + under
+    levels = (base + sizes.gate_y, base + sizes.width - sizes.gate_y) if row.both else (base + sizes.gate_y,)
     length = sizes.diffusion_length(fingers)
 
     # diffusion and gates
     drawing.rect("diff", x0, base, x0 + length, base + sizes.width)
     for index in range(fingers):
         left = x0 + sizes.gate_x(index)
-        drawing.rect("poly", left, base - rule("poly_endcap"), left + sizes.length, base + sizes.gate_y)
-        drawing.centred("poly", left + sizes.length / 2, base + sizes.gate_y, *sizes.poly_pad)
-        drawing.centred("contact", left + sizes.length / 2, base + sizes.gate_y, contact, contact)
+        drawing.rect("poly", left, min(base - rule("poly_endcap"), levels[-1]), left + sizes.length, base + sizes.gate_y)
+        for level in levels:
+            drawing.centred("poly", left + sizes.length / 2, level, *sizes.poly_pad)
+            drawing.centred("contact", left + sizes.length / 2, level, contact, contact)
     if kit.has("npc"):
         grow = contact / 2 + rule("npc_contact_enclosure")
-        drawing.rect("npc", x0 + sizes.gate_x(0) + sizes.length / 2 - grow, base + sizes.gate_y - grow,
-                     x0 + sizes.gate_x(fingers - 1) + sizes.length / 2 + grow, base + sizes.gate_y + grow)
+        for level in levels:
+            drawing.rect("npc", x0 + sizes.gate_x(0) + sizes.length / 2 - grow, level - grow,
+                         x0 + sizes.gate_x(fingers - 1) + sizes.length / 2 + grow, level + grow)
 
     # diffusion contacts and their local strips
-    columns = ([x0 + sizes.reach - sizes.gap - contact / 2]
+    columns = ([x0 + sizes.reach - sizes.edge - contact / 2]
                + [x0 + sizes.gate_x(index) - (sizes.pitch - sizes.length) / 2 for index in range(1, fingers)]
-               + [x0 + sizes.gate_x(fingers - 1) + sizes.length + sizes.gap + contact / 2])
+               + [x0 + sizes.gate_x(fingers - 1) + sizes.length + sizes.edge + contact / 2])
     for x in columns:
         for step in range(sizes.count):
             y = base + sizes.width / 2 - sizes.span / 2 + contact / 2 + step * (contact + rule("contact_space"))
@@ -182,13 +191,19 @@ def draw_row(drawing, sizes, row, x0, y0, ties):
             ties.append((x, y_gate - gate_pad[1] / 2, y_gate + gate_pad[1] / 2, index == 0))
             drawing.centred(first, x, y_gate, *gate_pad)
             continue
-        drawing.centred(first, x, y_gate, *gate_pad)
-        if sizes.split:
-            stack(drawing, x, y_gate, first, "metal1", skip=(first, "metal1"))
-        y = y_above[net]
-        drawing.rect("metal1", x - sizes.stub / 2, y_gate - sizes.cover, x + sizes.stub / 2, y + via_end)
-        drawing.centred("via1", x, y, via, via)
-        vias.setdefault((net, y), []).append(x)
+        ends = [(y_gate, y_above[net], True)]
+        if row.both:
+            ends.append((levels[1], y_below[net], False))
+        for y_gate, y, up in ends:
+            drawing.centred(first, x, y_gate, *gate_pad)
+            if sizes.split:
+                stack(drawing, x, y_gate, first, "metal1", skip=(first, "metal1"))
+            if up:
+                drawing.rect("metal1", x - sizes.stub / 2, y_gate - sizes.cover, x + sizes.stub / 2, y + via_end)
+            else:
+                drawing.rect("metal1", x - sizes.stub / 2, y - via_end, x + sizes.stub / 2, y_gate + sizes.cover)
+            drawing.centred("via1", x, y, via, via)
+            vias.setdefault((net, y), []).append(x)
 
     fingers = [(row.diffusions[index], gate, row.diffusions[index + 1]) for index, gate in enumerate(row.gates)]
     return fingers, vias
@@ -275,7 +290,7 @@ def build_block(drawing, kind, width, length, rows, bulk, enclose=None):
     given as the bulk, and the ring's outer box.
     """
     kit, rule = drawing.kit, drawing.kit.rule
-    sizes = Sizes(kit, kind, width, length)
+    sizes = Sizes(kit, kind, width, length, any(row.both for row in rows))
     nets = _nets(rows)
     pitch = sizes.connector + rule("metal3_space")
     x_rows = len(nets) * pitch

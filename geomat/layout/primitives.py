@@ -50,12 +50,15 @@ class Mos:
     width: float
     length: float
     fingers: int = None
+    both: bool = False
 
     def __post_init__(self):
         _kind("mos", self.kind)
         _number("mos", "width", self.width)
         _number("mos", "length", self.length)
         _count("mos", "fingers", self.fingers)
+        if not isinstance(self.both, bool):
+            raise ShapeError(f"mos: both {self.both!r} is not true or false")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -210,7 +213,7 @@ def rows_of(sizing, arrangement):
     if isinstance(sizing, Mos):
         fingers, count = arrangement
         per_row = fingers // count
-        row = Row(("G",) * per_row, tuple("S" if index % 2 == 0 else "D" for index in range(per_row + 1)))
+        row = Row(("G",) * per_row, tuple("S" if index % 2 == 0 else "D" for index in range(per_row + 1)), sizing.both)
         return [row] * count, sizing.width / fingers, ("D", "G", "S", "B")
     if isinstance(sizing, Mirror):
         fingers, count = arrangement
@@ -299,6 +302,7 @@ def shapes(kit, sizing, template="template"):
 INSTANCES = {
     "prim_mos_n_nf4":   (Mos("nmos", 2.0, 0.5, 4),                    (4, 1)),
     "prim_mos_p_nf4":   (Mos("pmos", 2.0, 0.5, 4),                    (4, 1)),
+    "prim_mos_n_nf4_2g": (Mos("nmos", 2.0, 0.5, 4, True),             (4, 1)),
     "prim_mirror_1to4": (Mirror("nmos", 1.0, 0.5, 4, 2),              (2, 1)),
     "prim_pair_cc":     (Pair("nmos", 2.0, 0.5, 4, "centroid"),       (4, 1)),
     "prim_cc_abba":     (Array("nmos", 1.0, 0.5, ("ABBA", "BAAB")),   (("ABBA", "BAAB"), 1)),
