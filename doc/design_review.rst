@@ -221,8 +221,10 @@ a part or bench not built yet, and case 4 was shown on the bitcell alone.
      - Shown on the extracted gc2t by benches/write_zero.sp. From VDD or
        after a 10 us hold the 0 takes 2.09 to 2.48 ns on SKY130 and up to
        2.03 ns on SG13G2 (First numbers of the gc2t bitcell, section 5). The
-       row itself is not covered yet. It is a rule of the write bench, which
-       will cover it.
+       project's row write_zero_worst_ns (max 2 ns) in both sign-off
+       configurations keeps the case, open until gc_rowdrv brings the
+       underdrive. It is also a rule of the write bench, which will cover
+       write_settle_ns.
    * - 5
      - The write bench loads the row driver with one cell, while in
        gc_macro_16x16 WWL drives 17 PW gates and the wire across the array.

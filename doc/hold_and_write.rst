@@ -348,3 +348,7 @@ off. With WWL at 0 V the starting sizes cannot meet write_settle_ns for a 1
 that has aged. The fix belongs to the row driver, through the bootstrapped
 underdrive of the architecture, section 2.2, or a shorter PW through the
 sizing loop, and the write bench will report the slowest of the three starts.
+Until then the project's own row write_zero_worst_ns (max 2 ns) in both
+sign-off configurations runs this bench at every corner, with
+``benches/worst.py`` taking the slowest of the three starts, and stays on the
+pending list.
