@@ -8,7 +8,7 @@ VENV      = build/venv
 PYTHON    = $(VENV)/bin/python
 INSTALLED = $(VENV)/.installed
 
-.PHONY: all views test signoff clean $(KITS)
+.PHONY: all views test signoff sweep clean $(KITS)
 
 all: views
 
@@ -41,6 +41,12 @@ test: $(INSTALLED)
 signoff: views
 	signoff run signoff/geomat_sky130.toml
 	signoff run signoff/geomat_sg13g2.toml
+
+# every finger arrangement of the primitives, through DRC and LVS
+sweep: $(INSTALLED)
+	$(PYTHON) -m geomat.layout.sweep
+	signoff run build/sweep/sweep_sky130.toml --only drc,lvs
+	signoff run build/sweep/sweep_sg13g2.toml --only drc,lvs
 
 clean:
 	rm -rf build

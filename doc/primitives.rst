@@ -72,6 +72,14 @@ The windows at AR = 4 hold no shape for several templates, because the ring
 and the connector lines add a fixed margin that keeps a folded block from
 growing wide enough.
 
+Every arrangement of these sizings, and of a PMOS of 8/0.5 um, an NMOS of
+8/0.5 um with gates contacted on both sides, an interdigitated PMOS pair and
+an n+ ring around 6 x 3 um, is drawn by ``python -m geomat.layout.sweep`` and
+judged by the DRC and LVS of ``signoff`` in ``make sweep``, which CI runs.
+These are 110 cells on SKY130 and 154 on SG13G2, and all passed in the run
+of the landing that added the sweep. The count differs between the kits
+because SKY130 allows no finger narrower than 0.42 um.
+
 3. Signed-off cells
 -------------------
 

@@ -54,7 +54,7 @@ def test_mos_with_given_fingers_folds_into_row_counts(kit):
 
 
 def test_mos_fingers_stay_contactable_and_on_grid(kit):
-    smallest = kit.rule("contact_size") + 2 * kit.rule("diff_contact_enclosure_end")
+    smallest = max(kit.devices["nmos"].min_width.value, kit.rule("contact_size") + 2 * kit.rule("diff_contact_enclosure_end"))
     for fingers, rows in arrangements(kit, Mos("nmos", 8.0, 0.5)):
         finger = 8.0 / fingers
         assert finger >= smallest - 1e-9
@@ -119,3 +119,12 @@ def test_shape_function_has_one_shape_per_arrangement(kit):
     found = shapes(kit, sizing, "mos")
     assert [shape.arrangement for shape in found] == arrangements(kit, sizing)
     assert found[0].width > found[-1].width and found[0].height < found[-1].height
+
+
+def test_given_fingers_below_the_device_minimum_are_refused(kit):
+    smallest = max(kit.devices["nmos"].min_width.value,
+                   kit.rule("contact_size") + 2 * kit.rule("diff_contact_enclosure_end"))
+    fingers = int(2.0 // smallest) + 1
+    with pytest.raises(ShapeError, match="fingers"):
+        arrangements(kit, Mos("nmos", 2.0, 0.5, fingers))
+    assert arrangements(kit, Mos("nmos", 2.0, 0.5, 4))

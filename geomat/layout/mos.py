@@ -132,7 +132,9 @@ def draw_row(drawing, sizes, row, x0, y0, ties):
     pitch2 = sizes.track + rule("metal2_space")
     below, above = _tracks(row, True), _tracks(row, False)
     under = sizes.gate_y - sizes.width + sizes.poly_pad[1] / 2 if row.both else rule("poly_endcap")
-    base = y0 + (0 if row.dummy else len(below) * pitch2) + under
+    # via pads on the first metal may reach past the lowest track
+    margin = 0 if row.dummy else max(0.0, rule("via1_size") / 2 + rule("metal1_via1_enclosure_end") - sizes.track / 2)
+    base = y0 + margin + (0 if row.dummy else len(below) * pitch2) + under
     levels = (base + sizes.gate_y, base + sizes.width - sizes.gate_y) if row.both else (base + sizes.gate_y,)
     length = sizes.diffusion_length(fingers)
 
@@ -166,7 +168,7 @@ def draw_row(drawing, sizes, row, x0, y0, ties):
         return [], {}
 
     # tracks on the second metal, stubs on the first
-    y_below = {net: y0 + (len(below) - 1 - order) * pitch2 + sizes.track / 2 for order, net in enumerate(below)}
+    y_below = {net: y0 + margin + (len(below) - 1 - order) * pitch2 + sizes.track / 2 for order, net in enumerate(below)}
     y_above = {net: base + sizes.gate_y + sizes.poly_pad[1] / 2 + rule("metal2_space") + order * pitch2 + sizes.track / 2
                for order, net in enumerate(above)}
     via = rule("via1_size")
@@ -174,7 +176,10 @@ def draw_row(drawing, sizes, row, x0, y0, ties):
     vias = {}
     for position, (x, net) in enumerate(zip(columns, row.diffusions)):
         if _outer_dummy(row, position):
-            ties.append((x, base + sizes.strip[0], base + sizes.strip[1], position == 0))
+            # one plate with the dummy gate's tie above, so that no long notch opens between them
+            gate_top = base + sizes.gate_y + contact / 2 + sizes.local_end
+            ties.append((x + (sizes.local / 2 if position == 0 else -sizes.local / 2), base + sizes.strip[0], gate_top,
+                         position == 0))
             continue
         y = y_below[net]
         bottom_contact = base + sizes.width / 2 - sizes.span / 2 + contact / 2

@@ -138,11 +138,16 @@ class Guard:
 # finger arrangements
 # ------------------------------------------------------------------
 
-def _splits(kit, template, width, count, unit=1):
+def _splits(kit, template, width, count, unit=1, kind="nmos"):
     """Finger counts that realise width, as multiples of unit fingers."""
+    smallest = max(kit.devices[kind].min_width.value,
+                   kit.rule("contact_size") + 2 * kit.rule("diff_contact_enclosure_end"))
     if count is not None:
+        finger = width / count
+        if finger < smallest - 1e-9 or abs(round(finger / kit.grid) * kit.grid - finger) > 1e-9:
+            raise ShapeError(f"{template}: {count} fingers of {width} um are {finger:g} um each, below {smallest:g} um "
+                             f"({kit.devices[kind].min_width.rule}) or off the {kit.grid} um grid")
         return [count]
-    smallest = kit.rule("contact_size") + 2 * kit.rule("diff_contact_enclosure_end")
     found = []
     for fingers in range(unit, 65, unit):
         finger = width / fingers
@@ -162,20 +167,20 @@ def _divisors(number):
 def arrangements(kit, sizing):
     """Every (fingers, rows) or pattern that realises the sizing."""
     if isinstance(sizing, Mos):
-        return [(fingers, rows) for fingers in _splits(kit, "mos", sizing.width, sizing.fingers)
+        return [(fingers, rows) for fingers in _splits(kit, "mos", sizing.width, sizing.fingers, 1, sizing.kind)
                 for rows in _divisors(fingers)]
     if isinstance(sizing, Mirror):
-        return [(fingers, rows) for fingers in _splits(kit, "mirror", sizing.width, sizing.fingers, 2)
+        return [(fingers, rows) for fingers in _splits(kit, "mirror", sizing.width, sizing.fingers, 2, sizing.kind)
                 for rows in _divisors(fingers // 2 * (1 + sizing.ratio))]
     if isinstance(sizing, Pair):
         unit = 4 if sizing.style == "centroid" else 2
-        return [(fingers, rows) for fingers in _splits(kit, "pair", sizing.width, sizing.fingers, unit)
+        return [(fingers, rows) for fingers in _splits(kit, "pair", sizing.width, sizing.fingers, unit, sizing.kind)
                 for rows in _divisors(fingers)]
     if isinstance(sizing, Array):
         turned = tuple("".join(column) for column in zip(*sizing.pattern))
         patterns = [sizing.pattern] + ([turned] if turned != sizing.pattern else [])
         return [(pattern, fingers // 2) for pattern in patterns
-                for fingers in _splits(kit, "array", sizing.width, None, 2)]
+                for fingers in _splits(kit, "array", sizing.width, None, 2, sizing.kind)]
     if isinstance(sizing, Guard):
         return [()]
     raise ShapeError(f"no template takes a sizing of {type(sizing).__name__}")

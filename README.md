@@ -19,7 +19,10 @@ The project needs the sign-off command `signoff`, which is installed on the buil
 
 ```sh
 make signoff
+make sweep
 ```
+
+`make sweep` draws every finger arrangement that the shape functions of the primitives offer for their studied sizings, and runs only the DRC and LVS of `signoff` on them. Its verdict is SIGNOFF PARTIAL by design, and any failure stops it.
 
 ## 3. Packages
 
