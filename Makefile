@@ -30,6 +30,7 @@ views: $(KITS)
 
 $(KITS): $(INSTALLED)
 	$(PYTHON) -m geomat $@
+	$(PYTHON) -m geomat.compiler.lefcheck $@
 
 # ------------------------------------------------------------------
 # checks

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` creates a Python virtual environment in `build/venv`, installs the packages of section 3 into it, and writes the views of each kit under `build/<kit>/`. `make test` runs the pytest cases under `tests/`.
+`make` creates a Python virtual environment in `build/venv`, installs the packages of section 3 into it, and writes the views of each kit under `build/<kit>/`. It then reads every LEF back against the labels of its GDS and stops on any disagreement. `make test` runs the pytest cases under `tests/`.
 
 ## 2. Sign-off
 
