@@ -31,6 +31,7 @@ views: $(KITS)
 $(KITS): $(INSTALLED)
 	$(PYTHON) -m geomat $@
 	$(PYTHON) -m geomat.compiler.lefcheck $@
+	$(PYTHON) rules/latchup.py $@ build/$@/gc_core_*.gds build/$@/prim_*.gds
 
 # ------------------------------------------------------------------
 # checks

@@ -39,7 +39,7 @@ RULE_KEYS = (
     "nwell_ntap_enclosure", "nwell_ptap_space",
     "implant_width", "implant_space", "implant_diff_enclosure", "implant_ndiff_space", "implant_area",
     "implant_tap_space",
-    "pimplant_pgate_enclosure", "pimplant_ngate_space",
+    "pimplant_pgate_enclosure", "pimplant_ngate_space", "latchup_ndiff_ptap", "latchup_pdiff_ntap",
 )
 CUT1_RULE_KEYS = ("cut1_size", "cut1_space", "local_cut1_enclosure", "local_cut1_enclosure_end",
                   "metal1_cut1_enclosure", "metal1_cut1_enclosure_end")

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` creates a Python virtual environment in `build/venv`, installs the packages of section 3 into it, and writes the views of each kit under `build/<kit>/`. It then reads every LEF back against the labels of its GDS and stops on any disagreement. `make test` runs the pytest cases under `tests/`.
+`make` creates a Python virtual environment in `build/venv`, installs the packages of section 3 into it, and writes the views of each kit under `build/<kit>/`. It then reads every LEF back against the labels of its GDS, and measures the tie distance of every diffusion in the arrays and primitives with the project's own latch-up script, and stops on any fault. `make test` runs the pytest cases under `tests/`.
 
 ## 2. Sign-off
 
@@ -49,7 +49,8 @@ The following table gives the layout of the repository.
 | `geomat/layout/`   | drawing helpers, the primitives and their shape functions |
 | `geomat/cells/`    | bitcell and tie cell generators |
 | `geomat/compiler/` | netlister, tiler and LEF writer |
-| `benches/`         | ngspice decks |
+| `benches/`         | ngspice decks and their scripts |
+| `rules/`           | the project's own KLayout rule scripts |
 | `signoff/`         | sign-off configurations, locked limits and the pending list |
 | `tests/`           | pytest cases, own inputs in `tests/cases/` and fault patches in `tests/faults/` |
 | `doc/`             | design review table and short reports |
