@@ -121,3 +121,19 @@ def test_binding_edge_sets_width(kit, kit_copy):
     wide = poly_space_copy(kit, kit_copy, 2.2)
     wide_shape, _ = bitcell.plan(wide, bitcell.Sizes.starting(wide))
     assert wide_shape.width - narrow_shape.width == pytest.approx(0.1)
+
+
+def test_wide_metal2_space_binds_x_instead(kit, kit_copy):
+    # the other order: a column-metal space above every other edge takes the x pitch
+    rule = kit.rule_name("metal2_space")
+    line = f'metal2_space = {{ value = 2.000, rule = "{rule}" }}'
+    wide = kits.load(kit.name, kit_copy(kit.name, "rules", "metal2_space", line))
+    shape, _ = bitcell.plan(wide, bitcell.Sizes.starting(wide))
+    assert shape.binding_x == f"metal2 ({rule})"
+    assert shape.binding_x != bitcell.plan(kit, bitcell.Sizes.starting(kit))[0].binding_x
+
+
+def test_starting_cells_bind_on_diffusion_and_poly(kit):
+    shape, _ = bitcell.plan(kit, bitcell.Sizes.starting(kit))
+    assert shape.binding_x == f"diffusion ({kit.rule_name('diff_space')})"
+    assert shape.binding_y == f"poly ({kit.rule_name('poly_space')})"

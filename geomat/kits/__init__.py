@@ -4,7 +4,6 @@
 
 import dataclasses
 import math
-import os
 import tomllib
 from pathlib import Path
 
@@ -100,9 +99,6 @@ class Kit:
         """Round up to the manufacturing grid."""
         steps = value / self.grid
         return math.ceil(round(steps, 6)) * self.grid
-
-    def model_path(self):
-        return os.path.expandvars(self.model_library)
 
 
 # ------------------------------------------------------------------

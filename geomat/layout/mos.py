@@ -31,14 +31,6 @@ class Row:
         return all(gate is DUMMY for gate in self.gates)
 
 
-@dataclasses.dataclass(frozen=True)
-class Block:
-    """What a finger block occupies, in um from its lower left corner."""
-    width: float
-    height: float
-    devices: list
-
-
 # ------------------------------------------------------------------
 # dimensions
 # ------------------------------------------------------------------
