@@ -68,6 +68,12 @@ array is (pattern, finger pairs per unit).
 
 .. include:: primitive_shapes.rst
 
+The width and height of a shape are those of the drawn cell's bounding box,
+which ``signoff`` also reports as the cell's area. For prim_mos_n_nf4 the shape
+function gives 26.80 um2 on SKY130 and 32.62 um2 on SG13G2, and the sign-off
+run reports 26.801 and 32.615 um2. The area loss is checked against a hand
+count on a drawn case in the unit tests.
+
 The windows at AR = 4 hold no shape for several templates, because the ring
 and the connector lines add a fixed margin that keeps a folded block from
 growing wide enough.

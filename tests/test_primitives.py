@@ -128,3 +128,15 @@ def test_given_fingers_below_the_device_minimum_are_refused(kit):
     with pytest.raises(ShapeError, match="fingers"):
         arrangements(kit, Mos("nmos", 2.0, 0.5, fingers))
     assert arrangements(kit, Mos("nmos", 2.0, 0.5, 4))
+
+
+def test_area_loss_against_a_hand_count(kit):
+    # two 1 x 1 um squares on different layers, half overlapping, inside a 3 x 1 um box
+    from geomat.layout.draw import Drawing
+    cell = Drawing(kit, "count")
+    cell.rect("diff", 0.0, 0.0, 1.0, 1.0)
+    cell.rect("metal2", 0.5, 0.0, 1.5, 1.0)
+    cell.rect("nwell", 0.0, 0.0, 3.0, 1.0)
+    width, height, loss = measure(cell)
+    assert (width, height) == pytest.approx((3.0, 1.0))
+    assert loss == pytest.approx(3.0 - 1.5)
