@@ -26,16 +26,16 @@ make sweep
 
 ## 3. Packages
 
-The following table lists the packages that the project uses. All are installed by `make` from PyPI, and none is substituted.
+The following table lists the packages of the project, all from PyPI, with none substituted. `make` installs those that the code imports today. scipy and jinja2 are declared as the extras `sizing` and `benches` in `pyproject.toml`, and are installed once the sizing loop and the bench templates that import them exist.
 
-| Package | Use |
-|---------|-----|
-| klayout | drawing of cells and arrays (klayout.db) |
-| gdstk   | reading GDS labels back for the LEF writer |
-| numpy   | numerical work of the sizing and yield estimators |
-| scipy   | refinement in the sizing loop |
-| jinja2  | bench templates |
-| pytest  | unit tests |
+| Package | Use | Installed by `make` |
+|---------|-----|---------------------|
+| klayout | drawing of cells and arrays (klayout.db), the latch-up script | yes |
+| gdstk   | reading GDS labels for the LEF writer and its read-back | yes |
+| numpy   | numerical work of the sizing and yield estimators, and a dependency of gdstk | yes |
+| scipy   | refinement in the sizing loop | not yet |
+| jinja2  | bench templates | not yet |
+| pytest  | unit tests | yes |
 
 The build machine also provides ngspice, Magic, Netgen and KLayout with the kits under `$PDK_ROOT`, which `signoff` runs.
 
