@@ -28,8 +28,10 @@ def _number(template, name, value):
     return float(value)
 
 
-def _count(template, name, value, even=False):
+def _count(template, name, value, even=False, required=False):
     if value is None:
+        if required:
+            raise ShapeError(f"{template}: {name} is missing")
         return None
     if isinstance(value, bool) or not isinstance(value, int) or value < 1:
         raise ShapeError(f"{template}: {name} {value!r} is not a whole number of one or more")
@@ -44,6 +46,13 @@ def _kind(template, value, kinds=KINDS):
     return value
 
 
+def _device(template, sizing):
+    """The kind, width and length that every device template takes."""
+    _kind(template, sizing.kind)
+    _number(template, "width", sizing.width)
+    _number(template, "length", sizing.length)
+
+
 @dataclasses.dataclass(frozen=True)
 class Mos:
     kind: str
@@ -53,9 +62,7 @@ class Mos:
     both: bool = False
 
     def __post_init__(self):
-        _kind("mos", self.kind)
-        _number("mos", "width", self.width)
-        _number("mos", "length", self.length)
+        _device("mos", self)
         _count("mos", "fingers", self.fingers)
         if not isinstance(self.both, bool):
             raise ShapeError(f"mos: both {self.both!r} is not true or false")
@@ -70,13 +77,9 @@ class Mirror:
     fingers: int = None
 
     def __post_init__(self):
-        _kind("mirror", self.kind)
-        _number("mirror", "width", self.width)
-        _number("mirror", "length", self.length)
-        _count("mirror", "ratio", self.ratio)
+        _device("mirror", self)
+        _count("mirror", "ratio", self.ratio, required=True)
         _count("mirror", "fingers", self.fingers, even=True)
-        if self.ratio is None:
-            raise ShapeError("mirror: ratio is missing")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -88,9 +91,7 @@ class Pair:
     style: str = "centroid"
 
     def __post_init__(self):
-        _kind("pair", self.kind)
-        _number("pair", "width", self.width)
-        _number("pair", "length", self.length)
+        _device("pair", self)
         _count("pair", "fingers", self.fingers, even=True)
         if self.style not in STYLES:
             raise ShapeError(f"pair: style {self.style!r} is none of {', '.join(STYLES)}")
@@ -106,9 +107,7 @@ class Array:
     pattern: tuple
 
     def __post_init__(self):
-        _kind("array", self.kind)
-        _number("array", "width", self.width)
-        _number("array", "length", self.length)
+        _device("array", self)
         rows = self.pattern
         if not isinstance(rows, tuple) or not rows or not all(isinstance(row, str) and row for row in rows):
             raise ShapeError(f"array: pattern {rows!r} is not a tuple of rows of device letters")
