@@ -10,11 +10,13 @@ vvss   vss  0  0
 
 *-------------------------------------------------------------------
 * stimulus; ideal 100 ps edges, WBL settled 2 ns before WWL falls
+* to wwl_low, which a row driver with underdrive takes below 0 V
 *-------------------------------------------------------------------
-vwwl_kick  wwl_kick  0  pwl(0 0 3n 0 3.1n {vdd} 6n {vdd} 6.1n 0)
+.param wwl_low = 0
+vwwl_kick  wwl_kick  0  pwl(0 0 3n 0 3.1n {vdd} 6n {vdd} 6.1n {wwl_low})
 vwbl_kick  wbl_kick  0  pwl(0 {vdd} 4n {vdd} 4.1n 0)
-vwwl_full  wwl_full  0  pwl(0 {vdd} 6n {vdd} 6.1n 0)
-vwwl_aged  wwl_aged  0  pwl(0 0 3n 0 3.1n {vdd} 10.006u {vdd} 10.0061u 0)
+vwwl_full  wwl_full  0  pwl(0 {vdd} 6n {vdd} 6.1n {wwl_low})
+vwwl_aged  wwl_aged  0  pwl(0 0 3n 0 3.1n {vdd} 10.006u {vdd} 10.0061u {wwl_low})
 vwbl_aged  wbl_aged  0  pwl(0 {vdd} 4n {vdd} 4.1n 0)
 .ic v(xfull.sn)={vdd}
 

@@ -223,7 +223,8 @@ a part or bench not built yet, and case 4 was shown on the bitcell alone.
        2.03 ns on SG13G2 (First numbers of the gc2t bitcell, section 5). The
        project's row write_zero_worst_ns (max 2 ns) in both sign-off
        configurations keeps the case, open until gc_rowdrv brings the
-       underdrive. It is also a rule of the write bench, which will cover
+       underdrive. With ideal edges, 0.2 V of underdrive on SKY130 and 0.1 V
+       on SG13G2 meets it at every corner (section 6 of the same report). It is also a rule of the write bench, which will cover
        write_settle_ns.
    * - 5
      - The write bench loads the row driver with one cell, while in

@@ -352,3 +352,59 @@ Until then the project's own row write_zero_worst_ns (max 2 ns) in both
 sign-off configurations runs this bench at every corner, with
 ``benches/worst.py`` taking the slowest of the three starts, and stays on the
 pending list.
+
+6. Underdrive of WWL
+--------------------
+
+The same bench takes the level to which WWL falls as the parameter
+``wwl_low``, which is 0 V in the project's row. The next table gives the
+slowest of the three starts for WWL pulled below ground, from
+``signoff sim signoff/geomat_<kit>.toml write_zero --at wwl_low=0,-0.1,-0.2,-0.3``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit, corner
+     - 0 V (ns)
+     - -0.1 V (ns)
+     - -0.2 V (ns)
+     - -0.3 V (ns)
+   * - SKY130 tt
+     - 2.30
+     - 1.95
+     - 1.64
+     - 1.39
+   * - SKY130 ss
+     - 2.48
+     - 2.10
+     - 1.77
+     - 1.49
+   * - SKY130 ff
+     - 2.30
+     - 1.95
+     - 1.64
+     - 1.39
+   * - SG13G2 tt
+     - 1.88
+     - 1.54
+     - 1.28
+     - 1.07
+   * - SG13G2 ss
+     - 2.03
+     - 1.64
+     - 1.35
+     - 1.13
+   * - SG13G2 ff
+     - 2.01
+     - 1.65
+     - 1.37
+     - 1.08
+
+With ideal edges, an underdrive of 0.2 V on SKY130 and 0.1 V on SG13G2 brings
+every start within 2 ns at every corner, with at least 0.23 ns of margin on
+SKY130 and 0.35 ns on SG13G2. The underdrive also lowers the settled 0, on
+SKY130 at tt from 0.62 V at 0 V to 0.45 V at -0.2 V. These levels set the
+depth that gc_rowdrv must reach with the full load of a row. They also put up
+to VDD plus the underdrive across the oxide of PW at the start of a write,
+2.0 V on SKY130 at -0.2 V, which the row driver's design must hold against
+the kit's oxide limit. That limit was not checked here.
