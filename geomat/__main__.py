@@ -49,10 +49,7 @@ def build(kit_name, folder):
 
     # one cell of each primitive
     for name, (sizing, arrangement) in primitives.INSTANCES.items():
-        drawing, fingers, width, length, ports = primitives.draw(kit, sizing, arrangement, name)
-        drawing.write(folder / f"{name}.gds")
-        text = netlist.primitive_netlist(kit, name, primitives.device_kind(sizing), ports, fingers, width, length)
-        (folder / f"{name}.spice").write_text(text)
+        primitives.write_views(kit, sizing, arrangement, name, folder)
 
     report = folder / "bitcell.txt"
     report.write_text(f"kit            {kit.name}\n"

@@ -57,6 +57,7 @@ class Sizes:
                          contact + 2 * rule("poly_contact_enclosure_end"))
         below = "cut1" if self.split else "contact"
         self.stub = pad(kit, "metal1", [below, "via1"], area=False)[0]
+        self.gate_pad = pad(kit, self.first, ["contact", "cut1"] if self.split else ["contact"], area=False)
         self.cover = rule(f"{below}_size") / 2 + (rule("metal1_cut1_enclosure_end") if self.split
                                                   else rule("local_contact_enclosure_end"))
         self.track = max(rule("metal2_width"), pad(kit, "metal2", ["via1", "via2"], area=False)[0])
@@ -80,6 +81,7 @@ class Sizes:
                        + rule("npc_contact_enclosure") + contact / 2)
         self.gate_y = snap(gate)
         self.strip = (width / 2 - self.span / 2 - self.local_end, strip_top)
+        self.lowest_contact = width / 2 - self.span / 2 + contact / 2
 
     def diffusion_length(self, fingers):
         return 2 * self.reach + fingers * self.length + (fingers - 1) * (self.pitch - self.length)
@@ -150,7 +152,7 @@ def draw_row(drawing, sizes, row, x0, y0, ties):
                + [x0 + sizes.gate_x(fingers - 1) + sizes.length + sizes.edge + contact / 2])
     for x in columns:
         for step in range(sizes.count):
-            y = base + sizes.width / 2 - sizes.span / 2 + contact / 2 + step * (contact + rule("contact_space"))
+            y = base + sizes.lowest_contact + step * (contact + rule("contact_space"))
             drawing.centred("contact", x, y, contact, contact)
         drawing.rect(first, x - sizes.local / 2, base + sizes.strip[0], x + sizes.local / 2, base + sizes.strip[1])
 
@@ -174,7 +176,7 @@ def draw_row(drawing, sizes, row, x0, y0, ties):
                          position == 0))
             continue
         y = y_below[net]
-        bottom_contact = base + sizes.width / 2 - sizes.span / 2 + contact / 2
+        bottom_contact = base + sizes.lowest_contact
         if sizes.split:
             stack(drawing, x, bottom_contact, first, "metal1", skip=(first, "metal1"))
         drawing.rect("metal1", x - sizes.stub / 2, y - via_end, x + sizes.stub / 2, bottom_contact + sizes.cover)
@@ -183,7 +185,7 @@ def draw_row(drawing, sizes, row, x0, y0, ties):
     for index, net in enumerate(row.gates):
         x = x0 + sizes.gate_x(index) + sizes.length / 2
         y_gate = base + sizes.gate_y
-        gate_pad = pad(kit, first, ["contact", "cut1"] if sizes.split else ["contact"], area=False)
+        gate_pad = sizes.gate_pad
         if net is DUMMY:
             ties.append((x, y_gate - gate_pad[1] / 2, y_gate + gate_pad[1] / 2, index == 0))
             drawing.centred(first, x, y_gate, *gate_pad)
@@ -250,16 +252,12 @@ def draw_ring(drawing, kind, left, bottom, right, top, net):
 
     # implant of the tie
     grow = rule("implant_diff_enclosure")
-    if kind == "p":
-        drawing.rect("pimplant", outer[0] - grow, outer[1] - grow, outer[2] + grow, bottom + grow)
-        drawing.rect("pimplant", outer[0] - grow, top - grow, outer[2] + grow, outer[3] + grow)
-        drawing.rect("pimplant", outer[0] - grow, bottom, left + grow, top)
-        drawing.rect("pimplant", right - grow, bottom, outer[2] + grow, top)
-    elif kit.has("nimplant"):
-        drawing.rect("nimplant", outer[0] - grow, outer[1] - grow, outer[2] + grow, bottom + grow)
-        drawing.rect("nimplant", outer[0] - grow, top - grow, outer[2] + grow, outer[3] + grow)
-        drawing.rect("nimplant", outer[0] - grow, bottom, left + grow, top)
-        drawing.rect("nimplant", right - grow, bottom, outer[2] + grow, top)
+    implant = "pimplant" if kind == "p" else ("nimplant" if kit.has("nimplant") else None)
+    if implant:
+        drawing.rect(implant, outer[0] - grow, outer[1] - grow, outer[2] + grow, bottom + grow)
+        drawing.rect(implant, outer[0] - grow, top - grow, outer[2] + grow, outer[3] + grow)
+        drawing.rect(implant, outer[0] - grow, bottom, left + grow, top)
+        drawing.rect(implant, right - grow, bottom, outer[2] + grow, top)
     drawing.label("metal1", net, outer[0] + band / 2, (outer[1] + outer[3]) / 2)
     return outer
 

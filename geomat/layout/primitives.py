@@ -276,6 +276,16 @@ def draw(kit, sizing, arrangement, name, layout=None):
     return drawing, fingers, finger, length, ports
 
 
+def write_views(kit, sizing, arrangement, name, folder):
+    """GDS and schematic SPICE of one arrangement, into folder."""
+    from ..compiler import netlist
+
+    drawing, fingers, width, length, ports = draw(kit, sizing, arrangement, name)
+    drawing.write(folder / f"{name}.gds")
+    text = netlist.primitive_netlist(kit, name, device_kind(sizing), ports, fingers, width, length)
+    (folder / f"{name}.spice").write_text(text)
+
+
 def measure(drawing):
     """(width, height, area loss) of a drawn cell, in um and um2."""
     dbu = drawing.layout.dbu

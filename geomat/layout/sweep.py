@@ -6,8 +6,7 @@ import sys
 from pathlib import Path
 
 from .. import kits
-from ..compiler import netlist
-from .primitives import Guard, Mos, Pair, arrangements, device_kind, draw
+from .primitives import Guard, Mos, Pair, arrangements, write_views
 from .report import STUDY
 
 EXTRA = (
@@ -44,10 +43,7 @@ def write(kit_name, root):
     for template, sizing in STUDY + EXTRA:
         for arrangement in arrangements(kit, sizing):
             name = f"sweep_{template}_{len(cells)}"
-            drawing, fingers, width, length, ports = draw(kit, sizing, arrangement, name)
-            drawing.write(folder / f"{name}.gds")
-            text = netlist.primitive_netlist(kit, name, device_kind(sizing), ports, fingers, width, length)
-            (folder / f"{name}.spice").write_text(text)
+            write_views(kit, sizing, arrangement, name, folder)
             cells.append(name)
     corners = "".join(CORNER.format(name=name, vdd=kit.supply) for name in ("tt", "ss", "ff"))
     config = root / f"sweep_{kit_name}.toml"
