@@ -20,6 +20,8 @@ LAYER_KEYS = ("nwell", "diff", "tap", "poly", "contact", "pimplant", "local",
 LABEL_KEYS = ("local", "metal1", "metal2", "metal3")
 LEF_KEYS = LABEL_KEYS
 STACK_KEYS = ("conductors", "cuts", "row", "column", "supply")
+IMPLANT_KEYS = ("ndiff", "pdiff", "ntap", "ptap")
+NETLIST_KEYS = ("unit", "width", "length", "extra")
 RULE_KEYS = (
     "diff_width", "diff_space", "diff_extension", "tap_contact_enclosure_end",
     "poly_width", "poly_space", "poly_endcap", "poly_diff_space", "poly_tap_space",
@@ -43,7 +45,8 @@ RULE_KEYS = (
 CUT1_RULE_KEYS = ("cut1_size", "cut1_space", "local_cut1_enclosure", "local_cut1_enclosure_end",
                   "metal1_cut1_enclosure", "metal1_cut1_enclosure_end")
 NPC_RULE_KEYS = ("npc_contact_enclosure", "npc_diff_contact_space", "npc_width", "npc_space")
-DEVICE_KEYS = ("name", "model", "min_width", "min_length")
+DEVICE_KEYS = ("name", "model", "min_width", "min_length", "range")
+RANGE_KEYS = ("gate_source", "drain_source", "junction_forward", "junction_reverse")
 BITCELL_KEYS = ("write_width", "write_length", "read_width", "read_length")
 CORNERS = ("tt", "ss", "ff")
 
@@ -59,11 +62,21 @@ class Rule:
 
 
 @dataclasses.dataclass(frozen=True)
+class Bound:
+    """One bound of a device's operating range, in V; value is None where no document gives one."""
+    value: float
+    source: str
+    missing: str = None
+
+
+@dataclasses.dataclass(frozen=True)
 class Device:
+    kind: str
     name: str
     model: str
     min_width: Rule
     min_length: Rule
+    range: dict
 
 
 @dataclasses.dataclass(frozen=True)
@@ -77,6 +90,8 @@ class Kit:
     labels: dict
     lef_names: dict
     stack: dict
+    implants: dict
+    netlist: dict
     rules: dict
     devices: dict
     bitcell: dict
@@ -94,6 +109,32 @@ class Kit:
 
     def has(self, layer):
         return layer in self.layers
+
+    @property
+    def first(self):
+        """The lowest conductor, the local layer where the kit has one."""
+        return self.stack["conductors"][0]
+
+    @property
+    def local(self):
+        """Whether a local conductor lies under the first metal."""
+        return self.first != "metal1"
+
+    def cut_below(self, conductor):
+        return self.stack["cuts"][self.stack["conductors"].index(conductor)]
+
+    def implant(self, role):
+        """The implant layer of ndiff, pdiff, ntap or ptap, or None where the kit draws none."""
+        return self.implants[role] or None
+
+    def smallest_finger(self, kind):
+        """The narrowest finger with a contact, in um."""
+        return max(self.devices[kind].min_width.value,
+                   self.snap(self.rule("contact_size") + 2 * self.rule("diff_contact_enclosure_end")))
+
+    def device_of(self, model):
+        """The device whose model the netlists call, or None."""
+        return next((device for device in self.devices.values() if device.model == model), None)
 
     def snap(self, value):
         """Round up to the manufacturing grid."""
@@ -147,6 +188,19 @@ def _string(value, key, where):
     return value
 
 
+def _bound(value, key, where):
+    if not isinstance(value, dict) or "source" not in value or set(value) not in ({"value", "source"}, {"missing", "source"}):
+        raise KitError(f"{where}: key '{key}' holds {value!r}, not {{ value = ..., source = \"...\" }} "
+                       f"or {{ missing = \"...\", source = \"...\" }}")
+    source = _string(value["source"], key, where)
+    if "missing" in value:
+        return Bound(None, source, _string(value["missing"], key, where))
+    number = _positive(value["value"], key, where)
+    if number == 0:
+        raise KitError(f"{where}: key '{key}' holds a range of 0 V")
+    return Bound(number, source)
+
+
 def _require(table, keys, where):
     for key in keys:
         if key not in table:
@@ -184,6 +238,10 @@ def load(name, path=None):
     _require(lef, LEF_KEYS, f"{where} [lef]")
     stack = _table(data, "stack", where)
     _require(stack, STACK_KEYS, f"{where} [stack]")
+    implants = _table(data, "implants", where)
+    _require(implants, IMPLANT_KEYS, f"{where} [implants]")
+    netlist = _table(data, "netlist", where)
+    _require(netlist, NETLIST_KEYS, f"{where} [netlist]")
     rules = _table(data, "rules", where)
     needed = (RULE_KEYS + (CUT1_RULE_KEYS if "cut1" in layers else ()) + (NPC_RULE_KEYS if "npc" in layers else ()))
     _require(rules, needed, f"{where} [rules]")
@@ -199,10 +257,17 @@ def load(name, path=None):
     for kind in ("nmos", "pmos"):
         device = _table(devices, kind, f"{where} [devices]")
         _require(device, DEVICE_KEYS, f"{where} [devices.{kind}]")
-        parsed_devices[kind] = Device(_string(device["name"], "name", f"{where} [devices.{kind}]"),
-                                      _string(device["model"], "model", f"{where} [devices.{kind}]"),
-                                      _rule(device["min_width"], "min_width", f"{where} [devices.{kind}]"),
-                                      _rule(device["min_length"], "min_length", f"{where} [devices.{kind}]"))
+        table = f"{where} [devices.{kind}]"
+        limits = _table(device, "range", table)
+        _require(limits, RANGE_KEYS, f"{where} [devices.{kind}.range]")
+        parsed_devices[kind] = Device(kind, _string(device["name"], "name", table),
+                                      _string(device["model"], "model", table),
+                                      _rule(device["min_width"], "min_width", table),
+                                      _rule(device["min_length"], "min_length", table),
+                                      {key: _bound(limits[key], key, f"{where} [devices.{kind}.range]")
+                                       for key in RANGE_KEYS})
+        if all(bound.value is None for bound in parsed_devices[kind].range.values()):
+            raise KitError(f"{where} [devices.{kind}.range]: no bound has a value")
 
     for key in ("conductors", "cuts"):
         if not isinstance(stack[key], list) or not all(one in layers for one in stack[key]):
@@ -212,6 +277,12 @@ def load(name, path=None):
     for key in ("row", "column", "supply"):
         if stack[key] not in stack["conductors"]:
             raise KitError(f"{where} [stack]: key '{key}' holds {stack[key]!r}, not a conductor of the stack")
+    for key in IMPLANT_KEYS:
+        if not isinstance(implants[key], str) or (implants[key] and implants[key] not in layers):
+            raise KitError(f"{where} [implants]: key '{key}' holds {implants[key]!r}, not a drawn layer or \"\"")
+    for key in NETLIST_KEYS:
+        if not isinstance(netlist[key], str) or (key in ("width", "length") and not netlist[key]):
+            raise KitError(f"{where} [netlist]: key '{key}' holds {netlist[key]!r}, not a word")
 
     kit = Kit(
         name=_string(head["name"], "name", f"{where} [kit]"),
@@ -223,6 +294,8 @@ def load(name, path=None):
         labels={key: _pair(value, key, f"{where} [labels]") for key, value in labels.items()},
         lef_names={key: _string(value, key, f"{where} [lef]") for key, value in lef.items()},
         stack=dict(stack),
+        implants=dict(implants),
+        netlist=dict(netlist),
         rules={key: _rule(value, key, f"{where} [rules]") for key, value in rules.items()},
         devices=parsed_devices,
         bitcell={key: _positive(bitcell[key], key, f"{where} [bitcell]") for key in BITCELL_KEYS},
