@@ -25,22 +25,24 @@ def disc(radius):
 
 def regions(kit, layout, cell):
     def layer(role):
-        if not kit.has(role):
+        if not role or not kit.has(role):
             return db.Region()
         index = layout.find_layer(*kit.layers[role])
         return db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
 
     nwell, contact = layer("nwell"), layer("contact")
-    pimplant = layer("pimplant")
-    if kit.has("nimplant"):
+    pimplant = layer(kit.implant("pdiff"))
+    if kit.layers["tap"] != kit.layers["diff"]:
         # diffusion and tap are separate layers, each typed by its implant
-        diffusion, tap, nimplant = layer("diff"), layer("tap"), layer("nimplant")
-        ndiff, pdiff = (diffusion & nimplant) - nwell, diffusion & pimplant & nwell
-        ptap, ntap = (tap & pimplant) - nwell, tap & nimplant & nwell
+        diffusion, tap = layer("diff"), layer("tap")
+        ndiff, pdiff = (diffusion & layer(kit.implant("ndiff"))) - nwell, diffusion & pimplant & nwell
+        ptap, ntap = (tap & layer(kit.implant("ptap"))) - nwell, tap & layer(kit.implant("ntap")) & nwell
         return ndiff, pdiff, contact & ptap, contact & ntap
+
+    # one active layer, n type wherever the p implant is absent
     active = layer("diff")
     ndiff, pdiff = active - pimplant - nwell, (active & pimplant) & nwell
-    ptap = ((active & pimplant) - nwell).interacting(contact)
+    ptap = ((active & layer(kit.implant("ptap"))) - nwell).interacting(contact)
     ntap = ((active - pimplant) & nwell).interacting(contact)
     return ndiff, pdiff, ptap, ntap
 

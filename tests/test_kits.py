@@ -46,6 +46,10 @@ MISSING = [
     ("sg13g2", "rules",   "contact_gate_space"),
     ("sg13g2", "layers",  "boundary"),
     ("sky130", "bitcell", "write_length"),
+    ("sky130", "implants", "ntap"),
+    ("sg13g2", "netlist", "unit"),
+    ("sky130", "devices.pmos.range", "junction_forward"),
+    ("sg13g2", "devices.nmos.range", "gate_source"),
 ]
 
 
@@ -71,6 +75,12 @@ GARBLED = [
     ("sg13g2", "devices.pmos", "min_length",   'min_length = { value = "0.130", rule = "Gat.a2" }'),
     ("sky130", "bitcell",      "read_width",   'read_width = "0.42"'),
     ("sg13g2", "stack",        "row",          'row = "metal7"'),
+    ("sky130", "implants",     "ptap",         'ptap = "pwell"'),
+    ("sg13g2", "netlist",      "width",        'width = ""'),
+    ("sky130", "devices.pmos.range", "drain_source", 'drain_source = { value = 1.95 }'),
+    ("sky130", "devices.nmos.range", "gate_source",  'gate_source = { value = "1.95", source = "x" }'),
+    ("sg13g2", "devices.nmos.range", "gate_source",  'gate_source = { value = 0.0, source = "x" }'),
+    ("sg13g2", "devices.pmos.range", "drain_source", 'drain_source = { value = 1.2, missing = "x", source = "x" }'),
 ]
 
 
@@ -103,3 +113,36 @@ def test_every_rule_is_named(kit):
     for device in kit.devices.values():
         assert device.min_width.rule.strip()
         assert device.min_length.rule.strip()
+
+
+def test_every_device_range_names_its_source(kit):
+    for device in kit.devices.values():
+        assert set(device.range) == set(kits.RANGE_KEYS)
+        for bound in device.range.values():
+            assert bound.source.strip()
+            assert (bound.value is None) == bool(bound.missing)
+
+
+def test_range_with_no_value_at_all_is_refused(kit_copy):
+    lines = {key: f'{key} = {{ missing = "none", source = "SG13G2 Process Specification, section 2.1" }}'
+             for key in kits.RANGE_KEYS}
+    path = kit_copy("sg13g2", "devices.nmos.range", "gate_source", lines["gate_source"])
+    with pytest.raises(kits.KitError, match="no bound has a value"):
+        kits.load("sg13g2", path)
+
+
+ROLES = [
+    # kit      metal2 cut  ntap implant  smallest nmos finger (um)
+    ("sky130", "via1",     "nimplant",   0.42),
+    ("sg13g2", "via1",     None,         0.30),
+]
+
+
+@pytest.mark.parametrize("name, cut, ntap, finger", ROLES)
+def test_kit_facts_by_role(name, cut, ntap, finger):
+    kit = kits.load(name)
+    assert kit.cut_below("metal2") == cut
+    assert kit.implant("ntap") == ntap
+    assert kit.smallest_finger("nmos") == pytest.approx(finger)
+    assert kit.device_of(kit.devices["pmos"].model) is kit.devices["pmos"]
+    assert kit.device_of("nokit_pfet") is None

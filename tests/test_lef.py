@@ -6,9 +6,7 @@ import gdstk
 import pytest
 
 from geomat.cells import bitcell
-from geomat.compiler import lef, netlist
-
-DIRECTIONS = {port: "INOUT" for port in bitcell.PORTS}
+from geomat.compiler import lef, tiler
 
 
 def bitcell_copy(views, kit, tmp_path):
@@ -32,18 +30,19 @@ def outline(cell):
 # ------------------------------------------------------------------
 
 def test_bitcell_pins_are_the_six_ports(kit, views):
-    pins, _ = lef.read_pins(kit, views(kit.name) / "gc2t.gds", bitcell.NAME)
-    assert sorted(pins) == sorted(bitcell.PORTS)
+    pins, _ = lef.read_pins(kit, views(kit.name) / "gc2t.gds", bitcell.part(kit))
+    assert sorted(pins) == sorted(["WWL", "WBL", "RWL", "RBL", "VDD", "VSS"])
 
 
 def test_core_pins_are_its_ports(kit, views):
-    pins, _ = lef.read_pins(kit, views(kit.name) / "gc_core_8x8.gds", "gc_core_8x8")
-    assert sorted(pins) == sorted(netlist.core_ports(8, 8))
+    core = tiler.core(kit, 8, 8)
+    pins, _ = lef.read_pins(kit, views(kit.name) / "gc_core_8x8.gds", core)
+    assert sorted(pins) == sorted(core.terminals)
 
 
 def test_written_lef_names_every_pin(kit, views):
     text = (views(kit.name) / "gc2t.lef").read_text()
-    missing = [port for port in bitcell.PORTS if f"PIN {port}\n" not in text]
+    missing = [port for port in bitcell.part(kit).terminals if f"PIN {port}\n" not in text]
     assert not missing
 
 
@@ -63,7 +62,7 @@ def test_label_off_its_metal_is_refused(kit, views, tmp_path):
     library.write_gds(str(path))
 
     with pytest.raises(ValueError, match="label VDD"):
-        lef.read_pins(kit, path, bitcell.NAME)
+        lef.read_pins(kit, path, bitcell.part(kit))
 
 
 def test_missing_label_is_refused(kit, views, tmp_path):
@@ -72,7 +71,7 @@ def test_missing_label_is_refused(kit, views, tmp_path):
     library.write_gds(str(path))
 
     with pytest.raises(ValueError, match="port RBL"):
-        lef.write(kit, path, bitcell.NAME, 1.0, 1.0, DIRECTIONS, tmp_path / "gc2t.lef")
+        lef.write(kit, bitcell.part(kit), path, tmp_path / "gc2t.lef")
 
 
 def test_label_naming_no_port_is_refused(kit, views, tmp_path):
@@ -82,4 +81,4 @@ def test_label_naming_no_port_is_refused(kit, views, tmp_path):
     library.write_gds(str(path))
 
     with pytest.raises(ValueError, match="label SN"):
-        lef.write(kit, path, bitcell.NAME, 1.0, 1.0, DIRECTIONS, tmp_path / "gc2t.lef")
+        lef.write(kit, bitcell.part(kit), path, tmp_path / "gc2t.lef")

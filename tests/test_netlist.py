@@ -7,15 +7,18 @@ import re
 import pytest
 
 from geomat.cells import bitcell, tap
-from geomat.compiler import netlist
+from geomat.compiler import netlist, tiler
 
 NAME = "gc_core_8x8"
 
 
+def text_of(kit, part):
+    return netlist.document(kit, part.name, part.netlist)
+
+
 @pytest.fixture
 def core_lines(kit):
-    text = netlist.core_netlist(kit, bitcell.Sizes.starting(kit), NAME, 8, 8)
-    return text.splitlines()
+    return text_of(kit, tiler.core(kit, 8, 8)).splitlines()
 
 
 def subcircuit(lines, name):
@@ -43,15 +46,15 @@ def test_core_has_no_multiplier(core_lines):
     assert not [line for line in calls if re.search(r"\bm\s*=", line, re.IGNORECASE)]
 
 
-def test_core_port_order():
+def test_core_port_order(kit):
     ports = ([f"WWL{row}" for row in range(8)] + [f"WBL{column}" for column in range(8)]
              + [f"RWL{row}" for row in range(8)] + [f"RBL{column}" for column in range(8)] + ["VDD", "VSS"])
-    assert netlist.core_ports(8, 8) == ports
+    assert list(tiler.core(kit, 8, 8).terminals) == ports
 
 
-def test_core_subcircuit_lists_ports_in_order(core_lines):
+def test_core_subcircuit_lists_ports_in_order(kit, core_lines):
     header = subcircuit(core_lines, NAME)[0].split()
-    assert header[2:] == netlist.core_ports(8, 8)
+    assert header[2:] == list(tiler.core(kit, 8, 8).terminals)
 
 
 def test_core_calls_follow_bitcell_ports(core_lines):
@@ -65,15 +68,15 @@ def test_core_calls_follow_bitcell_ports(core_lines):
 # ------------------------------------------------------------------
 
 def test_bitcell_ports_and_devices(kit):
-    lines = netlist.bitcell_netlist(kit, bitcell.Sizes.starting(kit)).splitlines()
+    lines = text_of(kit, bitcell.part(kit)).splitlines()
     body = subcircuit(lines, bitcell.NAME)
-    assert body[0].split()[2:] == list(bitcell.PORTS)
+    assert body[0].split()[2:] == ["WWL", "WBL", "RWL", "RBL", "VDD", "VSS"]
 
     models = [line.split()[5] for line in body if line.startswith("X")]
     assert sorted(models) == sorted([kit.devices["pmos"].model, kit.devices["nmos"].model])
 
 
 def test_tap_has_supplies_only(kit):
-    lines = netlist.tap_netlist(kit, tap.NAME).splitlines()
+    lines = text_of(kit, tap.part(kit)).splitlines()
     body = subcircuit(lines, tap.NAME)
     assert body == [f".subckt {tap.NAME} VDD VSS", ".ends"]

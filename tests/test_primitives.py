@@ -83,21 +83,21 @@ def test_width_with_no_finger_split_is_refused(kit):
 @pytest.mark.parametrize("name", sorted(primitives.INSTANCES))
 def test_every_instance_draws_with_its_fingers(kit, name):
     sizing, arrangement = primitives.INSTANCES[name]
-    drawing, fingers, width, length, ports = draw(kit, sizing, arrangement, name)
+    part, fingers = draw(kit, sizing, arrangement, name)
     gates = [gate for _, gate, _ in fingers]
-    assert fingers and all(net in ports for finger in fingers for net in finger)
-    text = netlist.primitive_netlist(kit, name, primitives.device_kind(sizing), ports, fingers, width, length)
+    assert fingers and all(net in part.terminals for finger in fingers for net in finger)
+    text = netlist.document(kit, name, part.netlist)
     assert text.count("\nXM") == len(fingers)
     assert " m=" not in text.lower()
     if isinstance(sizing, (Mirror, Pair, Array)):
         assert gates[0] == "B" and gates[-1] == "B"
-    width_um, height_um, loss = measure(drawing)
+    width_um, height_um, loss = measure(part.drawing)
     assert 0 < loss < width_um * height_um
 
 
 def test_mirror_ratio_is_drawn(kit):
     sizing, arrangement = primitives.INSTANCES["prim_mirror_1to4"]
-    _, fingers, *_ = draw(kit, sizing, arrangement, "mirror")
+    _, fingers = draw(kit, sizing, arrangement, "mirror")
     out = sum(1 for left, gate, right in fingers if gate == "IN" and "OUT" in (left, right))
     reference = sum(1 for left, gate, right in fingers if gate == "IN" and "IN" in (left, right))
     assert (reference, out) == (2, 8)
@@ -105,7 +105,7 @@ def test_mirror_ratio_is_drawn(kit):
 
 def test_centroid_pair_is_balanced(kit):
     sizing, arrangement = primitives.INSTANCES["prim_pair_cc"]
-    _, fingers, *_ = draw(kit, sizing, arrangement, "pair")
+    _, fingers = draw(kit, sizing, arrangement, "pair")
     places = {"GA": [], "GB": []}
     for index, (_, gate, _) in enumerate(fingers):
         if gate in places:

@@ -9,15 +9,17 @@ from geomat.cells import bitcell, tap
 from geomat.compiler import tiler
 
 
+SIZES = {"gc_core_8x8": (8, 8), "gc_core_16x16": (16, 16)}
+
+
 @pytest.fixture(params=[(8, 8), (16, 16)], ids=["8x8", "16x16"])
 def core(kit, request):
-    array, _, _ = tiler.core(kit, *request.param)
-    return array
+    return tiler.core(kit, *request.param)
 
 
 def outlines(array, name):
     """Boundary boxes of the placed instances of one cell, in the array's frame."""
-    drawing = array.cell
+    drawing = array.drawing
     boundary = drawing.index("boundary")
     return [instance.cell.bbox_per_layer(boundary).transformed(instance.trans)
             for instance in drawing.cell.each_inst() if instance.cell.name == name]
@@ -51,16 +53,17 @@ def test_size_not_whole_number_is_refused(side, value):
 # ------------------------------------------------------------------
 
 def test_eight_by_eight_holds_64_bitcells(kit):
-    array, _, _ = tiler.core(kit, 8, 8)
+    array = tiler.core(kit, 8, 8)
     assert len(outlines(array, bitcell.NAME)) == 64
 
 
 def test_every_place_holds_one_bitcell(core):
-    assert len(outlines(core, bitcell.NAME)) == core.rows * core.columns
+    rows, columns = SIZES[core.name]
+    assert len(outlines(core, bitcell.NAME)) == rows * columns
 
 
 def test_bitcells_use_all_four_orientations(core):
-    turns = {instance.trans.rot for instance in core.cell.cell.each_inst() if instance.cell.name == bitcell.NAME}
+    turns = {instance.trans.rot for instance in core.drawing.cell.each_inst() if instance.cell.name == bitcell.NAME}
     assert len(turns) == 4
 
 
@@ -74,7 +77,7 @@ def test_bitcells_tile_without_gap_or_overlap(core):
 def test_cells_and_taps_fill_the_array(core):
     boxes = outlines(core, bitcell.NAME) + outlines(core, tap.NAME)
     region = db.Region(boxes)
-    frame = db.Region(core.cell.cell.shapes(core.cell.index("boundary"))).bbox()
+    frame = db.Region(core.drawing.cell.shapes(core.drawing.index("boundary"))).bbox()
     assert region.merged().area() == sum(box.area() for box in boxes)
     assert region.bbox() == frame
     assert region.merged().area() == frame.area()

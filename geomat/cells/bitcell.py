@@ -4,11 +4,12 @@
 
 import dataclasses
 
+from ..compiler import netlist
 from ..kits import KitError
 from ..layout.draw import Drawing, pad, stack
+from ..layout.part import Part, Port, labelled
 
 NAME = "gc2t"
-PORTS = ("WWL", "WBL", "RWL", "RBL", "VDD", "VSS")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -69,8 +70,7 @@ def strap_via(kit):
 
     The straps of mirrored rows merge, so their vias face each other across the edge.
     """
-    supply = kit.stack["supply"]
-    cut = kit.stack["cuts"][kit.stack["conductors"].index(supply)]
+    cut = kit.cut_below(kit.stack["supply"])
     return kit.snap(kit.rule(f"{cut}_space") / 2 + kit.rule(f"{cut}_size") / 2)
 
 
@@ -78,10 +78,10 @@ def plan(kit, sizes):
     """Coordinates of every feature, from the kit's rules and the sizes."""
     check_sizes(kit, sizes)
     rule, snap = kit.rule, kit.snap
-    first, row, column, supply = kit.stack["conductors"][0], kit.stack["row"], kit.stack["column"], kit.stack["supply"]
+    first, row, column, supply = kit.first, kit.stack["row"], kit.stack["column"], kit.stack["supply"]
     split = first != row
-    above_first = kit.stack["cuts"][1]
-    column_cut = kit.stack["cuts"][kit.stack["conductors"].index(column)]
+    above_first = kit.cut_below(kit.stack["conductors"][1])
+    column_cut = kit.cut_below(column)
 
     contact = rule("contact_size")
     side, end = rule("diff_contact_enclosure"), rule("diff_contact_enclosure_end")
@@ -102,10 +102,10 @@ def plan(kit, sizes):
 
     # pads
     column_pad_first = pad(kit, first, ["contact", above_first])
-    column_pad_row = pad(kit, row, [kit.stack["cuts"][kit.stack["conductors"].index(row)], column_cut] if split
+    column_pad_row = pad(kit, row, [kit.cut_below(row), column_cut] if split
                          else ["contact", column_cut])
     column_line = max(rule(f"{column}_width"), pad(kit, column, [column_cut], area=False)[0])
-    line_height = (pad(kit, row, ["cut1"], long_axis="x", area=False)[1] if split
+    line_height = (pad(kit, row, [kit.cut_below(row)], long_axis="x", area=False)[1] if split
                    else max(rule(f"{row}_width"), contact + 2 * rule("local_contact_enclosure")))
     gate_pad_first = pad(kit, first, ["contact", above_first] if split else ["contact"], area=False)
     poly_pad = (snap(contact + 2 * poly_end), snap(contact + 2 * poly_side))
@@ -205,7 +205,7 @@ def plan(kit, sizes):
         raise KitError(f"{kit.name}: no room for the implant edge between the devices")
     implant_edge = snap((lowest + highest) / 2)
 
-    supply_cut = kit.stack["cuts"][kit.stack["conductors"].index(supply)]
+    supply_cut = kit.cut_below(supply)
     strap = max(rule(f"{supply}_width"), snap(rule(f"{supply}_area") / width),
                 strap_via(kit) + rule(f"{supply_cut}_size") / 2 + rule(f"{supply}_{supply_cut}_enclosure_end"))
     return Plan(
@@ -235,7 +235,7 @@ def draw(kit, sizes=None, layout=None):
     shape, at = plan(kit, sizes)
     cell = Drawing(kit, NAME, layout)
     rule = kit.rule
-    first, row, column, supply = kit.stack["conductors"][0], kit.stack["row"], kit.stack["column"], kit.stack["supply"]
+    first, row, column, supply = kit.first, kit.stack["row"], kit.stack["column"], kit.stack["supply"]
     split = first != row
     contact = at["contact"]
     y_read_line, line_height = shape.read_line
@@ -289,9 +289,10 @@ def draw(kit, sizes=None, layout=None):
     cell.centred("contact", at["x_write_gate"], y_write_line, contact, contact)
     if split:
         stack(cell, at["x_write_gate"], y_write_line, first, row, skip=(row,), below="contact")
-        cut = rule("cut1_size")
-        cell.centred("cut1", at["x_word_read"], y_read_line, cut, cut)
-        cell.rect(first, at["x_word_read"] - half, y_read_line - cut / 2 - rule("local_cut1_enclosure_end"),
+        below_row = kit.cut_below(row)
+        cut = rule(f"{below_row}_size")
+        cell.centred(below_row, at["x_word_read"], y_read_line, cut, cut)
+        cell.rect(first, at["x_word_read"] - half, y_read_line - cut / 2 - rule(f"local_{below_row}_enclosure_end"),
                   at["x_word_read"] + half, at["y_read"] + contact / 2 + rule("local_contact_enclosure_end"))
     else:
         cell.rect(first, at["x_word_read"] - half, y_read_line,
@@ -309,16 +310,33 @@ def draw(kit, sizes=None, layout=None):
 
     # wells, implants and boundary
     cell.rect("nwell", 0, shape.nwell_bottom, shape.width, shape.height)
-    cell.rect("pimplant", 0, shape.implant_edge, shape.width, shape.height)
-    if kit.has("nimplant"):
-        cell.rect("nimplant", 0, 0, shape.width, shape.implant_edge)
+    cell.rect(kit.implant("pdiff"), 0, shape.implant_edge, shape.width, shape.height)
+    if kit.implant("ndiff"):
+        cell.rect(kit.implant("ndiff"), 0, 0, shape.width, shape.implant_edge)
     cell.rect("boundary", 0, 0, shape.width, shape.height)
 
-    # ports
-    cell.label(row, "WWL", shape.width / 2, y_write_line)
-    cell.label(row, "RWL", shape.width / 2, y_read_line)
-    cell.label(column, "WBL", shape.write_bitline[0], shape.height / 2)
-    cell.label(column, "RBL", shape.read_bitline[0], shape.height / 2)
-    cell.label(supply, "VDD", shape.width / 2, sum(shape.supply_strap) / 2)
-    cell.label(supply, "VSS", shape.width / 2, sum(shape.ground_strap) / 2)
     return cell, shape
+
+
+def ports(kit, shape):
+    """The six ports in terminal order, each reaching two opposite edges."""
+    row, column, supply = kit.stack["row"], kit.stack["column"], kit.stack["supply"]
+    across, along = ("left", "right"), ("bottom", "top")
+    middle_x, middle_y = shape.width / 2, shape.height / 2
+    return (
+        Port("WWL", "input", row,    middle_x,                shape.write_line[0],              across),
+        Port("WBL", "input", column, shape.write_bitline[0],  middle_y,                         along),
+        Port("RWL", "input", row,    middle_x,                shape.read_line[0],               across),
+        Port("RBL", "inout", column, shape.read_bitline[0],   middle_y,                         along),
+        Port("VDD", "inout", supply, middle_x,                sum(shape.supply_strap) / 2,      across, "power"),
+        Port("VSS", "inout", supply, middle_x,                sum(shape.ground_strap) / 2,      across, "ground"),
+    )
+
+
+def part(kit, sizes=None, site=None, layout=None):
+    """gc2t with its labels, netlist and row site."""
+    sizes = sizes or Sizes.starting(kit)
+    cell, shape = draw(kit, sizes, layout)
+    terminals = labelled(cell, ports(kit, shape))
+    subcircuit = netlist.bitcell(kit, NAME, [port.name for port in terminals], sizes)
+    return Part(NAME, cell, terminals, (subcircuit,), shape.width, shape.height, site, lef=True)

@@ -2,22 +2,15 @@
 # tiler.py   bitcell arrays with tap columns at both edges
 # ------------------------------------------------------------------
 
-import dataclasses
+import math
 
 from ..cells import bitcell, tap
 from ..layout.draw import Drawing
+from ..layout.part import Part, labelled
+from . import netlist
 
 SMALLEST, LARGEST = 8, 16
-
-
-@dataclasses.dataclass(frozen=True)
-class Array:
-    name: str
-    rows: int
-    columns: int
-    width: float
-    height: float
-    cell: object
+SITE = "gc_site"
 
 
 def check_size(rows, columns):
@@ -29,9 +22,23 @@ def check_size(rows, columns):
             raise ValueError(f"array {what} = {value} lies outside {SMALLEST} to {LARGEST}")
 
 
+def site(kit, sizes):
+    """(name, width) of the one row site that the bitcell and the tie cell both fill."""
+    shape, _ = bitcell.plan(kit, sizes)
+    step = math.gcd(round(shape.width * 1000), round(tap.width(kit) * 1000)) / 1000
+    return SITE, step
+
+
 def column_x(tap_width, pitch, column):
     """Left edge of a bitcell column."""
     return tap_width + column * pitch
+
+
+def net(port, row, column):
+    """The array net of a bitcell port at one place: per column, per row, or one supply."""
+    if port.vertical:
+        return f"{port.name}{column}"
+    return f"{port.name}{row}" if port.use == "signal" else port.name
 
 
 def core(kit, rows, columns, sizes=None, layout=None):
@@ -40,9 +47,9 @@ def core(kit, rows, columns, sizes=None, layout=None):
     sizes = sizes or bitcell.Sizes.starting(kit)
     name = f"gc_core_{rows}x{columns}"
     top = Drawing(kit, name, layout)
-    cell, shape = bitcell.draw(kit, sizes, top.layout)
-    tie, tap_width = tap.draw(kit, shape, top.layout)
-    pitch, height = shape.width, shape.height
+    cell = bitcell.part(kit, sizes, layout=top.layout)
+    tie = tap.part(kit, sizes, layout=top.layout)
+    pitch, height, tap_width = cell.width, cell.height, tie.width
 
     # bitcells, odd columns mirrored in x and odd rows in y
     for row in range(rows):
@@ -51,37 +58,32 @@ def core(kit, rows, columns, sizes=None, layout=None):
         for column in range(columns):
             mirrored = column % 2 == 1
             x = column_x(tap_width, pitch, column) + (pitch if mirrored else 0)
-            top.place(cell.cell, x, y, mirror_x=mirrored, mirror_y=flip)
+            top.place(cell.drawing.cell, x, y, mirror_x=mirrored, mirror_y=flip)
 
         # tap columns at both edges
-        top.place(tie.cell, 0, y, mirror_y=flip)
+        top.place(tie.drawing.cell, 0, y, mirror_y=flip)
         right = column_x(tap_width, pitch, columns)
-        top.place(tie.cell, right + tap_width, y, mirror_x=True, mirror_y=flip)
+        top.place(tie.drawing.cell, right + tap_width, y, mirror_x=True, mirror_y=flip)
 
     width = 2 * tap_width + columns * pitch
     top.rect("boundary", 0, 0, width, rows * height)
 
-    # ports on the top cell
-    row_layer, column_layer, supply_layer = kit.stack["row"], kit.stack["column"], kit.stack["supply"]
-    for row in range(rows):
-        base = row * height
-        flip = row % 2 == 1
+    # ports of the top cell, from the bitcell's in its terminal order
+    def at(row, y):
+        return row * height + (height - y if row % 2 == 1 else y)
 
-        def at(y):
-            return base + (height - y if flip else y)
+    def across(column, x):
+        return column_x(tap_width, pitch, column) + (pitch - x if column % 2 == 1 else x)
 
-        x = tap_width + pitch / 2
-        top.label(row_layer, f"WWL{row}", x, at(shape.write_line[0]))
-        top.label(row_layer, f"RWL{row}", x, at(shape.read_line[0]))
-        top.label(supply_layer, "VDD", x, at(sum(shape.supply_strap) / 2))
-        top.label(supply_layer, "VSS", x, at(sum(shape.ground_strap) / 2))
-    for column in range(columns):
-        mirrored = column % 2 == 1
-        left = column_x(tap_width, pitch, column)
+    ports = []
+    for port in cell.ports:
+        if port.vertical:
+            ports += [port.moved(net(port, 0, column), across(column, port.x), at(0, port.y)) for column in range(columns)]
+        else:
+            ports += [port.moved(net(port, row, 0), across(0, port.x), at(row, port.y)) for row in range(rows)]
+    terminals = labelled(top, ports)
 
-        def across(x):
-            return left + (pitch - x if mirrored else x)
-
-        top.label(column_layer, f"WBL{column}", across(shape.write_bitline[0]), height / 2)
-        top.label(column_layer, f"RBL{column}", across(shape.read_bitline[0]), height / 2)
-    return Array(name, rows, columns, width, rows * height, top), shape, tap_width
+    places = [(f"r{row}c{column}", {port.name: net(port, row, column) for port in cell.ports})
+              for row in range(rows) for column in range(columns)]
+    subcircuit = netlist.array(name, list(dict.fromkeys(port.name for port in terminals)), cell, places)
+    return Part(name, top, terminals, cell.netlist + (subcircuit,), width, rows * height, lef=True)

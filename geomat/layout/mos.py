@@ -6,6 +6,7 @@ import dataclasses
 
 from ..kits import KitError
 from .draw import pad, stack
+from .part import Port
 
 DUMMY = None
 
@@ -41,8 +42,8 @@ class Sizes:
     def __init__(self, kit, kind, width, length, both=False):
         rule, snap = kit.rule, kit.snap
         self.kit, self.width, self.length = kit, width, length
-        self.first = kit.stack["conductors"][0]
-        self.split = self.first != "metal1"
+        self.first = kit.first
+        self.split = kit.local
         self.contact = contact = rule("contact_size")
         side, self.end = rule("diff_contact_enclosure"), rule("diff_contact_enclosure_end")
         if width < contact + 2 * side - 1e-9:
@@ -55,9 +56,9 @@ class Sizes:
         self.span = self.count * contact + (self.count - 1) * rule("contact_space")
         self.poly_pad = (max(length, contact + 2 * rule("poly_contact_enclosure")),
                          contact + 2 * rule("poly_contact_enclosure_end"))
-        below = "cut1" if self.split else "contact"
+        below = kit.cut_below("metal1")
         self.stub = pad(kit, "metal1", [below, "via1"], area=False)[0]
-        self.gate_pad = pad(kit, self.first, ["contact", "cut1"] if self.split else ["contact"], area=False)
+        self.gate_pad = pad(kit, self.first, ["contact", below] if self.split else ["contact"], area=False)
         self.cover = rule(f"{below}_size") / 2 + (rule("metal1_cut1_enclosure_end") if self.split
                                                   else rule("local_contact_enclosure_end"))
         self.track = max(rule("metal2_width"), pad(kit, "metal2", ["via1", "via2"], area=False)[0])
@@ -215,21 +216,21 @@ def draw_row(drawing, sizes, row, x0, y0, ties):
 def ring_width(kit):
     contact = kit.rule("contact_size")
     return max(contact + 2 * kit.rule("diff_contact_enclosure"), kit.rule("diff_width"),
-               pad(kit, "metal1", ["cut1"] if kit.stack["conductors"][0] != "metal1" else ["contact"], area=False)[0])
+               pad(kit, "metal1", [kit.cut_below("metal1")], area=False)[0])
 
 
 def draw_ring(drawing, kind, left, bottom, right, top, net):
-    """A closed ring of tap, contacts, local layer and first metal around a box."""
+    """A closed ring of tap, contacts, local layer and first metal around a box, and its port."""
     kit, rule, snap = drawing.kit, drawing.kit.rule, drawing.kit.snap
     band = ring_width(kit)
     contact = rule("contact_size")
-    split = kit.stack["conductors"][0] != "metal1"
+    split = kit.local
     outer = (left - band, bottom - band, right + band, top + band)
     sides = [(outer[0], outer[1], outer[2], bottom), (outer[0], top, outer[2], outer[3]),
              (outer[0], bottom, left, top), (right, bottom, outer[2], top)]
     for side in sides:
         drawing.rect("tap", *side)
-        drawing.rect(kit.stack["conductors"][0], *side)
+        drawing.rect(kit.first, *side)
         if split:
             drawing.rect("metal1", *side)
 
@@ -252,14 +253,13 @@ def draw_ring(drawing, kind, left, bottom, right, top, net):
 
     # implant of the tie
     grow = rule("implant_diff_enclosure")
-    implant = "pimplant" if kind == "p" else ("nimplant" if kit.has("nimplant") else None)
+    implant = kit.implant(f"{kind}tap")
     if implant:
         drawing.rect(implant, outer[0] - grow, outer[1] - grow, outer[2] + grow, bottom + grow)
         drawing.rect(implant, outer[0] - grow, top - grow, outer[2] + grow, outer[3] + grow)
         drawing.rect(implant, outer[0] - grow, bottom, left + grow, top)
         drawing.rect(implant, right - grow, bottom, outer[2] + grow, top)
-    drawing.label("metal1", net, outer[0] + band / 2, (outer[1] + outer[3]) / 2)
-    return outer
+    return outer, Port(net, "inout", "metal1", outer[0] + band / 2, (outer[1] + outer[3]) / 2)
 
 
 # ------------------------------------------------------------------
@@ -282,7 +282,7 @@ def build_block(drawing, kind, width, length, rows, bulk, enclose=None):
 
     The ring encloses at least the box enclose (width, height) when given.
     Returns the fingers [(left net, gate net, right net)], with dummy nets
-    given as the bulk, and the ring's outer box.
+    given as the bulk, and the ports of the connectors and the ring.
     """
     kit, rule = drawing.kit, drawing.kit.rule
     sizes = Sizes(kit, kind, width, length, any(row.both for row in rows))
@@ -309,7 +309,7 @@ def build_block(drawing, kind, width, length, rows, bulk, enclose=None):
     via2 = rule("via2_size")
     track_end = max(rule("via1_size") / 2 + rule("metal2_via1_enclosure_end"), via2 / 2 + rule("metal2_via2_enclosure_end"))
     connector_end = via2 / 2 + rule("metal3_via2_enclosure_end")
-    spans = {}
+    spans, ports = {}, []
     for (net, y_track), xs in vias.items():
         x_net = (nets.index(net) + 0.5) * pitch
         drawing.rect("metal2", x_net - track_end, y_track - sizes.track / 2, max(xs) + track_end, y_track + sizes.track / 2)
@@ -323,11 +323,11 @@ def build_block(drawing, kind, width, length, rows, bulk, enclose=None):
             grow = kit.snap(short / 2)
             low, high = low - grow, high + grow
         drawing.rect("metal3", x_net - sizes.connector / 2, low, x_net + sizes.connector / 2, high)
-        drawing.label("metal3", net, x_net, (low + high) / 2)
+        ports.append(Port(net, "inout", "metal3", x_net, (low + high) / 2))
 
     # implant of the devices
     grow = max(rule("implant_diff_enclosure"), rule("pimplant_pgate_enclosure") if kind == "pmos" else 0)
-    implant = "pimplant" if kind == "pmos" else ("nimplant" if kit.has("nimplant") else None)
+    implant = kit.implant("pdiff" if kind == "pmos" else "ndiff")
     if implant:
         drawing.rect(implant, diffusion[0] - grow, diffusion[1] - grow - rule("poly_endcap"),
                      diffusion[2] + grow, diffusion[3] + grow + sizes.gate_y)
@@ -343,8 +343,8 @@ def build_block(drawing, kind, width, length, rows, bulk, enclose=None):
         grow_x = kit.snap(max(0.0, enclose[0] - (inner[2] - inner[0])) / 2)
         grow_y = kit.snap(max(0.0, enclose[1] - (inner[3] - inner[1])) / 2)
         inner = (inner[0] - grow_x, inner[1] - grow_y, inner[2] + grow_x, inner[3] + grow_y)
-    outer = draw_ring(drawing, "n" if kind == "pmos" else "p", *inner, bulk)
-    first = kit.stack["conductors"][0]
+    outer, ring = draw_ring(drawing, "n" if kind == "pmos" else "p", *inner, bulk)
+    first = kit.first
     for x, low, high, left in ties:
         if x is None:
             drawing.rect(first, inner[0], low, inner[2], high)
@@ -355,4 +355,4 @@ def build_block(drawing, kind, width, length, rows, bulk, enclose=None):
     if kind == "pmos":
         grow = rule("nwell_ntap_enclosure")
         drawing.rect("nwell", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
-    return fingers, outer
+    return fingers, ports + [ring]

@@ -7,9 +7,11 @@ import math
 
 import klayout.db as db
 
+from ..compiler import netlist
 from ..kits import KitError
 from .draw import Drawing
 from .mos import DUMMY, Row, build_block
+from .part import Part, labelled
 from .shape import Shape, ShapeError
 
 KINDS = ("nmos", "pmos")
@@ -139,8 +141,7 @@ class Guard:
 
 def _splits(kit, template, width, count, unit=1, kind="nmos"):
     """Finger counts that realise width, as multiples of unit fingers."""
-    smallest = max(kit.devices[kind].min_width.value,
-                   kit.rule("contact_size") + 2 * kit.rule("diff_contact_enclosure_end"))
+    smallest = kit.smallest_finger(kind)
     if count is not None:
         finger = width / count
         if finger < smallest - 1e-9 or abs(round(finger / kit.grid) * kit.grid - finger) > 1e-9:
@@ -254,36 +255,36 @@ def device_kind(sizing):
 
 
 def draw(kit, sizing, arrangement, name, layout=None):
-    """The cell of one arrangement: (drawing, fingers, finger width, length, ports)."""
+    """The part of one arrangement, and its fingers [(left net, gate net, right net)]."""
     drawing = Drawing(kit, name, layout)
     kind = device_kind(sizing)
     try:
         if isinstance(sizing, Guard):
             length = max(kit.devices[kind].min_length.value, kit.rule("poly_width"))
-            finger = max(kit.devices[kind].min_width.value,
-                         kit.snap(kit.rule("contact_size") + 2 * kit.rule("diff_contact_enclosure_end")))
+            finger = kit.smallest_finger(kind)
             rows = [Row(("G",), ("D", "S"))]
-            ports = ("D", "G", "S", "B")
-            fingers, _ = build_block(drawing, kind, finger, length, rows, "B", (sizing.width, sizing.height))
+            terminals = ("D", "G", "S", "B")
+            fingers, ports = build_block(drawing, kind, finger, length, rows, "B", (sizing.width, sizing.height))
         else:
-            rows, finger, ports = rows_of(sizing, arrangement)
+            rows, finger, terminals = rows_of(sizing, arrangement)
             length = sizing.length
-            fingers, _ = build_block(drawing, kind, finger, length, rows, "B")
+            fingers, ports = build_block(drawing, kind, finger, length, rows, "B")
     except KitError as error:
         raise ShapeError(f"{name}: {error}") from None
     box = drawing.cell.bbox()
     drawing.cell.shapes(drawing.index("boundary")).insert(box)
-    return drawing, fingers, finger, length, ports
+
+    unlabelled = [terminal for terminal in terminals if terminal not in {port.name for port in ports}]
+    if unlabelled:
+        raise ShapeError(f"{name}: no connector for {', '.join(unlabelled)}")
+    ordered = labelled(drawing, sorted(ports, key=lambda port: terminals.index(port.name)))
+    subcircuit = netlist.primitive(kit, name, kind, terminals, fingers, finger, length)
+    dbu = drawing.layout.dbu
+    return Part(name, drawing, ordered, (subcircuit,), box.width() * dbu, box.height() * dbu), fingers
 
 
-def write_views(kit, sizing, arrangement, name, folder):
-    """GDS and schematic SPICE of one arrangement, into folder."""
-    from ..compiler import netlist
-
-    drawing, fingers, width, length, ports = draw(kit, sizing, arrangement, name)
-    drawing.write(folder / f"{name}.gds")
-    text = netlist.primitive_netlist(kit, name, device_kind(sizing), ports, fingers, width, length)
-    (folder / f"{name}.spice").write_text(text)
+def part(kit, sizing, arrangement, name, layout=None):
+    return draw(kit, sizing, arrangement, name, layout)[0]
 
 
 def measure(drawing):
@@ -303,8 +304,8 @@ def shapes(kit, sizing, template="template"):
     """The shape function: one (width, height, loss) per arrangement."""
     found = []
     for arrangement in arrangements(kit, sizing):
-        drawing, *_ = draw(kit, sizing, arrangement, template)
-        width, height, loss = measure(drawing)
+        part, _ = draw(kit, sizing, arrangement, template)
+        width, height, loss = measure(part.drawing)
         found.append(Shape(arrangement, width, height, loss))
     return found
 

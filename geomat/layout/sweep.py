@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 from .. import kits
-from .primitives import Guard, Mos, Pair, arrangements, write_views
+from ..compiler import views
+from .primitives import Guard, Mos, Pair, arrangements, part
 from .report import STUDY
 
 EXTRA = (
@@ -43,7 +44,7 @@ def write(kit_name, root):
     for template, sizing in STUDY + EXTRA:
         for arrangement in arrangements(kit, sizing):
             name = f"sweep_{template}_{len(cells)}"
-            write_views(kit, sizing, arrangement, name, folder)
+            views.write(kit, part(kit, sizing, arrangement, name), folder)
             cells.append(name)
     corners = "".join(CORNER.format(name=name, vdd=kit.supply) for name in ("tt", "ss", "ff"))
     config = root / f"sweep_{kit_name}.toml"
