@@ -17,6 +17,7 @@ set num_threads=1
 * the drop is a few mV, so the tolerances are tightened
 option reltol=1e-6 abstol=1e-15 vntol=1e-8
 tran 1n 10m 0 100u
+write devices.raw
 meas tran start find v(xdut.sn) at=0
 meas tran finish find v(xdut.sn) at=1u
 let drop = (start - finish) * 1e3

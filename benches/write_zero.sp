@@ -23,6 +23,7 @@ vwbl_aged  wbl_aged  0  pwl(0 {vdd} 4n {vdd} 4.1n 0)
 .control
 set num_threads=1
 tran 10p 10.03u 0 20p
+write devices.raw
 
 * kicked 1
 meas tran v_kick_v find v(xkick.sn) at=5.9n
