@@ -1,6 +1,7 @@
 * decay of a stored 1 in gc2t, from VDD over 10 ms
 *-------------------------------------------------------------------
-* cell under test, at hold bias, SN released from VDD
+* cell under test, at hold bias, SN released from VDD and WBL at
+* its idle level
 *-------------------------------------------------------------------
 xdut wwl wbl rwl rbl vdd vss gc2t
 vvdd  vdd  0  {vdd}
@@ -8,7 +9,7 @@ vvss  vss  0  0
 vwwl  wwl  0  {vdd}
 vrwl  rwl  0  {vdd}
 vrbl  rbl  0  {vdd}
-vwbl  wbl  0  0
+vwbl  wbl  0  {wbl_idle}
 .ic v(xdut.sn)={vdd}
 
 .control

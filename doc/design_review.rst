@@ -6,8 +6,9 @@ Geomat design review table
 ========
 
 This table restates in the project's terms the twelve findings of Design
-review of the architecture, section 1, and the five cases of a second review
-of the design. Each row gives the failing case, its severity, the fix
+review of the architecture, section 1, the five findings of its review of the
+periphery plan, section 3, and the five cases of a second review of the
+design. Each row gives the failing case, its severity, the fix
 and the bench, check or fault entry that covers it. Section numbers in the Fix
 column refer to Geomat architecture.
 
@@ -112,8 +113,11 @@ order.
      - Two fault entries, a layout-only patch that must fail lvs and a
        layout-and-netlist patch that must fail retention_us, which stays listed
        as a miss with its figures if not caught (section 11.3).
-     - Not covered yet. Two ``[[fault]]`` entries will cover it, the second
-       once the retention bench exists.
+     - The ``[[fault]]`` entry pw_double_width_lvs in both sign-off
+       configurations, with the patch tests/faults/pw_double_width_lvs.patch
+       and ``fails = "lvs"``. It is caught as a width mismatch of XPW (0.84
+       against 0.42 um on SKY130, 0.30 against 0.15 um on SG13G2). The
+       layout-and-netlist entry waits for the retention bench.
    * - 8
      - A deleted guard ring passes every kit deck, since no deck requires a
        ring, LVS treats ties as wires and the tap columns keep every NMOS within
@@ -237,3 +241,66 @@ a part or bench not built yet, and case 4 was shown on the bitcell alone.
        cells, and SN is measured in the cell farthest from the driver.
      - Not covered yet. It is a rule of gc_rowdrv and the write bench, which
        will cover it.
+
+4. Findings of the periphery review
+===================================
+
+The following table gives the five findings of the review of the periphery
+plan, numbered as in Design review of the architecture, section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - A kicked 1 held with WBL at 0 V puts about 2.0 V across PW of SKY130,
+       against the 1.95 V that the kit documents for pfet_01v8, and its drain
+       sits about 0.2 V above the n-well. Any underdrive adds to the gate
+       voltage of PW in a write of 1.
+     - A device out of range before the periphery is sized.
+     - The project's device voltage check, benches/devices.py, runs after
+       every transient bench. On SKY130 a 1 is now written from WBL at 1.6 V,
+       so that the kicked 1 stays near VDD, and WBL idles at 0 V. The
+       deepest underdrive is then set by the gate of PW in a write of 1.
+     - The project rows device_excess_mv and device_excess_hold_mv in both
+       sign-off configurations, and First numbers of the gc2t bitcell,
+       section 7. SKY130 passes with 36 mV of margin at ss.
+   * - 14
+     - Sixteen clocked latches on a floating RBLR pull it from 1.40 to
+       0.85 V when SAE fires, and a read of 1 resolves as 0.
+     - Breaks pattern_errors on gc_macro_16x16.
+     - Each amplifier is isolated from RBLR and RBL before it resolves, and
+       every read and retention bench carries sixteen clocked amplifiers on
+       RBLR (section 4.2).
+     - Not covered yet. It is a rule of gc_col and of the read and retention
+       benches.
+   * - 15
+     - The CI budget of 100 core-minutes cannot hold the 40-sample pattern
+       row.
+     - Every issue would miss its budget line.
+     - CI ends within 60 minutes on its machine and is held to 200
+       core-minutes (section 13).
+     - The CI time and core-minutes in every closing note.
+   * - 16
+     - A boot capacitor sized for 17 cells takes a 9-cell or 3-cell row
+       deeper, beyond the device range.
+     - A device out of range in the smaller macros, and a mismatch row that
+       is too kind.
+     - The compiler sizes the boot capacitor per row width for the same
+       depth within 10 % (section 2.2).
+     - Not covered yet. It is a rule of gc_rowdrv, and the device check will
+       run on every macro's benches.
+   * - 17
+     - A retention figure read from SN is void under a layout fault, so the
+       two entries for PW at twice its width could not give a figure.
+     - Breaks both retention fault entries.
+     - Retention is measured through Q, by reads spaced at least ten to a
+       decade and refined by bisection (section 4.3).
+     - The lvs entry pw_double_width_lvs is in place and caught. The
+       retention entry and the measurement through Q wait for the
+       retention bench.

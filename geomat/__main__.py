@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import kits
 from .cells import bitcell, tap
-from .compiler import tiler, views
+from .compiler import netlist, tiler, views
 from .layout import primitives
 
 SIZES = ((8, 8), (16, 16))
@@ -29,6 +29,7 @@ def build(kit_name, folder):
     folder.mkdir(parents=True, exist_ok=True)
     for part in parts(kit):
         views.write(kit, part, folder)
+    (folder / "levels.spice").write_text(netlist.levels(kit))
 
     shape, _ = bitcell.plan(kit, bitcell.Sizes.starting(kit))
     report = folder / "bitcell.txt"

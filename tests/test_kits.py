@@ -50,6 +50,7 @@ MISSING = [
     ("sg13g2", "netlist", "unit"),
     ("sky130", "devices.pmos.range", "junction_forward"),
     ("sg13g2", "devices.nmos.range", "gate_source"),
+    ("sky130", "levels", "write_one"),
 ]
 
 
@@ -81,6 +82,8 @@ GARBLED = [
     ("sky130", "devices.nmos.range", "gate_source",  'gate_source = { value = "1.95", source = "x" }'),
     ("sg13g2", "devices.nmos.range", "gate_source",  'gate_source = { value = 0.0, source = "x" }'),
     ("sg13g2", "devices.pmos.range", "drain_source", 'drain_source = { value = 1.2, missing = "x", source = "x" }'),
+    ("sky130", "levels",       "write_one",    "write_one = 1.805"),
+    ("sg13g2", "levels",       "bitline_idle", "bitline_idle = -0.1"),
 ]
 
 
@@ -146,3 +149,9 @@ def test_kit_facts_by_role(name, cut, ntap, finger):
     assert kit.smallest_finger("nmos") == pytest.approx(finger)
     assert kit.device_of(kit.devices["pmos"].model) is kit.devices["pmos"]
     assert kit.device_of("nokit_pfet") is None
+
+
+@pytest.mark.parametrize("name, key, value", [("sky130", "write_one", 1.80), ("sg13g2", "write_one", 1.20)])
+def test_level_at_the_supply_loads(kit_copy, name, key, value):
+    path = kit_copy(name, "levels", key, f"{key} = {value:.2f}")
+    assert kits.load(name, path).levels[key] == pytest.approx(value)

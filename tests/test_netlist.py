@@ -80,3 +80,15 @@ def test_tap_has_supplies_only(kit):
     lines = text_of(kit, tap.part(kit)).splitlines()
     body = subcircuit(lines, tap.NAME)
     assert body == [f".subckt {tap.NAME} VDD VSS", ".ends"]
+
+
+# ------------------------------------------------------------------
+# operating levels
+# ------------------------------------------------------------------
+
+def test_levels_are_deck_parameters(kit):
+    lines = netlist.levels(kit).splitlines()
+    assert lines[0].startswith("* levels:")
+    values = dict(word.split("=") for word in lines[1].split()[1:])
+    assert float(values["wbl_one"]) == pytest.approx(kit.levels["write_one"])
+    assert float(values["wbl_idle"]) == pytest.approx(kit.levels["bitline_idle"])

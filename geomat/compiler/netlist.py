@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 BANNER = "* {name}: schematic written by geomat.compiler.netlist for {kit}; do not edit\n"
+LEVEL_PARAMETERS = {"write_one": "wbl_one", "bitline_idle": "wbl_idle"}
 
 
 def size(kit, microns):
@@ -25,6 +26,13 @@ def subcircuit(name, terminals, lines):
 def document(kit, name, subcircuits):
     """The SPICE file of a part: its banner, then its subcircuits, children first."""
     return BANNER.format(name=name, kit=kit.name) + "\n" + "\n".join(dict.fromkeys(subcircuits))
+
+
+def levels(kit):
+    """The bitcell's operating levels as the parameters that the benches read."""
+    values = " ".join(f"{LEVEL_PARAMETERS[key]}={value:g}" for key, value in kit.levels.items())
+    return (f"* levels: operating levels of gc2t written by geomat.compiler.netlist for {kit.name}; do not edit\n"
+            f".param {values}\n")
 
 
 # ------------------------------------------------------------------

@@ -48,6 +48,7 @@ NPC_RULE_KEYS = ("npc_contact_enclosure", "npc_diff_contact_space", "npc_width",
 DEVICE_KEYS = ("name", "model", "min_width", "min_length", "range")
 RANGE_KEYS = ("gate_source", "drain_source", "junction_forward", "junction_reverse")
 BITCELL_KEYS = ("write_width", "write_length", "read_width", "read_length")
+LEVEL_KEYS = ("write_one", "bitline_idle")
 CORNERS = ("tt", "ss", "ff")
 
 
@@ -95,6 +96,7 @@ class Kit:
     rules: dict
     devices: dict
     bitcell: dict
+    levels: dict
     model_library: str
     corners: dict
 
@@ -248,6 +250,8 @@ def load(name, path=None):
     devices = _table(data, "devices", where)
     bitcell = _table(data, "bitcell", where)
     _require(bitcell, BITCELL_KEYS, f"{where} [bitcell]")
+    levels = _table(data, "levels", where)
+    _require(levels, LEVEL_KEYS, f"{where} [levels]")
     models = _table(data, "models", where)
     _require(models, ("library",), f"{where} [models]")
     corners = _table(models, "corners", f"{where} [models]")
@@ -299,11 +303,15 @@ def load(name, path=None):
         rules={key: _rule(value, key, f"{where} [rules]") for key, value in rules.items()},
         devices=parsed_devices,
         bitcell={key: _positive(bitcell[key], key, f"{where} [bitcell]") for key in BITCELL_KEYS},
+        levels={key: _positive(levels[key], key, f"{where} [levels]") for key in LEVEL_KEYS},
         model_library=_string(models["library"], "library", f"{where} [models]"),
         corners={key: _string(corners[key], key, f"{where} [models.corners]") for key in CORNERS},
     )
     if kit.grid <= 0:
         raise KitError(f"{where} [kit]: key 'grid' must be above zero")
+    for key, value in kit.levels.items():
+        if value > kit.supply:
+            raise KitError(f"{where} [levels]: key '{key}' holds {value} V, above the supply of {kit.supply} V")
     if name != kit.name:
         raise KitError(f"{where} [kit]: key 'name' holds '{kit.name}', not '{name}'")
     return kit

@@ -11,11 +11,13 @@ make
 make test
 ```
 
-`make` creates a Python virtual environment in `build/venv`, installs the packages of section 3 into it, and writes the views of each kit under `build/<kit>/`. It then reads every LEF back against the labels of its GDS, and measures the tie distance of every diffusion in the arrays and primitives with the project's own latch-up script, and stops on any fault. `make test` runs the pytest cases under `tests/`.
+`make` creates a Python virtual environment in `build/venv`, installs the packages of section 3 into it, and writes the views of each kit under `build/<kit>/`, with the bitcell's operating levels as deck parameters in `build/<kit>/levels.spice`. Every part, from a primitive to an array, is one record of its drawing, its ports and its netlist, and one writer gives its GDS, SPICE and LEF. `make` then reads every LEF back against the labels of its GDS, and measures the tie distance of every diffusion in the arrays and primitives with the project's own latch-up script, and stops on any fault. `make test` runs the pytest cases under `tests/`.
 
 ## 2. Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the build machine and is not part of this repository. Its configurations are `signoff/geomat_sky130.toml` and `signoff/geomat_sg13g2.toml`, each of which includes its locked limits file unchanged. A design is signed off only when the last line of `signoff run` is SIGNOFF PASS. Every item that is not met yet stands in `signoff/pending` with its reason, and CI prints that list.
+
+Sign-off does not judge the voltages across devices. The project's device voltage check, `benches/devices.py`, runs after every transient bench, holds each device against the operating range that its kit documents (kit data under `[devices.<kind>.range]`), and prints the largest excess as the project rows `device_excess_mv` and `device_excess_hold_mv`.
 
 ```sh
 make signoff
@@ -46,10 +48,10 @@ The following table gives the layout of the repository.
 | Path | Contents |
 |------|----------|
 | `geomat/kits/`     | kit loader and the kit descriptions |
-| `geomat/layout/`   | drawing helpers, the primitives and their shape functions |
+| `geomat/layout/`   | drawing helpers, the part record and its ports, the primitives and their shape functions |
 | `geomat/cells/`    | bitcell and tie cell generators |
-| `geomat/compiler/` | netlister, tiler and LEF writer |
-| `benches/`         | ngspice decks and their scripts |
+| `geomat/compiler/` | netlister, tiler, LEF writer and the one writer of a part's views |
+| `benches/`         | ngspice decks and their scripts, with the device voltage check |
 | `rules/`           | the project's own KLayout rule scripts |
 | `signoff/`         | sign-off configurations, locked limits and the pending list |
 | `tests/`           | pytest cases, own inputs in `tests/cases/` and fault patches in `tests/faults/` |
