@@ -433,10 +433,8 @@ def main(argv=None):
     if not folder:
         print(f"devices: no FOLDER and SIGNOFF_DIR is not set\n{USAGE}", file=sys.stderr)
         return 2
-    try:
-        kit = kits.load(arguments[0])
-    except kits.KitError as error:
-        print(f"devices: {error}", file=sys.stderr)
+    kit = kits.load_for("devices", arguments[0])
+    if kit is None:
         return 2
 
     folder = Path(folder)

@@ -76,10 +76,8 @@ def main(argv=None):
     if len(arguments) < 2:
         print("usage: python3 rules/latchup.py KIT GDS [GDS ...]", file=sys.stderr)
         return 2
-    try:
-        kit = kits.load(arguments[0])
-    except kits.KitError as error:
-        print(f"latchup: {error}", file=sys.stderr)
+    kit = kits.load_for("latchup", arguments[0])
+    if kit is None:
         return 2
     failed = False
     for path in arguments[1:]:

@@ -111,10 +111,8 @@ def main(argv=None):
     if not arguments:
         print("usage: python -m geomat.compiler.lefcheck KIT [FOLDER]", file=sys.stderr)
         return 2
-    try:
-        kit = kits.load(arguments[0])
-    except kits.KitError as error:
-        print(f"lefcheck: {error}", file=sys.stderr)
+    kit = kits.load_for("lefcheck", arguments[0])
+    if kit is None:
         return 2
     folder = Path(arguments[1] if len(arguments) > 1 else f"build/{arguments[0]}")
     lefs = sorted(folder.glob("*.lef"))

@@ -4,6 +4,7 @@
 
 import dataclasses
 import math
+import sys
 import tomllib
 from pathlib import Path
 
@@ -315,3 +316,12 @@ def load(name, path=None):
     if name != kit.name:
         raise KitError(f"{where} [kit]: key 'name' holds '{kit.name}', not '{name}'")
     return kit
+
+
+def load_for(tool, name):
+    """The kit of this name for a command, or None once the reason is on stderr."""
+    try:
+        return load(name)
+    except KitError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return None

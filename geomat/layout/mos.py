@@ -59,7 +59,7 @@ class Sizes:
         below = kit.cut_below("metal1")
         self.stub = pad(kit, "metal1", [below, "via1"], area=False)[0]
         self.gate_pad = pad(kit, self.first, ["contact", below] if self.split else ["contact"], area=False)
-        self.cover = rule(f"{below}_size") / 2 + (rule("metal1_cut1_enclosure_end") if self.split
+        self.cover = rule(f"{below}_size") / 2 + (rule(f"metal1_{below}_enclosure_end") if self.split
                                                   else rule("local_contact_enclosure_end"))
         self.track = max(rule("metal2_width"), pad(kit, "metal2", ["via1", "via2"], area=False)[0])
         self.connector = max(rule("metal3_width"), pad(kit, "metal3", ["via2"], area=False)[0])
