@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# lef.py   LEF abstracts with pins read back from GDS labels
+# lef.py   LEF abstracts of the ports, checked against GDS labels
 # ------------------------------------------------------------------
 
 import gdstk
