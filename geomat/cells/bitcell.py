@@ -7,7 +7,7 @@ import dataclasses
 from ..compiler import netlist
 from ..kits import KitError
 from ..layout.draw import Drawing, pad, stack
-from ..layout.part import Part, Port, labelled
+from ..layout.part import Part, Port, labelled, names
 
 NAME = "gc2t"
 
@@ -338,5 +338,5 @@ def part(kit, sizes=None, site=None, layout=None):
     sizes = sizes or Sizes.starting(kit)
     cell, shape = draw(kit, sizes, layout)
     terminals = labelled(cell, ports(kit, shape))
-    subcircuit = netlist.bitcell(kit, NAME, [port.name for port in terminals], sizes)
+    subcircuit = netlist.bitcell(kit, NAME, names(terminals), sizes)
     return Part(NAME, cell, terminals, (subcircuit,), shape.width, shape.height, site, lef=True)

@@ -5,7 +5,7 @@
 from ..compiler import netlist
 from ..kits import KitError
 from ..layout.draw import Drawing, stack, stack_pads
-from ..layout.part import Part, Port, labelled
+from ..layout.part import Part, Port, labelled, names
 from . import bitcell
 
 NAME = "gc_tap"
@@ -117,5 +117,5 @@ def part(kit, sizes=None, site=None, layout=None):
     row, _ = bitcell.plan(kit, sizes or bitcell.Sizes.starting(kit))
     cell, width_um = draw(kit, row, layout)
     terminals = labelled(cell, ports(kit, row, width_um))
-    subcircuit = netlist.subcircuit(NAME, [port.name for port in terminals], [])
+    subcircuit = netlist.subcircuit(NAME, names(terminals), [])
     return Part(NAME, cell, terminals, (subcircuit,), width_um, row.height, site, lef=True)

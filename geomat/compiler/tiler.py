@@ -6,7 +6,7 @@ import math
 
 from ..cells import bitcell, tap
 from ..layout.draw import Drawing
-from ..layout.part import Part, labelled
+from ..layout.part import Part, labelled, names
 from . import netlist
 
 SMALLEST, LARGEST = 8, 16
@@ -85,5 +85,5 @@ def core(kit, rows, columns, sizes=None, layout=None):
 
     places = [(f"r{row}c{column}", {port.name: net(port, row, column) for port in cell.ports})
               for row in range(rows) for column in range(columns)]
-    subcircuit = netlist.array(name, list(dict.fromkeys(port.name for port in terminals)), cell, places)
+    subcircuit = netlist.array(name, names(terminals), cell, places)
     return Part(name, top, terminals, cell.netlist + (subcircuit,), width, rows * height, lef=True)

@@ -59,7 +59,7 @@ class Part:
 
     @property
     def terminals(self):
-        return tuple(dict.fromkeys(port.name for port in self.ports))
+        return names(self.ports)
 
     def port(self, name):
         """The first port of this name."""
@@ -67,6 +67,11 @@ class Part:
         if found is None:
             raise ValueError(f"{self.name}: no port {name}")
         return found
+
+
+def names(ports):
+    """The terminal names of ports, each once, in order."""
+    return tuple(dict.fromkeys(port.name for port in ports))
 
 
 def labelled(drawing, ports):
