@@ -7,6 +7,7 @@ BASE      ?= python3
 VENV      = build/venv
 PYTHON    = $(VENV)/bin/python
 INSTALLED = $(VENV)/.installed
+PERIPHERY = gc_sa gc_wdrv gc_rdrv gc_bias gc_timing gc_col gc_refcol
 
 .PHONY: all views test signoff sweep clean $(KITS)
 
@@ -31,7 +32,7 @@ views: $(KITS)
 $(KITS): $(INSTALLED)
 	$(PYTHON) -m geomat $@
 	$(PYTHON) -m geomat.compiler.lefcheck $@
-	$(PYTHON) rules/latchup.py $@ build/$@/gc_core_*.gds build/$@/prim_*.gds
+	$(PYTHON) rules/latchup.py $@ build/$@/gc_core_*.gds build/$@/prim_*.gds $(PERIPHERY:%=build/$@/%.gds)
 
 # ------------------------------------------------------------------
 # checks

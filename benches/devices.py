@@ -116,7 +116,7 @@ def deck_lines(folder, path, title=False, reading=()):
 
 
 def read_deck(folder):
-    """Top-level lines, subcircuits {name: (ports, lines)} and global nets of run.sp."""
+    """Top-level lines, subcircuits {name: (ports, lines, parameters)} and global nets of run.sp."""
     top, subcircuits, global_nets = [], {}, {"0"}
     open_definitions = []
     deck = (folder / DECK).resolve()
@@ -130,14 +130,17 @@ def read_deck(folder):
                 if "=" in token or token == "params:":
                     break
                 ports.append(token)
-            open_definitions.append((tokens[1], ports, [], where))
+            open_definitions.append((tokens[1], ports, [], where, tokens[2 + len(ports):]))
         elif command == ".ends":
             if not open_definitions:
                 raise CheckError(f"{where}: .ends with no .subckt")
-            name, ports, lines, _ = open_definitions.pop()
-            if name in subcircuits:
-                raise CheckError(f"{where}: subcircuit {name} defined twice")
-            subcircuits[name] = (ports, lines)
+            name, ports, lines, _, parameters = open_definitions.pop()
+            # the netlists of several cells may each carry a shared child
+            body = [tokens for tokens, _ in lines]
+            if name in subcircuits and (subcircuits[name][0] != ports or subcircuits[name][2] != parameters or
+                                        [tokens for tokens, _ in subcircuits[name][1]] != body):
+                raise CheckError(f"{where}: subcircuit {name} defined twice, differently")
+            subcircuits.setdefault(name, (ports, lines, parameters))
         elif command == ".global":
             global_nets.update(tokens[1:])
         elif command.startswith("."):
@@ -147,7 +150,7 @@ def read_deck(folder):
         else:
             top.append((tokens, where))
     if open_definitions:
-        name, _, _, where = open_definitions[-1]
+        name, _, _, where, _ = open_definitions[-1]
         raise CheckError(f"{where}: subcircuit {name} has no .ends")
     return top, subcircuits, global_nets
 
@@ -200,7 +203,7 @@ def flatten(kit, top, subcircuits, global_nets):
                                      f"not drain, gate, source and body")
                 placed.append(Placed(prefix + name, model, device, tuple(net(node) for node in nodes), where))
             elif model in subcircuits:
-                inner_ports, inner_lines = subcircuits[model]
+                inner_ports, inner_lines, _ = subcircuits[model]
                 if len(nodes) != len(inner_ports):
                     raise CheckError(f"{where}: {prefix}{name} calls {model} with {len(nodes)} nodes, "
                                      f"the subcircuit has {len(inner_ports)} ports")
@@ -253,7 +256,8 @@ def read_raw(path):
         offset = file.tell()
         plot = fields.get("plotname", "")
         flags = fields.get("flags", "").lower().split()
-        if plot.lower() != "transient analysis":
+        # a bench may resample its run onto the print step first
+        if plot.lower() not in ("transient analysis", "transient analysis (linearized)"):
             raise CheckError(f"{path.name}: plot '{plot}', not a transient analysis")
         if "real" not in flags or "complex" in flags:
             raise CheckError(f"{path.name}: flags '{fields.get('flags', '')}', not real")

@@ -8,14 +8,15 @@ Geomat design review table
 This table restates in the project's terms the twelve findings of Design
 review of the architecture, section 1, the five findings of its review of the
 periphery plan, section 3, and the five cases of a second review of the
-design. Each row gives the failing case, its severity, the fix
+design, and adds the findings of the read path work in section 5. Each row gives the failing case, its severity, the fix
 and the bench, check or fault entry that covers it. Section numbers in the Fix
 column refer to Geomat architecture.
 
 The parts built now are the kit data and its loader, the bitcell gc2t, the tie
-cell gc_tap and the bare arrays gc_core_8x8 and gc_core_16x16, with their
-SPICE, GDS and LEF views, listed for DRC and LVS in both sign-off
-configurations. A row whose cover is a bench or a part not built yet says so
+cell gc_tap, the bare arrays gc_core_8x8 and gc_core_16x16 and the cells of
+the column read path (gc_sa, gc_wdrv, gc_rdrv, gc_col, gc_refcol, gc_bias and
+gc_timing), with their SPICE, GDS and LEF views, listed for DRC, LVS and
+extraction in both sign-off configurations. A row whose cover is a bench or a part not built yet says so
 and names the part or bench that will cover it. Such a case is carried as a
 rule of that part and as a row of the pending list until it is covered.
 
@@ -47,8 +48,11 @@ order.
      - Breaks pattern_errors and retention_us.
      - The reference column gc_refcol is made of ordinary bitcells on the same
        RWL, written to VMID on every write (section 4.1).
-     - Not covered yet. The read bench, reading a fresh 1 and a fresh 0 at
-       every corner, and both pattern rows will cover it once gc_refcol exists.
+     - The read bench benches/read.sp reads a fresh 1 and a fresh 0 against
+       the extracted gc_refcol at tt, ss and ff and over 40 samples, and the
+       project rows read_correct and read_correct_mismatch judge every Q
+       (Column read path of the gain-cell macro, section 7). The pattern
+       rows will cover it in the macros.
    * - 2
      - Unselected cells holding a kicked 1 conduct from RWL at VDD into RBL
        once RBL falls. With 15 of them a read of 1 stalls near 1.04 to 1.16 V
@@ -56,8 +60,10 @@ order.
      - Breaks pattern_errors if SAE is late.
      - SAE is timed against the reference cell, whose neighbours on RBLR hold
        VMID (section 4.1).
-     - Not covered yet. The read bench will cover it with read_swing_ns beside
-       15 cells holding 1 and a read of 0 beside the same neighbours.
+     - read_swing_ns and its mismatch row read a fresh 1 beside 15 cells
+       holding 1, and read_correct reads a fresh 0 beside 15 cells holding 0
+       and a fresh 1 beside 15 holding 0, with SAE from the extracted
+       gc_timing.
    * - 3
      - A static pair with a mirror load has almost no gain at the read common
        mode, 0.04 at 1.8 V on SKY130 and 0.16 at 1.2 V on SG13G2, because the
@@ -65,8 +71,8 @@ order.
      - Breaks pattern_errors.
      - The column sense amplifier is a clocked latch comparator with an NMOS
        input pair (section 4.2).
-     - Not covered yet. The read bench at every corner and sample and both
-       pattern rows will cover it once gc_col has its sense amplifier.
+     - gc_sa is a StrongARM latch on an NMOS pair. read_correct and its
+       mismatch row judge it at every corner and sample of the read bench.
    * - 4
      - A 0 written through PW with WWL at 0 V follows a subthreshold tail of
        about 80 mV a decade. From VDD with a 50 ps edge, PW of 0.42/0.20 on
@@ -192,8 +198,10 @@ a part or bench not built yet, and case 4 was shown on the bitcell alone.
        retention and pattern rows.
      - The column benches and gc_macro_16x2 connect all sixteen amplifier
        inputs and their wiring to RBLR, and take SAE from gc_ctrl.
-     - Not covered yet. It is a rule of gc_refcol, gc_macro_16x2 and the
-       retention, read and qmc benches, which will cover it.
+     - The read bench carries fifteen extracted gc_sa with their RBLR track
+       beside the measured column and takes SAE from the extracted gc_timing.
+       It remains a rule of gc_macro_16x2 and of the retention and qmc
+       benches.
    * - 2
      - retention0_us times a stored 0 to the sense limit, whose worst case has
        the other 15 cells holding 1 and is therefore high. A 0 is misread at a
@@ -213,8 +221,10 @@ a part or bench not built yet, and case 4 was shown on the bitcell alone.
      - An output latch per column holds Q until the next read result, through
        write cycles too. The Verilog view models it, and the pattern benches
        sample Q at the next rising CLK edge.
-     - Not covered yet. It is a rule of gc_col, the Verilog writer and the
-       pattern and pattern_trim benches, which will cover it.
+     - gc_sa holds Q in its output latch, and gc_timing fires SAE in read
+       cycles only. The read bench samples each Q just before the next read
+       edge, after a write cycle, and read_correct judges it. It remains a
+       rule of the Verilog writer and the pattern benches.
    * - 4
      - write_settle_ns does not fix the starting SN level of a 0 written over
        a 1. PW of 0.42/0.20 on SKY130 settles in 1.65 to 1.84 ns from a kicked
@@ -277,8 +287,10 @@ plan, numbered as in Design review of the architecture, section 3.
      - Each amplifier is isolated from RBLR and RBL before it resolves, and
        every read and retention bench carries sixteen clocked amplifiers on
        RBLR (section 4.2).
-     - Not covered yet. It is a rule of gc_col and of the read and retention
-       benches.
+     - The read bench carries sixteen clocked amplifiers on RBLR, fifteen
+       resolving the other way, and prints the movement of RBLR around SAE
+       (Column read path of the gain-cell macro, section 7). It remains a rule
+       of the retention bench and the 16x16 pattern row.
    * - 15
      - The CI budget of 100 core-minutes cannot hold the 40-sample pattern
        row.
@@ -304,3 +316,90 @@ plan, numbered as in Design review of the architecture, section 3.
      - The lvs entry pw_double_width_lvs is in place and caught. The
        retention entry and the measurement through Q wait for the
        retention bench.
+
+5. Findings of the read path
+============================
+
+The following table gives the cases that the read bench showed while the
+column read path was built, in the order they were found. Each was found by
+a run of benches/read.sp with ``signoff sim``, on the schematic first and on
+the extracted cells after. The figures of each row are those of the run that
+showed it, before its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - A latch whose input pair works in parallel with its cross-coupled
+       NMOS pair let both outputs fall together with both inputs near VDD,
+       so that Q and QB both went high.
+     - Breaks every read.
+     - gc_sa is a StrongARM latch, the input pair in series with the
+       cross-coupled pair.
+     - read_correct at every corner and sample.
+   * - 19
+     - RBLR carries the input switches of all sixteen amplifiers and RBL one.
+       The charge that the switches give back while SAE rises lifted RBLR by
+       about 180 mV against 12 mV on RBL on the SKY130 schematic at tt, and a
+       read of 0 kept 14 mV of margin.
+     - Breaks reads of 0.
+     - A dummy of the switch's size on the line side of each switch, whose
+       gate is the NOR of SAE and the switch gate, takes that charge before
+       the switch opens and gives it back after it closes.
+     - read_correct and its mismatch row, and the printed movement of RBLR
+       before SAE.
+   * - 20
+     - SAE fired in every cycle, so a write cycle overwrote the Q of the last
+       read. With the enable gate fixed, a WE that fell at the falling CLK
+       edge made a 1 ns SAE pulse and flipped Q.
+     - Breaks Q held through writes (second review, case 3).
+     - gc_timing passes CLK to the read path only while WE is low, and the
+       bench changes WE and D 50 ps after the rising edge, as the registers of
+       gc_ctrl will.
+     - read_correct, whose Q is sampled before the next read edge, after a
+       write cycle.
+   * - 21
+     - Floating nodes went beyond the rails. The stacked nodes of NAND and NOR
+       gates reached -0.38 V and VDD + 0.36 V, a tail switch in series
+       coupled the pair's output to -0.45 V, and the reference follower's
+       output fell to -0.36 V while its mirror turned on.
+     - Devices out of range.
+     - The output latch is set and cleared by single pull-downs against weak
+       keepers, gc_timing gates with pass gates, the drivers switch the
+       gate of the tail, and the reference output is held until the mirror
+       conducts.
+     - device_excess_read_mv.
+   * - 22
+     - On the extracted cells the stages of the SAE chain, the inputs of the
+       amplifier and its outputs were coupled to their neighbours by 15 to
+       30 fF, mostly where the connectors of neighbouring nets ran side by
+       side, and the write driver's output node took 7 ns to fall at 10 uA.
+       SAE came 4 to 8 ns after CLK and reads of 1 and 0 failed.
+     - Breaks every read after extraction.
+     - Logic blocks are one row of fingers with each connector over its own
+       net's vias, channel tracks of nets used one after the other are
+       interleaved, supply tracks run between the amplifier's inputs, the
+       drivers' tails carry eight times the bias current, and SAE and
+       PRECHARGE_B have drivers of 16 and 8 fingers.
+     - The read rows on the extracted cells.
+   * - 23
+     - The bench wrote the fifteen neighbour rows at once, so fifteen kicks
+       added on a floating RBL and on WBL and lifted them to 2.3 V, which no
+       single-row write does.
+     - A bench that fails devices for a case that cannot occur.
+     - Neighbours are loaded with CLK held low, so RBL stays precharged, and
+       their word lines are released 200 ps apart.
+     - device_excess_read_mv.
+   * - 24
+     - gc_col is about a hundred times wider than the bitcell, because every
+       block of the periphery sits in its own guard ring beside the others.
+     - Columns cannot abut at the array pitch.
+     - Not fixed. The row column_pitch of signoff/pending holds it for the
+       macro tiler.
+     - None yet.

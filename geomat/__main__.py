@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from . import kits
-from .cells import bitcell, tap
+from .cells import bitcell, periphery, tap
 from .compiler import netlist, tiler, views
 from .layout import primitives
 
@@ -21,7 +21,8 @@ def parts(kit):
     return ([bitcell.part(kit, sizes, site), tap.part(kit, sizes, site)]
             + [tiler.core(kit, rows, columns, sizes) for rows, columns in SIZES]
             + [primitives.part(kit, sizing, arrangement, name)
-               for name, (sizing, arrangement) in primitives.INSTANCES.items()])
+               for name, (sizing, arrangement) in primitives.INSTANCES.items()]
+            + [make(kit) for make in periphery.PARTS])
 
 
 def build(kit_name, folder):

@@ -4,9 +4,12 @@
 
 import math
 
+import klayout.db as db
+
 from ..cells import bitcell, tap
-from ..layout.draw import Drawing
-from ..layout.part import Part, labelled, names
+from ..layout.draw import Drawing, nm, pad
+from ..layout.assemble import line_of
+from ..layout.part import Part, Port, labelled, names
 from . import netlist
 
 SMALLEST, LARGEST = 8, 16
@@ -44,8 +47,12 @@ def net(port, row, column):
 def core(kit, rows, columns, sizes=None, layout=None):
     """gc_core_RxC: bitcells mirrored in x and y between two tap columns."""
     check_size(rows, columns)
+    return grid(kit, f"gc_core_{rows}x{columns}", rows, columns, sizes, layout)
+
+
+def grid(kit, name, rows, columns, sizes=None, layout=None):
+    """Bitcells mirrored in x and y between two tap columns, of any size."""
     sizes = sizes or bitcell.Sizes.starting(kit)
-    name = f"gc_core_{rows}x{columns}"
     top = Drawing(kit, name, layout)
     cell = bitcell.part(kit, sizes, layout=top.layout)
     tie = tap.part(kit, sizes, layout=top.layout)
@@ -87,3 +94,70 @@ def core(kit, rows, columns, sizes=None, layout=None):
               for row in range(rows) for column in range(columns)]
     subcircuit = netlist.array(name, names(terminals), cell, places)
     return Part(name, top, terminals, cell.netlist + (subcircuit,), width, rows * height, lef=True)
+
+
+# ------------------------------------------------------------------
+# one column with its supply spines
+# ------------------------------------------------------------------
+
+def column(kit, rows, sizes=None, layout=None):
+    """gc_column_R: one bitcell column whose supply straps meet two spines.
+
+    The straps of each row pair are joined only here, so the VSS spine runs
+    on the column metal left of the tap column and the VDD spine right of it.
+    """
+    name = f"gc_column_{rows}"
+    inner = grid(kit, f"{name}_cells", rows, 1, sizes, layout)
+    top = Drawing(kit, name, inner.drawing.layout)
+    rule, snap = kit.rule, kit.snap
+    column_layer, supply = kit.stack["column"], kit.stack["supply"]
+    cut = kit.cut_below(supply)
+    spine = max(rule(f"{column_layer}_width"), pad(kit, column_layer, [cut], area=False)[0])
+    strap_pad = pad(kit, supply, [cut], area=False)[0]
+    margin = snap(rule(f"{column_layer}_space") + spine / 2)
+    reach = snap(max(margin, rule(f"{supply}_space")) + spine / 2 + strap_pad / 2)
+    left = reach + spine
+    top.place(inner.drawing.cell, left, 0)
+    width = snap(2 * left + inner.width)
+    x_ground, x_power = left - reach, left + inner.width + reach
+    dbu = top.layout.dbu
+
+    # straps carried out to the spines; mirrored rows share one strap
+    index = inner.drawing.index(supply)
+    straps = db.Region(inner.drawing.cell.begin_shapes_rec(index)).merged()
+    size = rule(f"{cut}_size")
+    for use, x_spine in (("ground", x_ground), ("power", x_power)):
+        points = [db.Point(nm(port.x), nm(port.y)) for port in inner.ports if port.use == use]
+        for polygon in straps.each():
+            if not any(polygon.inside(point) for point in points):
+                continue
+            box = polygon.bbox()
+            low, high = box.bottom * dbu, box.top * dbu
+            middle = snap((low + high) / 2 - kit.grid / 2)
+            if use == "ground":
+                top.rect(supply, x_ground - strap_pad / 2, low, left, high)
+            else:
+                top.rect(supply, left + inner.width, low, x_power + strap_pad / 2, high)
+            top.centred(cut, x_spine, middle, size, size)
+    for x_spine in (x_ground, x_power):
+        top.rect(column_layer, x_spine - spine / 2, 0, x_spine + spine / 2, inner.height)
+    top.rect("boundary", 0, 0, width, inner.height)
+
+    # word lines carried over the spines to both edges
+    for port in inner.ports:
+        if port.horizontal and port.use == "signal":
+            low, high = line_of(inner, port)
+            top.rect(port.layer, 0, low, width, high)
+
+    # ports: word lines across, bit lines and spines down
+    ports = []
+    for port in inner.ports:
+        if port.use == "signal":
+            ports.append(port.moved(port.name, port.x + left, port.y))
+    ports.append(Port("VDD", "inout", column_layer, x_power, inner.height / 2, ("bottom", "top"), "power"))
+    ports.append(Port("VSS", "inout", column_layer, x_ground, inner.height / 2, ("bottom", "top"), "ground"))
+    terminals = labelled(top, ports)
+    subcircuit = netlist.subcircuit(name, names(terminals),
+                                    [f"Xcells {' '.join(inner.terminals)} {inner.name}"])
+    return Part(name, top, terminals, inner.netlist + (subcircuit,), width, inner.height)
+

@@ -50,6 +50,11 @@ DEVICE_KEYS = ("name", "model", "min_width", "min_length", "range")
 RANGE_KEYS = ("gate_source", "drain_source", "junction_forward", "junction_reverse")
 BITCELL_KEYS = ("write_width", "write_length", "read_width", "read_length")
 LEVEL_KEYS = ("write_one", "bitline_idle")
+PERIPHERY_KEYS = ("sa_input", "sa_keeper", "sa_cross_p", "logic_n", "logic_p", "precharge",
+                  "write_pair", "write_mirror", "write_tail", "write_out_n", "write_out_p",
+                  "reference_pair", "reference_mirror", "reference_tail",
+                  "bias_source", "bias_decap", "bias_diode", "middle_diode", "bias_replica")
+STAGE_KEYS = ("timing_stages",)
 CORNERS = ("tt", "ss", "ff")
 
 
@@ -98,6 +103,7 @@ class Kit:
     devices: dict
     bitcell: dict
     levels: dict
+    periphery: dict
     model_library: str
     corners: dict
 
@@ -185,6 +191,21 @@ def _rule(value, key, where):
     return Rule(_positive(value["value"], key, where), value["rule"])
 
 
+def _size(value, key, where):
+    if not isinstance(value, list) or len(value) != 2:
+        raise KitError(f"{where}: key '{key}' holds {value!r}, not [width, length]")
+    sizes = tuple(_positive(one, key, where) for one in value)
+    if min(sizes) <= 0:
+        raise KitError(f"{where}: key '{key}' holds {value!r}, a size of zero")
+    return sizes
+
+
+def _stages(value, key, where):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 2 or value % 2:
+        raise KitError(f"{where}: key '{key}' holds {value!r}, not an even count of two or more")
+    return value
+
+
 def _string(value, key, where):
     if not isinstance(value, str) or not value:
         raise KitError(f"{where}: key '{key}' holds {value!r}, not a name")
@@ -253,6 +274,8 @@ def load(name, path=None):
     _require(bitcell, BITCELL_KEYS, f"{where} [bitcell]")
     levels = _table(data, "levels", where)
     _require(levels, LEVEL_KEYS, f"{where} [levels]")
+    periphery = _table(data, "periphery", where)
+    _require(periphery, PERIPHERY_KEYS + STAGE_KEYS, f"{where} [periphery]")
     models = _table(data, "models", where)
     _require(models, ("library",), f"{where} [models]")
     corners = _table(models, "corners", f"{where} [models]")
@@ -305,6 +328,8 @@ def load(name, path=None):
         devices=parsed_devices,
         bitcell={key: _positive(bitcell[key], key, f"{where} [bitcell]") for key in BITCELL_KEYS},
         levels={key: _positive(levels[key], key, f"{where} [levels]") for key in LEVEL_KEYS},
+        periphery=({key: _size(periphery[key], key, f"{where} [periphery]") for key in PERIPHERY_KEYS}
+                   | {key: _stages(periphery[key], key, f"{where} [periphery]") for key in STAGE_KEYS}),
         model_library=_string(models["library"], "library", f"{where} [models]"),
         corners={key: _string(corners[key], key, f"{where} [models.corners]") for key in CORNERS},
     )

@@ -277,18 +277,35 @@ def _nets(rows):
     return found
 
 
-def build_block(drawing, kind, width, length, rows, bulk, enclose=None):
+def connector_places(kit, nets, vias, pitch):
+    """{net: x} of each connector over the middle of its vias, pushed right until they clear."""
+    middles = {}
+    for (net, _), xs in vias.items():
+        middles.setdefault(net, []).extend(xs)
+    wanted = sorted((kit.snap(sum(xs) / len(xs)), net) for net, xs in middles.items())
+    places, last = {}, None
+    for x, net in wanted:
+        if last is not None and x < last + pitch:
+            x = kit.snap(last + pitch)
+        places[net] = last = x
+    return places
+
+
+def build_block(drawing, kind, width, length, rows, bulk, enclose=None, spread=False):
     """Rows of fingers stacked upwards, joined on the third metal and closed by a guard ring.
 
     The ring encloses at least the box enclose (width, height) when given.
-    Returns the fingers [(left net, gate net, right net)], with dummy nets
-    given as the bulk, and the ports of the connectors and the ring.
+    The connectors stand in a channel left of the rows, or, with spread,
+    each over the middle of its own net's vias, so that a long row of
+    logic keeps every track short. Returns the fingers [(left net, gate net,
+    right net)], with dummy nets given as the bulk, and the ports of the
+    connectors and the ring.
     """
     kit, rule = drawing.kit, drawing.kit.rule
     sizes = Sizes(kit, kind, width, length, any(row.both for row in rows))
     nets = _nets(rows)
     pitch = sizes.connector + rule("metal3_space")
-    x_rows = len(nets) * pitch
+    x_rows = 0.0 if spread else len(nets) * pitch
     gap = max(rule("diff_space"), rule("poly_space"), rule("local_space"), rule("metal1_space"), rule("metal2_space"))
 
     # rows, bottom up
@@ -309,14 +326,19 @@ def build_block(drawing, kind, width, length, rows, bulk, enclose=None):
     via2 = rule("via2_size")
     track_end = max(rule("via1_size") / 2 + rule("metal2_via1_enclosure_end"), via2 / 2 + rule("metal2_via2_enclosure_end"))
     connector_end = via2 / 2 + rule("metal3_via2_enclosure_end")
+    x_of = connector_places(kit, nets, vias, pitch) if spread else \
+        {net: (nets.index(net) + 0.5) * pitch for net in nets}
     spans, ports = {}, []
     for (net, y_track), xs in vias.items():
-        x_net = (nets.index(net) + 0.5) * pitch
-        drawing.rect("metal2", x_net - track_end, y_track - sizes.track / 2, max(xs) + track_end, y_track + sizes.track / 2)
+        x_net = x_of[net]
+        left = min(min(xs), x_net) - track_end
+        right = max(max(xs), x_net) + track_end
+        right = max(right, left + kit.snap(rule("metal2_area") / sizes.track))
+        drawing.rect("metal2", left, y_track - sizes.track / 2, right, y_track + sizes.track / 2)
         drawing.centred("via2", x_net, y_track, via2, via2)
         spans.setdefault(net, []).append(y_track)
     for net, ys in spans.items():
-        x_net = (nets.index(net) + 0.5) * pitch
+        x_net = x_of[net]
         low, high = min(ys) - connector_end, max(ys) + connector_end
         short = rule("metal3_area") / sizes.connector - (high - low)
         if short > 0:

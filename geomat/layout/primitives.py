@@ -124,6 +124,31 @@ class Array:
 
 
 @dataclasses.dataclass(frozen=True)
+class Rows:
+    """Fingers of one width in rows of shared diffusion, with the nets of each gate and diffusion."""
+    kind: str
+    width: float
+    length: float
+    rows: tuple
+
+    def __post_init__(self):
+        _device("rows", self)
+        if not isinstance(self.rows, tuple) or not self.rows:
+            raise ShapeError(f"rows: {self.rows!r} is not a tuple of (gates, diffusions)")
+        for gates, diffusions in self.rows:
+            if not gates or len(diffusions) != len(gates) + 1:
+                raise ShapeError(f"rows: {len(gates)} gates need {len(gates) + 1} diffusion nets, not {len(diffusions)}")
+            if any(not isinstance(net, str) or not net or net == "B" for net in gates + diffusions):
+                raise ShapeError(f"rows: nets {gates + diffusions!r} must be names other than B")
+
+    @property
+    def terminals(self):
+        """Every net in order of first use, then the bulk."""
+        nets = [net for gates, diffusions in self.rows for net in diffusions + gates]
+        return tuple(dict.fromkeys(nets)) + ("B",)
+
+
+@dataclasses.dataclass(frozen=True)
 class Guard:
     kind: str
     width: float
@@ -181,7 +206,7 @@ def arrangements(kit, sizing):
         patterns = [sizing.pattern] + ([turned] if turned != sizing.pattern else [])
         return [(pattern, fingers // 2) for pattern in patterns
                 for fingers in _splits(kit, "array", sizing.width, None, 2, sizing.kind)]
-    if isinstance(sizing, Guard):
+    if isinstance(sizing, (Guard, Rows)):
         return [()]
     raise ShapeError(f"no template takes a sizing of {type(sizing).__name__}")
 
@@ -241,6 +266,8 @@ def rows_of(sizing, arrangement):
         dummy = Row((DUMMY,) * len(rows[0].gates), (DUMMY,) * (len(rows[0].gates) + 1))
         ports = tuple("G" + letter for letter in letters) + tuple("D" + letter for letter in letters) + ("S", "B")
         return [dummy] + rows + [dummy], sizing.width / (2 * split), ports
+    if isinstance(sizing, Rows):
+        return [Row(tuple(gates), tuple(diffusions)) for gates, diffusions in sizing.rows], sizing.width, sizing.terminals
     raise ShapeError(f"no rows for a sizing of {type(sizing).__name__}")
 
 
@@ -254,7 +281,7 @@ def device_kind(sizing):
     return sizing.kind
 
 
-def draw(kit, sizing, arrangement, name, layout=None):
+def draw(kit, sizing, arrangement, name, layout=None, spread=False):
     """The part of one arrangement, and its fingers [(left net, gate net, right net)]."""
     drawing = Drawing(kit, name, layout)
     kind = device_kind(sizing)
@@ -268,7 +295,7 @@ def draw(kit, sizing, arrangement, name, layout=None):
         else:
             rows, finger, terminals = rows_of(sizing, arrangement)
             length = sizing.length
-            fingers, ports = build_block(drawing, kind, finger, length, rows, "B")
+            fingers, ports = build_block(drawing, kind, finger, length, rows, "B", spread=spread)
     except KitError as error:
         raise ShapeError(f"{name}: {error}") from None
     box = drawing.cell.bbox()
@@ -283,8 +310,9 @@ def draw(kit, sizing, arrangement, name, layout=None):
     return Part(name, drawing, ordered, (subcircuit,), box.width() * dbu, box.height() * dbu), fingers
 
 
-def part(kit, sizing, arrangement, name, layout=None):
-    return draw(kit, sizing, arrangement, name, layout)[0]
+def part(kit, sizing, arrangement, name, layout=None, spread=False):
+    """The part of one arrangement; with spread, each connector stands over its own net's vias."""
+    return draw(kit, sizing, arrangement, name, layout, spread)[0]
 
 
 def measure(drawing):
@@ -300,11 +328,11 @@ def measure(drawing):
     return box.width() * dbu, box.height() * dbu, area - used.area() * dbu * dbu
 
 
-def shapes(kit, sizing, template="template"):
+def shapes(kit, sizing, template="template", spread=False):
     """The shape function: one (width, height, loss) per arrangement."""
     found = []
     for arrangement in arrangements(kit, sizing):
-        part, _ = draw(kit, sizing, arrangement, template)
+        part, _ = draw(kit, sizing, arrangement, template, spread=spread)
         width, height, loss = measure(part.drawing)
         found.append(Shape(arrangement, width, height, loss))
     return found

@@ -1,0 +1,71 @@
+# ------------------------------------------------------------------
+# read.py   every Q of the read bench against its data
+# ------------------------------------------------------------------
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+# expected Q of each case of benches/read.sp
+EXPECTED = {"q_a_v": 1, "q_b_v": 0, "q_c_v": 1}
+HIGH, LOW = 0.8, 0.2
+
+
+def value(text, name):
+    """The one number printed as 'name = value'; refuses a missing, repeated or garbled line."""
+    lines = re.findall(rf"^\s*{name}\s*=\s*(\S*)\s*$", text, re.M)
+    if len(lines) != 1:
+        raise ValueError(f"{name}: {len(lines)} lines in the run's output, not one")
+    try:
+        number = float(lines[0])
+    except ValueError:
+        raise ValueError(f"{name}: '{lines[0]}' is not a number") from None
+    if not math.isfinite(number):
+        raise ValueError(f"{name}: {number} is not a level")
+    return number
+
+
+def level(volts, supply):
+    """1 above 80 % of the supply, 0 below 20 %, and None between."""
+    if volts >= HIGH * supply:
+        return 1
+    if volts <= LOW * supply:
+        return 0
+    return None
+
+
+def judge(text):
+    """(errors, [(case, volts, read, expected)]) of every read."""
+    supply = value(text, "supply_v")
+    if supply <= 0:
+        raise ValueError(f"supply_v: {supply} V is no supply")
+    reads = []
+    for name, expected in EXPECTED.items():
+        volts = value(text, name)
+        reads.append((name, volts, level(volts, supply), expected))
+    errors = sum(1 for _, _, read, expected in reads if read != expected)
+    return errors, reads
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("read.py: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        errors, reads = judge((Path(folder) / "run.log").read_text())
+    except (OSError, ValueError) as error:
+        print(f"read.py: {error}", file=sys.stderr)
+        return 1
+    for name, volts, read, expected in reads:
+        shown = "undecided" if read is None else read
+        print(f"# {name[:-2]}: Q at {volts:.3f} V reads {shown}, expected {expected}")
+    print(f"read_errors = {errors}")
+    print(f"read_correct = {1 if errors == 0 else 0}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

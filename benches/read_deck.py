@@ -1,0 +1,192 @@
+# ------------------------------------------------------------------
+# read_deck.py   types out the read bench, benches/read.sp
+# ------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+ROWS = 16
+OTHERS = 15
+PERIOD = 10.0
+FIRST_EDGE = 5.0
+SAMPLE_STEP = 0.05
+
+STAGGER = 0.2
+REGISTER = 0.05
+WORD_LINE = (1.2, 3.6)
+
+# cycle plan: (kind, rows written, data); reads are of row 15
+CYCLES = (
+    ("load", "neighbours", 1),
+    ("write", "fresh", 1),
+    ("read", "a", 1),
+    ("load", "neighbours", 0),
+    ("write", "fresh", 0),
+    ("read", "b", 0),
+    ("write", "fresh", 1),
+    ("read", "c", 1),
+    ("write", "fresh", 0),
+)
+CASES = {
+    "a": "rows 0 to 14 hold 1, fresh 1",
+    "b": "rows 0 to 14 hold 0, fresh 0",
+    "c": "rows 0 to 14 hold 0, fresh 1",
+}
+
+
+def edge(cycle, offset=0.0):
+    """Time in ns of an offset after the rising CLK edge of a cycle."""
+    return FIRST_EDGE + PERIOD * cycle + offset
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:g}n {level}" for time, level in points) + ")"
+
+
+def pulses(cycles, start, stop, idle, active):
+    """A line at idle, at active from start to stop after the edge of each cycle, with 100 ps edges."""
+    points = [(0, idle)]
+    for cycle in cycles:
+        points += [(edge(cycle, start), idle), (edge(cycle, start + 0.1), active),
+                   (edge(cycle, stop), active), (edge(cycle, stop + 0.1), idle)]
+    return pwl(points)
+
+
+def clock(cycles):
+    """CLK rising at the edge of each cycle listed and falling half a period later."""
+    return pulses(cycles, -0.025, PERIOD / 2 - 0.025, "0", "{vdd}")
+
+
+def steps(changes, first, offset=REGISTER):
+    """A line that takes each new level at an offset after the edge of its cycle."""
+    points = [(0, first)]
+    for cycle, level in changes:
+        points += [(edge(cycle, offset), points[-1][1]), (edge(cycle, offset + 0.1), level)]
+    return pwl(points)
+
+
+def deck():
+    writes = [index for index, (kind, _, _) in enumerate(CYCLES) if kind in ("write", "load")]
+    clocked = [index for index, (kind, _, _) in enumerate(CYCLES) if kind != "load"]
+    neighbours = [index for index, (kind, rows, _) in enumerate(CYCLES) if rows == "neighbours"]
+    fresh = [index for index, (kind, rows, _) in enumerate(CYCLES) if rows == "fresh"]
+    reads = [(index, case, data) for index, (kind, case, data) in enumerate(CYCLES) if kind == "read"]
+    lines = ["{vdd}" if data else "0" for _, _, data in CYCLES]
+    stop = edge(len(CYCLES), 0.2)
+    words = " ".join(f"wwl{row}" for row in range(ROWS)) + " " + " ".join(f"rwl{row}" for row in range(ROWS))
+
+    out = []
+    put = out.append
+    put("* read of gc_col against gc_refcol, with sixteen amplifiers on RBLR")
+    put("*-------------------------------------------------------------------")
+    put("* typed out by benches/read_deck.py; edit the script, not this deck")
+    put("*-------------------------------------------------------------------")
+    put("")
+    put("*-------------------------------------------------------------------")
+    put("* column under test, reference column, bias and SAE timing")
+    put("*-------------------------------------------------------------------")
+    put(f"xcol    d q we sae precharge_b rblr vbn vwr vdd vss rbl wbl {words} gc_col")
+    put(f"xref    we precharge_b rblr vmid vbn vdd vss wblr {words} gc_refcol")
+    put("xbias   vbn vmid vwr vdd vss gc_bias")
+    put("xtiming clk we precharge_b read sae vdd vss gc_timing")
+    put("")
+    put("* the other fifteen amplifiers of a 16-column macro, each resolving")
+    put("* the other way to the one measured")
+    for index in range(1, OTHERS + 1):
+        put(f"xsa{index:<4d}rbl_other rblr sae q_other{index} vdd vss gc_sa")
+    put("")
+    put("*-------------------------------------------------------------------")
+    put("* supplies; VWR stands for the write level, which no block makes yet")
+    put("*-------------------------------------------------------------------")
+    put("vvdd  vdd  0  {vdd}")
+    put("vvss  vss  0  0")
+    put("vvwr  vwr  0  {wbl_one}")
+    put("")
+    put("*-------------------------------------------------------------------")
+    put(f"* stimulus; {PERIOD:g} ns cycles, CLK rising at {FIRST_EDGE:g} ns + k x {PERIOD:g} ns")
+    for index, (kind, rows, data) in enumerate(CYCLES):
+        what = {"read": f"read of row 15, case {rows}", "write": f"write of {data} into row 15",
+                "load": f"load of {data} into rows 0 to 14 with CLK held low"}[kind]
+        put(f"* cycle {index}  {what}")
+    put(f"* WE and D change {REGISTER * 1000:g} ps after each edge, as registers would, and")
+    put(f"* WWL is low from {WORD_LINE[0]:g} to {WORD_LINE[1]:g} ns after the edge of a write")
+    put("* each Q is sampled before the next read edge, so it must hold through")
+    put("* the write cycles between")
+    put("* a load cycle keeps RBL precharged and releases the word lines")
+    put(f"* {STAGGER * 1000:g} ps apart, as fifteen single-row writes would, so that")
+    put("* their kicks do not add on RBL or WBL")
+    for case, words_of in CASES.items():
+        put(f"* case {case}  {words_of}")
+    put("*-------------------------------------------------------------------")
+    put(".param other_low = {0.5 * vdd}")
+    put(f"vclk   clk  0  {clock(clocked)}")
+    enable = [(index, "{vdd}" if kind in ("write", "load") else "0") for index, (kind, _, _) in enumerate(CYCLES)]
+    put(f"vwe    we   0  {steps(enable, '0')}")
+    put(f"vd     d    0  {steps([(index, lines[index]) for index in writes], '0')}")
+    low, high = WORD_LINE
+    for row in range(ROWS - 1):
+        put(f"vwwl{row:<3d}wwl{row:<3d}0  {pulses(neighbours, low, high + STAGGER * row, '{vdd}', '0')}")
+    put(f"vwwl15 wwl15 0  {pulses(fresh, low, high, '{vdd}', '0')}")
+    for row in range(ROWS - 1):
+        put(f"vrwl{row:<3d}rwl{row:<3d}0  {{vdd}}")
+    put("* RWL of row 15 is READ inverted in the read cycles, as a row driver would give it")
+    put(f"vselect select 0  {pulses([index for index, _, _ in reads], -1.0, PERIOD - 1.0, '0', '1')}")
+    put("brwl15 rwl15 0  v = {vdd} - v(read) * v(select)")
+    put(f"vother rbl_other 0  {steps([(index, '{vdd}' if data else '{other_low}') for index, _, data in reads], '{vdd}')}")
+    put("")
+    put(".control")
+    put("set num_threads=1")
+    put(f"tran {SAMPLE_STEP * 1000:g}p {stop:g}n 0 50p")
+    put("meas tran supply find v(vdd) at=1n")
+    # each Q is sampled before the edge of the next read, after a write cycle
+    follows = [index for index, _, _ in reads[1:]] + [len(CYCLES)]
+    for (index, case, data), next_read in zip(reads, follows):
+        start, sample = edge(index), edge(next_read, -0.1)
+        put("")
+        put(f"* case {case}: read in cycle {index}, Q sampled at {sample:g} ns")
+        put(f"meas tran rwl_{case} when v(rwl15)={{vdd/2}} fall=1 td={start:g}n")
+        put(f"meas tran rbl0_{case} find v(rbl) when v(rwl15)={{vdd/2}} fall=1 td={start:g}n")
+        put(f"meas tran sae_{case} when v(sae)={{vdd/2}} rise=1 td={start:g}n")
+        put(f"meas tran rbl_sae_{case} find v(rbl) when v(sae)={{vdd/2}} rise=1 td={start:g}n")
+        put(f"meas tran rblr_sae_{case} find v(rblr) when v(sae)={{vdd/2}} rise=1 td={start:g}n")
+        put(f"let rblr_late_time_{case} = sae_{case} + 0.5n")
+        put(f"meas tran rblr_late_{case} find v(rblr) at=$&rblr_late_time_{case}")
+        put(f"let rblr_early_time_{case} = sae_{case} - 0.5n")
+        put(f"meas tran rblr_early_{case} find v(rblr) at=$&rblr_early_time_{case}")
+        put(f"meas tran q_{case} find v(q) at={sample:g}n")
+        sign = f"rblr_sae_{case} - rbl_sae_{case}" if data else f"rbl_sae_{case} - rblr_sae_{case}"
+        put(f"let margin_{case}_mv = ({sign}) * 1e3")
+        put(f"let rblr_before_{case}_mv = (rblr_early_{case} - rblr_sae_{case}) * 1e3")
+        put(f"let rblr_after_{case}_mv = (rblr_sae_{case} - rblr_late_{case}) * 1e3")
+        put(f"let sae_delay_{case}_ns = (sae_{case} - {start:g}n) * 1e9")
+        put(f"let rbl_precharge_{case}_v = rbl0_{case}")
+        for figure in (f"margin_{case}_mv", f"rblr_before_{case}_mv", f"rblr_after_{case}_mv",
+                       f"sae_delay_{case}_ns", f"rbl_precharge_{case}_v"):
+            put(f'echo "{figure} = $&{figure}"')
+        put(f'echo "q_{case}_v = $&q_{case}"')
+        if case == "a":
+            put(f"meas tran swing_a when v(rbl)={{rbl0_a - 0.1}} fall=1 td=$&rwl_a")
+            put("let read_swing_ns = (swing_a - rwl_a) * 1e9")
+            put('echo "read_swing_ns = $&read_swing_ns"')
+    put("")
+    put("* bias levels at the end of the run")
+    put(f"meas tran vmid_v find v(vmid) at={stop - 0.1:g}n")
+    put(f"meas tran vbn_v find v(vbn) at={stop - 0.1:g}n")
+    put('echo "supply_v = $&supply"')
+    put("")
+    put("* node voltages on the print step, for the device check")
+    put("linearize")
+    put("write devices.raw")
+    put(".endc")
+    put(".end")
+    return "\n".join(out) + "\n"
+
+
+def main():
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("read.sp")
+    target.write_text(deck())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

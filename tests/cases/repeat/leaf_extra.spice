@@ -1,0 +1,7 @@
+* ------------------------------------------------------------------
+* leaf_extra.spice   the leaf with a second device
+* ------------------------------------------------------------------
+.subckt leaf d g s params: w=0.42
+xm d g s s sky130_fd_pr__nfet_01v8 w={w} l=0.15
+xn s g d s sky130_fd_pr__nfet_01v8 w={w} l=0.15
+.ends

@@ -1,0 +1,177 @@
+# ------------------------------------------------------------------
+# test_read_deck.py   read bench deck against its generator
+# ------------------------------------------------------------------
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+from geomat import kits
+from geomat.cells import periphery
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import read_deck  # noqa: E402
+
+DECK   = read_deck.deck()
+LINES  = DECK.splitlines()
+READS  = [(index, case) for index, (kind, case, _) in enumerate(read_deck.CYCLES) if kind == "read"]
+WRITES = [index for index, (kind, _, _) in enumerate(read_deck.CYCLES) if kind == "write"]
+LEVELS = {"0": 0.0, "1": 1.0, "{vdd}": 1.0}
+
+
+# ------------------------------------------------------------------
+# deck reading
+# ------------------------------------------------------------------
+
+def control():
+    start, stop = LINES.index(".control"), LINES.index(".endc")
+    return LINES[start + 1:stop]
+
+
+def element(name):
+    """The one top-level line of an element."""
+    found = [line for line in LINES[:LINES.index(".control")] if line.split() and line.split()[0] == name]
+    assert len(found) == 1, name
+    return found[0]
+
+
+def pwl(name):
+    """[(time in ns, level)] of a source's pwl."""
+    body = re.search(r"pwl\(([^)]*)\)", element(name))
+    assert body, name
+    tokens = body.group(1).split()
+    assert len(tokens) % 2 == 0, name
+    points = []
+    for time, level in zip(tokens[0::2], tokens[1::2]):
+        assert time.endswith("n"), time
+        points.append((float(time[:-1]), LEVELS[level]))
+    assert [time for time, _ in points] == sorted(time for time, _ in points), name
+    return points
+
+
+def at(points, time):
+    """Level of a pwl at a time, held after its last point."""
+    for (one, low), (two, high) in zip(points, points[1:]):
+        if one <= time <= two:
+            return low if two == one else low + (high - low) * (time - one) / (two - one)
+    return points[-1][1]
+
+
+def samples():
+    """{case: Q sample time in ns}."""
+    found = {}
+    for line in control():
+        match = re.fullmatch(r"meas tran q_(\w+) find v\(q\) at=([\d.]+)n", line)
+        if match:
+            assert match.group(1) not in found, line
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+# ------------------------------------------------------------------
+# generator and deck in step
+# ------------------------------------------------------------------
+
+def test_committed_deck_is_the_generator_output():
+    assert (ROOT / "benches" / "read.sp").read_text() == DECK
+
+
+def test_generator_writes_to_the_named_file(tmp_path, monkeypatch):
+    target = tmp_path / "read.sp"
+    monkeypatch.setattr(sys, "argv", ["read_deck.py", str(target)])
+    assert read_deck.main() == 0
+    assert target.read_text() == DECK
+
+
+# ------------------------------------------------------------------
+# amplifiers on the reference line
+# ------------------------------------------------------------------
+
+def test_fifteen_more_amplifiers_load_the_reference_line():
+    amplifiers = [line.split() for line in LINES if line.split() and line.split()[-1] == "gc_sa"]
+    assert len(amplifiers) == 15
+    assert len({nodes[0] for nodes in amplifiers}) == 15
+    for _, bit_line, reference, enable, output, power, ground, _ in amplifiers:
+        assert (bit_line, reference, enable, power, ground) == ("rbl_other", "rblr", "sae", "vdd", "vss")
+        assert output != "q"
+    assert len({nodes[4] for nodes in amplifiers}) == 15
+
+
+def test_instances_follow_the_terminals_of_their_cells():
+    kit = kits.load("sky130")
+    named = {"xcol": periphery.data_column, "xref": periphery.reference_column, "xbias": periphery.bias,
+             "xtiming": periphery.timing}
+    for instance, make in named.items():
+        part = make(kit)
+        nodes = element(instance).split()
+        assert nodes[-1] == part.name
+        assert nodes[1:-1] == [terminal.lower() for terminal in part.terminals], instance
+
+    # the amplifiers' nodes, unpacked above in this order
+    assert periphery.sense_amplifier(kit).terminals == ("RBL", "RBLR", "SAE", "Q", "VDD", "VSS")
+
+
+# ------------------------------------------------------------------
+# Q samples and the cycles before them
+# ------------------------------------------------------------------
+
+def test_every_read_has_one_sample():
+    assert set(samples()) == {case for _, case in READS}
+
+
+@pytest.mark.parametrize("index, case", READS, ids=[case for _, case in READS])
+def test_sample_follows_a_write_after_its_read(index, case):
+    sample = samples()[case]
+    later_reads = [other for other, _ in READS if other > index]
+    assert sample > read_deck.edge(index)
+    if later_reads:
+        assert sample < read_deck.edge(later_reads[0])
+
+    # the write's word line has closed before Q is sampled
+    closed = [write for write in WRITES
+              if index < write and read_deck.edge(write, read_deck.WORD_LINE[1] + 0.1) < sample]
+    assert closed, case
+
+
+def test_samples_lie_inside_the_run():
+    tran, = [line.split() for line in control() if line.startswith("tran ")]
+    stop = float(tran[2].rstrip("n"))
+    assert max(samples().values()) < stop
+
+
+# ------------------------------------------------------------------
+# read word line
+# ------------------------------------------------------------------
+
+def test_read_word_line_is_read_inverted_through_the_select_line():
+    assert element("brwl15").split() == ["brwl15", "rwl15", "0", "v", "=", "{vdd}", "-", "v(read)", "*", "v(select)"]
+    timing = periphery.timing(kits.load("sky130"))
+    nodes = element("xtiming").split()[1:-1]
+    assert nodes[timing.terminals.index("READ")] == "read"
+
+
+@pytest.mark.parametrize("index", range(len(read_deck.CYCLES)))
+def test_select_is_high_through_read_cycles_alone(index):
+    select = pwl("vselect")
+    kind = read_deck.CYCLES[index][0]
+    start, end = read_deck.edge(index), read_deck.edge(index, read_deck.PERIOD - 1.1)
+    times = [start + step * (end - start) / 20 for step in range(21)]
+    expected = 1.0 if kind == "read" else 0.0
+    assert all(at(select, time) == expected for time in times), kind
+
+
+@pytest.mark.parametrize("index", range(len(read_deck.CYCLES)))
+def test_write_enable_is_low_in_read_cycles_alone(index):
+    enable = pwl("vwe")
+    kind = read_deck.CYCLES[index][0]
+    middle = read_deck.edge(index, read_deck.PERIOD / 2)
+    assert at(enable, middle) == (0.0 if kind == "read" else 1.0)
+
+
+def test_other_read_word_lines_stay_off():
+    for row in range(read_deck.ROWS - 1):
+        assert element(f"vrwl{row}").split()[1:] == [f"rwl{row}", "0", "{vdd}"]

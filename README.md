@@ -1,6 +1,6 @@
 # Geomat
 
-Geomat is a gain-cell eDRAM layout library and array compiler for one design on two open process kits, SKY130 (sky130A, 1.8 V) and SG13G2 (ihp-sg13g2, 1.2 V). It draws its own devices and a 2T bitcell, `gc2t`, with a PMOS write device and an NMOS read device, and tiles it into arrays of 8x8 to 16x16 bits. Five layout primitives, a multi-finger MOS, a current mirror, a differential pair, a common-centroid array and a guard ring, choose their finger arrangement from a shape function and an aspect-ratio window. It writes SPICE, GDS and LEF views of every cell and array from one Python code base.
+Geomat is a gain-cell eDRAM layout library and array compiler for one design on two open process kits, SKY130 (sky130A, 1.8 V) and SG13G2 (ihp-sg13g2, 1.2 V). It draws its own devices and a 2T bitcell, `gc2t`, with a PMOS write device and an NMOS read device, and tiles it into arrays of 8x8 to 16x16 bits. Five layout primitives, a multi-finger MOS, a current mirror, a differential pair, a common-centroid array and a guard ring, choose their finger arrangement from a shape function and an aspect-ratio window, and a block of logic fingers in rows serves the gates of the periphery. The column read path is built from them: the sense amplifier `gc_sa`, the write drivers `gc_wdrv` and `gc_rdrv`, the column `gc_col` and the reference column `gc_refcol` with 16 cells each, the bias `gc_bias` and the SAE timing `gc_timing`. Geomat writes SPICE, GDS and LEF views of every cell and array from one Python code base.
 
 ## 1. Set-up and use
 
@@ -17,7 +17,9 @@ make test
 
 The project needs the sign-off command `signoff`, which is installed on the build machine and is not part of this repository. Its configurations are `signoff/geomat_sky130.toml` and `signoff/geomat_sg13g2.toml`, each of which includes its locked limits file unchanged. A design is signed off only when the last line of `signoff run` is SIGNOFF PASS. Every item that is not met yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-Sign-off does not judge the voltages across devices. The project's device voltage check, `benches/devices.py`, runs after every transient bench, holds each device against the operating range that its kit documents (kit data under `[devices.<kind>.range]`), and prints the largest excess as the project rows `device_excess_mv` and `device_excess_hold_mv`.
+The read bench `benches/read.sp` runs on the extracted `gc_col`, `gc_refcol`, `gc_bias` and `gc_timing`, with fifteen more extracted `gc_sa` on RBLR as in a 16-column macro. It is typed out by `benches/read_deck.py`, and its post step `benches/read.py` judges every Q into the project row `read_correct`. Its figures are reported in `doc/read_path.rst`.
+
+Sign-off does not judge the voltages across devices. The project's device voltage check, `benches/devices.py`, runs after every transient bench, holds each device against the operating range that its kit documents (kit data under `[devices.<kind>.range]`), and prints the largest excess as the project rows `device_excess_mv`, `device_excess_hold_mv` and `device_excess_read_mv`.
 
 ```sh
 make signoff
@@ -48,9 +50,9 @@ The following table gives the layout of the repository.
 | Path | Contents |
 |------|----------|
 | `geomat/kits/`     | kit loader and the kit descriptions |
-| `geomat/layout/`   | drawing helpers, the part record and its ports, the primitives and their shape functions |
-| `geomat/cells/`    | bitcell and tie cell generators |
-| `geomat/compiler/` | netlister, tiler, LEF writer and the one writer of a part's views |
+| `geomat/layout/`   | drawing helpers, the part record and its ports, the primitives and their shape functions, and the assembler that places blocks in a row and joins them in a channel |
+| `geomat/cells/`    | bitcell, tie cell and the periphery of the column read path |
+| `geomat/compiler/` | netlister, tiler (arrays and the 16-cell column), LEF writer and the one writer of a part's views |
 | `benches/`         | ngspice decks and their scripts, with the device voltage check |
 | `rules/`           | the project's own KLayout rule scripts |
 | `signoff/`         | sign-off configurations, locked limits and the pending list |
