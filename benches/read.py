@@ -2,29 +2,15 @@
 # read.py   every Q of the read bench against its data
 # ------------------------------------------------------------------
 
-import math
 import os
-import re
 import sys
 from pathlib import Path
+
+from printed import value
 
 # expected Q of each case of benches/read.sp
 EXPECTED = {"q_a_v": 1, "q_b_v": 0, "q_c_v": 1}
 HIGH, LOW = 0.8, 0.2
-
-
-def value(text, name):
-    """The one number printed as 'name = value'; refuses a missing, repeated or garbled line."""
-    lines = re.findall(rf"^\s*{name}\s*=\s*(\S*)\s*$", text, re.M)
-    if len(lines) != 1:
-        raise ValueError(f"{name}: {len(lines)} lines in the run's output, not one")
-    try:
-        number = float(lines[0])
-    except ValueError:
-        raise ValueError(f"{name}: '{lines[0]}' is not a number") from None
-    if not math.isfinite(number):
-        raise ValueError(f"{name}: {number} is not a level")
-    return number
 
 
 def level(volts, supply):

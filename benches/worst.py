@@ -2,11 +2,11 @@
 # worst.py   slowest of the three writes of a 0
 # ------------------------------------------------------------------
 
-import math
 import os
-import re
 import sys
 from pathlib import Path
+
+from printed import value
 
 STARTS = ("t_zero_kicked_ns", "t_zero_vdd_ns", "t_zero_aged_ns")
 
@@ -15,16 +15,9 @@ def read(text):
     """{name: value} of each start, from lines 'name = value'; refuses a missing, repeated or garbled one."""
     found = {}
     for name in STARTS:
-        lines = re.findall(rf"^\s*{name}\s*=\s*(\S*)\s*$", text, re.M)
-        if len(lines) != 1:
-            raise ValueError(f"{name}: {len(lines)} lines in the run's output, not one")
-        try:
-            value = float(lines[0])
-        except ValueError:
-            raise ValueError(f"{name}: '{lines[0]}' is not a number") from None
-        if not math.isfinite(value) or value <= 0:
-            raise ValueError(f"{name}: {value} is no time after the edge")
-        found[name] = value
+        found[name] = value(text, name)
+        if found[name] <= 0:
+            raise ValueError(f"{name}: {found[name]} is no time after the edge")
     return found
 
 

@@ -58,9 +58,10 @@ The following table lists the cells.
    * - ``gc_bias``
      - Bias. A long PMOS with its gate at VSS feeds an NMOS diode, which gives
        VBN and starts without help. A decoupling MOS holds VBN while the drivers
-       switch their tails onto it. VMID is the middle of two equal PMOS diodes,
-       each in its own well, between VWR and a replica of 16 write devices held
-       at the level where a written 0 stalls.
+       switch their tails onto it. VMID is taken one diode below VWR in a
+       string of three equal PMOS diodes, each in its own well, that ends on a
+       replica of 16 write devices with their gates at VSS, which stands for
+       the level where a written 0 stalls.
    * - ``gc_timing``
      - SAE timing of the control. CLK passes to the precharge only while WE is
        low, so the bit lines stay precharged through a write. PRECHARGE_B turns
@@ -197,3 +198,74 @@ their output nodes, loaded by the wiring of the assembled layout, settle
 within the write pulse. The replica of gc_bias is 16 write devices wide on
 SKY130. On SG13G2 its fingers are 0.30 um wide, twice the width of PW, because
 a finger with a contact is no narrower.
+
+5. Areas
+--------
+
+The next table gives the boundary of each cell as ``signoff run`` reports it
+in the figure ``<cell>.area_um2``, from the run of section 9.
+
+AREAS_TABLE
+
+gc_col is far wider than the bitcell, whose pitch is 1.02 um on SKY130 and
+1.25 um on SG13G2, because every block of the periphery stands in its own
+guard ring beside the others and the channel above them holds one track for
+each net. Columns of gc_col therefore cannot abut at the array pitch, and the
+row column_pitch of ``signoff/pending`` holds this for the macro tiler.
+
+6. Read bench
+-------------
+
+``benches/read.sp`` is typed out by ``benches/read_deck.py``. It instantiates
+the extracted gc_col, gc_refcol, gc_bias and gc_timing, and fifteen more
+extracted gc_sa whose RBLR inputs and tracks join RBLR, as the other columns
+of a 16-column macro would. Their RBL inputs are held at VDD while the
+measured amplifier reads a 1 and at half of VDD while it reads a 0, so that
+all fifteen resolve the other way. CLK has a period of 10 ns. WE and D change
+50 ps after the rising edge, as the registers of gc_ctrl will. A written row's
+WWL is low from 1.2 to 3.6 ns after the edge. RWL of row 15, the row farthest
+from the amplifier, is READ of gc_timing inverted by an ideal source in the
+read cycles, until gc_rowdrv exists. VWR is an ideal source at the kit's write
+level (1.6 V on SKY130, 1.2 V on SG13G2), since no block makes it yet.
+
+The cycles are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Cycle
+     - Action
+   * - 0
+     - Rows 0 to 14 loaded with 1, CLK held low so that RBL stays precharged,
+       their word lines released 200 ps apart
+   * - 1
+     - Write of 1 into row 15
+   * - 2
+     - Read of row 15, case a (a fresh 1 beside 15 cells holding 1)
+   * - 3
+     - Rows 0 to 14 loaded with 0 as in cycle 0
+   * - 4
+     - Write of 0 into row 15
+   * - 5
+     - Read of row 15, case b (a fresh 0 beside 15 cells holding 0)
+   * - 6
+     - Write of 1 into row 15
+   * - 7
+     - Read of row 15, case c (a fresh 1 beside 15 cells holding 0)
+   * - 8
+     - Write of 0 into row 15
+
+Each Q is sampled 0.1 ns before the rising edge of the next read, or of the
+end of the run, so it must have held through a write cycle. ``benches/read.py``
+takes Q above 80 % of VDD as 1 and below 20 % as 0, counts anything between as
+wrong, and prints ``read_correct`` as 1 only when all three are right.
+
+The bench prints read_swing_ns, the time from the RWL 50 % edge until RBL has
+fallen 100 mV in case a, and for each case the margin at SAE, which is RBLR
+less RBL for a read of 1 and RBL less RBLR for a read of 0, both taken when
+SAE crosses half of VDD. It also prints how far RBLR moves in the 0.5 ns
+before and after that instant, with the fifteen other amplifiers resolving,
+the delay of SAE after the CLK edge, and VMID and VBN at the end of the run.
+The device voltage check ``benches/devices.py`` reads the node voltages of the
+whole run, resampled on a 50 ps step.

@@ -130,7 +130,7 @@ def sense_amplifier(kit, layout=None):
             (("OUTB", "OUTA"), ("SET", "VSS", "CLEAR")),
             (("SET", "CLEAR"), ("LB", "VSS", "L")),
             (("L", "LB"), ("LB", "VSS", "L")),
-            (("LB",), ("Q", "VSS")),
+            stage("LB", "Q", "VSS", 2),
             (("SAE", "SAES"), ("DUMMY", "VSS", "DUMMY")),
         ), "VSS")), "VSS", layout),
 
@@ -149,7 +149,7 @@ def sense_amplifier(kit, layout=None):
             (("SAED", "SAED"), ("OUTA", "VDD", "OUTB")),
             (("SAED", "SAED"), ("XA", "VDD", "XB")),
             (("OUTB", "OUTA"), ("SET", "VDD", "CLEAR")),
-            (("LB",), ("Q", "VDD")),
+            stage("LB", "Q", "VDD", 2),
         ), "VDD")), "VDD", layout),
 
         # weak pull-ups of the output latch, overridden by set and clear
@@ -268,9 +268,8 @@ def bias(kit, layout=None):
         block(kit, name, "decap", Mos("nmos", *size(kit, "bias_decap")),
               {"D": "VSS", "G": "VBN", "S": "VSS", "B": "VSS"}, layout),
 
-        # VMID two thirds of the way from the stalled level of a written 0 to
-        # VWR; the read current grows faster than linearly with SN, so the
-        # middle in voltage would leave a read of 0 the smaller margin
+        # three equal diodes from VWR to the replica of a stalled 0, VMID one
+        # diode below VWR; each diode's well is its source
         block(kit, name, "upper", Mos("pmos", *size(kit, "middle_diode")),
               {"D": "VMID", "G": "VMID", "S": "VWR", "B": "VWR"}, layout),
         block(kit, name, "middle", Mos("pmos", *size(kit, "middle_diode")),
@@ -360,8 +359,10 @@ def data_column(kit, layout=None):
                  + [Terminal("RBL", "inout"), Terminal("WBL", "inout")])
     over = _cells(kit, layout, {"WBL0": "WBL", "RBL0": "RBL"})
 
-    # Q and D run the width of the column, each beside a supply track
-    return assemble(kit, name, children, terminals, layout, over, first=("Q", "VDD", "D", "VSS"))[0]
+    # the bit lines, the bias and Q each run beside a quiet track, since
+    # every other track swings with a clock or the data
+    return assemble(kit, name, children, terminals, layout, over,
+                    first=("RBL", "VSS", "RBLR", "VDD", "VBN", "VWR", "Q"))[0]
 
 
 def reference_column(kit, layout=None):
