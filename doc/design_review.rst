@@ -384,9 +384,10 @@ showed it, before its fix.
      - Breaks every read after extraction.
      - Logic blocks are one row of fingers with each connector over its own
        net's vias, channel tracks of nets used one after the other are
-       interleaved, supply tracks run between the amplifier's inputs, the
-       drivers' tails carry eight times the bias current, and SAE and
-       PRECHARGE_B have drivers of 16 and 8 fingers.
+       interleaved, supply tracks run between the amplifier's inputs and
+       beside the bit lines, VBN and Q of the column, the drivers' tails
+       carry eight times the bias current on a VBN decoupled by 64 um2 of
+       gate, and SAE and PRECHARGE_B have drivers of 16 and 8 fingers.
      - The read rows on the extracted cells.
    * - 23
      - The bench wrote the fifteen neighbour rows at once, so fifteen kicks
@@ -403,3 +404,12 @@ showed it, before its fix.
      - Not fixed. The row column_pitch of signoff/pending holds it for the
        macro tiler.
      - None yet.
+   * - 25
+     - The reference cell is written about 0.2 V below the middle of a
+       kicked 1 and a kicked 0 on both kits, since VMID lies one diode below
+       VWR and gc_rdrv ends its write 140 mV (SKY130) and 240 mV (SG13G2)
+       below VMID.
+     - A read of 0 keeps 103 mV (SKY130) and 152 mV (SG13G2) of margin at
+       worst, against about 1 V and 0.3 V for a read of 1.
+     - Not fixed. The row reference_level of signoff/pending holds it.
+     - read_correct and its mismatch row, which pass.

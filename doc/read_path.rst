@@ -38,7 +38,8 @@ The following table lists the cells.
        is low and open before the latch fires. A StrongARM latch on a
        common-centroid NMOS pair resolves four inverter stages after SAE. An
        output latch of two weak inverters, set and cleared by single pull-downs,
-       holds Q from one read to the next, through write cycles too.
+       holds the result from one read to the next, through write cycles too,
+       and an inverter drives Q from it.
    * - ``gc_wdrv``
      - Write driver. D and its complement steer an NMOS pair with a PMOS mirror
        load. The tail's gate is switched between VBN and VSS by WE. An inverter
@@ -184,8 +185,8 @@ one side, and the width of a logic block is that of one finger.
      - 1.68/0.30, 1.68/1.00, 6.72/0.50
      - 1.20/0.30, 1.20/1.00, 4.80/0.50
    * - gc_bias source, diode and decoupling
-     - 0.42/1.00, 0.84/0.50, 8.00/2.00
-     - 0.30/1.00, 0.60/0.50, 8.00/2.00
+     - 0.42/1.00, 0.84/0.50, 16.00/4.00
+     - 0.30/1.00, 0.60/0.50, 16.00/4.00
    * - gc_bias string diodes and replica
      - 6.72/0.18, 6.72/0.18
      - 2.40/0.30, 2.40/0.30
@@ -195,7 +196,9 @@ one side, and the width of a logic block is that of one finger.
 
 The tails of the drivers are eight times the width of the bias diode, so that
 their output nodes, loaded by the wiring of the assembled layout, settle
-within the write pulse. The replica of gc_bias is 16 write devices wide on
+within the write pulse. Their gates take so much charge from VBN as they
+switch on that the decoupling of gc_bias is 64 um2 of gate, with which a
+write of 1 at ss completes within its pulse. The replica of gc_bias is 16 write devices wide on
 SKY130. On SG13G2 its fingers are 0.30 um wide, twice the width of PW, because
 a finger with a contact is no narrower.
 
@@ -205,10 +208,40 @@ a finger with a contact is no narrower.
 The next table gives the boundary of each cell as ``signoff run`` reports it
 in the figure ``<cell>.area_um2``, from the run of section 9.
 
-AREAS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
 
-gc_col is far wider than the bitcell, whose pitch is 1.02 um on SKY130 and
-1.25 um on SG13G2, because every block of the periphery stands in its own
+   * - Cell
+     - SKY130 (um2)
+     - SG13G2 (um2)
+   * - gc_sa
+     - 1550.3
+     - 1588.9
+   * - gc_wdrv
+     - 694.0
+     - 657.1
+   * - gc_rdrv
+     - 596.8
+     - 536.5
+   * - gc_bias
+     - 972.0
+     - 737.9
+   * - gc_timing
+     - 869.6
+     - 746.3
+   * - gc_col
+     - 9304.7
+     - 8690.3
+   * - gc_refcol
+     - 3160.2
+     - 2766.9
+   * - gc2t, for comparison
+     - 2.6
+     - 3.1
+
+gc_col is 128.9 um wide on SKY130 and 122.9 um on SG13G2, by 72.2 um and
+70.7 um, far wider than the bitcell, whose pitch is 1.02 um and 1.25 um, because every block of the periphery stands in its own
 guard ring beside the others and the channel above them holds one track for
 each net. Columns of gc_col therefore cannot abut at the array pitch, and the
 row column_pitch of ``signoff/pending`` holds this for the macro tiler.
@@ -269,3 +302,314 @@ before and after that instant, with the fifteen other amplifiers resolving,
 the delay of SAE after the CLK edge, and VMID and VBN at the end of the run.
 The device voltage check ``benches/devices.py`` reads the node voltages of the
 whole run, resampled on a 50 ps step.
+
+7. Results
+----------
+
+Every figure of this section comes from the extracted cells in the sign-off
+run of section 9, that is ``signoff run signoff/geomat_<kit>.toml`` on a clean
+clone, which simulates the read bench at tt, ss and ff and over 40 mismatch
+samples at tt on each kit.
+
+The next table gives the figures of each corner. The margin at SAE is in mV,
+for case a (a fresh 1 beside 15 cells holding 1), case b (a fresh 0 beside 15
+holding 0) and case c (a fresh 1 beside 15 holding 0). read_correct is 1 when
+every Q was right.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Kit, corner
+     - read_swing_ns
+     - SAE after CLK (ns)
+     - Margin a
+     - Margin b
+     - Margin c
+     - read_correct
+   * - SKY130 tt
+     - 0.286
+     - 3.00
+     - 1062
+     - 209
+     - 1616
+     - 1
+   * - SKY130 ss
+     - 0.381
+     - 3.86
+     - 1124
+     - 190
+     - 1600
+     - 1
+   * - SKY130 ff
+     - 0.211
+     - 2.37
+     - 992
+     - 233
+     - 1579
+     - 1
+   * - SG13G2 tt
+     - 0.235
+     - 1.49
+     - 306
+     - 155
+     - 378
+     - 1
+   * - SG13G2 ss
+     - 0.299
+     - 1.85
+     - 304
+     - 152
+     - 376
+     - 1
+   * - SG13G2 ff
+     - 0.192
+     - 1.20
+     - 285
+     - 158
+     - 356
+     - 1
+
+read_swing_ns holds with a wide margin, since a fresh 1 turns NR on hard and
+RBL falls 100 mV within a few tenths of a ns of the RWL edge. The margin of a
+read of 0 is the smallest, because a stored 0 stalls near the threshold of PW
+and its NR still conducts.
+
+The 40 mismatch samples at tt are summed up in the next table, with the worst
+sample of each figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 14 12 12 12 16 12
+
+   * - Kit
+     - Samples
+     - Worst read_swing_ns
+     - Least margin a
+     - Least margin b
+     - Least margin c
+     - SAE after CLK (ns)
+     - Samples read right
+   * - SKY130
+     - 40
+     - 0.344
+     - 997
+     - 103
+     - 1348
+     - 2.86 to 3.16
+     - 40
+   * - SG13G2
+     - 40
+     - 0.252
+     - 277
+     - 154
+     - 348
+     - 1.45 to 1.54
+     - 40
+
+The movement of RBLR while the sixteen amplifiers resolve is given in the next
+table, in mV, as the rise of RBLR in the 0.5 ns before SAE crosses half of
+VDD and its fall in the 0.5 ns after, for cases a and b. The fall after SAE
+holds the discharge by the reference cell as well as what reaches RBLR from
+the amplifiers. The table also gives the RBL level at the RWL edge, VMID, VBN
+and the largest device excess of the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 10 10 10 10 10 10 12
+
+   * - Kit, corner
+     - RBL at RWL edge (V)
+     - RBLR rise before, a
+     - RBLR fall after, a
+     - RBLR rise before, b
+     - RBLR fall after, b
+     - VMID (V)
+     - VBN (V)
+     - Device excess (mV)
+   * - SKY130 tt
+     - 1.742
+     - 7
+     - 161
+     - 4
+     - 158
+     - 1.132
+     - 0.843
+     - 111
+   * - SKY130 ss
+     - 1.744
+     - -2
+     - 172
+     - -4
+     - 169
+     - 1.111
+     - 0.849
+     - 127
+   * - SKY130 ff
+     - 1.740
+     - 26
+     - 143
+     - 21
+     - 143
+     - 1.156
+     - 0.833
+     - 118
+   * - SG13G2 tt
+     - 1.199
+     - 1
+     - 126
+     - -2
+     - 128
+     - 0.870
+     - 0.501
+     - -283
+   * - SG13G2 ss
+     - 1.200
+     - -3
+     - 132
+     - -5
+     - 134
+     - 0.847
+     - 0.541
+     - -266
+   * - SG13G2 ff
+     - 1.198
+     - 4
+     - 128
+     - 1
+     - 129
+     - 0.907
+     - 0.463
+     - -301
+
+RBLR moves by less than 30 mV in the 0.5 ns before SAE, so the isolation
+keeps the kickback of the sixteen latches off the reference. A finding of the
+first review measured 550 mV on a floating RBLR with unisolated latches
+(Design review of the architecture, section 3, finding 14).
+
+The next table compares the level of the reference cell with those of the
+data cells, each read from the node voltages of the run at tt, ss and ff: a
+fresh 1 and a fresh 0 of row 15 after the kick of their write, and the
+reference cell of row 15 after the same write. The reference sits about
+0.2 V below the middle of the two levels on both kits. VMID itself lies one
+diode below VWR, and gc_rdrv ends its write 140 mV (SKY130) and 240 mV
+(SG13G2) below VMID at tt. This is why the read of 0 keeps the smaller
+margin, and the row reference_level of ``signoff/pending`` holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Kit, corner
+     - Kicked 1 (V)
+     - Kicked 0 (V)
+     - Middle (V)
+     - Reference cell (V)
+     - VMID (V)
+     - WBLR at the end of the write (V)
+   * - SKY130 tt
+     - 1.839
+     - 0.877
+     - 1.358
+     - 1.150
+     - 1.104
+     - 0.966
+   * - SKY130 ss
+     - 1.843
+     - 0.931
+     - 1.387
+     - 1.158
+     - 1.092
+     - 0.984
+   * - SKY130 ff
+     - 1.835
+     - 0.816
+     - 1.326
+     - 1.149
+     - 1.128
+     - 0.952
+   * - SG13G2 tt
+     - 1.381
+     - 0.603
+     - 0.992
+     - 0.831
+     - 0.891
+     - 0.653
+   * - SG13G2 ss
+     - 1.386
+     - 0.659
+     - 1.023
+     - 0.857
+     - 0.846
+     - 0.685
+   * - SG13G2 ff
+     - 1.351
+     - 0.535
+     - 0.943
+     - 0.807
+     - 0.924
+     - 0.620
+
+VBN is there from the start of every run at every corner, since the source
+of gc_bias is a PMOS whose gate is held at VSS and needs no start-up.
+
+On SG13G2 the device check passes with margin. On SKY130 it does not: at the
+end of each read, when SAE falls, the charge dummies of the sixteen amplifiers
+give their charge back to RBLR at once, and RBLR and the amplifier inputs rise
+to about 2.0 V, above the 1.95 V of pfet_01v8, while the drains of the input
+switches are forward biased by up to 0.25 V against a bound of 0.1 V. The row
+device_excess_read_mv stands on the pending list with these figures.
+
+8. Checks of the figures
+------------------------
+
+read_swing_ns and the SAE margins were read a second time from the node
+voltages of the run of section 9 at SKY130 tt, by a short numpy script that
+finds the RWL and SAE crossings and the RBL and RBLR levels itself, on the
+50 ps step of the resampled waveform. It gave 0.284 ns against the printed
+0.286 ns, and margins of 1061.3, 209.0 and 1615.9 mV against the printed
+1061.7, 208.7 and 1616.3 mV. The script is not part of the project. The judge
+of Q, ``benches/read.py``, has 41 unit cases in ``tests/test_read.py``.
+
+9. Cost
+-------
+
+The cost of the cells and the read rows in CI is given in the next table, from
+the clean-clone run of ``.ci/run`` that made the figures of section 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Item
+     - Wall time
+     - Core-minutes
+   * - .ci/run, both kits, of which the read bench is the most
+     - 19 min 51 s
+     - 143.8
+   * - spec group of SKY130, 43 read runs among its 49 runs
+     - 18 min 25 s
+     - not measured apart
+   * - spec group of SG13G2, 43 read runs among its 49 runs
+     - 15 min 26 s
+     - not measured apart
+
+The two kits ran side by side on 8 cores. In an earlier run of the read bench
+alone on SKY130 (``signoff sim signoff/geomat_sky130.toml read``, before the
+last two changes of the layout), its 43 runs took 8 min 8 s of wall time and
+57.5 core-minutes on 8 cores, about 80 s of one core a run. The whole of CI before
+the read path took 6.2 core-minutes, so the read path adds about 137
+core-minutes and stays within the 200 core-minutes and 60 minutes of
+Geomat architecture, section 13.
+
+10. Open items
+--------------
+
+The following items stand on ``signoff/pending``. VWR is an ideal source in
+the bench (write_level_source), RWL is READ inverted by an ideal source until
+gc_rowdrv exists (read_word_line), the column is far wider than the bitcell
+pitch (column_pitch), the reference cell is written about 0.2 V below the
+middle of a 1 and a 0 (reference_level), and on SKY130 the device check of
+the read bench fails by the figure of section 7 (device_excess_read_mv). The read bench runs at the
+RBLR load of a 16-column macro only (rblr_load_per_size), and with the
+reference cells written in the same run (reference_state).

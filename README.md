@@ -17,7 +17,7 @@ make test
 
 The project needs the sign-off command `signoff`, which is installed on the build machine and is not part of this repository. Its configurations are `signoff/geomat_sky130.toml` and `signoff/geomat_sg13g2.toml`, each of which includes its locked limits file unchanged. A design is signed off only when the last line of `signoff run` is SIGNOFF PASS. Every item that is not met yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-The read bench `benches/read.sp` runs on the extracted `gc_col`, `gc_refcol`, `gc_bias` and `gc_timing`, with fifteen more extracted `gc_sa` on RBLR as in a 16-column macro. It is typed out by `benches/read_deck.py`, and its post step `benches/read.py` judges every Q into the project row `read_correct`. Its figures are reported in `doc/read_path.rst`.
+The read bench `benches/read.sp` runs on the extracted `gc_col`, `gc_refcol`, `gc_bias` and `gc_timing`, with fifteen more extracted `gc_sa` on RBLR as in a 16-column macro. It is typed out by `benches/read_deck.py`, and its post step `benches/read.py` judges every Q into the project row `read_correct`. Its figures are reported in Column read path of the gain-cell macro.
 
 Sign-off does not judge the voltages across devices. The project's device voltage check, `benches/devices.py`, runs after every transient bench, holds each device against the operating range that its kit documents (kit data under `[devices.<kind>.range]`), and prints the largest excess as the project rows `device_excess_mv`, `device_excess_hold_mv` and `device_excess_read_mv`.
 
