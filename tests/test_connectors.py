@@ -18,8 +18,7 @@ def pitch_of(kit):
 
 
 def places(kit, vias):
-    nets = list(dict.fromkeys(net for net, _ in vias))
-    return mos.connector_places(kit, nets, vias, pitch_of(kit))
+    return mos.connector_places(kit, vias, pitch_of(kit))
 
 
 # ------------------------------------------------------------------

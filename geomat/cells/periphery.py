@@ -119,7 +119,7 @@ def sense_amplifier(kit, layout=None):
         block(kit, name, "cross_p", Pair("pmos", *size(kit, "sa_cross_p"), style="centroid"),
               {"GA": "OUTB", "GB": "OUTA", "DA": "OUTA", "DB": "OUTB", "S": "VDD", "B": "VDD"}, layout),
 
-        # enable delay, tail, NMOS half of the latch, set and reset of the output latch
+        # enable delay, tail, NMOS half of the latch, output latch and Q driver
         block(kit, name, "logic_n", Rows("nmos", *size(kit, "logic_n"), chained((
             (("SAE", "SAES"), ("SAEB", "VSS", "SAEC")),
             stage("SAEB", "SAES", "VSS", 2),
@@ -138,7 +138,7 @@ def sense_amplifier(kit, layout=None):
         block(kit, name, "input", Pair("nmos", *size(kit, "sa_input"), style="centroid"),
               {"GA": "INP", "GB": "INN", "DA": "XA", "DB": "XB", "S": "TAIL", "B": "VSS"}, layout),
 
-        # input switches and their charge dummies, enable delay, reset and NAND pull-ups
+        # input switches and their charge dummies, enable delay, reset, set and clear, Q driver
         block(kit, name, "logic_p", Rows("pmos", *size(kit, "logic_p"), chained((
             (("SAES", "DUMMY"), ("INP", "RBL", "RBL")),
             (("SAES", "DUMMY"), ("INN", "RBLR", "RBLR")),
@@ -159,6 +159,7 @@ def sense_amplifier(kit, layout=None):
     ]
     terminals = [Terminal("RBL", "inout", UP), Terminal("RBLR", "inout", UP), Terminal("SAE", "input", UP),
                  Terminal("Q", "output", UP), *SUPPLIES]
+
     # the inputs lie on either side of a supply track, away from each other
     return assemble(kit, name, children, terminals, layout, first=("INP", "VSS", "INN", "VDD", "RBL"))[0]
 

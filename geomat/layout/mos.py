@@ -277,7 +277,7 @@ def _nets(rows):
     return found
 
 
-def connector_places(kit, nets, vias, pitch):
+def connector_places(kit, vias, pitch):
     """{net: x} of each connector over the middle of its vias, pushed right until they clear."""
     middles = {}
     for (net, _), xs in vias.items():
@@ -326,7 +326,7 @@ def build_block(drawing, kind, width, length, rows, bulk, enclose=None, spread=F
     via2 = rule("via2_size")
     track_end = max(rule("via1_size") / 2 + rule("metal2_via1_enclosure_end"), via2 / 2 + rule("metal2_via2_enclosure_end"))
     connector_end = via2 / 2 + rule("metal3_via2_enclosure_end")
-    x_of = connector_places(kit, nets, vias, pitch) if spread else \
+    x_of = connector_places(kit, vias, pitch) if spread else \
         {net: (nets.index(net) + 0.5) * pitch for net in nets}
     spans, ports = {}, []
     for (net, y_track), xs in vias.items():
