@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` creates a Python virtual environment in `build/venv`, installs the packages of section 3 into it, and writes the views of each kit under `build/<kit>/`, with the bitcell's operating levels as deck parameters in `build/<kit>/levels.spice`. Every part, from a primitive to an array, is one record of its drawing, its ports and its netlist, and one writer gives its GDS, SPICE and LEF. `make` then reads every LEF back against the labels of its GDS, and measures the tie distance of every diffusion in the arrays and primitives with the project's own latch-up script, and stops on any fault. `make test` runs the pytest cases under `tests/`.
+`make` creates a Python virtual environment in `build/venv`, installs the packages of section 3 into it, and writes the views of each kit under `build/<kit>/`, with the bitcell's operating levels as deck parameters in `build/<kit>/levels.spice`. Every part, from a primitive to an array, is one record of its drawing, its ports and its netlist, and one writer gives its GDS, SPICE and LEF. `make` then reads every LEF back against the labels of its GDS, and measures the tie distance of every diffusion in the arrays, the primitives and the cells of the read path with the project's own latch-up script, and stops on any fault. `make test` runs the pytest cases under `tests/`.
 
 ## 2. Sign-off
 
