@@ -332,11 +332,14 @@ def timing(kit, layout=None):
 ROWS = 16
 
 
+def nested(name, part, renamed=None):
+    """A child cell whose terminals keep their names, but for those renamed."""
+    return Child(name, part, {terminal: terminal for terminal in part.terminals} | (renamed or {}))
+
+
 def _cells(kit, layout, bitlines):
     """The column of gc2t cells, its bit lines renamed."""
-    cells = tiler.column(kit, ROWS, layout=layout)
-    nets = {terminal: terminal for terminal in cells.terminals} | bitlines
-    return Child("cells", cells, nets)
+    return nested("cells", tiler.column(kit, ROWS, layout=layout), bitlines)
 
 
 def _across(names):
@@ -352,8 +355,8 @@ def data_column(kit, layout=None):
     children = [
         block(kit, name, "precharge", Mos("pmos", *size(kit, "precharge")),
               {"D": "RBL", "G": "PRECHARGE_B", "S": "VDD", "B": "VDD"}, layout),
-        Child("sense", amplifier, {net: net for net in amplifier.terminals}),
-        Child("write", driver, {net: net for net in driver.terminals}),
+        nested("sense", amplifier),
+        nested("write", driver),
     ]
     terminals = ([Terminal("D", "input", DOWN), Terminal("Q", "output", DOWN)]
                  + _across(("WE", "SAE", "PRECHARGE_B", "RBLR", "VBN", "VWR"))
@@ -374,7 +377,7 @@ def reference_column(kit, layout=None):
     children = [
         block(kit, name, "precharge", Mos("pmos", *size(kit, "precharge")),
               {"D": "RBLR", "G": "PRECHARGE_B", "S": "VDD", "B": "VDD"}, layout),
-        Child("write", driver, {net: net for net in driver.terminals}),
+        nested("write", driver),
     ]
     terminals = _across(("WE", "PRECHARGE_B", "RBLR", "VMID", "VBN")) + [Terminal("WBLR", "inout")]
     over = _cells(kit, layout, {"WBL0": "WBLR", "RBL0": "RBLR"})
