@@ -13,15 +13,15 @@ SAMPLE_STEP = 0.05
 
 STAGGER = 0.2
 REGISTER = 0.05
-WORD_LINE = (1.2, 3.6)
+WRITE_PHASE = (1.0, 4.0)
+ROW_EDGE = 0.4
 
-# cycle plan: (kind, rows written, data); reads are of row 15
+# cycle plan: (kind, rows written, data); reads are of row 15, and a
+# write of all rows writes rows 0 to 14 beside row 15
 CYCLES = (
-    ("load", "neighbours", 1),
-    ("write", "fresh", 1),
+    ("write", "all", 1),
     ("read", "a", 1),
-    ("load", "neighbours", 0),
-    ("write", "fresh", 0),
+    ("write", "all", 0),
     ("read", "b", 0),
     ("write", "fresh", 1),
     ("read", "c", 1),
@@ -43,12 +43,12 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:g}n {level}" for time, level in points) + ")"
 
 
-def pulses(cycles, start, stop, idle, active):
-    """A line at idle, at active from start to stop after the edge of each cycle, with 100 ps edges."""
+def pulses(cycles, start, stop, idle, active, slope=0.1):
+    """A line at idle, at active from start to stop after the edge of each cycle, with edges of slope ns."""
     points = [(0, idle)]
     for cycle in cycles:
-        points += [(edge(cycle, start), idle), (edge(cycle, start + 0.1), active),
-                   (edge(cycle, stop), active), (edge(cycle, stop + 0.1), idle)]
+        points += [(edge(cycle, start), idle), (edge(cycle, start + slope), active),
+                   (edge(cycle, stop), active), (edge(cycle, stop + slope), idle)]
     return pwl(points)
 
 
@@ -66,10 +66,8 @@ def steps(changes, first, offset=REGISTER):
 
 
 def deck():
-    writes = [index for index, (kind, _, _) in enumerate(CYCLES) if kind in ("write", "load")]
-    clocked = [index for index, (kind, _, _) in enumerate(CYCLES) if kind != "load"]
-    neighbours = [index for index, (kind, rows, _) in enumerate(CYCLES) if rows == "neighbours"]
-    fresh = [index for index, (kind, rows, _) in enumerate(CYCLES) if rows == "fresh"]
+    writes = [index for index, (kind, _, _) in enumerate(CYCLES) if kind == "write"]
+    neighbours = [index for index, (kind, rows, _) in enumerate(CYCLES) if rows == "all"]
     reads = [(index, case, data) for index, (kind, case, data) in enumerate(CYCLES) if kind == "read"]
     lines = ["{vdd}" if data else "0" for _, _, data in CYCLES]
     stop = edge(len(CYCLES), 0.2)
@@ -89,6 +87,7 @@ def deck():
     put(f"xref    we precharge_b rblr vmid vbn vdd vss wblr {words} gc_refcol")
     put("xbias   vbn vmid vwr vdd vss gc_bias")
     put("xtiming clk we precharge_b read sae vdd vss gc_timing")
+    put("xrowdrv select write read wwl15 rwl15 vdd vss gc_rowdrv")
     put("")
     put("* the other fifteen amplifiers of a 16-column macro, each resolving")
     put("* the other way to the one measured")
@@ -105,33 +104,33 @@ def deck():
     put("*-------------------------------------------------------------------")
     put(f"* stimulus; {PERIOD:g} ns cycles, CLK rising at {FIRST_EDGE:g} ns + k x {PERIOD:g} ns")
     for index, (kind, rows, data) in enumerate(CYCLES):
-        what = {"read": f"read of row 15, case {rows}", "write": f"write of {data} into row 15",
-                "load": f"load of {data} into rows 0 to 14 with CLK held low"}[kind]
+        what = (f"read of row 15, case {rows}" if kind == "read" else
+                f"write of {data} into {'every row' if rows == 'all' else 'row 15'}")
         put(f"* cycle {index}  {what}")
     put(f"* WE and D change {REGISTER * 1000:g} ps after each edge, as registers would, and")
-    put(f"* WWL is low from {WORD_LINE[0]:g} to {WORD_LINE[1]:g} ns after the edge of a write")
+    put(f"* WRITE of gc_rowdrv is high from {WRITE_PHASE[0]:g} to {WRITE_PHASE[1]:g} ns after the edge of a")
+    put("* write, and row 15 is selected in every cycle")
     put("* each Q is sampled before the next read edge, so it must hold through")
     put("* the write cycles between")
-    put("* a load cycle keeps RBL precharged and releases the word lines")
-    put(f"* {STAGGER * 1000:g} ps apart, as fifteen single-row writes would, so that")
-    put("* their kicks do not add on RBL or WBL")
+    put(f"* the word lines of rows 0 to 14 have edges of {ROW_EDGE * 1000:g} ps, as gc_rowdrv gives")
+    put("* the bit lines stay precharged in a write, and the word lines of rows")
+    put(f"* 0 to 14 are released {STAGGER * 1000:g} ps apart, as fifteen single-row writes")
+    put("* would, so that their kicks do not add on RBL or WBL")
     for case, words_of in CASES.items():
         put(f"* case {case}  {words_of}")
     put("*-------------------------------------------------------------------")
     put(".param other_low = {0.5 * vdd}")
-    put(f"vclk   clk  0  {clock(clocked)}")
-    enable = [(index, "{vdd}" if kind in ("write", "load") else "0") for index, (kind, _, _) in enumerate(CYCLES)]
+    put(f"vclk   clk  0  {clock(range(len(CYCLES)))}")
+    enable = [(index, "{vdd}" if kind == "write" else "0") for index, (kind, _, _) in enumerate(CYCLES)]
     put(f"vwe    we   0  {steps(enable, '0')}")
     put(f"vd     d    0  {steps([(index, lines[index]) for index in writes], '0')}")
-    low, high = WORD_LINE
+    low, high = WRITE_PHASE
     for row in range(ROWS - 1):
-        put(f"vwwl{row:<3d}wwl{row:<3d}0  {pulses(neighbours, low, high + STAGGER * row, '{vdd}', '0')}")
-    put(f"vwwl15 wwl15 0  {pulses(fresh, low, high, '{vdd}', '0')}")
+        put(f"vwwl{row:<3d}wwl{row:<3d}0  {pulses(neighbours, low, high + STAGGER * row, '{vdd}', '0', ROW_EDGE)}")
     for row in range(ROWS - 1):
         put(f"vrwl{row:<3d}rwl{row:<3d}0  {{vdd}}")
-    put("* RWL of row 15 is READ inverted in the read cycles, as a row driver would give it")
-    put(f"vselect select 0  {pulses([index for index, _, _ in reads], -1.0, PERIOD - 1.0, '0', '1')}")
-    put("brwl15 rwl15 0  v = {vdd} - v(read) * v(select)")
+    put(f"vwrite write 0  {pulses(writes, low, high, '0', '{vdd}')}")
+    put("vselect select 0  {vdd}")
     put(f"vother rbl_other 0  {steps([(index, '{vdd}' if data else '{other_low}') for index, _, data in reads], '{vdd}')}")
     put("")
     put(".control")

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from . import kits
-from .cells import bitcell, periphery, tap
+from .cells import bitcell, periphery, rowdrv, tap
 from .compiler import netlist, tiler, views
 from .layout import primitives
 
@@ -22,7 +22,8 @@ def parts(kit):
             + [tiler.core(kit, rows, columns, sizes) for rows, columns in SIZES]
             + [primitives.part(kit, sizing, arrangement, name)
                for name, (sizing, arrangement) in primitives.INSTANCES.items()]
-            + [make(kit) for make in periphery.PARTS])
+            + [make(kit) for make in periphery.PARTS]
+            + rowdrv.parts(kit))
 
 
 def build(kit_name, folder):

@@ -139,3 +139,14 @@ def test_two_blocks_assemble_into_one_part(kit):
         call, = [call for call in calls if call[-1] == child.part.name]
         assert call[0] == f"X{child.name}"
         assert call[1:-1] == [child.nets[terminal] for terminal in child.part.terminals]
+
+
+def test_spacing_widens_the_track_pitch(kit):
+    pitches = {}
+    for spacing in (1, 3):
+        layout = periphery.shared(None)
+        _, y_of = assemble(kit, CELL, children(kit, layout), list(TERMINALS), layout, spacing=spacing)
+        low = sorted(y_of.values())
+        pitches[spacing] = low[1] - low[0]
+    space = kit.rule("metal2_space")
+    assert pitches[3] - pitches[1] == pytest.approx(2 * space)

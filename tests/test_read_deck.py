@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from geomat import kits
-from geomat.cells import periphery
+from geomat.cells import periphery, rowdrv
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -131,9 +131,9 @@ def test_sample_follows_a_write_after_its_read(index, case):
     if later_reads:
         assert sample < read_deck.edge(later_reads[0])
 
-    # the write's word line has closed before Q is sampled
+    # the write phase has closed before Q is sampled
     closed = [write for write in WRITES
-              if index < write and read_deck.edge(write, read_deck.WORD_LINE[1] + 0.1) < sample]
+              if index < write and read_deck.edge(write, read_deck.WRITE_PHASE[1] + 0.1) < sample]
     assert closed, case
 
 
@@ -147,21 +147,30 @@ def test_samples_lie_inside_the_run():
 # read word line
 # ------------------------------------------------------------------
 
-def test_read_word_line_is_read_inverted_through_the_select_line():
-    assert element("brwl15").split() == ["brwl15", "rwl15", "0", "v", "=", "{vdd}", "-", "v(read)", "*", "v(select)"]
-    timing = periphery.timing(kits.load("sky130"))
-    nodes = element("xtiming").split()[1:-1]
-    assert nodes[timing.terminals.index("READ")] == "read"
+def test_row_fifteen_is_driven_by_the_row_driver():
+    kit = kits.load("sky130")
+    driver = rowdrv.row_driver(kit)
+    nodes = element("xrowdrv").split()
+    assert nodes[-1] == driver.name
+    assert dict(zip(driver.terminals, nodes[1:-1])) == {
+        "SEL": "select", "WRITE": "write", "READ": "read", "WWL": "wwl15", "RWL": "rwl15", "VDD": "vdd", "VSS": "vss"}
+    timing = periphery.timing(kit)
+    assert element("xtiming").split()[1:-1][timing.terminals.index("READ")] == "read"
+    assert not [line for line in LINES if line.split() and line.split()[0] in ("vwwl15", "vrwl15", "brwl15")]
+
+
+def test_row_fifteen_is_selected_in_every_cycle():
+    assert element("vselect").split()[1:] == ["select", "0", "{vdd}"]
 
 
 @pytest.mark.parametrize("index", range(len(read_deck.CYCLES)))
-def test_select_is_high_through_read_cycles_alone(index):
-    select = pwl("vselect")
-    kind = read_deck.CYCLES[index][0]
-    start, end = read_deck.edge(index), read_deck.edge(index, read_deck.PERIOD - 1.1)
-    times = [start + step * (end - start) / 20 for step in range(21)]
-    expected = 1.0 if kind == "read" else 0.0
-    assert all(at(select, time) == expected for time in times), kind
+def test_write_phase_is_high_in_write_cycles_alone(index):
+    phase = pwl("vwrite")
+    kind, rows, _ = read_deck.CYCLES[index]
+    low, high = read_deck.WRITE_PHASE
+    middle = read_deck.edge(index, (low + high) / 2)
+    assert at(phase, middle) == (1.0 if kind == "write" else 0.0), kind
+    assert at(phase, read_deck.edge(index, low - 0.1)) == 0.0
 
 
 @pytest.mark.parametrize("index", range(len(read_deck.CYCLES)))

@@ -197,15 +197,17 @@ def write_driver(kit, layout=None):
         # inverters of D and WE, tail gate switch, and O held at VDD while WE
         # is low, so that WBL idles at 0 V. The hold lets go two stages after
         # WE rises, so that it still holds O while a D edge at the same clock
-        # couples into O through the pair.
+        # couples into O through the pair. WED has a stage of two fingers and
+        # a hold of two, so that the fall of WEB cannot pull it below ground.
         block(kit, name, "logic_n", Rows("nmos", *n_logic, chained((
             (("D", "WE"), ("DN", "VSS", "WEB")),
-            (("WEB",), ("WED", "VSS")),
+            stage("WEB", "WED", "VSS", 2),
             GATE_N,
         ), "VSS")), "VSS", layout),
         block(kit, name, "logic_p", Rows("pmos", *p_logic, chained((
             (("D", "WE"), ("DN", "VDD", "WEB")),
-            (("WEB", "WED"), ("WED", "VDD", "O")),
+            stage("WEB", "WED", "VDD", 2),
+            (("WED", "WED"), ("O", "VDD", "O")),
             GATE_P,
         ), "VDD")), "VDD", layout),
 

@@ -53,8 +53,10 @@ LEVEL_KEYS = ("write_one", "bitline_idle")
 PERIPHERY_KEYS = ("sa_input", "sa_keeper", "sa_cross_p", "logic_n", "logic_p", "precharge",
                   "write_pair", "write_mirror", "write_tail", "write_out_n", "write_out_p",
                   "reference_pair", "reference_mirror", "reference_tail",
-                  "bias_source", "bias_decap", "bias_diode", "middle_diode", "bias_replica")
+                  "bias_source", "bias_decap", "bias_diode", "middle_diode", "bias_replica",
+                  "row_logic_n", "row_logic_p", "row_delay", "row_pull_n", "row_pull_p", "row_read_n", "row_read_p")
 STAGE_KEYS = ("timing_stages",)
+BOOT_KEYS = ("width", "fixed_um2", "cell_um2")
 CORNERS = ("tt", "ss", "ff")
 
 
@@ -104,6 +106,7 @@ class Kit:
     bitcell: dict
     levels: dict
     periphery: dict
+    boot: dict
     model_library: str
     corners: dict
 
@@ -276,6 +279,8 @@ def load(name, path=None):
     _require(levels, LEVEL_KEYS, f"{where} [levels]")
     periphery = _table(data, "periphery", where)
     _require(periphery, PERIPHERY_KEYS + STAGE_KEYS, f"{where} [periphery]")
+    boot = _table(data, "boot", where)
+    _require(boot, BOOT_KEYS, f"{where} [boot]")
     models = _table(data, "models", where)
     _require(models, ("library",), f"{where} [models]")
     corners = _table(models, "corners", f"{where} [models]")
@@ -330,11 +335,14 @@ def load(name, path=None):
         levels={key: _positive(levels[key], key, f"{where} [levels]") for key in LEVEL_KEYS},
         periphery=({key: _size(periphery[key], key, f"{where} [periphery]") for key in PERIPHERY_KEYS}
                    | {key: _stages(periphery[key], key, f"{where} [periphery]") for key in STAGE_KEYS}),
+        boot={key: _positive(boot[key], key, f"{where} [boot]") for key in BOOT_KEYS},
         model_library=_string(models["library"], "library", f"{where} [models]"),
         corners={key: _string(corners[key], key, f"{where} [models.corners]") for key in CORNERS},
     )
     if kit.grid <= 0:
         raise KitError(f"{where} [kit]: key 'grid' must be above zero")
+    if kit.boot["width"] <= 0:
+        raise KitError(f"{where} [boot]: key 'width' must be above zero")
     for key, value in kit.levels.items():
         if value > kit.supply:
             raise KitError(f"{where} [levels]: key '{key}' holds {value} V, above the supply of {kit.supply} V")

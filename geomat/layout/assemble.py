@@ -122,7 +122,7 @@ def cell_pins(part, origin):
 # assembly
 # ------------------------------------------------------------------
 
-def assemble(kit, name, children, terminals, layout=None, over=None, first=()):
+def assemble(kit, name, children, terminals, layout=None, over=None, first=(), spacing=1):
     """Children side by side, each net on one second-metal track above them.
 
     Every terminal of the cell is labelled. An up terminal runs on the third
@@ -131,12 +131,13 @@ def assemble(kit, name, children, terminals, layout=None, over=None, first=()):
     sits above the channel at the right: its ports that reach its bottom edge
     come down into the channel, and its ports that run from side to side are
     carried on their own layer to both edges of the cell. The nets in first
-    take the lowest tracks in their order.
+    take the lowest tracks in their order. The tracks stand spacing times
+    the second-metal space apart.
     """
     top = Drawing(kit, name, layout)
     track, stub, end2, end3 = widths(kit)
     space2, space3 = kit.rule("metal2_space"), kit.rule("metal3_space")
-    pitch2, pitch3 = track + space2, stub + space3
+    pitch2, pitch3 = track + spacing * space2, stub + space3
     by_name = {terminal.name: terminal for terminal in terminals}
 
     # strip for the terminals brought down to the bottom edge; their stubs

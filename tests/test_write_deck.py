@@ -1,0 +1,203 @@
+# ------------------------------------------------------------------
+# test_write_deck.py   write bench deck against its generator
+# ------------------------------------------------------------------
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+from geomat import kits
+from geomat.cells import rowdrv
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import write_deck  # noqa: E402
+
+DECK   = write_deck.deck()
+LINES  = DECK.splitlines()
+LEVELS = {"0": 0.0, "{vdd}": 1.0}
+MARGIN = 1.5
+
+
+# ------------------------------------------------------------------
+# deck reading
+# ------------------------------------------------------------------
+
+def control():
+    start, stop = LINES.index(".control"), LINES.index(".endc")
+    return LINES[start + 1:stop]
+
+
+def element(name):
+    """The one top-level line of an element."""
+    found = [line for line in LINES[:LINES.index(".control")] if line.split() and line.split()[0] == name]
+    assert len(found) == 1, name
+    return found[0]
+
+
+def pwl(name):
+    """[(time in ns, level)] of a source's pwl."""
+    body = re.search(r"pwl\(([^)]*)\)", element(name))
+    assert body, name
+    tokens = body.group(1).split()
+    assert len(tokens) % 2 == 0, name
+    points = []
+    for time, level in zip(tokens[0::2], tokens[1::2]):
+        assert time.endswith("n"), time
+        points.append((float(time[:-1]), LEVELS[level]))
+    assert [time for time, _ in points] == sorted(time for time, _ in points), name
+    return points
+
+
+def at(points, time):
+    """Level of a pwl at a time, held after its last point."""
+    for (one, low), (two, high) in zip(points, points[1:]):
+        if one <= time <= two:
+            return low if two == one else low + (high - low) * (time - one) / (two - one)
+    return points[-1][1]
+
+
+def pulses(points):
+    """[(rises, high from, falls, low from)] of a source that goes between 0 and 1."""
+    found, rise = [], None
+    for (one, low), (two, high) in zip(points, points[1:]):
+        if low == 0.0 and high == 1.0:
+            rise = (one, two)
+        elif low == 1.0 and high == 0.0:
+            assert rise, one
+            found.append((*rise, one, two))
+            rise = None
+    assert rise is None
+    return found
+
+
+def measured():
+    """{write: (WRITE rises, sense of the SN crossing)} from the cross measures."""
+    found = {}
+    for line in control():
+        match = re.fullmatch(r"meas tran cross_(\w+) when v\(([\w.]+)\)=\$&target_\w+ (rise|fall)=1 td=([\d.]+)n",
+                             line)
+        if match:
+            assert match.group(1) not in found, line
+            found[match.group(1)] = (float(match.group(4)), match.group(3))
+    return found
+
+
+# ------------------------------------------------------------------
+# generator and deck in step
+# ------------------------------------------------------------------
+
+def test_committed_deck_is_the_generator_output():
+    assert (ROOT / "benches" / "write.sp").read_text() == DECK
+
+
+def test_generator_writes_to_the_named_file(tmp_path, monkeypatch):
+    target = tmp_path / "write.sp"
+    monkeypatch.setattr(sys, "argv", ["write_deck.py", str(target)])
+    assert write_deck.main() == 0
+    assert target.read_text() == DECK
+
+
+def test_row_driver_follows_its_terminals():
+    driver = rowdrv.row_driver(kits.load("sky130"))
+    nodes = element("xdrv").split()
+    assert nodes[-1] == driver.name
+    assert dict(zip(driver.terminals, nodes[1:-1])) == {
+        "SEL": "vdd", "WRITE": "write", "READ": "vss", "WWL": "wwl", "RWL": "rwl", "VDD": "vdd", "VSS": "vss"}
+
+
+# ------------------------------------------------------------------
+# WRITE and WE
+# ------------------------------------------------------------------
+
+def test_one_pulse_of_write_and_enable_per_write():
+    assert len(pulses(pwl("vwrite"))) == len(write_deck.WRITES)
+    assert len(pulses(pwl("vwe"))) == len(write_deck.WRITES)
+
+
+@pytest.mark.parametrize("index", range(len(write_deck.WRITES)))
+def test_write_is_held_past_the_settle(index):
+    _, high, low, _ = pulses(pwl("vwrite"))[index]
+    assert low - high >= write_deck.SETTLE + MARGIN
+
+
+@pytest.mark.parametrize("index", range(len(write_deck.WRITES)))
+def test_enable_spans_the_write(index):
+    write_rises, _, _, write_low = pulses(pwl("vwrite"))[index]
+    _, enable_high, enable_falls, _ = pulses(pwl("vwe"))[index]
+    assert enable_high < write_rises
+    assert enable_falls > write_low
+
+
+@pytest.mark.parametrize("index", range(len(write_deck.WRITES)))
+def test_data_holds_through_the_enable(index):
+    data = pwl("vd")
+    enable_rises, _, _, enable_low = pulses(pwl("vwe"))[index]
+    times = [enable_rises + step * (enable_low - enable_rises) / 20 for step in range(21)]
+    assert len({at(data, time) for time in times}) == 1
+
+
+def test_run_lasts_past_the_last_settle():
+    tran, = [line.split() for line in control() if line.startswith("tran ")]
+    stop = float(tran[2].rstrip("n"))
+    _, high, _, _ = pulses(pwl("vwrite"))[-1]
+    assert stop > high + write_deck.SETTLE + MARGIN
+
+
+# ------------------------------------------------------------------
+# storage node
+# ------------------------------------------------------------------
+
+def test_initial_condition_and_measures_name_one_node():
+    initial = [line for line in LINES if line.startswith(".ic ")]
+    assert initial == [f".ic v({write_deck.SN})={{vdd}}"]
+    nodes = {node for line in control() if line.startswith("meas ") for node in re.findall(r"v\(([\w.]+)\)", line)}
+    assert nodes - {"wwl", "vdd"} == {write_deck.SN}
+
+
+def test_node_is_in_the_far_cell_of_the_row():
+    row = element("xrow").split()
+    assert write_deck.SN.startswith(f"{row[0]}.")
+    assert write_deck.SN.endswith(f"c{write_deck.CELLS - 1}_sn")
+    assert row[-1] == f"gc_row_{write_deck.CELLS}"
+
+
+# ------------------------------------------------------------------
+# measured writes
+# ------------------------------------------------------------------
+
+def test_measured_writes_in_order():
+    data = pwl("vd")
+    rises = [start for start, _, _, _ in pulses(pwl("vwrite"))]
+    writes = sorted(measured().items(), key=lambda item: item[1][0])
+    assert [name for name, _ in writes] == ["zero_vdd", "one", "zero_kicked", "zero_aged"]
+    assert [sense for _, (_, sense) in writes] == ["fall", "rise", "fall", "fall"]
+    assert [at(data, time) for _, (time, _) in writes] == [0.0, 1.0, 0.0, 0.0]
+    assert all(time in rises for _, (time, _) in writes)
+
+
+def test_first_zero_is_written_over_vdd():
+    time, _ = measured()["zero_vdd"]
+    assert time == pulses(pwl("vwrite"))[0][0]
+
+
+def test_kicked_zero_is_written_over_a_one():
+    data = pwl("vd")
+    write = pulses(pwl("vwrite"))
+    time, _ = measured()["zero_kicked"]
+    index = [start for start, _, _, _ in write].index(time)
+    assert index > 0
+    assert at(data, write[index - 1][1]) == 1.0
+
+
+def test_aged_zero_follows_the_hold_of_a_one():
+    data = pwl("vd")
+    write = pulses(pwl("vwrite"))
+    time, _ = measured()["zero_aged"]
+    index = [start for start, _, _, _ in write].index(time)
+    assert index > 0
+    assert at(data, write[index - 1][1]) == 1.0
+    assert time - write[index - 1][3] >= write_deck.HOLD
