@@ -3,7 +3,10 @@
 # ------------------------------------------------------------------
 
 import math
+import os
 import re
+import sys
+from pathlib import Path
 
 
 def value(text, name):
@@ -18,3 +21,16 @@ def value(text, name):
     if not math.isfinite(number):
         raise ValueError(f"{name}: {number} is not a finite number")
     return number
+
+
+def judged(tool, parse):
+    """(0, what parse makes of the run's log in SIGNOFF_DIR), or (exit code, None) once the reason is on stderr."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{tool}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2, None
+    try:
+        return 0, parse((Path(folder) / "run.log").read_text())
+    except (OSError, ValueError) as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1, None

@@ -2,11 +2,9 @@
 # read.py   every Q of the read bench against its data
 # ------------------------------------------------------------------
 
-import os
 import sys
-from pathlib import Path
 
-from printed import value
+from printed import judged, value
 
 # expected Q of each case of benches/read.sp
 EXPECTED = {"q_a_v": 1, "q_b_v": 0, "q_c_v": 1}
@@ -36,15 +34,10 @@ def judge(text):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("read.py: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        errors, reads = judge((Path(folder) / "run.log").read_text())
-    except (OSError, ValueError) as error:
-        print(f"read.py: {error}", file=sys.stderr)
-        return 1
+    code, judgement = judged("read.py", judge)
+    if code:
+        return code
+    errors, reads = judgement
     for name, volts, read, expected in reads:
         shown = "undecided" if read is None else read
         print(f"# {name[:-2]}: Q at {volts:.3f} V reads {shown}, expected {expected}")

@@ -181,10 +181,15 @@ def deck():
     return "\n".join(out) + "\n"
 
 
-def main():
-    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("read.sp")
-    target.write_text(deck())
+def typed_out(text, name):
+    """Writes a deck to the file named on the command line, or to name beside the script."""
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name(name)
+    target.write_text(text)
     return 0
+
+
+def main():
+    return typed_out(deck(), "read.sp")
 
 
 if __name__ == "__main__":

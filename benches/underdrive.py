@@ -2,11 +2,9 @@
 # underdrive.py   spread of the WWL underdrive over row widths
 # ------------------------------------------------------------------
 
-import os
 import sys
-from pathlib import Path
 
-from printed import value
+from printed import judged, value
 
 WIDTHS   = (3, 9, 17)
 CENTRAL  = 17
@@ -32,15 +30,9 @@ def spread(found, pattern):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("underdrive.py: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        found = read((Path(folder) / "run.log").read_text())
-    except (OSError, ValueError) as error:
-        print(f"underdrive.py: {error}", file=sys.stderr)
-        return 1
+    code, found = judged("underdrive.py", read)
+    if code:
+        return code
     for pattern in PATTERNS:
         print(f"underdrive_spread_{pattern}_pct = {spread(found, pattern):.4g}")
     return 0

@@ -2,11 +2,9 @@
 # worst.py   slowest of the three writes of a 0
 # ------------------------------------------------------------------
 
-import os
 import sys
-from pathlib import Path
 
-from printed import value
+from printed import judged, value
 
 STARTS = ("t_zero_kicked_ns", "t_zero_vdd_ns", "t_zero_aged_ns")
 
@@ -28,15 +26,9 @@ def worst(found):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("worst.py: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        found = read((Path(folder) / "run.log").read_text())
-    except (OSError, ValueError) as error:
-        print(f"worst.py: {error}", file=sys.stderr)
-        return 1
+    code, found = judged("worst.py", read)
+    if code:
+        return code
     name, value = worst(found)
     print(f"t_zero_worst_ns = {value:.6g}")
     print(f"t_zero_worst_start = {STARTS.index(name)}")

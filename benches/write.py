@@ -2,11 +2,9 @@
 # write.py   slowest write of the write bench
 # ------------------------------------------------------------------
 
-import os
 import sys
-from pathlib import Path
 
-from printed import value
+from printed import judged, value
 
 ZEROS = ("t_zero_vdd_ns", "t_zero_kicked_ns", "t_zero_aged_ns")
 ONES  = ("t_one_ns",)
@@ -29,15 +27,9 @@ def slowest(found, names):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("write.py: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        found = read((Path(folder) / "run.log").read_text())
-    except (OSError, ValueError) as error:
-        print(f"write.py: {error}", file=sys.stderr)
-        return 1
+    code, found = judged("write.py", read)
+    if code:
+        return code
     zero_name, zero = slowest(found, ZEROS)
     name, settle = slowest(found, ZEROS + ONES)
     print(f"write_settle_ns = {settle:.6g}")

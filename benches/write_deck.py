@@ -3,19 +3,19 @@
 # ------------------------------------------------------------------
 
 import sys
-from pathlib import Path
 
+from read_deck import typed_out
 
-ROWS = 16
-CELLS = 17
-SN = f"xrow.xr0c{CELLS - 1}_sn"
-HOLD = 10000.0
-SETTLE = 20.0
-ENABLE_LEAD = 2.5
+ROWS         = 16
+CELLS        = 17
+SN           = f"xrow.xr0c{CELLS - 1}_sn"
+HOLD         = 10000.0
+SETTLE       = 20.0
+ENABLE_LEAD  = 2.5
 ENABLE_TRAIL = 3.0
-WINDOW = 28.0
-GAP = 4.0
-EDGE = 0.1
+WINDOW       = 28.0
+GAP          = 4.0
+EDGE         = 0.1
 
 # writes into the far cell: (name, data, start in ns); a 0 from VDD, a 1
 # over the 0, a 0 over the kicked 1, a 1, then a 0 over that 1 once it
@@ -139,9 +139,7 @@ def deck():
 
 
 def main():
-    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("write.sp")
-    target.write_text(deck())
-    return 0
+    return typed_out(deck(), "write.sp")
 
 
 if __name__ == "__main__":

@@ -8,15 +8,17 @@ Geomat design review table
 This table restates in the project's terms the twelve findings of Design
 review of the architecture, section 1, the five findings of its review of the
 periphery plan, section 3, and the five cases of a second review of the
-design, and adds the findings of the read path work in section 5. Each row gives the failing case, its severity, the fix
-and the bench, check or fault entry that covers it. Section numbers in the Fix
+design, and adds the findings of the read path work in section 5 and of the
+row driver and write path in section 6. Each row gives the failing case, its
+severity, the fix and the bench, check or fault entry that covers it. Section numbers in the Fix
 column refer to Geomat architecture.
 
 The parts built now are the kit data and its loader, the bitcell gc2t, the tie
 cell gc_tap, the bare arrays gc_core_8x8 and gc_core_16x16 and the cells of
 the column read path (gc_sa, gc_wdrv, gc_rdrv, gc_col, gc_refcol, gc_bias and
-gc_timing), with their SPICE, GDS and LEF views, listed for DRC, LVS and
-extraction in both sign-off configurations. A row whose cover is a bench or a part not built yet says so
+gc_timing), the row drivers gc_rowdrv, gc_rowdrv_9 and gc_rowdrv_3 and the
+rows and column that load them in the benches, with their SPICE, GDS and LEF
+views, listed for DRC, LVS and extraction in both sign-off configurations. A row whose cover is a bench or a part not built yet says so
 and names the part or bench that will cover it. Such a case is carried as a
 rule of that part and as a row of the pending list until it is covered.
 
@@ -81,9 +83,10 @@ order.
      - Starting PW of 0.42/0.18 on SKY130 and 0.15/0.30 on SG13G2, WBL settled
        before WWL falls, and a bootstrapped WWL underdrive as a sizing option
        (sections 2.2 and 5).
-     - gc2t is drawn at the starting sizes on both kits. write_settle_ns and
-       its mismatch row are not covered yet, and the write bench on gc_col and
-       gc_rowdrv will cover them.
+     - gc2t is drawn at the starting sizes on both kits, and gc_rowdrv takes
+       WWL below ground. The write bench benches/write.sp runs write_settle_ns
+       and its mismatch row through the extracted gc_rowdrv and gc_wdrv on a
+       full row of 17 cells (Write path of the gain-cell macro, section 6).
    * - 5
      - The storage capacitance was taken as 1.2 fF on SKY130 and 0.8 fF on
        SG13G2. Since NR adds little in hold, SN is 0.44 to 0.62 fF and 0.49 to
@@ -232,14 +235,13 @@ a part or bench not built yet, and case 4 was shown on the bitcell alone.
      - Breaks write_settle_ns while the row passes.
      - The 0 is written from a kicked 1, from VDD and from a 1 aged to the
        10 us retention limit, and the slowest is reported.
-     - Shown on the extracted gc2t by benches/write_zero.sp. From VDD or
-       after a 10 us hold the 0 takes 2.09 to 2.48 ns on SKY130 and up to
-       2.03 ns on SG13G2 (First numbers of the gc2t bitcell, section 5). The
-       project's row write_zero_worst_ns (max 2 ns) in both sign-off
-       configurations keeps the case, open until gc_rowdrv brings the
-       underdrive. With ideal edges, 0.2 V of underdrive on SKY130 and 0.1 V
-       on SG13G2 meets it at every corner (section 6 of the same report). It is also a rule of the write bench, which will cover
-       write_settle_ns.
+     - Shown on the extracted gc2t by benches/write_zero.sp, where from VDD
+       or after a 10 us hold the 0 took 2.09 to 2.48 ns on SKY130 and up to
+       2.03 ns on SG13G2 with WWL at 0 V (First numbers of the gc2t bitcell,
+       section 5). The write bench now writes the 0 from all three starts
+       through gc_rowdrv, and the project's row write_zero_worst_ns (max 2 ns)
+       takes the slowest of them in both sign-off configurations (Write path
+       of the gain-cell macro, section 6).
    * - 5
      - The write bench loads the row driver with one cell, while in
        gc_macro_16x16 WWL drives 17 PW gates and the wire across the array.
@@ -249,8 +251,11 @@ a part or bench not built yet, and case 4 was shown on the bitcell alone.
      - Breaks write_settle_ns in the macro while the bench row passes.
      - The row driver in the write bench drives a full extracted row of 17
        cells, and SN is measured in the cell farthest from the driver.
-     - Not covered yet. It is a rule of gc_rowdrv and the write bench, which
-       will cover it.
+     - benches/write.sp loads the extracted gc_rowdrv with the extracted row
+       gc_row_17 and measures SN in its last cell, whose WBL comes from the
+       extracted gc_wdrv. Extraction gives capacitance alone, so the far cell
+       differs from the near one only by the load it shares (Write path of
+       the gain-cell macro, section 5).
 
 4. Findings of the periphery review
 ===================================
@@ -305,8 +310,12 @@ plan, numbered as in Design review of the architecture, section 3.
        is too kind.
      - The compiler sizes the boot capacitor per row width for the same
        depth within 10 % (section 2.2).
-     - Not covered yet. It is a rule of gc_rowdrv, and the device check will
-       run on every macro's benches.
+     - gc_rowdrv takes its boot gate area from the row width, a fixed part
+       and a part per cell. The underdrive bench drives rows of 3, 9 and 17
+       cells, and the project row underdrive_spread_pct (max 10 %) judges the
+       widths with every cell writing a 1, where a small row would otherwise
+       be the deepest. The device check runs on that bench. The pattern
+       benches of the macros will run it on every macro.
    * - 17
      - A retention figure read from SN is void under a layout fault, so the
        two entries for PW at twice its width could not give a figure.
@@ -413,3 +422,93 @@ showed it, before its fix.
        worst, against about 1 V and 0.3 V for a read of 1.
      - Not fixed. The row reference_level of signoff/pending holds it.
      - read_correct and its mismatch row, which pass.
+
+6. Findings of the write path
+=============================
+
+The following table gives the cases that the underdrive, write and read
+benches showed while gc_rowdrv was built, in the order they were found. Each
+was found by ``signoff sim`` on the extracted cells, and the figures of each
+row are those of the run that showed it, before its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - A WWL pull-up of one PMOS holds VDD on its drain while WWL is below
+       ground, so it sees VDD plus the underdrive across drain and source and
+       across its drain junction, 1.95 V at 0.15 V of depth on SKY130.
+     - A device out of range at any useful depth.
+     - The pull-up is two PMOS in series. The lower has its gate at VSS and
+       its well on its own source MID, which falls to about a threshold while
+       WWL is low.
+     - device_excess_write_mv and device_excess_underdrive_mv.
+   * - 27
+     - The boot charge went to ground through the pull-down N while N was
+       still on. With PLATE one stage after N let go, the depth at SKY130 tt
+       was 0.07 V against 0.17 V.
+     - The write of a 0 gets little underdrive.
+     - N lets go through a hold of two fingers, and PLATE falls three stages
+       after.
+     - The depth printed by the write bench.
+   * - 28
+     - With logic of single minimum fingers on the channel tracks, WWL fell
+       1.7 ns after WRITE and the boost came 1.1 ns after the WWL edge. A 0
+       over a kicked 1 then took 2.05 ns at tt and 2.30 ns at ss on SKY130.
+     - Breaks write_settle_ns.
+     - The chain and the late stages are of two fingers, and N is held on
+       for four stages.
+     - write_settle_ns and its mismatch row.
+   * - 29
+     - Nodes of the row driver that hold still were carried 0.15 to 0.26 V
+       beyond the rails by their neighbours' edges, and an edge of SEL lifted
+       RB to 2.0 V. The device check failed by 53 to 122 mV on SKY130.
+     - Devices out of range.
+     - The read path has its own fingers and its leading tracks, the channel
+       tracks stand three spaces apart, and W drives a stage of two fingers.
+     - device_excess_underdrive_mv and device_excess_write_mv.
+   * - 30
+     - The fall of WEB carried WED of gc_wdrv 0.17 V below ground, 22 mV
+       beyond the drain-source range of its PMOS at SKY130 ss.
+     - A device out of range in the write driver.
+     - The WED stage and the hold of O it drives each have two fingers.
+     - device_excess_write_mv.
+   * - 31
+     - gc_wdrv takes up to 2 ns after WE to settle WBL. With WE 1 ns ahead of
+       WRITE, WBL was still rising when WWL fell, and with WE falling 1 ns
+       after WRITE, WBL fell before WWL rose and took the written 1 to 0.95 V.
+     - A written 1 is lost.
+     - WE rises 2.5 ns before WRITE and falls 3 ns after it. This is a rule of
+       gc_ctrl, kept in its pending row.
+     - The write bench, whose starts of a 0 read the level of the 1.
+   * - 32
+     - RWL from gc_rowdrv falls about 0.6 ns after READ. On SG13G2 SAE then
+       fired before RWL fell, and a read of 1 resolved as 0 with -13 mV of
+       margin.
+     - Breaks every read of 1 on SG13G2.
+     - gc_timing has six stages from READ to SAE on SG13G2, against two.
+     - read_correct and its mismatch row.
+   * - 33
+     - The neighbour word lines of the read bench, driven by ideal sources
+       with 100 ps edges, lifted WWL of row 15 to 2.13 V through the word
+       lines that gc_col and gc_refcol carry across their 182 um.
+     - A bench that fails devices for an edge no row driver gives.
+     - The neighbour word lines have 400 ps edges, as gc_rowdrv gives. The
+       length of the carried lines remains with the row column_pitch of the
+       pending list.
+     - device_excess_read_mv.
+   * - 34
+     - The gate of PW adds about 0.67 fF to WWL when PW conducts and 0.14 fF
+       when it is off, so the same boot takes a row writing 0 deeper than a
+       row writing 1. Sized for rows writing 1, a 3-cell row writing 0 is
+       10.6 to 12.4 % shallower than a 17-cell row on SKY130.
+     - Small rows writing 0 get less underdrive, on the safe side of the
+       device range.
+     - Not fixed. The row underdrive_zero_rows of the pending list holds it.
+     - The zero-pattern spread printed by the underdrive bench.

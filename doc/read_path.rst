@@ -10,8 +10,11 @@ sizes and areas, and the figures of the read bench on the extracted cells at
 the tt, ss and ff corners and over 40 mismatch samples at tt. Every figure
 comes from ``signoff run signoff/geomat_<kit>.toml`` or ``signoff sim``, as each
 table states, at 27 C and nominal supply, with one ngspice thread and a gmin of
-1e-15 S. The row driver, the control and the macros are not built yet, so the
-bench drives the word lines and the data inputs itself (section 6).
+1e-15 S. The control and the macros are not built yet, so the bench drives
+the data inputs itself (section 6). The figures of sections 7 to 9 were made
+by the read bench as it stood before the row driver, with RWL of row 15 from
+an ideal source, and the read bench on gc_rowdrv, described in section 6, is
+reported in Write path of the gain-cell macro, section 8.
 
 2. Cells
 --------
@@ -192,7 +195,7 @@ one side, and the width of a logic block is that of one finger.
      - 2.40/0.30, 2.40/0.30
    * - gc_timing stages from READ to SAE
      - 4
-     - 2
+     - 6 (2 before the row driver)
 
 The tails of the drivers are eight times the width of the bias diode, so that
 their output nodes, loaded by the wiring of the assembled layout, settle
@@ -255,11 +258,13 @@ extracted gc_sa whose RBLR inputs and tracks join RBLR, as the other columns
 of a 16-column macro would. Their RBL inputs are held at VDD while the
 measured amplifier reads a 1 and at half of VDD while it reads a 0, so that
 all fifteen resolve the other way. CLK has a period of 10 ns. WE and D change
-50 ps after the rising edge, as the registers of gc_ctrl will. A written row's
-WWL is low from 1.2 to 3.6 ns after the edge. RWL of row 15, the row farthest
-from the amplifier, is READ of gc_timing inverted by an ideal source in the
-read cycles, until gc_rowdrv exists. VWR is an ideal source at the kit's write
-level (1.6 V on SKY130, 1.2 V on SG13G2), since no block makes it yet.
+50 ps after the rising edge, as the registers of gc_ctrl will. Row 15, the row
+farthest from the amplifier, takes WWL and RWL from the extracted gc_rowdrv,
+whose WRITE is high from 1.0 to 4.0 ns after the edge of a write and whose
+READ is READ of gc_timing. The word lines of rows 0 to 14 are sources with
+400 ps edges, low from 1.0 to 4.0 ns after the edge of a write of every row
+and released 200 ps apart. VWR is an ideal source at the kit's write level
+(1.6 V on SKY130, 1.2 V on SG13G2), since no block makes it yet.
 
 The cycles are given in the next table.
 
@@ -270,24 +275,23 @@ The cycles are given in the next table.
    * - Cycle
      - Action
    * - 0
-     - Rows 0 to 14 loaded with 1, CLK held low so that RBL stays precharged,
-       their word lines released 200 ps apart
+     - Write of 1 into every row, the bit lines precharged
    * - 1
-     - Write of 1 into row 15
-   * - 2
      - Read of row 15, case a (a fresh 1 beside 15 cells holding 1)
+   * - 2
+     - Write of 0 into every row
    * - 3
-     - Rows 0 to 14 loaded with 0 as in cycle 0
-   * - 4
-     - Write of 0 into row 15
-   * - 5
      - Read of row 15, case b (a fresh 0 beside 15 cells holding 0)
-   * - 6
+   * - 4
      - Write of 1 into row 15
-   * - 7
+   * - 5
      - Read of row 15, case c (a fresh 1 beside 15 cells holding 0)
-   * - 8
+   * - 6
      - Write of 0 into row 15
+
+Before the row driver the bench had nine cycles, with rows 0 to 14 loaded in
+cycles of their own with CLK held low. Sections 7 to 9 give the figures of that
+bench.
 
 Each Q is sampled 0.1 ns before the rising edge of the next read, or of the
 end of the run, so it must have held through a write cycle. ``benches/read.py``
@@ -606,8 +610,7 @@ Geomat architecture, section 13.
 --------------
 
 The following items stand on ``signoff/pending``. VWR is an ideal source in
-the bench (write_level_source), RWL is READ inverted by an ideal source until
-gc_rowdrv exists (read_word_line), the column is far wider than the bitcell
+the bench (write_level_source), the column is far wider than the bitcell
 pitch (column_pitch), the reference cell is written about 0.2 V below the
 middle of a 1 and a 0 (reference_level), and on SKY130 the device check of
 the read bench fails by the figure of section 7 (device_excess_read_mv). The read bench runs at the

@@ -15,49 +15,20 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import write_deck  # noqa: E402
+from decks import Deck, at  # noqa: E402
 
-DECK   = write_deck.deck()
-LINES  = DECK.splitlines()
-LEVELS = {"0": 0.0, "{vdd}": 1.0}
-MARGIN = 1.5
+DECK    = write_deck.deck()
+LINES   = DECK.splitlines()
+LEVELS  = {"0": 0.0, "{vdd}": 1.0}
+READING = Deck(DECK, LEVELS)
+MARGIN  = 1.5
 
 
 # ------------------------------------------------------------------
 # deck reading
 # ------------------------------------------------------------------
 
-def control():
-    start, stop = LINES.index(".control"), LINES.index(".endc")
-    return LINES[start + 1:stop]
-
-
-def element(name):
-    """The one top-level line of an element."""
-    found = [line for line in LINES[:LINES.index(".control")] if line.split() and line.split()[0] == name]
-    assert len(found) == 1, name
-    return found[0]
-
-
-def pwl(name):
-    """[(time in ns, level)] of a source's pwl."""
-    body = re.search(r"pwl\(([^)]*)\)", element(name))
-    assert body, name
-    tokens = body.group(1).split()
-    assert len(tokens) % 2 == 0, name
-    points = []
-    for time, level in zip(tokens[0::2], tokens[1::2]):
-        assert time.endswith("n"), time
-        points.append((float(time[:-1]), LEVELS[level]))
-    assert [time for time, _ in points] == sorted(time for time, _ in points), name
-    return points
-
-
-def at(points, time):
-    """Level of a pwl at a time, held after its last point."""
-    for (one, low), (two, high) in zip(points, points[1:]):
-        if one <= time <= two:
-            return low if two == one else low + (high - low) * (time - one) / (two - one)
-    return points[-1][1]
+control, element, pwl = READING.control, READING.element, READING.pwl
 
 
 def pulses(points):

@@ -1,6 +1,6 @@
 # Geomat
 
-Geomat is a gain-cell eDRAM layout library and array compiler for one design on two open process kits, SKY130 (sky130A, 1.8 V) and SG13G2 (ihp-sg13g2, 1.2 V). It draws its own devices and a 2T bitcell, `gc2t`, with a PMOS write device and an NMOS read device, and tiles it into arrays of 8x8 to 16x16 bits. Five layout primitives, a multi-finger MOS, a current mirror, a differential pair, a common-centroid array and a guard ring, choose their finger arrangement from a shape function and an aspect-ratio window, and a block of logic fingers in rows serves the gates of the periphery. The column read path is built from them: the sense amplifier `gc_sa`, the write drivers `gc_wdrv` and `gc_rdrv`, the column `gc_col` and the reference column `gc_refcol` with 16 cells each, the bias `gc_bias` and the SAE timing `gc_timing`. Geomat writes SPICE, GDS and LEF views of every cell and array from one Python code base.
+Geomat is a gain-cell eDRAM layout library and array compiler for one design on two open process kits, SKY130 (sky130A, 1.8 V) and SG13G2 (ihp-sg13g2, 1.2 V). It draws its own devices and a 2T bitcell, `gc2t`, with a PMOS write device and an NMOS read device, and tiles it into arrays of 8x8 to 16x16 bits. Five layout primitives, a multi-finger MOS, a current mirror, a differential pair, a common-centroid array and a guard ring, choose their finger arrangement from a shape function and an aspect-ratio window, and a block of logic fingers in rows serves the gates of the periphery. The column read path is built from them: the sense amplifier `gc_sa`, the write drivers `gc_wdrv` and `gc_rdrv`, the column `gc_col` and the reference column `gc_refcol` with 16 cells each, the bias `gc_bias` and the SAE timing `gc_timing`. The row driver `gc_rowdrv` pulls the write word line below ground with a boot capacitor of its own, sized for the row width, and drives the read word line. Geomat writes SPICE, GDS and LEF views of every cell and array from one Python code base.
 
 ## 1. Set-up and use
 
@@ -11,15 +11,17 @@ make
 make test
 ```
 
-`make` creates a Python virtual environment in `build/venv`, installs the packages of section 3 into it, and writes the views of each kit under `build/<kit>/`, with the bitcell's operating levels as deck parameters in `build/<kit>/levels.spice`. Every part, from a primitive to an array, is one record of its drawing, its ports and its netlist, and one writer gives its GDS, SPICE and LEF. `make` then reads every LEF back against the labels of its GDS, and measures the tie distance of every diffusion in the arrays, the primitives and the cells of the read path with the project's own latch-up script, and stops on any fault. `make test` runs the pytest cases under `tests/`.
+`make` creates a Python virtual environment in `build/venv`, installs the packages of section 3 into it, and writes the views of each kit under `build/<kit>/`, with the bitcell's operating levels as deck parameters in `build/<kit>/levels.spice`. Every part, from a primitive to an array, is one record of its drawing, its ports and its netlist, and one writer gives its GDS, SPICE and LEF. `make` then reads every LEF back against the labels of its GDS, and measures the tie distance of every diffusion in the arrays, the primitives, the cells of the read path and the row drivers with the project's own latch-up script, and stops on any fault. `make test` runs the pytest cases under `tests/`.
 
 ## 2. Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the build machine and is not part of this repository. Its configurations are `signoff/geomat_sky130.toml` and `signoff/geomat_sg13g2.toml`, each of which includes its locked limits file unchanged. A design is signed off only when the last line of `signoff run` is SIGNOFF PASS. Every item that is not met yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-The read bench `benches/read.sp` runs on the extracted `gc_col`, `gc_refcol`, `gc_bias` and `gc_timing`, with fifteen more extracted `gc_sa` on RBLR as in a 16-column macro. It is typed out by `benches/read_deck.py`, and its post step `benches/read.py` judges every Q into the project row `read_correct`. Its figures are reported in Column read path of the gain-cell macro.
+The read bench `benches/read.sp` runs on the extracted `gc_col`, `gc_refcol`, `gc_bias` and `gc_timing`, with fifteen more extracted `gc_sa` on RBLR as in a 16-column macro. It is typed out by `benches/read_deck.py`, and its post step `benches/read.py` judges every Q into the project row `read_correct`. Its figures are reported in Column read path of the gain-cell macro. Row 15 takes its word lines from the extracted `gc_rowdrv`.
 
-Sign-off does not judge the voltages across devices. The project's device voltage check, `benches/devices.py`, runs after every transient bench, holds each device against the operating range that its kit documents (kit data under `[devices.<kind>.range]`), and prints the largest excess as the project rows `device_excess_mv`, `device_excess_hold_mv` and `device_excess_read_mv`.
+The write bench `benches/write.sp`, typed out by `benches/write_deck.py`, writes through the extracted `gc_rowdrv` and `gc_wdrv` into the far cell of a full extracted row of 17 cells, and its post step `benches/write.py` gives `write_settle_ns` and the project row `write_zero_worst_ns`. The underdrive bench `benches/underdrive.sp` drives rows of 3, 9 and 17 cells, and `benches/underdrive.py` gives the project row `underdrive_spread_pct`. Their figures are reported in Write path of the gain-cell macro.
+
+Sign-off does not judge the voltages across devices. The project's device voltage check, `benches/devices.py`, runs after every transient bench, holds each device against the operating range that its kit documents (kit data under `[devices.<kind>.range]`), and prints the largest excess as the project rows `device_excess_mv`, `device_excess_hold_mv`, `device_excess_read_mv`, `device_excess_write_mv` and `device_excess_underdrive_mv`.
 
 ```sh
 make signoff
@@ -51,7 +53,7 @@ The following table gives the layout of the repository.
 |------|----------|
 | `geomat/kits/`     | kit loader and the kit descriptions |
 | `geomat/layout/`   | drawing helpers, the part record and its ports, the primitives and their shape functions, and the assembler that places blocks in a row and joins them in a channel |
-| `geomat/cells/`    | bitcell, tie cell and the periphery of the column read path |
+| `geomat/cells/`    | bitcell, tie cell, the periphery of the column read path and the row driver |
 | `geomat/compiler/` | netlister, tiler (arrays and the 16-cell column), LEF writer and the one writer of a part's views |
 | `benches/`         | ngspice decks and their scripts, with the device voltage check |
 | `rules/`           | the project's own KLayout rule scripts |
