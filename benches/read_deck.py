@@ -34,6 +34,18 @@ CASES = {
 }
 
 
+# supplies of the column benches
+SUPPLIES = [
+    "*-------------------------------------------------------------------",
+    "* supplies; VWR stands for the write level, which no block makes yet",
+    "*-------------------------------------------------------------------",
+    "vvdd  vdd  0  {vdd}",
+    "vvss  vss  0  0",
+    "vvwr  vwr  0  {wbl_one}",
+    "",
+]
+
+
 def edge(cycle, offset=0.0):
     """Time in ns of an offset after the rising CLK edge of a cycle."""
     return FIRST_EDGE + PERIOD * cycle + offset
@@ -94,13 +106,7 @@ def deck():
     for index in range(1, OTHERS + 1):
         put(f"xsa{index:<4d}rbl_other rblr sae q_other{index} vdd vss gc_sa")
     put("")
-    put("*-------------------------------------------------------------------")
-    put("* supplies; VWR stands for the write level, which no block makes yet")
-    put("*-------------------------------------------------------------------")
-    put("vvdd  vdd  0  {vdd}")
-    put("vvss  vss  0  0")
-    put("vvwr  vwr  0  {wbl_one}")
-    put("")
+    out += SUPPLIES
     put("*-------------------------------------------------------------------")
     put(f"* stimulus; {PERIOD:g} ns cycles, CLK rising at {FIRST_EDGE:g} ns + k x {PERIOD:g} ns")
     for index, (kind, rows, data) in enumerate(CYCLES):

@@ -4,7 +4,7 @@
 
 import sys
 
-from read_deck import typed_out
+from read_deck import SUPPLIES, typed_out
 
 ROWS         = 16
 CELLS        = 17
@@ -78,13 +78,7 @@ def deck():
     put(f"xcolumn {column} wbl {column} vdd vdd vss gc_column_{ROWS - 1}")
     put("xbias   vbn vmid vwr vdd vss gc_bias")
     put("")
-    put("*-------------------------------------------------------------------")
-    put("* supplies; VWR stands for the write level, which no block makes yet")
-    put("*-------------------------------------------------------------------")
-    put("vvdd  vdd  0  {vdd}")
-    put("vvss  vss  0  0")
-    put("vvwr  vwr  0  {wbl_one}")
-    put("")
+    out += SUPPLIES
     put("*-------------------------------------------------------------------")
     put(f"* stimulus; WE rises {ENABLE_LEAD:g} ns before WRITE and falls {ENABLE_TRAIL:g} ns after it,")
     put(f"* so that WBL is settled while WWL is low, and WRITE is held {WINDOW - ENABLE_LEAD - ENABLE_TRAIL:g} ns, beyond the")
