@@ -57,7 +57,6 @@ def level_line(levels):
 
 def deck():
     stop = WRITES[-1][2] + WINDOW + GAP
-    words = " ".join(["vdd"] * (ROWS - 1) + ["wwl"]) + " " + " ".join(["vdd"] * (ROWS - 1) + ["rwl"])
     out = []
     put = out.append
     put("* write through gc_rowdrv and gc_wdrv into the far cell of a row of 17")

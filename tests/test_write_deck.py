@@ -155,20 +155,21 @@ def test_first_zero_is_written_over_vdd():
     assert time == pulses(pwl("vwrite"))[0][0]
 
 
-def test_kicked_zero_is_written_over_a_one():
-    data = pwl("vd")
+def write_before(name):
+    """(start of a measured write, the WRITE pulse before it, D during that pulse)."""
     write = pulses(pwl("vwrite"))
-    time, _ = measured()["zero_kicked"]
+    time, _ = measured()[name]
     index = [start for start, _, _, _ in write].index(time)
     assert index > 0
-    assert at(data, write[index - 1][1]) == 1.0
+    return time, write[index - 1], at(pwl("vd"), write[index - 1][1])
+
+
+def test_kicked_zero_is_written_over_a_one():
+    _, _, data = write_before("zero_kicked")
+    assert data == 1.0
 
 
 def test_aged_zero_follows_the_hold_of_a_one():
-    data = pwl("vd")
-    write = pulses(pwl("vwrite"))
-    time, _ = measured()["zero_aged"]
-    index = [start for start, _, _, _ in write].index(time)
-    assert index > 0
-    assert at(data, write[index - 1][1]) == 1.0
-    assert time - write[index - 1][3] >= write_deck.HOLD
+    time, before, data = write_before("zero_aged")
+    assert data == 1.0
+    assert time - before[3] >= write_deck.HOLD
