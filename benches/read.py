@@ -6,8 +6,9 @@ import sys
 
 from printed import judged, value
 
-# expected Q of each case of benches/read.sp
-EXPECTED = {"q_a_v": 1, "q_b_v": 0, "q_c_v": 1}
+# expected Q of each case and measured column of benches/read.sp
+EXPECTED = {f"q_{column}_{case}_v": data for column in ("shallow", "deep")
+            for case, data in (("a", 1), ("b", 0), ("c", 1))}
 HIGH, LOW = 0.8, 0.2
 
 

@@ -1,34 +1,24 @@
-* read of gc_col against gc_refcol, with sixteen amplifiers on RBLR
+* read of gc_group against gc_refcol, with sixteen read slices on RBLR
 *-------------------------------------------------------------------
 * typed out by benches/read_deck.py; edit the script, not this deck
 *-------------------------------------------------------------------
 
 *-------------------------------------------------------------------
-* column under test, reference column, bias and SAE timing
+* column group of 8 columns over its 8 tiers, reference column,
+* write drivers of the measured columns, bias, timing and the row driver
 *-------------------------------------------------------------------
-xcol    d q we sae precharge_b rblr vbn vwr vdd vss rbl wbl wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 gc_col
-xref    we precharge_b rblr vmid vbn vdd vss wblr wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 gc_refcol
+xgroup  wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wbl0 wbl_other wbl_other wbl_other wbl_other wbl_other wbl_other wbl7 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd vss rbl0 q0 rblr precharge_b saes dummy saed rbl1 q1 rblr precharge_b saes dummy saed rbl2 q2 rblr precharge_b saes dummy saed rbl3 q3 rblr precharge_b saes dummy saed rbl4 q4 rblr precharge_b saes dummy saed rbl5 q5 rblr precharge_b saes dummy saed rbl6 q6 rblr precharge_b saes dummy saed rbl7 q7 rblr precharge_b saes dummy saed gc_group
+xref    wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wblr rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rblr vdd vss precharge_b gc_refcol
+xwrite0 d we vbn vwr wbl0 vdd vss gc_wdrv
+xwrite7 d we vbn vwr wbl7 vdd vss gc_wdrv
+xrefwrite vmid we vbn wblr vdd vss gc_rdrv
 xbias   vbn vmid vwr vdd vss gc_bias
-xtiming clk we precharge_b read sae vdd vss gc_timing
+xtiming clk we precharge_b read sae saes dummy saed vdd vss gc_timing
 xrowdrv select write read wwl15 rwl15 vdd vss gc_rowdrv
 
-* the other fifteen amplifiers of a 16-column macro, each resolving
-* the other way to the one measured
-xsa1   rbl_other rblr sae q_other1 vdd vss gc_sa
-xsa2   rbl_other rblr sae q_other2 vdd vss gc_sa
-xsa3   rbl_other rblr sae q_other3 vdd vss gc_sa
-xsa4   rbl_other rblr sae q_other4 vdd vss gc_sa
-xsa5   rbl_other rblr sae q_other5 vdd vss gc_sa
-xsa6   rbl_other rblr sae q_other6 vdd vss gc_sa
-xsa7   rbl_other rblr sae q_other7 vdd vss gc_sa
-xsa8   rbl_other rblr sae q_other8 vdd vss gc_sa
-xsa9   rbl_other rblr sae q_other9 vdd vss gc_sa
-xsa10  rbl_other rblr sae q_other10 vdd vss gc_sa
-xsa11  rbl_other rblr sae q_other11 vdd vss gc_sa
-xsa12  rbl_other rblr sae q_other12 vdd vss gc_sa
-xsa13  rbl_other rblr sae q_other13 vdd vss gc_sa
-xsa14  rbl_other rblr sae q_other14 vdd vss gc_sa
-xsa15  rbl_other rblr sae q_other15 vdd vss gc_sa
+* the read stack of the other 8 columns of a 16-column macro; with
+* columns 1 to 6 of the group they resolve the other way to the two measured
+xother  rbl_other q_other0 rblr precharge_b saes dummy saed vdd vss rbl_other q_other1 rblr precharge_b saes dummy saed rbl_other q_other2 rblr precharge_b saes dummy saed rbl_other q_other3 rblr precharge_b saes dummy saed rbl_other q_other4 rblr precharge_b saes dummy saed rbl_other q_other5 rblr precharge_b saes dummy saed rbl_other q_other6 rblr precharge_b saes dummy saed rbl_other q_other7 rblr precharge_b saes dummy saed gc_rstack
 
 *-------------------------------------------------------------------
 * supplies; VWR stands for the write level, which no block makes yet
@@ -46,6 +36,9 @@ vvwr  vwr  0  {wbl_one}
 * cycle 4  write of 1 into row 15
 * cycle 5  read of row 15, case c
 * cycle 6  write of 0 into row 15
+* columns 0 and 7 take D through their write drivers; the bit lines of
+* columns 1 to 6 take the inverse of D from one source, as their drivers
+* would give it, rising 0.5 ns after the edge and falling with WE
 * WE and D change 50 ps after each edge, as registers would, and
 * WRITE of gc_rowdrv is high from 1 to 4 ns after the edge of a
 * write, and row 15 is selected in every cycle
@@ -63,6 +56,7 @@ vvwr  vwr  0  {wbl_one}
 vclk   clk  0  pwl(0n 0 4.975n 0 5.075n {vdd} 9.975n {vdd} 10.075n 0 14.975n 0 15.075n {vdd} 19.975n {vdd} 20.075n 0 24.975n 0 25.075n {vdd} 29.975n {vdd} 30.075n 0 34.975n 0 35.075n {vdd} 39.975n {vdd} 40.075n 0 44.975n 0 45.075n {vdd} 49.975n {vdd} 50.075n 0 54.975n 0 55.075n {vdd} 59.975n {vdd} 60.075n 0 64.975n 0 65.075n {vdd} 69.975n {vdd} 70.075n 0)
 vwe    we   0  pwl(0n 0 5.05n 0 5.15n {vdd} 15.05n {vdd} 15.15n 0 25.05n 0 25.15n {vdd} 35.05n {vdd} 35.15n 0 45.05n 0 45.15n {vdd} 55.05n {vdd} 55.15n 0 65.05n 0 65.15n {vdd})
 vd     d    0  pwl(0n 0 5.05n 0 5.15n {vdd} 25.05n {vdd} 25.15n 0 45.05n 0 45.15n {vdd} 65.05n {vdd} 65.15n 0)
+vother_write wbl_other 0  pwl(0n 0 25.5n 0 26n {wbl_one} 35.05n {wbl_one} 35.55n 0 65.5n 0 66n {wbl_one} 75.05n {wbl_one} 75.55n 0)
 vwwl0  wwl0  0  pwl(0n {vdd} 6n {vdd} 6.4n 0 9n 0 9.4n {vdd} 26n {vdd} 26.4n 0 29n 0 29.4n {vdd})
 vwwl1  wwl1  0  pwl(0n {vdd} 6n {vdd} 6.4n 0 9.2n 0 9.6n {vdd} 26n {vdd} 26.4n 0 29.2n 0 29.6n {vdd})
 vwwl2  wwl2  0  pwl(0n {vdd} 6n {vdd} 6.4n 0 9.4n 0 9.8n {vdd} 26n {vdd} 26.4n 0 29.4n 0 29.8n {vdd})
@@ -102,77 +96,90 @@ set num_threads=1
 tran 50p 75.2n 0 50p
 meas tran supply find v(vdd) at=1n
 
-* case a: read in cycle 1, Q sampled at 34.9 ns
+* case a: read in cycle 1, Q sampled at 34.9 ns; each input
+* is held from the rise of SAES, when the switches open
 meas tran rwl_a when v(rwl15)={vdd/2} fall=1 td=15n
-meas tran rbl0_a find v(rbl) when v(rwl15)={vdd/2} fall=1 td=15n
-meas tran sae_a when v(sae)={vdd/2} rise=1 td=15n
-meas tran rbl_sae_a find v(rbl) when v(sae)={vdd/2} rise=1 td=15n
-meas tran rblr_sae_a find v(rblr) when v(sae)={vdd/2} rise=1 td=15n
-let rblr_late_time_a = sae_a + 0.5n
-meas tran rblr_late_a find v(rblr) at=$&rblr_late_time_a
-let rblr_early_time_a = sae_a - 0.5n
-meas tran rblr_early_a find v(rblr) at=$&rblr_early_time_a
-meas tran q_a find v(q) at=34.9n
-let margin_a_mv = (rblr_sae_a - rbl_sae_a) * 1e3
-let rblr_before_a_mv = (rblr_early_a - rblr_sae_a) * 1e3
-let rblr_after_a_mv = (rblr_sae_a - rblr_late_a) * 1e3
-let sae_delay_a_ns = (sae_a - 15n) * 1e9
-let rbl_precharge_a_v = rbl0_a
-echo "margin_a_mv = $&margin_a_mv"
-echo "rblr_before_a_mv = $&rblr_before_a_mv"
-echo "rblr_after_a_mv = $&rblr_after_a_mv"
-echo "sae_delay_a_ns = $&sae_delay_a_ns"
-echo "rbl_precharge_a_v = $&rbl_precharge_a_v"
-echo "q_a_v = $&q_a"
-meas tran swing_a when v(rbl)={rbl0_a - 0.1} fall=1 td=$&rwl_a
-let read_swing_ns = (swing_a - rwl_a) * 1e9
-echo "read_swing_ns = $&read_swing_ns"
+meas tran saes_a when v(saes)={vdd/2} rise=1 td=15n
+meas tran rblr_saes_a find v(rblr) when v(saes)={vdd/2} rise=1 td=15n
+let saes_delay_a_ns = (saes_a - 15n) * 1e9
+echo "saes_delay_a_ns = $&saes_delay_a_ns"
+meas tran rbl0_shallow_a find v(rbl0) when v(rwl15)={vdd/2} fall=1 td=15n
+meas tran rbl_saes_shallow_a find v(rbl0) when v(saes)={vdd/2} rise=1 td=15n
+meas tran q_shallow_a find v(q0) at=34.9n
+let margin_shallow_a_mv = (rblr_saes_a - rbl_saes_shallow_a) * 1e3
+let rbl_precharge_shallow_a_v = rbl0_shallow_a
+echo "margin_shallow_a_mv = $&margin_shallow_a_mv"
+echo "rbl_precharge_shallow_a_v = $&rbl_precharge_shallow_a_v"
+echo "q_shallow_a_v = $&q_shallow_a"
+meas tran swing_shallow when v(rbl0)={rbl0_shallow_a - 0.1} fall=1 td=$&rwl_a
+let read_swing_shallow_ns = (swing_shallow - rwl_a) * 1e9
+echo "read_swing_shallow_ns = $&read_swing_shallow_ns"
+meas tran rbl0_deep_a find v(rbl7) when v(rwl15)={vdd/2} fall=1 td=15n
+meas tran rbl_saes_deep_a find v(rbl7) when v(saes)={vdd/2} rise=1 td=15n
+meas tran q_deep_a find v(q7) at=34.9n
+let margin_deep_a_mv = (rblr_saes_a - rbl_saes_deep_a) * 1e3
+let rbl_precharge_deep_a_v = rbl0_deep_a
+echo "margin_deep_a_mv = $&margin_deep_a_mv"
+echo "rbl_precharge_deep_a_v = $&rbl_precharge_deep_a_v"
+echo "q_deep_a_v = $&q_deep_a"
+meas tran swing_deep when v(rbl7)={rbl0_deep_a - 0.1} fall=1 td=$&rwl_a
+let read_swing_deep_ns = (swing_deep - rwl_a) * 1e9
+echo "read_swing_deep_ns = $&read_swing_deep_ns"
 
-* case b: read in cycle 3, Q sampled at 54.9 ns
+* case b: read in cycle 3, Q sampled at 54.9 ns; each input
+* is held from the rise of SAES, when the switches open
 meas tran rwl_b when v(rwl15)={vdd/2} fall=1 td=35n
-meas tran rbl0_b find v(rbl) when v(rwl15)={vdd/2} fall=1 td=35n
-meas tran sae_b when v(sae)={vdd/2} rise=1 td=35n
-meas tran rbl_sae_b find v(rbl) when v(sae)={vdd/2} rise=1 td=35n
-meas tran rblr_sae_b find v(rblr) when v(sae)={vdd/2} rise=1 td=35n
-let rblr_late_time_b = sae_b + 0.5n
-meas tran rblr_late_b find v(rblr) at=$&rblr_late_time_b
-let rblr_early_time_b = sae_b - 0.5n
-meas tran rblr_early_b find v(rblr) at=$&rblr_early_time_b
-meas tran q_b find v(q) at=54.9n
-let margin_b_mv = (rbl_sae_b - rblr_sae_b) * 1e3
-let rblr_before_b_mv = (rblr_early_b - rblr_sae_b) * 1e3
-let rblr_after_b_mv = (rblr_sae_b - rblr_late_b) * 1e3
-let sae_delay_b_ns = (sae_b - 35n) * 1e9
-let rbl_precharge_b_v = rbl0_b
-echo "margin_b_mv = $&margin_b_mv"
-echo "rblr_before_b_mv = $&rblr_before_b_mv"
-echo "rblr_after_b_mv = $&rblr_after_b_mv"
-echo "sae_delay_b_ns = $&sae_delay_b_ns"
-echo "rbl_precharge_b_v = $&rbl_precharge_b_v"
-echo "q_b_v = $&q_b"
+meas tran saes_b when v(saes)={vdd/2} rise=1 td=35n
+meas tran rblr_saes_b find v(rblr) when v(saes)={vdd/2} rise=1 td=35n
+let saes_delay_b_ns = (saes_b - 35n) * 1e9
+echo "saes_delay_b_ns = $&saes_delay_b_ns"
+meas tran rbl0_shallow_b find v(rbl0) when v(rwl15)={vdd/2} fall=1 td=35n
+meas tran rbl_saes_shallow_b find v(rbl0) when v(saes)={vdd/2} rise=1 td=35n
+meas tran q_shallow_b find v(q0) at=54.9n
+let margin_shallow_b_mv = (rbl_saes_shallow_b - rblr_saes_b) * 1e3
+let rbl_precharge_shallow_b_v = rbl0_shallow_b
+echo "margin_shallow_b_mv = $&margin_shallow_b_mv"
+echo "rbl_precharge_shallow_b_v = $&rbl_precharge_shallow_b_v"
+echo "q_shallow_b_v = $&q_shallow_b"
+meas tran rbl0_deep_b find v(rbl7) when v(rwl15)={vdd/2} fall=1 td=35n
+meas tran rbl_saes_deep_b find v(rbl7) when v(saes)={vdd/2} rise=1 td=35n
+meas tran q_deep_b find v(q7) at=54.9n
+let margin_deep_b_mv = (rbl_saes_deep_b - rblr_saes_b) * 1e3
+let rbl_precharge_deep_b_v = rbl0_deep_b
+echo "margin_deep_b_mv = $&margin_deep_b_mv"
+echo "rbl_precharge_deep_b_v = $&rbl_precharge_deep_b_v"
+echo "q_deep_b_v = $&q_deep_b"
 
-* case c: read in cycle 5, Q sampled at 74.9 ns
+* case c: read in cycle 5, Q sampled at 74.9 ns; each input
+* is held from the rise of SAES, when the switches open
 meas tran rwl_c when v(rwl15)={vdd/2} fall=1 td=55n
-meas tran rbl0_c find v(rbl) when v(rwl15)={vdd/2} fall=1 td=55n
-meas tran sae_c when v(sae)={vdd/2} rise=1 td=55n
-meas tran rbl_sae_c find v(rbl) when v(sae)={vdd/2} rise=1 td=55n
-meas tran rblr_sae_c find v(rblr) when v(sae)={vdd/2} rise=1 td=55n
-let rblr_late_time_c = sae_c + 0.5n
-meas tran rblr_late_c find v(rblr) at=$&rblr_late_time_c
-let rblr_early_time_c = sae_c - 0.5n
-meas tran rblr_early_c find v(rblr) at=$&rblr_early_time_c
-meas tran q_c find v(q) at=74.9n
-let margin_c_mv = (rblr_sae_c - rbl_sae_c) * 1e3
-let rblr_before_c_mv = (rblr_early_c - rblr_sae_c) * 1e3
-let rblr_after_c_mv = (rblr_sae_c - rblr_late_c) * 1e3
-let sae_delay_c_ns = (sae_c - 55n) * 1e9
-let rbl_precharge_c_v = rbl0_c
-echo "margin_c_mv = $&margin_c_mv"
-echo "rblr_before_c_mv = $&rblr_before_c_mv"
-echo "rblr_after_c_mv = $&rblr_after_c_mv"
-echo "sae_delay_c_ns = $&sae_delay_c_ns"
-echo "rbl_precharge_c_v = $&rbl_precharge_c_v"
-echo "q_c_v = $&q_c"
+meas tran saes_c when v(saes)={vdd/2} rise=1 td=55n
+meas tran rblr_saes_c find v(rblr) when v(saes)={vdd/2} rise=1 td=55n
+let saes_delay_c_ns = (saes_c - 55n) * 1e9
+echo "saes_delay_c_ns = $&saes_delay_c_ns"
+meas tran rbl0_shallow_c find v(rbl0) when v(rwl15)={vdd/2} fall=1 td=55n
+meas tran rbl_saes_shallow_c find v(rbl0) when v(saes)={vdd/2} rise=1 td=55n
+meas tran q_shallow_c find v(q0) at=74.9n
+let margin_shallow_c_mv = (rblr_saes_c - rbl_saes_shallow_c) * 1e3
+let rbl_precharge_shallow_c_v = rbl0_shallow_c
+echo "margin_shallow_c_mv = $&margin_shallow_c_mv"
+echo "rbl_precharge_shallow_c_v = $&rbl_precharge_shallow_c_v"
+echo "q_shallow_c_v = $&q_shallow_c"
+meas tran rbl0_deep_c find v(rbl7) when v(rwl15)={vdd/2} fall=1 td=55n
+meas tran rbl_saes_deep_c find v(rbl7) when v(saes)={vdd/2} rise=1 td=55n
+meas tran q_deep_c find v(q7) at=74.9n
+let margin_deep_c_mv = (rblr_saes_c - rbl_saes_deep_c) * 1e3
+let rbl_precharge_deep_c_v = rbl0_deep_c
+echo "margin_deep_c_mv = $&margin_deep_c_mv"
+echo "rbl_precharge_deep_c_v = $&rbl_precharge_deep_c_v"
+echo "q_deep_c_v = $&q_deep_c"
+
+* the slower of the two measured columns
+let read_swing_ns = read_swing_shallow_ns
+if read_swing_deep_ns > read_swing_shallow_ns
+  let read_swing_ns = read_swing_deep_ns
+end
+echo "read_swing_ns = $&read_swing_ns"
 
 * bias levels at the end of the run
 meas tran vmid_v find v(vmid) at=75.1n

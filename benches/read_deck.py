@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 ROWS = 16
-OTHERS = 15
+TIERS = 8
+MACRO_COLUMNS = 16
 PERIOD = 10.0
 FIRST_EDGE = 5.0
 SAMPLE_STEP = 0.05
@@ -15,6 +16,11 @@ STAGGER = 0.2
 REGISTER = 0.05
 WRITE_PHASE = (1.0, 4.0)
 ROW_EDGE = 0.4
+OTHER_WRITE = (0.5, 0.5)
+
+# measured columns: the shallowest tier reads column 0, the deepest column 7
+MEASURED = {"shallow": 0, "deep": TIERS - 1}
+CONTROLS = ("RBLR", "PRECHARGE_B", "SAES", "DUMMY", "SAED")
 
 # cycle plan: (kind, rows written, data); reads are of row 15, and a
 # write of all rows writes rows 0 to 14 beside row 15
@@ -77,34 +83,60 @@ def steps(changes, first, offset=REGISTER):
     return pwl(points)
 
 
+def group_line():
+    """The instance of gc_group, every tier's control lines on the one net of each."""
+    nets = ([f"wwl{row}" for row in range(ROWS)]
+            + [f"wbl{column}" if column in MEASURED.values() else "wbl_other" for column in range(TIERS)]
+            + [f"rwl{row}" for row in range(ROWS)] + ["vdd", "vss"])
+    for column in range(TIERS):
+        nets += [f"rbl{column}", f"q{column}"] + [control.lower() for control in CONTROLS]
+    return f"xgroup  {' '.join(nets)} gc_group"
+
+
+def stack_line():
+    """The read slices of the other eight columns, as a second stack of tiers."""
+    nets = []
+    for column in range(TIERS):
+        nets += ["rbl_other", f"q_other{column}"] + [control.lower() for control in CONTROLS]
+        if column == 0:
+            nets += ["vdd", "vss"]
+    return f"xother  {' '.join(nets)} gc_rstack"
+
+
 def deck():
     writes = [index for index, (kind, _, _) in enumerate(CYCLES) if kind == "write"]
     neighbours = [index for index, (kind, rows, _) in enumerate(CYCLES) if rows == "all"]
     reads = [(index, case, data) for index, (kind, case, data) in enumerate(CYCLES) if kind == "read"]
     lines = ["{vdd}" if data else "0" for _, _, data in CYCLES]
+    inverse = ["0" if data else "{vdd}" for _, _, data in CYCLES]
     stop = edge(len(CYCLES), 0.2)
-    words = " ".join(f"wwl{row}" for row in range(ROWS)) + " " + " ".join(f"rwl{row}" for row in range(ROWS))
+    words = " ".join(f"wwl{row}" for row in range(ROWS))
+    read_words = " ".join(f"rwl{row}" for row in range(ROWS))
+    others = MACRO_COLUMNS - TIERS
 
     out = []
     put = out.append
-    put("* read of gc_col against gc_refcol, with sixteen amplifiers on RBLR")
+    put("* read of gc_group against gc_refcol, with sixteen read slices on RBLR")
     put("*-------------------------------------------------------------------")
     put("* typed out by benches/read_deck.py; edit the script, not this deck")
     put("*-------------------------------------------------------------------")
     put("")
     put("*-------------------------------------------------------------------")
-    put("* column under test, reference column, bias and SAE timing")
+    put(f"* column group of {TIERS} columns over its {TIERS} tiers, reference column,")
+    put("* write drivers of the measured columns, bias, timing and the row driver")
     put("*-------------------------------------------------------------------")
-    put(f"xcol    d q we sae precharge_b rblr vbn vwr vdd vss rbl wbl {words} gc_col")
-    put(f"xref    we precharge_b rblr vmid vbn vdd vss wblr {words} gc_refcol")
+    put(group_line())
+    put(f"xref    {words} wblr {read_words} rblr vdd vss precharge_b gc_refcol")
+    for column in MEASURED.values():
+        put(f"xwrite{column} d we vbn vwr wbl{column} vdd vss gc_wdrv")
+    put("xrefwrite vmid we vbn wblr vdd vss gc_rdrv")
     put("xbias   vbn vmid vwr vdd vss gc_bias")
-    put("xtiming clk we precharge_b read sae vdd vss gc_timing")
+    put("xtiming clk we precharge_b read sae saes dummy saed vdd vss gc_timing")
     put("xrowdrv select write read wwl15 rwl15 vdd vss gc_rowdrv")
     put("")
-    put("* the other fifteen amplifiers of a 16-column macro, each resolving")
-    put("* the other way to the one measured")
-    for index in range(1, OTHERS + 1):
-        put(f"xsa{index:<4d}rbl_other rblr sae q_other{index} vdd vss gc_sa")
+    put(f"* the read stack of the other {others} columns of a 16-column macro; with")
+    put(f"* columns 1 to {TIERS - 2} of the group they resolve the other way to the two measured")
+    put(stack_line())
     put("")
     out += SUPPLIES
     put("*-------------------------------------------------------------------")
@@ -113,6 +145,9 @@ def deck():
         what = (f"read of row 15, case {rows}" if kind == "read" else
                 f"write of {data} into {'every row' if rows == 'all' else 'row 15'}")
         put(f"* cycle {index}  {what}")
+    put("* columns 0 and 7 take D through their write drivers; the bit lines of")
+    put("* columns 1 to 6 take the inverse of D from one source, as their drivers")
+    put(f"* would give it, rising {OTHER_WRITE[0]:g} ns after the edge and falling with WE")
     put(f"* WE and D change {REGISTER * 1000:g} ps after each edge, as registers would, and")
     put(f"* WRITE of gc_rowdrv is high from {WRITE_PHASE[0]:g} to {WRITE_PHASE[1]:g} ns after the edge of a")
     put("* write, and row 15 is selected in every cycle")
@@ -130,6 +165,9 @@ def deck():
     enable = [(index, "{vdd}" if kind == "write" else "0") for index, (kind, _, _) in enumerate(CYCLES)]
     put(f"vwe    we   0  {steps(enable, '0')}")
     put(f"vd     d    0  {steps([(index, lines[index]) for index in writes], '0')}")
+    inverse_ones = [index for index in writes if inverse[index] != "0"]
+    start, slope = OTHER_WRITE
+    put(f"vother_write wbl_other 0  {pulses(inverse_ones, start, PERIOD + REGISTER, '0', '{wbl_one}', slope)}")
     low, high = WRITE_PHASE
     for row in range(ROWS - 1):
         put(f"vwwl{row:<3d}wwl{row:<3d}0  {pulses(neighbours, low, high + STAGGER * row, '{vdd}', '0', ROW_EDGE)}")
@@ -148,31 +186,35 @@ def deck():
     for (index, case, data), next_read in zip(reads, follows):
         start, sample = edge(index), edge(next_read, -0.1)
         put("")
-        put(f"* case {case}: read in cycle {index}, Q sampled at {sample:g} ns")
+        put(f"* case {case}: read in cycle {index}, Q sampled at {sample:g} ns; each input")
+        put("* is held from the rise of SAES, when the switches open")
         put(f"meas tran rwl_{case} when v(rwl15)={{vdd/2}} fall=1 td={start:g}n")
-        put(f"meas tran rbl0_{case} find v(rbl) when v(rwl15)={{vdd/2}} fall=1 td={start:g}n")
-        put(f"meas tran sae_{case} when v(sae)={{vdd/2}} rise=1 td={start:g}n")
-        put(f"meas tran rbl_sae_{case} find v(rbl) when v(sae)={{vdd/2}} rise=1 td={start:g}n")
-        put(f"meas tran rblr_sae_{case} find v(rblr) when v(sae)={{vdd/2}} rise=1 td={start:g}n")
-        put(f"let rblr_late_time_{case} = sae_{case} + 0.5n")
-        put(f"meas tran rblr_late_{case} find v(rblr) at=$&rblr_late_time_{case}")
-        put(f"let rblr_early_time_{case} = sae_{case} - 0.5n")
-        put(f"meas tran rblr_early_{case} find v(rblr) at=$&rblr_early_time_{case}")
-        put(f"meas tran q_{case} find v(q) at={sample:g}n")
-        sign = f"rblr_sae_{case} - rbl_sae_{case}" if data else f"rbl_sae_{case} - rblr_sae_{case}"
-        put(f"let margin_{case}_mv = ({sign}) * 1e3")
-        put(f"let rblr_before_{case}_mv = (rblr_early_{case} - rblr_sae_{case}) * 1e3")
-        put(f"let rblr_after_{case}_mv = (rblr_sae_{case} - rblr_late_{case}) * 1e3")
-        put(f"let sae_delay_{case}_ns = (sae_{case} - {start:g}n) * 1e9")
-        put(f"let rbl_precharge_{case}_v = rbl0_{case}")
-        for figure in (f"margin_{case}_mv", f"rblr_before_{case}_mv", f"rblr_after_{case}_mv",
-                       f"sae_delay_{case}_ns", f"rbl_precharge_{case}_v"):
-            put(f'echo "{figure} = $&{figure}"')
-        put(f'echo "q_{case}_v = $&q_{case}"')
-        if case == "a":
-            put(f"meas tran swing_a when v(rbl)={{rbl0_a - 0.1}} fall=1 td=$&rwl_a")
-            put("let read_swing_ns = (swing_a - rwl_a) * 1e9")
-            put('echo "read_swing_ns = $&read_swing_ns"')
+        put(f"meas tran saes_{case} when v(saes)={{vdd/2}} rise=1 td={start:g}n")
+        put(f"meas tran rblr_saes_{case} find v(rblr) when v(saes)={{vdd/2}} rise=1 td={start:g}n")
+        put(f"let saes_delay_{case}_ns = (saes_{case} - {start:g}n) * 1e9")
+        put(f'echo "saes_delay_{case}_ns = $&saes_delay_{case}_ns"')
+        for where, column in MEASURED.items():
+            tag = f"{where}_{case}"
+            put(f"meas tran rbl0_{tag} find v(rbl{column}) when v(rwl15)={{vdd/2}} fall=1 td={start:g}n")
+            put(f"meas tran rbl_saes_{tag} find v(rbl{column}) when v(saes)={{vdd/2}} rise=1 td={start:g}n")
+            put(f"meas tran q_{tag} find v(q{column}) at={sample:g}n")
+            sign = f"rblr_saes_{case} - rbl_saes_{tag}" if data else f"rbl_saes_{tag} - rblr_saes_{case}"
+            put(f"let margin_{tag}_mv = ({sign}) * 1e3")
+            put(f"let rbl_precharge_{tag}_v = rbl0_{tag}")
+            for figure in (f"margin_{tag}_mv", f"rbl_precharge_{tag}_v"):
+                put(f'echo "{figure} = $&{figure}"')
+            put(f'echo "q_{tag}_v = $&q_{tag}"')
+            if case == "a":
+                put(f"meas tran swing_{where} when v(rbl{column})={{rbl0_{tag} - 0.1}} fall=1 td=$&rwl_a")
+                put(f"let read_swing_{where}_ns = (swing_{where} - rwl_a) * 1e9")
+                put(f'echo "read_swing_{where}_ns = $&read_swing_{where}_ns"')
+    put("")
+    put("* the slower of the two measured columns")
+    put("let read_swing_ns = read_swing_shallow_ns")
+    put("if read_swing_deep_ns > read_swing_shallow_ns")
+    put("  let read_swing_ns = read_swing_deep_ns")
+    put("end")
+    put('echo "read_swing_ns = $&read_swing_ns"')
     put("")
     put("* bias levels at the end of the run")
     put(f"meas tran vmid_v find v(vmid) at={stop - 0.1:g}n")

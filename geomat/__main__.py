@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from . import kits
-from .cells import bitcell, periphery, rowdrv, tap
+from .cells import bitcell, periphery, rowdrv, slices, tap
 from .compiler import netlist, tiler, views
 from .layout import primitives
 
@@ -23,6 +23,8 @@ def parts(kit):
             + [primitives.part(kit, sizing, arrangement, name)
                for name, (sizing, arrangement) in primitives.INSTANCES.items()]
             + [make(kit) for make in periphery.PARTS]
+            + [slices.read_slice(kit), slices.reference_slice(kit), tiler.read_stack(kit), tiler.group(kit),
+               tiler.reference_column(kit)]
             + rowdrv.parts(kit))
 
 

@@ -1,10 +1,11 @@
 # ------------------------------------------------------------------
-# test_column.py   one bitcell column with supply spines
+# test_column.py   bitcell columns, the column group and its reference
 # ------------------------------------------------------------------
 
 import klayout.db as db
 import pytest
 
+from geomat.cells import slices
 from geomat.compiler import tiler
 
 ROWS = 16
@@ -98,3 +99,106 @@ def test_netlist_places_the_inner_grid_once(column):
     assert calls[0][-1] == grid
     assert calls[0][1:-1] == list(column.terminals)
     assert sum(text.startswith(f".subckt {grid} ") for text in inner) == 1
+
+
+# ------------------------------------------------------------------
+# column group and reference column
+# ------------------------------------------------------------------
+
+TIERS    = slices.PITCHES
+WORDS    = tuple(f"WWL{row}" for row in range(ROWS)) + tuple(f"RWL{row}" for row in range(ROWS))
+CONTROLS = ("RBLR", "PRECHARGE_B", "SAES", "DUMMY", "SAED")
+
+
+@pytest.fixture
+def group(kit):
+    return tiler.group(kit)
+
+
+@pytest.fixture
+def reference(kit):
+    return tiler.reference_column(kit)
+
+
+def calls(part):
+    """{instance: [nets and cell]} of the part's own subcircuit."""
+    lines = part.netlist[-1].splitlines()
+    assert lines[0] == f".subckt {part.name} {' '.join(part.terminals)}"
+    assert lines[-1] == ".ends"
+    return {tokens[0]: tokens[1:] for tokens in (line.split() for line in lines[1:-1])}
+
+
+def ports_named(part, name):
+    return [port for port in part.ports if port.name == name]
+
+
+def test_group_terminals_run_tier_by_tier(group):
+    tiers = [f"{net}{tier}" for tier in range(TIERS) for net in ("RBL", "Q") + CONTROLS]
+    assert group.name == "gc_group"
+    assert group.terminals == (WORDS[:ROWS] + tuple(f"WBL{column}" for column in range(TIERS)) + WORDS[ROWS:]
+                               + ("VDD", "VSS") + tuple(tiers))
+
+
+def test_reference_column_terminals(reference):
+    assert reference.name == "gc_refcol"
+    assert reference.terminals == WORDS[:ROWS] + ("WBLR",) + WORDS[ROWS:] + ("RBLR", "VDD", "VSS", "PRECHARGE_B")
+
+
+@pytest.mark.parametrize("make", [tiler.group, tiler.reference_column], ids=lambda make: make.__name__)
+def test_group_and_reference_bring_out_every_word_line(kit, make):
+    part = make(kit)
+    for word in WORDS:
+        assert word in part.terminals
+        assert part.port(word).horizontal
+
+
+def test_each_column_reads_into_its_own_tier(kit, group):
+    stack = tiler.read_stack(kit)
+    placed = calls(group)
+    cells = placed.pop("Xcells")
+    assert cells[-1] == "gc_group_cells"
+    assert [net for net in cells if net.startswith("RBL")] == [f"RBL{column}" for column in range(TIERS)]
+    assert placed == {"Xstack": list(stack.terminals) + ["gc_rstack"]}
+    assert sum(text.startswith(".subckt gc_rstack ") for text in group.netlist) == 1
+
+    # the stack's nets keep the names of its terminals, tier by tier
+    assert calls(stack) == {
+        f"Xslice{tier}": [f"RBL{tier}", f"RBLR{tier}", f"PRECHARGE_B{tier}", f"SAES{tier}", f"DUMMY{tier}",
+                          f"SAED{tier}", f"Q{tier}", "VDD", "VSS", "gc_rslice"]
+        for tier in range(TIERS)}
+
+
+def test_deeper_tiers_lie_lower_under_the_array(group):
+    lowest_word = min(group.port(word).y for word in WORDS)
+    for net in CONTROLS:
+        heights = [group.port(f"{net}{tier}").y for tier in range(TIERS)]
+        assert heights == sorted(heights, reverse=True), net
+        assert len(set(heights)) == TIERS and heights[0] < lowest_word, net
+        for tier in range(TIERS):
+            assert set(group.port(f"{net}{tier}").edges) == {"left", "right"}, (net, tier)
+
+
+def test_reference_column_places_its_cells_and_precharge(reference):
+    placed = calls(reference)
+    cells = placed.pop("Xcells")
+    assert cells[-1] == "gc_refcol_cells"
+    assert "RBLR" in cells and "WBLR" in cells
+    assert placed == {"Xprecharge": ["RBLR", "PRECHARGE_B", "VDD", "gc_rref"]}
+
+
+def test_reference_column_stands_beside_the_group(group, reference):
+    assert reference.height == pytest.approx(group.height)
+    for word in WORDS:
+        assert reference.port(word).y == pytest.approx(group.port(word).y), word
+
+
+def test_reference_line_meets_every_tier_at_the_left_edge(kit, group, reference):
+    lines = ports_named(reference, "RBLR")
+    stubs = sorted(port.y for port in lines if port.edges == ("left",))
+    tiers = sorted(group.port(f"RBLR{tier}").y for tier in range(TIERS))
+    assert stubs == pytest.approx(tiers, abs=kit.grid / 2)
+
+    # the precharge takes PRECHARGE_B of the shallowest tier
+    precharge, = ports_named(reference, "PRECHARGE_B")
+    assert precharge.edges == ("left",)
+    assert precharge.y == pytest.approx(group.port("PRECHARGE_B0").y, abs=kit.grid / 2)

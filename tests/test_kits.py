@@ -155,3 +155,47 @@ def test_kit_facts_by_role(name, cut, ntap, finger):
 def test_level_at_the_supply_loads(kit_copy, name, key, value):
     path = kit_copy(name, "levels", key, f"{key} = {value:.2f}")
     assert kits.load(name, path).levels[key] == pytest.approx(value)
+
+
+# ------------------------------------------------------------------
+# passing layer of the strips
+# ------------------------------------------------------------------
+
+def test_missing_passing_layer_is_named(kit, kit_copy):
+    path = kit_copy(kit.name, "stack", "passing")
+    with pytest.raises(kits.KitError, match=r"\[stack\]: missing key 'passing'"):
+        kits.load(kit.name, path)
+
+
+LOW = [
+    # kit      passing
+    ("sky130", "local"),
+    ("sky130", "metal1"),
+    ("sg13g2", "metal1"),
+    ("sg13g2", "metal2"),
+]
+
+
+@pytest.mark.parametrize("name, passing", LOW)
+def test_passing_layer_too_low_is_refused(kit_copy, name, passing):
+    path = kit_copy(name, "stack", "passing", f'passing = "{passing}"')
+    with pytest.raises(kits.KitError, match="'passing' holds .* fewer than two conductors below it"):
+        kits.load(name, path)
+
+
+def test_passing_layer_over_two_conductors_loads(kit, kit_copy):
+    third = kit.stack["conductors"][2]
+    path = kit_copy(kit.name, "stack", "passing", f'passing = "{third}"')
+    assert kits.load(kit.name, path).stack["passing"] == third
+
+
+@pytest.mark.parametrize("line", ['passing = "metal7"', 'passing = "via1"', 'passing = ""', "passing = 3",
+                                  'passing = ["metal3"]'])
+def test_garbled_passing_layer_is_refused(kit, kit_copy, line):
+    path = kit_copy(kit.name, "stack", "passing", line)
+    with pytest.raises(kits.KitError, match="key 'passing' holds .* not a conductor of the stack"):
+        kits.load(kit.name, path)
+
+
+def test_kit_passing_layers(kit):
+    assert kit.stack["passing"] == {"sky130": "metal2", "sg13g2": "metal3"}[kit.name]

@@ -1,25 +1,28 @@
 # ------------------------------------------------------------------
-# test_periphery.py   finger rows and the periphery cells
+# test_periphery.py   finger rows, periphery cells and the read slice
 # ------------------------------------------------------------------
 
 import pytest
 
 from geomat import kits
-from geomat.cells import periphery
+from geomat.cells import periphery, slices
 from geomat.layout.primitives import Rows
 
-OFF   = "VSS"
-WORDS = tuple(f"WWL{row}" for row in range(16)) + tuple(f"RWL{row}" for row in range(16))
+OFF       = "VSS"
+KIT_NAMES = ("sky130", "sg13g2")
+SUPPLIES  = ("VDD", "VSS")
 
 TERMINALS = {
-    "sense_amplifier":  ("gc_sa", ("RBL", "RBLR", "SAE", "Q", "VDD", "VSS")),
-    "write_driver":     ("gc_wdrv", ("D", "WE", "VBN", "VWR", "WBL", "VDD", "VSS")),
-    "reference_driver": ("gc_rdrv", ("VMID", "WE", "VBN", "WBLR", "VDD", "VSS")),
-    "bias":             ("gc_bias", ("VBN", "VMID", "VWR", "VDD", "VSS")),
-    "timing":           ("gc_timing", ("CLK", "WE", "PRECHARGE_B", "READ", "SAE", "VDD", "VSS")),
-    "data_column":      ("gc_col", ("D", "Q", "WE", "SAE", "PRECHARGE_B", "RBLR", "VBN", "VWR", "VDD", "VSS",
-                                    "RBL", "WBL") + WORDS),
-    "reference_column": ("gc_refcol", ("WE", "PRECHARGE_B", "RBLR", "VMID", "VBN", "VDD", "VSS", "WBLR") + WORDS),
+    "write_driver":     ("gc_wdrv",   ("D", "WE", "VBN", "VWR", "WBL", "VDD", "VSS")),
+    "reference_driver": ("gc_rdrv",   ("VMID", "WE", "VBN", "WBLR", "VDD", "VSS")),
+    "bias":             ("gc_bias",   ("VBN", "VMID", "VWR", "VDD", "VSS")),
+    "timing":           ("gc_timing", ("CLK", "WE", "PRECHARGE_B", "READ", "SAE", "SAES", "DUMMY", "SAED",
+                                       "VDD", "VSS")),
+}
+
+STRIPS = {
+    "read_slice":      ("gc_rslice", ("RBL", "RBLR", "PRECHARGE_B", "SAES", "DUMMY", "SAED", "Q", "VDD", "VSS")),
+    "reference_slice": ("gc_rref",   ("RBLR", "PRECHARGE_B", "VDD")),
 }
 
 
@@ -92,6 +95,12 @@ def test_supplied_names_the_supply():
     assert rows == ((("A", "B"), ("AB", "VDD", "BB")),)
 
 
+def test_chained_stages_make_valid_rows(kit):
+    rows = periphery.chained((periphery.stage("SAEB", "SAES", "VSS", 2), periphery.stage("SAEC", "SAED", "VSS", 4)),
+                             "VSS")
+    assert Rows("nmos", *kit.periphery["logic_n"], rows).terminals == ("SAES", "VSS", "SAED", "SAEB", "SAEC", "B")
+
+
 # ------------------------------------------------------------------
 # every cell on both kits
 # ------------------------------------------------------------------
@@ -114,7 +123,7 @@ def test_every_builder_has_its_terminals_listed():
 
 
 @pytest.mark.parametrize("make", periphery.PARTS, ids=lambda make: make.__name__)
-@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
 def test_builder_gives_its_terminals(built, kit_name, make):
     part = built(kit_name, make)
     name, terminals = TERMINALS[make.__name__]
@@ -124,16 +133,18 @@ def test_builder_gives_its_terminals(built, kit_name, make):
     assert part.netlist[-1].splitlines()[0] == f".subckt {name} {' '.join(terminals)}"
 
 
-@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
-def test_data_column_brings_out_every_word_line(built, kit_name):
-    part = built(kit_name, periphery.data_column)
-    for word in WORDS:
-        assert word in part.terminals
-        assert part.port(word).horizontal
+@pytest.mark.parametrize("make", [slices.read_slice, slices.reference_slice], ids=lambda make: make.__name__)
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_slice_gives_its_terminals(built, kit_name, make):
+    part = built(kit_name, make)
+    name, terminals = STRIPS[make.__name__]
+    assert part.name == name
+    assert part.terminals == terminals
+    assert part.netlist[-1].splitlines()[0] == f".subckt {name} {' '.join(terminals)}"
 
 
 # ------------------------------------------------------------------
-# sense amplifier enable nets
+# devices of a built cell
 # ------------------------------------------------------------------
 
 def subcircuits(texts):
@@ -173,84 +184,48 @@ def joining(found, kind, one, two):
     return [gate for device, drain, gate, source in found if device == kind and {drain, source} == {one, two}]
 
 
+def switched(gates):
+    """Gate nets that are not held off at a supply."""
+    return [gate for gate in gates if gate not in SUPPLIES]
+
+
 def inverted(found, net):
     """The input of the inverter driving net, from its pull-down and pull-up, off fingers aside."""
-    down = set(joining(found, "nmos", net, "VSS")) - {"VSS"}
-    up = set(joining(found, "pmos", net, "VDD")) - {"VDD"}
+    down = set(switched(joining(found, "nmos", net, "VSS")))
+    up = set(switched(joining(found, "pmos", net, "VDD")))
     assert len(down) == 1 and down == up, (net, down, up)
     return down.pop()
 
 
-@pytest.fixture(params=["sky130", "sg13g2"])
-def amplifier(built, request):
-    return devices(kits.load(request.param), built(request.param, periphery.sense_amplifier))
+def gated(found, net):
+    """{(kind, end, end)} of every device whose gate is net, ends sorted."""
+    return {(kind, *sorted((drain, source))) for kind, drain, gate, source in found if gate == net}
 
 
-def test_enable_is_buffered_twice_and_twice_more(amplifier):
-    assert inverted(amplifier, "SAEB") == "SAE"
-    assert inverted(amplifier, "SAES") == "SAEB"
-    assert inverted(amplifier, "SAEC") == "SAES"
-    assert inverted(amplifier, "SAED") == "SAEC"
-
-
-def test_input_switches_take_the_first_buffered_enable(amplifier):
-    assert joining(amplifier, "pmos", "INP", "RBL") == ["SAES"]
-    assert joining(amplifier, "pmos", "INN", "RBLR") == ["SAES"]
-
-
-def test_tail_and_reset_take_the_last_buffered_enable(amplifier):
-    # the input pair's dummy fingers also join TAIL to VSS, held off
-    tail = [gate for gate in joining(amplifier, "nmos", "TAIL", "VSS") if gate != "VSS"]
-    assert tail and set(tail) == {"SAED"}
-
-    # reset pull-ups beside the cross-coupled pair
-    expected = {"OUTA": {"OUTB", "SAED"}, "OUTB": {"OUTA", "SAED"}, "XA": {"SAED"}, "XB": {"SAED"}}
-    for net, gates in expected.items():
-        assert set(joining(amplifier, "pmos", net, "VDD")) == gates, net
-    assert joining(amplifier, "pmos", "XA", "VDD") == joining(amplifier, "pmos", "XB", "VDD") == ["SAED"]
-
-
-def test_charge_dummies_take_the_nor_of_both_enables(amplifier):
-    # off fingers between unrelated diffusions may also join them
-    assert sorted(gate for gate in joining(amplifier, "nmos", "DUMMY", "VSS") if gate != "VSS") == ["SAE", "SAES"]
-    assert joining(amplifier, "pmos", "VDD", "XD") == ["SAE"]
-    assert joining(amplifier, "pmos", "XD", "DUMMY") == ["SAES"]
-    for line in ("RBL", "RBLR"):
-        assert joining(amplifier, "pmos", line, line) == ["DUMMY"]
-
-
-def test_enable_gates_nothing_but_its_buffer_and_the_nor(amplifier):
-    gated = sorted((kind, drain if source in ("VDD", "VSS") else source)
-                   for kind, drain, gate, source in amplifier if gate == "SAE")
-    assert gated == [("nmos", "DUMMY"), ("nmos", "SAEB"), ("pmos", "SAEB"), ("pmos", "XD")]
-
-
-def test_off_fingers_are_held_off(amplifier):
-    for kind, drain, gate, source in amplifier:
-        if gate in ("VDD", "VSS"):
+def held_off(found):
+    """Devices whose gate sits at a supply, each of them at the supply that turns it off."""
+    for kind, drain, gate, source in found:
+        if gate in SUPPLIES:
             assert gate == ("VSS" if kind == "nmos" else "VDD"), (kind, drain, gate, source)
-
-
-def test_chained_stages_make_valid_rows(kit):
-    rows = periphery.chained((periphery.stage("SAEB", "SAES", "VSS", 2), periphery.stage("SAEC", "SAED", "VSS", 4)),
-                             "VSS")
-    assert Rows("nmos", *kit.periphery["logic_n"], rows).terminals == ("SAES", "VSS", "SAED", "SAEB", "SAEC", "B")
 
 
 # ------------------------------------------------------------------
 # timing chain
 # ------------------------------------------------------------------
 
-@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
-def test_timing_passes_the_clock_in_read_cycles_alone(built, kit_name):
-    found = devices(kits.load(kit_name), built(kit_name, periphery.timing))
-    assert inverted(found, "WEB") == "WE"
-    assert joining(found, "nmos", "CLK", "RT") == ["WEB"]
-    assert joining(found, "pmos", "CLK", "RT") == ["WE"]
-    assert set(joining(found, "nmos", "RT", "VSS")) - {"VSS"} == {"WE"}
+@pytest.fixture(params=KIT_NAMES)
+def timing(built, request):
+    return devices(kits.load(request.param), built(request.param, periphery.timing))
 
 
-@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_timing_passes_the_clock_in_read_cycles_alone(timing):
+    assert inverted(timing, "WEB") == "WE"
+    assert joining(timing, "nmos", "CLK", "RT") == ["WEB"]
+    assert joining(timing, "pmos", "CLK", "RT") == ["WE"]
+    assert set(switched(joining(timing, "nmos", "RT", "VSS"))) == {"WE"}
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
 def test_timing_orders_precharge_read_and_enable(built, kit_name):
     kit = kits.load(kit_name)
     found = devices(kit, built(kit_name, periphery.timing))
@@ -275,3 +250,223 @@ def test_longer_timing_chain_keeps_its_polarity(kit_copy):
     while net != "READ" and stages <= 4:
         net, stages = inverted(found, net), stages + 1
     assert (net, stages) == ("READ", 4)
+
+
+# ------------------------------------------------------------------
+# sense enables of the timing block
+# ------------------------------------------------------------------
+
+def test_switch_enable_is_the_nand_of_sae_and_the_tail_enable(timing):
+    assert inverted(timing, "SAES") == "SAESB"
+
+    # two pull-ups side by side, two pull-downs in series through XN
+    assert sorted(switched(joining(timing, "pmos", "SAESB", "VDD"))) == ["SAE", "SAE", "SAED", "SAED"]
+    assert set(switched(joining(timing, "nmos", "SAESB", "XN"))) == {"SAE"}
+    assert set(switched(joining(timing, "nmos", "XN", "VSS"))) == {"SAED"}
+    assert not joining(timing, "nmos", "SAESB", "VSS")
+
+
+def test_tail_enable_is_the_nor_of_sae_and_the_switch_enable(timing):
+    assert inverted(timing, "SAED") == "SAEDB"
+
+    # four branches, each two pull-downs side by side and two pull-ups in
+    # series through the shared middle XE
+    assert sorted(switched(joining(timing, "nmos", "SAEDB", "VSS"))) == ["SAE"] * 4 + ["SAES"] * 4
+    assert switched(joining(timing, "pmos", "VDD", "XE")) == ["SAE"] * 4
+    assert switched(joining(timing, "pmos", "XE", "SAEDB")) == ["SAES"] * 4
+    assert not joining(timing, "pmos", "SAEDB", "VDD")
+
+
+def test_dummy_enable_is_the_nor_of_sae_and_the_switch_enable(timing):
+    assert inverted(timing, "DUMMY") == "DUMMYC"
+    assert inverted(timing, "DUMMYC") == "DUMMYR"
+
+    # two pull-downs side by side, two pull-ups in series through XD
+    assert set(switched(joining(timing, "nmos", "DUMMYR", "VSS"))) == {"SAE", "SAES"}
+    assert set(switched(joining(timing, "pmos", "VDD", "XD"))) == {"SAE"}
+    assert set(switched(joining(timing, "pmos", "XD", "DUMMYR"))) == {"SAES"}
+    assert not joining(timing, "pmos", "DUMMYR", "VDD")
+
+
+STACKED = [
+    # middle  ends of the series pair
+    ("XD",    {("pmos", "VDD"), ("pmos", "DUMMYR")}),
+    ("XE",    {("pmos", "VDD"), ("pmos", "SAEDB")}),
+    ("XN",    {("nmos", "VSS"), ("nmos", "SAESB")}),
+]
+
+
+@pytest.mark.parametrize("net, ends", STACKED, ids=[net for net, _ in STACKED])
+def test_series_middles_join_nothing_else(timing, net, ends):
+    found = {(kind, source if drain == net else drain) for kind, drain, gate, source in timing
+             if net in (drain, source) and gate not in SUPPLIES}
+    assert found == ends
+
+
+@pytest.mark.parametrize("net, devices_gated", [
+    ("SAE",  {("nmos", "DUMMYR", "VSS"), ("pmos", "VDD", "XD"), ("nmos", "SAEDB", "VSS"), ("pmos", "VDD", "XE"),
+              ("nmos", "SAESB", "XN"), ("pmos", "SAESB", "VDD")}),
+    ("SAES", {("nmos", "DUMMYR", "VSS"), ("pmos", "DUMMYR", "XD"), ("nmos", "SAEDB", "VSS"),
+              ("pmos", "SAEDB", "XE")}),
+    ("SAED", {("nmos", "VSS", "XN"), ("pmos", "SAESB", "VDD")}),
+])
+def test_enable_gates_nothing_but_the_enable_logic(timing, net, devices_gated):
+    assert gated(timing, net) == devices_gated
+
+
+@pytest.mark.parametrize("net, source, pull_downs, pull_ups", [
+    ("PRECHARGE_B", "RB",     periphery.PRECHARGE_FINGERS, periphery.PRECHARGE_FINGERS),
+    ("SAES",        "SAESB",  periphery.SWITCH_FINGERS,    periphery.SWITCH_FINGERS),
+    ("SAED",        "SAEDB",  periphery.RESET_FINGERS,     periphery.TAIL_FINGERS),
+    ("DUMMY",       "DUMMYC", periphery.DUMMY_FINGERS,     periphery.DUMMY_FINGERS),
+])
+def test_enables_of_every_slice_leave_wide_stages(timing, net, source, pull_downs, pull_ups):
+    assert switched(joining(timing, "nmos", net, "VSS")) == [source] * pull_downs
+    assert switched(joining(timing, "pmos", net, "VDD")) == [source] * pull_ups
+
+
+def test_tail_enable_rises_harder_than_it_falls():
+    assert periphery.TAIL_FINGERS > periphery.RESET_FINGERS
+
+
+def test_timing_off_fingers_are_held_off(timing):
+    held_off(timing)
+
+
+# ------------------------------------------------------------------
+# sense enables walked gate by gate
+# ------------------------------------------------------------------
+
+ENABLE_LOGIC = ("SAE", "SAES", "SAED", "SAEDB", "SAESB", "DUMMYR", "DUMMYC")
+LEVELS       = {"VDD": 1, "VSS": 0}
+
+
+def step(found, levels, forced):
+    """The levels one gate delay later, each group of nets joined by conducting devices taking its supply.
+
+    A group that reaches neither supply keeps its levels, as a floating
+    node holds its charge.
+    """
+    parent = {}
+
+    def root(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    for kind, drain, gate, source in found:
+        if levels[gate] == (1 if kind == "nmos" else 0):
+            parent[root(drain)] = root(source)
+    driven = {}
+    for supply, level in LEVELS.items():
+        driven.setdefault(root(supply), set()).add(level)
+    after = {}
+    for net, level in levels.items():
+        if net in LEVELS or net in forced:
+            after[net] = LEVELS.get(net, forced.get(net))
+            continue
+        pulled = driven.get(root(net), set())
+        assert len(pulled) < 2, f"{net} is pulled to both supplies"
+        after[net] = min(pulled, default=level)
+    return after
+
+
+def walk(found, levels, forced, limit=20):
+    """Levels at each gate delay after the forced nets take their levels, until nothing moves."""
+    levels = {**levels, **forced}
+    trace = [levels]
+    for _ in range(limit):
+        after = step(found, trace[-1], forced)
+        if after == trace[-1]:
+            return trace
+        trace.append(after)
+    raise AssertionError(f"the enables do not settle within {limit} gate delays")
+
+
+def first_change(trace, net):
+    return next(index for index, levels in enumerate(trace) if levels[net] != trace[0][net])
+
+
+def every_net_at(found, level):
+    nets = {net for device in found for net in device} - set(LEVELS)
+    return {**{net: level for net in nets}, **LEVELS}
+
+
+@pytest.fixture
+def enables(timing):
+    """The devices that the enables and their inner nets switch."""
+    return [device for device in timing if device[2] in ENABLE_LOGIC]
+
+
+@pytest.mark.parametrize("start", [0, 1], ids=["from_low", "from_high"])
+def test_with_sae_low_both_enables_are_low(enables, start):
+    settled = walk(enables, every_net_at(enables, start), {"SAE": 0})[-1]
+    assert (settled["SAED"], settled["SAES"], settled["DUMMY"]) == (0, 0, 1)
+
+
+def test_enables_never_overlap_the_wrong_way(enables):
+    idle = walk(enables, every_net_at(enables, 0), {"SAE": 0})[-1]
+    rise = walk(enables, idle, {"SAE": 1})
+    fall = walk(enables, rise[-1], {"SAE": 0})
+
+    # SAED then SAES as SAE rises, SAES then SAED as it falls
+    assert (rise[-1]["SAED"], rise[-1]["SAES"], rise[-1]["DUMMY"]) == (1, 1, 0)
+    assert first_change(rise, "SAED") < first_change(rise, "SAES")
+    assert (fall[-1]["SAED"], fall[-1]["SAES"], fall[-1]["DUMMY"]) == (0, 0, 1)
+    assert first_change(fall, "SAES") < first_change(fall, "SAED")
+
+    # the switches open only while the tails fire and the dummies are on
+    for levels in rise + fall:
+        if levels["SAES"]:
+            assert levels["SAED"] == 1 and levels["DUMMY"] == 0, levels
+
+
+# ------------------------------------------------------------------
+# read slice
+# ------------------------------------------------------------------
+
+@pytest.fixture(params=KIT_NAMES)
+def read_slice(built, request):
+    return devices(kits.load(request.param), built(request.param, slices.read_slice))
+
+
+def test_input_switches_take_the_switch_enable(read_slice):
+    assert joining(read_slice, "pmos", "INP", "RBL") == ["SAES"] * 2
+    assert joining(read_slice, "pmos", "INN", "RBLR") == ["SAES"] * 2
+    assert gated(read_slice, "SAES") == {("pmos", "INP", "RBL"), ("pmos", "INN", "RBLR")}
+
+
+def test_charge_dummies_sit_on_their_lines(read_slice):
+    for line in ("RBL", "RBLR"):
+        assert joining(read_slice, "pmos", line, line) == ["DUMMY"]
+    assert gated(read_slice, "DUMMY") == {("pmos", "RBL", "RBL"), ("pmos", "RBLR", "RBLR")}
+
+
+def test_tail_and_resets_take_the_tail_enable(read_slice):
+    tail = switched(joining(read_slice, "nmos", "TAIL", "VSS"))
+    assert tail and set(tail) == {"SAED"}
+
+    # reset pull-ups beside the cross-coupled pair
+    expected = {"OUTA": {"OUTB", "SAED"}, "OUTB": {"OUTA", "SAED"}, "XA": {"SAED"}, "XB": {"SAED"}}
+    for net, gates in expected.items():
+        assert set(switched(joining(read_slice, "pmos", net, "VDD"))) == gates, net
+    assert joining(read_slice, "pmos", "XA", "VDD") == joining(read_slice, "pmos", "XB", "VDD") == ["SAED"]
+
+    assert gated(read_slice, "SAED") == {("nmos", "TAIL", "VSS"), ("pmos", "OUTA", "VDD"), ("pmos", "OUTB", "VDD"),
+                                         ("pmos", "VDD", "XA"), ("pmos", "VDD", "XB")}
+
+
+def test_precharge_pulls_up_the_bit_line_alone(read_slice):
+    # two fingers on RBL; the finger between RBLR and VDD is held off
+    assert joining(read_slice, "pmos", "RBL", "VDD") == ["PRECHARGE_B"] * 2
+    assert joining(read_slice, "pmos", "RBLR", "VDD") == ["VDD"]
+    assert gated(read_slice, "PRECHARGE_B") == {("pmos", "RBL", "VDD")}
+
+
+def test_input_pair_sits_on_the_tail(read_slice):
+    assert gated(read_slice, "INP") == {("nmos", "TAIL", "XA")}
+    assert gated(read_slice, "INN") == {("nmos", "TAIL", "XB")}
+
+
+def test_slice_off_fingers_are_held_off(read_slice):
+    held_off(read_slice)

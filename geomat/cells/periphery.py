@@ -1,19 +1,19 @@
 # ------------------------------------------------------------------
-# periphery.py   sense amplifier, write drivers, bias and timing
+# periphery.py   write drivers, bias and timing
 # ------------------------------------------------------------------
 
 import klayout.db as db
 
-from ..compiler import tiler
 from ..layout import primitives
 from ..layout.draw import DBU
-from ..layout.assemble import ACROSS, DOWN, UP, Child, Terminal, assemble
+from ..layout.assemble import UP, Child, Terminal, assemble
 from ..layout.primitives import Mirror, Mos, Pair, Rows
 from ..layout.shape import pick
 
 ASPECT, ERROR = 1.0, 1.0
 SPREAD = True
 PRECHARGE_FINGERS, SAE_FINGERS = 8, 16
+SWITCH_FINGERS, TAIL_FINGERS, RESET_FINGERS, DUMMY_FINGERS = 8, 16, 2, 8
 SUPPLIES = (Terminal("VDD", "inout", UP, "power"), Terminal("VSS", "inout", UP, "ground"))
 
 
@@ -92,76 +92,6 @@ def stage(gate, output, supply, fingers):
 def supplied(rows, supply):
     return tuple((tuple(gates), tuple(supply if net == "SUPPLY" else net for net in diffusions))
                  for gates, diffusions in rows)
-
-
-# ------------------------------------------------------------------
-# sense amplifier
-# ------------------------------------------------------------------
-
-def sense_amplifier(kit, layout=None):
-    """gc_sa: input switches, a StrongARM latch on the pair, and an output latch.
-
-    SAE is buffered twice to open the input switches with a sharp edge, and
-    twice more before the tail fires, so that no kickback reaches RBL or
-    RBLR. RBLR carries the switches of every column, so the charge that a
-    switch gives back as it opens would lift RBLR far more than RBL. A
-    dummy of the switch's size on the line side of each switch takes that
-    charge. Its gate is the NOR of SAE and the switch gate, so it turns on
-    before the switch opens and off only after the switch has closed. The
-    output latch is a weak inverter pair that the latch sets or clears
-    through single pull-downs, so no stacked node floats, and an inverter
-    drives Q from it, so that coupling onto the Q wire cannot upset it.
-    """
-    layout = shared(layout)
-    name = "gc_sa"
-    children = [
-        # PMOS half of the latch
-        block(kit, name, "cross_p", Pair("pmos", *size(kit, "sa_cross_p"), style="centroid"),
-              {"GA": "OUTB", "GB": "OUTA", "DA": "OUTA", "DB": "OUTB", "S": "VDD", "B": "VDD"}, layout),
-
-        # enable delay, tail, NMOS half of the latch, output latch and Q driver
-        block(kit, name, "logic_n", Rows("nmos", *size(kit, "logic_n"), chained((
-            (("SAE", "SAES"), ("SAEB", "VSS", "SAEC")),
-            stage("SAEB", "SAES", "VSS", 2),
-            stage("SAEC", "SAED", "VSS", 4),
-            (("SAED", "SAED", "SAED", "SAED"), ("TAIL", "VSS", "TAIL", "VSS", "TAIL")),
-            (("OUTB", "OUTB"), ("XA", "OUTA", "XA")),
-            (("OUTA", "OUTA"), ("XB", "OUTB", "XB")),
-            (("OUTB", "OUTA"), ("SET", "VSS", "CLEAR")),
-            (("SET", "CLEAR"), ("LB", "VSS", "L")),
-            (("L", "LB"), ("LB", "VSS", "L")),
-            stage("LB", "Q", "VSS", 2),
-            (("SAE", "SAES"), ("DUMMY", "VSS", "DUMMY")),
-        ), "VSS")), "VSS", layout),
-
-        # input pair, common centroid
-        block(kit, name, "input", Pair("nmos", *size(kit, "sa_input"), style="centroid"),
-              {"GA": "INP", "GB": "INN", "DA": "XA", "DB": "XB", "S": "TAIL", "B": "VSS"}, layout),
-
-        # input switches and their charge dummies, enable delay, reset, set and clear, Q driver
-        block(kit, name, "logic_p", Rows("pmos", *size(kit, "logic_p"), chained((
-            (("SAES", "DUMMY"), ("INP", "RBL", "RBL")),
-            (("SAES", "DUMMY"), ("INN", "RBLR", "RBLR")),
-            (("SAE", "SAES"), ("VDD", "XD", "DUMMY")),
-            (("SAE", "SAES"), ("SAEB", "VDD", "SAEC")),
-            stage("SAEB", "SAES", "VDD", 2),
-            stage("SAEC", "SAED", "VDD", 4),
-            (("SAED", "SAED"), ("OUTA", "VDD", "OUTB")),
-            (("SAED", "SAED"), ("XA", "VDD", "XB")),
-            (("OUTB", "OUTA"), ("SET", "VDD", "CLEAR")),
-            stage("LB", "Q", "VDD", 2),
-        ), "VDD")), "VDD", layout),
-
-        # weak pull-ups of the output latch, overridden by set and clear
-        block(kit, name, "keeper", Rows("pmos", *size(kit, "sa_keeper"), (
-            (("L", "LB"), ("LB", "VDD", "L")),
-        )), "VDD", layout),
-    ]
-    terminals = [Terminal("RBL", "inout", UP), Terminal("RBLR", "inout", UP), Terminal("SAE", "input", UP),
-                 Terminal("Q", "output", UP), *SUPPLIES]
-
-    # the inputs lie on either side of a supply track, away from each other
-    return assemble(kit, name, children, terminals, layout, first=("INP", "VSS", "INN", "VDD", "RBL"))[0]
 
 
 # ------------------------------------------------------------------
@@ -271,6 +201,11 @@ def bias(kit, layout=None):
         block(kit, name, "decap", Mos("nmos", *size(kit, "bias_decap")),
               {"D": "VSS", "G": "VBN", "S": "VSS", "B": "VSS"}, layout),
 
+        # VMID held while the reference driver's pair switches on, so that
+        # the reference cell is written at VMID and not at a sagged level
+        block(kit, name, "middle_decap", Mos("nmos", *size(kit, "bias_decap")),
+              {"D": "VSS", "G": "VMID", "S": "VSS", "B": "VSS"}, layout),
+
         # three equal diodes from VWR to the replica of a stalled 0, VMID one
         # diode below VWR; each diode's well is its source
         block(kit, name, "upper", Mos("pmos", *size(kit, "middle_diode")),
@@ -292,7 +227,7 @@ def bias(kit, layout=None):
 # ------------------------------------------------------------------
 
 def timing(kit, layout=None):
-    """gc_timing: precharge off, then the RWL enable, then SAE, in read cycles only.
+    """gc_timing: precharge off, then the RWL enable, then the sense enables, in read cycles only.
 
     CLK passes to RT only while WE is low, so READ and SAE stay low in a
     write cycle and leave the output latches alone, and the bit lines stay
@@ -300,7 +235,15 @@ def timing(kit, layout=None):
     lift a floating RBL. PRECHARGE_B follows RT, READ follows two stages
     later, so that RWL falls only once the precharge is off, and SAE
     follows READ through a chain of inverters, whose delay after
-    extraction is set mostly by its wiring.
+    extraction is set mostly by its wiring. SAED, which fires the tails of
+    every read slice, rises with SAE and falls only once SAES has fallen;
+    SAES, which opens the input switches, rises only once SAED is high and
+    falls with SAE. So the tails fire while the inputs still hold their
+    lines, and the latches reset only after the inputs have joined their
+    lines again. DUMMY is low while SAE or SAES is high, so the charge
+    dummies turn on before the switches open and off only after they have
+    closed. The stacks that share a middle node are alike and stand in
+    parallel, so one net joins their middles.
     """
     layout = shared(layout)
     name = "gc_timing"
@@ -308,82 +251,45 @@ def timing(kit, layout=None):
     chain = ["READ"] + [f"S{index}" for index in range(1, stages)]
     pairs = [("WE", "WEB"), ("RT", "RB"), ("PRECHARGE_B", "C1"), ("C1", "READ")] + list(zip(chain[:-1], chain[1:]))
     drivers = lambda supply: (
-        # wide output stages for the precharge devices and the sixteen amplifiers
+        # wide output stages for the precharge devices and the sixteen slices
         stage("RB", "PRECHARGE_B", supply, PRECHARGE_FINGERS),
         stage(chain[-1], "SAE", supply, SAE_FINGERS),
+        # SAED rises hard to fire the tails, and falls softly, so that the
+        # reset of sixteen latches reaches RBLR slowly through the switches
+        stage("SAEDB", "SAED", supply, TAIL_FINGERS if supply == "VDD" else RESET_FINGERS),
+        stage("SAESB", "SAES", supply, SWITCH_FINGERS),
+        stage("DUMMYR", "DUMMYC", supply, 2),
+        stage("DUMMYC", "DUMMY", supply, DUMMY_FINGERS),
     )
     children = [
-        # inverters, CLK passed by WEB or held low by WE, output stages; a
-        # pass gate leaves no stacked node to float
+        # inverters, CLK passed by WEB or held low by WE, output stages, and
+        # the NOR of SAE and SAES; a pass gate leaves no stacked node to float
         block(kit, name, "logic_n", Rows("nmos", *size(kit, "logic_n"), chained(supplied(inverters(pairs), "VSS") + (
             (("WEB", "WE"), ("CLK", "RT", "VSS")),
-        ) + drivers("VSS"), "VSS")), "VSS", layout),
+        ) + drivers("VSS") + (
+            (("SAE", "SAES", "SAES", "SAE"), ("DUMMYR", "VSS", "DUMMYR", "VSS", "DUMMYR")),
+            # the gates that drive the tail and switch stages, four branches wide
+            (("SAE", "SAES", "SAES", "SAE"), ("SAEDB", "VSS", "SAEDB", "VSS", "SAEDB")),
+            (("SAE", "SAES", "SAES", "SAE"), ("SAEDB", "VSS", "SAEDB", "VSS", "SAEDB")),
+            (("SAE", "SAED", "SAED", "SAE"), ("SAESB", "XN", "VSS", "XN", "SAESB")),
+            (("SAE", "SAED", "SAED", "SAE"), ("SAESB", "XN", "VSS", "XN", "SAESB")),
+        ), "VSS")), "VSS", layout),
         block(kit, name, "logic_p", Rows("pmos", *size(kit, "logic_p"), chained(supplied(inverters(pairs), "VDD") + (
             (("WE",), ("CLK", "RT")),
-        ) + drivers("VDD"), "VDD")), "VDD", layout),
+        ) + drivers("VDD") + (
+            (("SAE", "SAES", "SAES", "SAE"), ("VDD", "XD", "DUMMYR", "XD", "VDD")),
+            (("SAE", "SAES", "SAES", "SAE"), ("VDD", "XE", "SAEDB", "XE", "VDD")),
+            (("SAE", "SAES", "SAES", "SAE"), ("VDD", "XE", "SAEDB", "XE", "VDD")),
+            (("SAE", "SAED", "SAED", "SAE"), ("SAESB", "VDD", "SAESB", "VDD", "SAESB")),
+        ), "VDD")), "VDD", layout),
     ]
     terminals = [Terminal("CLK", "input", UP), Terminal("WE", "input", UP), Terminal("PRECHARGE_B", "output", UP),
-                 Terminal("READ", "output", UP), Terminal("SAE", "output", UP), *SUPPLIES]
-    return assemble(kit, name, children, terminals, layout)[0]
+                 Terminal("READ", "output", UP), Terminal("SAE", "output", UP), Terminal("SAES", "output", UP),
+                 Terminal("DUMMY", "output", UP), Terminal("SAED", "output", UP), *SUPPLIES]
+
+    # the tracks stand apart, since the wide output stages would otherwise
+    # lift the chain nodes beside them above VDD
+    return assemble(kit, name, children, terminals, layout, spacing=2)[0]
 
 
-# ------------------------------------------------------------------
-# columns
-# ------------------------------------------------------------------
-
-ROWS = 16
-
-
-def nested(name, part, renamed=None):
-    """A child cell whose terminals keep their names, but for those renamed."""
-    return Child(name, part, {terminal: terminal for terminal in part.terminals} | (renamed or {}))
-
-
-def _cells(kit, layout, bitlines):
-    """The column of gc2t cells, its bit lines renamed."""
-    return nested("cells", tiler.column(kit, ROWS, layout=layout), bitlines)
-
-
-def _across(names):
-    return [Terminal(net, "inout" if net == "RBLR" else "input", ACROSS, "power" if net == "VWR" else "signal")
-            for net in names] + [Terminal("VDD", "inout", ACROSS, "power"), Terminal("VSS", "inout", ACROSS, "ground")]
-
-
-def data_column(kit, layout=None):
-    """gc_col: 16 cells, RBL precharge, gc_sa and gc_wdrv."""
-    layout = shared(layout)
-    name = "gc_col"
-    amplifier, driver = sense_amplifier(kit, layout), write_driver(kit, layout)
-    children = [
-        block(kit, name, "precharge", Mos("pmos", *size(kit, "precharge")),
-              {"D": "RBL", "G": "PRECHARGE_B", "S": "VDD", "B": "VDD"}, layout),
-        nested("sense", amplifier),
-        nested("write", driver),
-    ]
-    terminals = ([Terminal("D", "input", DOWN), Terminal("Q", "output", DOWN)]
-                 + _across(("WE", "SAE", "PRECHARGE_B", "RBLR", "VBN", "VWR"))
-                 + [Terminal("RBL", "inout"), Terminal("WBL", "inout")])
-    over = _cells(kit, layout, {"WBL0": "WBL", "RBL0": "RBL"})
-
-    # the bit lines, the bias and Q each run beside a quiet track, since
-    # every other track swings with a clock or the data
-    return assemble(kit, name, children, terminals, layout, over,
-                    first=("RBL", "VSS", "RBLR", "VDD", "VBN", "VWR", "Q"))[0]
-
-
-def reference_column(kit, layout=None):
-    """gc_refcol: 16 cells on RBLR, its precharge and gc_rdrv."""
-    layout = shared(layout)
-    name = "gc_refcol"
-    driver = reference_driver(kit, layout)
-    children = [
-        block(kit, name, "precharge", Mos("pmos", *size(kit, "precharge")),
-              {"D": "RBLR", "G": "PRECHARGE_B", "S": "VDD", "B": "VDD"}, layout),
-        nested("write", driver),
-    ]
-    terminals = _across(("WE", "PRECHARGE_B", "RBLR", "VMID", "VBN")) + [Terminal("WBLR", "inout")]
-    over = _cells(kit, layout, {"WBL0": "WBLR", "RBL0": "RBLR"})
-    return assemble(kit, name, children, terminals, layout, over)[0]
-
-
-PARTS = (sense_amplifier, write_driver, reference_driver, bias, timing, data_column, reference_column)
+PARTS = (write_driver, reference_driver, bias, timing)

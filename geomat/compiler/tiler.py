@@ -2,6 +2,7 @@
 # tiler.py   bitcell arrays with tap columns at both edges
 # ------------------------------------------------------------------
 
+import dataclasses
 import math
 
 import klayout.db as db
@@ -161,3 +162,288 @@ def column(kit, rows, sizes=None, layout=None):
                                     [f"Xcells {' '.join(inner.terminals)} {inner.name}"])
     return Part(name, top, terminals, inner.netlist + (subcircuit,), width, inner.height)
 
+
+
+# ------------------------------------------------------------------
+# column group and reference column
+# ------------------------------------------------------------------
+
+GROUP_ROWS = 16
+
+
+class PitchError(ValueError):
+    """A strip part whose width is no whole number of column pitches."""
+
+
+def check_pitch(kit, part, pitch):
+    """Refuse a strip part whose boundary is not its declared number of column pitches."""
+    if part.pitches is None:
+        raise PitchError(f"{part.name} declares no width in column pitches")
+    if abs(part.width - part.pitches * pitch) > kit.grid / 2:
+        raise PitchError(f"{part.name} is {part.width:.3f} um wide, not {part.pitches} column pitches of "
+                         f"{pitch:.3f} um")
+    return part.pitches
+
+
+class Stack:
+    """Lines on the passing layer over the read tiers, and the cuts onto the strips."""
+
+    def __init__(self, kit, pitch):
+        rule, snap = kit.rule, kit.snap
+        self.kit = kit
+        self.passing, self.column = kit.stack["passing"], kit.stack["column"]
+        self.horizontal = kit.stack["conductors"][kit.stack["conductors"].index(self.passing) - 1]
+        self.cut = kit.cut_below(self.passing)
+        self.line = rule(f"{self.passing}_width")
+        self.space = rule(f"{self.passing}_space")
+        self.cut_size = rule(f"{self.cut}_size")
+        self.upper = pad(kit, self.passing, [self.cut], long_axis="y", area=False)
+        self.lower = pad(kit, self.horizontal, [self.cut], long_axis="x", area=False)
+
+        # three slots a column: the cuts of Q, the bit line, and a supply
+        # between bit lines; Q itself passes one layer higher
+        self.slots = (snap(pitch / 6), round(pitch / 2, 6), round(pitch - snap(pitch / 6), 6))
+        self.gap = snap(2 * (self.upper[1] + self.space) + rule(f"{self.column}_space"))
+        self.output, self.output_cut = kit.stack["output"], kit.stack["output_cut"]
+        self.output_line = rule(f"{self.output}_width")
+        through = pad(kit, self.passing, [self.cut, self.output_cut], long_axis="y")
+        self.through = (through[0], max(through[1], self.upper[1]))
+        self.top_pad = pad(kit, self.output, [self.output_cut], long_axis="y")
+
+        # the cuts of Q move away from the bit line where their pad would
+        # come too close to it; the supply line on the other side opens there
+        clear = self.through[0] / 2 + self.space + self.line / 2
+        self.shift = snap(max(0.0, clear - (self.slots[1] - self.slots[0])))
+        self.opens = self.slots[0] - self.shift - clear < self.slots[2] - pitch + 1e-9
+
+    def line_at(self, drawing, x, low, high):
+        drawing.rect(self.passing, x - self.line / 2, low, x + self.line / 2, high)
+
+    def output_at(self, drawing, x, y):
+        """Q from its bar up to the output layer, and down to the bottom edge there."""
+        kit = self.kit
+        drawing.centred(self.cut, x, y, self.cut_size, self.cut_size)
+        drawing.centred(self.horizontal, x, y, *self.lower)
+        drawing.centred(self.passing, x, y, *self.through)
+        size = kit.rule(f"{self.output_cut}_size")
+        drawing.centred(self.output_cut, x, y, size, size)
+        drawing.centred(self.output, x, y, *self.top_pad)
+        drawing.rect(self.output, x - self.output_line / 2, 0.0, x + self.output_line / 2, y)
+
+    def land(self, drawing, x, y):
+        """A cut from the passing layer onto a strip track."""
+        drawing.centred(self.cut, x, y, self.cut_size, self.cut_size)
+        drawing.centred(self.passing, x, y, *self.upper)
+        drawing.centred(self.horizontal, x, y, *self.lower)
+
+    def enter(self, drawing, x_array, x_slot, y_array, y_top):
+        """A bit line from the array edge down into its slot, jogging in the gap."""
+        kit, column = self.kit, self.column
+        width = kit.rule(f"{column}_width")
+        y_jog = kit.snap(y_array - self.upper[1] / 2 - kit.rule(f"{column}_space"))
+        landing = pad(kit, column, [self.cut], area=False)
+        # the jog is as tall as the landing of the cut, so that no notch opens beside it
+        half = width / 2 if column == self.passing else landing[1] / 2
+        drawing.rect(column, x_array - width / 2, y_jog - half, x_array + width / 2, y_array)
+        drawing.rect(column, min(x_array, x_slot) - width / 2, y_jog - half, max(x_array, x_slot) + width / 2,
+                     y_jog + half)
+        if column == self.passing:
+            self.line_at(drawing, x_slot, y_top, y_jog + width / 2)
+            return
+        drawing.centred(column, x_slot, y_jog, *landing)
+        drawing.centred(self.cut, x_slot, y_jog, self.cut_size, self.cut_size)
+        drawing.centred(self.passing, x_slot, y_jog, *self.upper)
+        self.line_at(drawing, x_slot, y_top, y_jog)
+
+
+def _bridges(drawing, part, x_part, y_part, right_of, width):
+    """Lines of a strip that run from side to side, carried over the tap gaps to both edges."""
+    for port in part.ports:
+        if not port.horizontal:
+            continue
+        low, high = line_of(part, port)
+        drawing.rect(port.layer, 0, y_part + low, x_part, y_part + high)
+        drawing.rect(port.layer, right_of, y_part + low, width, y_part + high)
+
+
+def read_stack(kit, layout=None):
+    """gc_rstack: k read slices in k tiers, with the lines that pass over them.
+
+    The slice of column c sits in tier c, counted from the top down, so
+    the RBL of column c passes over the c shallower tiers and its Q under
+    the deeper ones. Every RBL runs the whole height of the stack. A
+    supply line stands between each two bit lines, and the supply lines
+    join the tie rails of every tier. The control lines of each tier keep
+    their own ports, which the macro joins.
+    """
+    from ..cells import slices
+
+    name = "gc_rstack"
+    top = Drawing(kit, name, layout)
+    piece = slices.read_slice(kit, top.layout)
+    pitch = slices.pitch(kit)
+    tiers = check_pitch(kit, piece, pitch)
+    tap_width = tap.width(kit)
+    stack = Stack(kit, pitch)
+    height = piece.height
+    width = 2 * tap_width + tiers * pitch
+
+    ports, lines = [], []
+    for column in range(tiers):
+        y_tier = (tiers - 1 - column) * height
+        left = tap_width + column * pitch
+        x_q, x_rbl, x_shield = (left + slot for slot in stack.slots)
+        top.place(piece.drawing.cell, tap_width, y_tier)
+        _bridges(top, piece, tap_width, y_tier, tap_width + tiers * pitch, width)
+
+        # RBL down the whole stack, onto its bar
+        stack.line_at(top, x_rbl, 0.0, tiers * height)
+        stack.land(top, x_rbl, y_tier + piece.port("RBL").y)
+
+        # Q from its bar down to the bottom edge
+        x_q -= stack.shift
+        stack.output_at(top, x_q, y_tier + piece.port("Q").y)
+
+        # supply line, tied to the rails of its net in every tier, open
+        # around the cuts of the next column's Q where they need the room
+        net = "VSS" if column % 2 == 0 else "VDD"
+        spans = [(0.0, tiers * height)]
+        if stack.opens and column + 1 < tiers:
+            y_next = (tiers - 2 - column) * height + piece.port("Q").y
+            reach = stack.through[1] / 2 + stack.space
+            spans = [(0.0, y_next - reach), (y_next + reach, tiers * height)]
+        for low, high in spans:
+            stack.line_at(top, x_shield, low, high)
+        for tier in range(tiers):
+            for port in piece.ports:
+                if port.name == net:
+                    stack.land(top, x_shield, tier * height + port.y)
+
+        nets = {terminal: f"{terminal}{column}" for terminal in piece.terminals}
+        nets.update({"VDD": "VDD", "VSS": "VSS"})
+        lines.append(f"Xslice{column} {' '.join(nets[terminal] for terminal in piece.terminals)} {piece.name}")
+        ports.append(Port(f"RBL{column}", "inout", stack.passing, x_rbl, tiers * height - stack.line, ("top",)))
+        ports.append(Port(f"Q{column}", "output", stack.output, x_q, stack.output_line, ("bottom",)))
+        for port in piece.ports:
+            if port.horizontal and port.name not in ("VDD", "VSS"):
+                ports.append(Port(f"{port.name}{column}", port.direction, port.layer, tap_width / 2,
+                                  y_tier + port.y, ("left", "right")))
+        for port in piece.ports:
+            if port.name in ("VDD", "VSS"):
+                ports.append(Port(port.name, "inout", port.layer, tap_width / 2, y_tier + port.y,
+                                  ("left", "right"), port.use))
+
+    top.rect("boundary", 0, 0, width, tiers * height)
+    terminals = labelled(top, ports)
+    subcircuit = netlist.subcircuit(name, names(terminals), lines)
+    part = Part(name, top, terminals, piece.netlist + (subcircuit,), width, tiers * height, lef=True)
+    return dataclasses.replace(part, pitches=tiers)
+
+
+def group(kit, layout=None):
+    """gc_group: k columns of 16 cells over gc_rstack, each RBL jogging into its slot."""
+    from ..cells import slices
+
+    sizes = bitcell.Sizes.starting(kit)
+    name = "gc_group"
+    top = Drawing(kit, name, layout)
+    below = read_stack(kit, top.layout)
+    pitch = slices.pitch(kit)
+    tiers = below.pitches
+    array = grid(kit, f"{name}_cells", GROUP_ROWS, tiers, sizes, top.layout)
+    tap_width = (array.width - tiers * pitch) / 2
+    stack = Stack(kit, pitch)
+    y_array = kit.snap(below.height + stack.gap)
+    rbl_x = bitcell.part(kit, sizes, layout=db.Layout()).port("RBL").x
+
+    top.place(below.drawing.cell, 0, 0)
+    top.place(array.drawing.cell, 0, y_array)
+    for column in range(tiers):
+        left = tap_width + column * pitch
+        x_array = left + (rbl_x if column % 2 == 0 else pitch - rbl_x)
+        stack.enter(top, x_array, left + stack.slots[1], y_array, below.height)
+
+    # the bit lines join the stack inside the cell, and are labelled there
+    inner = {f"RBL{column}" for column in range(tiers)}
+    ports = [port.moved(port.name, port.x, port.y + y_array) for port in array.ports if port.name not in inner]
+    ports += [dataclasses.replace(port, edges=()) if port.name in inner else port for port in below.ports]
+    top.rect("boundary", 0, 0, array.width, y_array + array.height)
+    terminals = labelled(top, ports)
+    lines = [f"Xcells {' '.join(array.terminals)} {array.name}", f"Xstack {' '.join(below.terminals)} {below.name}"]
+    subcircuit = netlist.subcircuit(name, names(terminals), lines)
+    return Part(name, top, terminals, array.netlist + below.netlist + (subcircuit,), array.width,
+                y_array + array.height, lef=True)
+
+
+def reference_column(kit, layout=None):
+    """gc_refcol: the reference column over a stack as tall as the group's, with the RBLR precharge.
+
+    RBLR runs the whole height of the stack, as every RBL does, and meets
+    the RBLR line of each tier of the group at the left edge. The precharge
+    sits in the shallowest tier and takes PRECHARGE_B of that tier.
+    """
+    from ..cells import slices
+
+    sizes = bitcell.Sizes.starting(kit)
+    name = "gc_refcol"
+    top = Drawing(kit, name, layout)
+    piece = slices.read_slice(kit, db.Layout())
+    precharge = slices.reference_slice(kit, top.layout)
+    pitch = slices.pitch(kit)
+    check_pitch(kit, precharge, pitch)
+    tiers = piece.pitches
+    array = grid(kit, f"{name}_cells", GROUP_ROWS, 1, sizes, top.layout)
+    tap_width = (array.width - pitch) / 2
+    stack = Stack(kit, pitch)
+    height = piece.height
+    y_array = kit.snap(tiers * height + stack.gap)
+    width = array.width
+    cell = bitcell.part(kit, sizes, layout=db.Layout())
+    x_jumper, x_rblr, x_shield = (tap_width + slot for slot in stack.slots)
+
+    top.place(array.drawing.cell, 0, y_array)
+    renamed = {"WBL0": "WBLR", "RBL0": "RBLR"}
+    ports = [port.moved(renamed.get(port.name, port.name), port.x, port.y + y_array) for port in array.ports]
+    stack.enter(top, tap_width + cell.port("RBL").x, x_rblr, y_array, 0.0)
+
+    # RBLR of every tier, and PRECHARGE_B of the shallowest, from the left edge
+    stubs = []
+    for tier in range(tiers):
+        y_tier = (tiers - 1 - tier) * height
+        stubs.append(("RBLR", y_tier + piece.port("RBLR").y, x_rblr))
+    y_precharge_line = (tiers - 1) * height + piece.port("PRECHARGE_B").y
+    stubs.append(("PRECHARGE_B", y_precharge_line, x_jumper))
+    track = max(kit.rule(f"{stack.horizontal}_width"), stack.lower[1])
+    for net, y, x in stubs:
+        top.rect(stack.horizontal, 0, y - track / 2, x, y + track / 2)
+        stack.land(top, x, y)
+        ports.append(Port(net, "inout" if net == "RBLR" else "input", stack.horizontal, track / 2, y, ("left",)))
+
+    # the precharge in the shallowest tier, clear of the lines from the left
+    clearance = track / 2 + kit.rule(f"{stack.horizontal}_space")
+    x_precharge = kit.snap((width - precharge.width) / 2)
+    y_precharge = kit.snap(tiers * height - precharge.height)
+    while any(y_precharge - clearance < y < y_precharge + precharge.height + clearance for _, y, _ in stubs):
+        y_precharge = kit.snap(y_precharge - 0.5)
+    top.place(precharge.drawing.cell, x_precharge, y_precharge)
+    stack.land(top, x_rblr, y_precharge + precharge.port("RBLR").y)
+    y_bar = y_precharge + precharge.port("PRECHARGE_B").y
+    stack.land(top, x_jumper, y_bar)
+    low, high = sorted((y_bar, y_precharge_line))
+    stack.line_at(top, x_jumper, low - stack.upper[1] / 2, high + stack.upper[1] / 2)
+
+    # supply line beside RBLR, tied to the rails of the precharge
+    stack.line_at(top, x_shield, 0.0, tiers * height)
+    for port in precharge.ports:
+        if port.name == "VDD":
+            stack.land(top, x_shield, y_precharge + port.y)
+    ports.append(Port("VDD", "inout", stack.passing, x_shield, stack.line, ("bottom",), "power"))
+
+    top.rect("boundary", 0, 0, width, y_array + array.height)
+    terminals = labelled(top, ports)
+    nets = {terminal: renamed.get(terminal, terminal) for terminal in array.terminals}
+    lines = [f"Xcells {' '.join(nets[terminal] for terminal in array.terminals)} {array.name}",
+             f"Xprecharge {' '.join(precharge.terminals)} {precharge.name}"]
+    subcircuit = netlist.subcircuit(name, names(terminals), lines)
+    return Part(name, top, terminals, array.netlist + precharge.netlist + (subcircuit,), width,
+                y_array + array.height, lef=True)

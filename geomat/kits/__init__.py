@@ -20,7 +20,7 @@ LAYER_KEYS = ("nwell", "diff", "tap", "poly", "contact", "pimplant", "local",
               "metal1", "via1", "metal2", "via2", "metal3", "boundary")
 LABEL_KEYS = ("local", "metal1", "metal2", "metal3")
 LEF_KEYS = LABEL_KEYS
-STACK_KEYS = ("conductors", "cuts", "row", "column", "supply")
+STACK_KEYS = ("conductors", "cuts", "row", "column", "supply", "passing", "output", "output_cut")
 IMPLANT_KEYS = ("ndiff", "pdiff", "ntap", "ptap")
 NETLIST_KEYS = ("unit", "width", "length", "extra")
 RULE_KEYS = (
@@ -307,9 +307,19 @@ def load(name, path=None):
             raise KitError(f"{where} [stack]: key '{key}' holds {stack[key]!r}, not a list of drawn layers")
     if len(stack["conductors"]) != len(stack["cuts"]):
         raise KitError(f"{where} [stack]: keys 'conductors' and 'cuts' differ in length")
-    for key in ("row", "column", "supply"):
+    for key in ("row", "column", "supply", "passing"):
         if stack[key] not in stack["conductors"]:
             raise KitError(f"{where} [stack]: key '{key}' holds {stack[key]!r}, not a conductor of the stack")
+    if stack["conductors"].index(stack["passing"]) < 2:
+        raise KitError(f"{where} [stack]: key 'passing' holds {stack['passing']!r}, which leaves fewer than two "
+                       f"conductors below it for the strips")
+    for key in ("output", "output_cut"):
+        if stack[key] not in layers:
+            raise KitError(f"{where} [stack]: key '{key}' holds {stack[key]!r}, not a drawn layer")
+    if stack["output"] in stack["conductors"] and (
+            stack["conductors"].index(stack["output"]) != stack["conductors"].index(stack["passing"]) + 1):
+        raise KitError(f"{where} [stack]: key 'output' holds {stack['output']!r}, not the conductor above "
+                       f"{stack['passing']!r}")
     for key in IMPLANT_KEYS:
         if not isinstance(implants[key], str) or (implants[key] and implants[key] not in layers):
             raise KitError(f"{where} [implants]: key '{key}' holds {implants[key]!r}, not a drawn layer or \"\"")

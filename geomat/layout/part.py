@@ -47,6 +47,7 @@ class Part:
 
     The ports are listed in the order of the subcircuit's terminals, and a
     name given more than once is one terminal labelled in several places.
+    A strip part gives its width in column pitches.
     """
     name: str
     drawing: object
@@ -56,6 +57,7 @@ class Part:
     height: float
     site: tuple = None
     lef: bool = False
+    pitches: int = None
 
     @property
     def terminals(self):
