@@ -8,15 +8,16 @@ Geomat design review table
 This table restates in the project's terms the twelve findings of Design
 review of the architecture, section 1, the five findings of its review of the
 periphery plan, section 3, and the five cases of a second review of the
-design, and adds the findings of the read path work in section 5 and of the
-row driver and write path in section 6. Each row gives the failing case, its
+design, and adds the findings of the read path work in section 5, of the
+row driver and write path in section 6, and of the pitch-matched read side in
+section 7. Each row gives the failing case, its
 severity, the fix and the bench, check or fault entry that covers it. Section numbers in the Fix
 column refer to Geomat architecture.
 
 The parts built now are the kit data and its loader, the bitcell gc2t, the tie
 cell gc_tap, the bare arrays gc_core_8x8 and gc_core_16x16 and the cells of
-the column read path (gc_sa, gc_wdrv, gc_rdrv, gc_col, gc_refcol, gc_bias and
-gc_timing), the row drivers gc_rowdrv, gc_rowdrv_9 and gc_rowdrv_3 and the
+the column read path (gc_rslice, gc_rref, gc_rstack, gc_group, gc_refcol,
+gc_wdrv, gc_rdrv, gc_bias and gc_timing), the row drivers gc_rowdrv, gc_rowdrv_9 and gc_rowdrv_3 and the
 rows and column that load them in the benches, with their SPICE, GDS and LEF
 views, listed for DRC, LVS and extraction in both sign-off configurations. A row whose cover is a bench or a part not built yet says so
 and names the part or bench that will cover it. Such a case is carried as a
@@ -512,3 +513,102 @@ row are those of the run that showed it, before its fix.
        device range.
      - Not fixed. The row underdrive_zero_rows of the pending list holds it.
      - The zero-pattern spread printed by the underdrive bench.
+
+7. Findings of the pitch-matched read side
+==========================================
+
+The following table gives findings 20 and 21 of Design review of the
+architecture, section 4, and what the work on the read slices found. The
+runs named are those of the clean-clone CI of this change, and ``signoff sim``
+of the read bench on its extracted cells where a row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - Finding 20. At part limits of 300, 150 and 500 um2 the SKY130 macro
+       box came to about 212 x 483 um against 25,000 um2.
+     - The macro area row could not be met by parts that met their own.
+     - The part limits follow from the box. The read slice has the project
+       row rslice_area_um2, max 150, on both kits. It is 8.16 x 31.9 um on
+       SKY130 and 10.0 x 34.0 um on SG13G2 and misses, on the pending list.
+     - rslice_area_um2 in both configurations.
+   * - 36
+     - Finding 21. A bit line whose slice sits in a deeper tier runs over
+       the shallower tiers, so the ratio of RBL to RBLR differs by column.
+     - Figures of one column do not hold for the others.
+     - Every RBL and RBLR runs the whole height of its stack. The bench
+       measures column 0 (shallowest tier) and column 7 (deepest). The
+       extracted wire of RBL0 and RBL7 differs by 1.3 % on SKY130 and 4.2 % on SG13G2.
+     - read_swing_ns, read_correct and their mismatch rows, which print
+       both columns (Column read path of the gain-cell macro, sections 7
+       and 9).
+   * - 37
+     - In a slice of minimum size the floating inputs of the latch followed
+       its tail down by up to 0.7 V when the tail fired after the switches
+       had opened, and the side that conducts more followed further. A read
+       of 0 with 80 mV of signal resolved as 1 on SKY130 at tt.
+     - Breaks every read of 0.
+     - The tails fire while the inputs hold their lines, and the switches
+       open once SAED is high (gc_timing).
+     - read_correct and its mismatch row.
+   * - 38
+     - With the dummies of the input pair beside XA and those of the PMOS
+       latch beside OUTA, XA and OUTA carried more junction than XB and
+       OUTB, and every latch resolved toward OUTB whatever its input.
+     - Breaks every read of one value.
+     - Each half of both pairs is two fingers about one drain, and the
+       dummies stand beside the tail and the supply.
+     - read_correct and its mismatch row.
+   * - 39
+     - A strip track of PRECHARGE_B beside the gate track of INN lifted
+       RBLR by 70 mV when the precharge let go, and RBL ran beside RBLR in
+       the switch row.
+     - The reference moves with a control edge.
+     - A row may order its tracks with its supply as a shield. RBL and RBLR
+       stand either side of a VDD track, and the facing gate bands end on
+       VSS and VDD.
+     - read_correct and the margins the read bench prints.
+   * - 40
+     - Q beside RBL on the passing layer lifted RBL to 2.07 V when Q rose
+       after a read.
+     - A device out of range, and a bit line disturbed by the data.
+     - Q passes under the deeper tiers one layer higher, on the kit's output
+       layer (metal3 on SKY130, metal4 on SG13G2).
+     - device_excess_read_mv.
+   * - 41
+     - The latches reset while their inputs floated lifted the inputs to
+       2.41 V, and when the switches closed RBLR rose to 2.05 V on SKY130.
+     - A device out of range.
+     - SAES falls before SAED at the end of a read, and SAED falls softly.
+       The inputs still reach about 2.03 V and the row stays open.
+     - device_excess_read_mv, on the pending list for SKY130.
+   * - 42
+     - The write drivers of eight columns on one VBN took 6.5 ns to settle
+       WBL, past the end of the write.
+     - Writes fail in a bench of a whole group.
+     - Not fixed in gc_wdrv or gc_bias. The bench drives the bit lines of
+       columns 1 to 6 from one source with the inverse data.
+     - The reads of the read bench, which need the writes.
+   * - 43
+     - An RBLR precharge finger in every slice coupled the rise of
+       PRECHARGE_B into RBLR, which started each read 31 mV above RBL, and
+       11 of 40 mismatch samples misread a 0 on SKY130.
+     - Breaks read_correct_mismatch.
+     - The finger between RBLR and VDD of each slice is held off.
+     - read_correct_mismatch, 40 of 40 on both kits.
+   * - 44
+     - VMID sagged by about 0.2 V on SKY130 while the reference driver's
+       pair switched on, so the reference cell was written 80 to 103 mV
+       below the middle of a kicked 1 and a kicked 0.
+     - The reference sits near a 0, and a read of 0 keeps a small margin.
+     - gc_bias decouples VMID with 64 um2 of gate. The gap is 40 to 45 mV on
+       SKY130 and 51 to 59 mV on SG13G2 at tt.
+     - The reference table of Column read path of the gain-cell macro,
+       section 9, and reference_level on the pending list.

@@ -4,31 +4,69 @@ Column read path of the gain-cell macro
 1. Scope
 --------
 
-This datasheet describes the cells of the column read path, which every read
-and write goes through, on SKY130 and SG13G2. It gives their circuits, ports,
-sizes and areas, and the figures of the read bench on the extracted cells at
-the tt, ss and ff corners and over 40 mismatch samples at tt. Every figure
-comes from ``signoff run signoff/geomat_<kit>.toml`` or ``signoff sim``, as each
-table states, at 27 C and nominal supply, with one ngspice thread and a gmin of
-1e-15 S. The control and the macros are not built yet, so the bench drives
-the data inputs itself (section 6). The figures of sections 7 to 9 were made
-by the read bench as it stood before the row driver, with RWL of row 15 from
-an ideal source, and the read bench on gc_rowdrv, described in section 6, is
-reported in Write path of the gain-cell macro, section 8.
+This datasheet describes the read side of the periphery at the column pitch
+on SKY130 and SG13G2: the read slice ``gc_rslice``, the read stack
+``gc_rstack`` of one column group, the group ``gc_group`` of eight columns over
+its stack, the reference column ``gc_refcol`` with its precharge ``gc_rref``,
+and the sense timing of ``gc_timing``. It gives their floorplan, ports, device
+counts and areas, the load of the bit lines against a hand calculation, and
+the figures of the read bench on the extracted cells at tt, ss and ff and over
+40 mismatch samples at tt, with 27 C, one ngspice thread and a gmin of
+1e-15 S. Section 11 keeps the last figures of the cells that this issue
+retired.
 
-2. Cells
+2. Floorplan of a group
+-----------------------
+
+A read slice is eight column pitches wide on both kits, 8.16 um on SKY130 and
+10.00 um on SG13G2. The slices of the eight columns of a group stand in eight
+tiers under the array, and column c reads into tier c counted from the array
+down, so the RBL of column 7 passes over seven shallower tiers. Eight pitches
+is the narrowest strip that holds the longest row of the slice, ten fingers,
+beside the vertical connectors that join its rows. At four pitches (4.08 um
+and 5.00 um) a row of ten fingers alone is longer than the strip.
+
+Every column has three slots on the passing layer over the tiers (metal2 on
+SKY130, metal3 on SG13G2), a sixth, a half and five sixths of a pitch from its
+left edge. RBL takes the middle slot and runs the whole height of the stack,
+past its own slice, so that every RBL carries the same wire. The last slot
+holds a supply line, VSS for even columns and VDD for odd ones, so a supply
+line stands between every two bit lines, and each supply line lands on every
+tie rail of its net, which joins the rails of all tiers. The first slot holds
+only the cuts of Q, which passes down under the deeper tiers one layer higher
+(metal3 on SKY130, metal4 on SG13G2), away from the bit lines. On SKY130 the
+cuts of Q sit 10 nm left of the slot to keep clear of RBL, and the supply line
+of the column to the left opens around them. Each RBL leaves the array at the
+bitcell's bit line position and jogs into its slot in the gap between the
+array and the stack.
+
+The control lines of a tier (PRECHARGE_B, SAES, DUMMY, SAED and RBLR) run
+across the slices on the lower metal of the strips and over the tap gaps to
+both edges, so that the groups of a macro join tier by tier. The group labels
+them per tier, and the macro joins the tiers. The reference column stands to
+the right of the last group, as tall as the group, and meets the RBLR line of
+every tier at its left edge.
+
+3. Strip placement
+------------------
+
+The slices are drawn by ``geomat.layout.strip``. Rows of fingers stack across
+a strip of fixed width. Each row faces one tie rail with its diffusion tracks,
+the first row the rail below it and the second the rail above it, so that two
+rows share every rail and the two rows between rails face each other with
+their gate tracks. Local nets run on horizontal tracks of the metal under the
+passing layer (metal1 on SKY130, metal2 on SG13G2) and on vertical stubs and
+connectors of the conductor under that (local interconnect on SKY130, metal1
+on SG13G2). A connector stands right of every row it passes. A track of a
+supply joins the nearest rail of its net. A row may give the order of its
+tracks, with its supply as a shield between two nets that must not run side
+by side. A strip part declares its width in column pitches, and the tiler
+refuses a part whose width is not that number of pitches.
+
+4. Cells
 --------
 
-Every cell is assembled by ``geomat.layout.assemble`` from blocks of the
-project's primitives. Each block sits in its own guard ring, the blocks stand
-side by side, and every net runs on one second-metal track of a channel above
-them, joined to the blocks by third-metal stubs. Matched devices use the pair
-and mirror primitives, whose finger counts come from the shape function and
-the aspect-ratio window. The gates of the logic are one row of fingers per
-block, with a finger held off by its gate where two neighbouring diffusions
-belong to different nets.
-
-The following table lists the cells.
+The following table lists the cells of the read side.
 
 .. list-table::
    :header-rows: 1
@@ -36,355 +74,332 @@ The following table lists the cells.
 
    * - Cell
      - Function
-   * - ``gc_sa``
-     - Sense amplifier. PMOS switches join RBL and RBLR to the inputs while SAE
-       is low and open before the latch fires. A StrongARM latch on a
-       common-centroid NMOS pair resolves four inverter stages after SAE. An
-       output latch of two weak inverters, set and cleared by single pull-downs,
-       holds the result from one read to the next, through write cycles too,
-       and an inverter drives Q from it.
-   * - ``gc_wdrv``
-     - Write driver. D and its complement steer an NMOS pair with a PMOS mirror
-       load. The tail's gate is switched between VBN and VSS by WE. An inverter
-       supplied from VWR drives WBL to the write level for a 1, and to 0 V while
-       WE is low, where the pair's output is held at VDD.
-   * - ``gc_rdrv``
-     - Reference write driver, part of ``gc_refcol``. The same pair and mirror
-       as a follower drive WBLR to VMID while WE is high. Two NMOS hold WBLR at
-       0 V while WE is low, and the second lets go only once the mirror has
-       turned on.
-   * - ``gc_col``
-     - Column. 16 ``gc2t`` between two tap columns, with supply spines on the
-       second metal, the RBL precharge PMOS, ``gc_sa`` and ``gc_wdrv``.
+   * - ``gc_rslice``
+     - Read slice of one column. The RBL precharge (two fingers), input
+       switches of two fingers on RBL and RBLR with charge dummies of one
+       finger, a StrongARM latch on an NMOS input pair drawn common centroid
+       over two rows with dummies at both ends, its tail, the PMOS half of
+       the latch between the resets of the pair's drains, an output latch of
+       weak inverters set and cleared by single pull-downs, and an inverter
+       that drives Q. Q holds until the next read, through write cycles too.
+   * - ``gc_rstack``
+     - Eight slices in eight tiers with the lines on the passing and output
+       layers that pass over them.
+   * - ``gc_group``
+     - Eight columns of sixteen ``gc2t`` between two tap columns over
+       ``gc_rstack``.
    * - ``gc_refcol``
-     - Reference column. 16 ``gc2t`` on the same word lines, the RBLR
-       precharge and ``gc_rdrv``. Its RBLR is the reference of every amplifier.
-   * - ``gc_bias``
-     - Bias. A long PMOS with its gate at VSS feeds an NMOS diode, which gives
-       VBN and starts without help. A decoupling MOS holds VBN while the drivers
-       switch their tails onto it. VMID is taken one diode below VWR in a
-       string of three equal PMOS diodes, each in its own well, that ends on a
-       replica of 16 write devices with their gates at VSS, which stands for
-       the level where a written 0 stalls.
+     - One column of sixteen ``gc2t`` over a stack as tall as the group's,
+       with RBLR the whole height and ``gc_rref`` in the shallowest tier.
+   * - ``gc_rref``
+     - The RBLR precharge of the reference column, two pitches wide.
    * - ``gc_timing``
-     - SAE timing of the control. CLK passes to the precharge only while WE is
-       low, so the bit lines stay precharged through a write. PRECHARGE_B turns
-       the precharge off, READ follows two stages later and SAE follows READ
-       through a chain of inverters.
+     - Sense timing. It makes SAED, SAES and DUMMY for every slice, which
+       ``gc_sa`` made for itself.
+   * - ``gc_bias``
+     - Bias, as before, with a decoupling capacitor of 64 um2 of gate on
+       VMID, which holds VMID while the reference driver's pair switches on.
 
-3. Ports
+The sense sequence is the design's answer to sixteen latches on RBLR. SAED
+fires the tails while the inputs still hold their lines, and SAES opens the
+switches once SAED is high, so the first and largest kick of each latch, the
+fall of its tail node through the gate capacitance of the pair, lands on the
+lines, and the regeneration that follows does not. An input left floating
+when its tail fires follows the tail by up to 0.7 V, and the side that
+conducts more follows further, which reversed reads of 0 with 80 mV of
+signal in the runs that led to this sequence. At the end of a read SAES falls
+with SAE and SAED only once SAES is low, so the latches reset while the inputs
+are joined to their lines again, and SAED falls through a pull-down of two
+fingers so that the reset reaches RBLR slowly. DUMMY is low while SAE or SAES
+is high. Each half of the input pair and of the PMOS half of the latch is two
+fingers about one drain, so that XA and XB, and OUTA and OUTB, carry equal
+junctions. The finger between RBLR and VDD in each slice is held off. As a
+precharge finger, sixteen of them coupled the rise of PRECHARGE_B into RBLR
+and started every read with RBLR 31 mV above RBL on SKY130, which took most
+of the signal of a read of 0.
+
+The kick of the tails on the lines depends on the number of slices on RBLR,
+which is sixteen in the bench. A macro with fewer data columns moves RBLR
+less, and the row rblr_load_per_size of ``signoff/pending`` keeps this open.
+
+5. Ports
 --------
 
-The ports of the column are given in the next table. Word lines run on the
-first metal from side to side, and the nets shared by all columns run on
-second-metal tracks from side to side, so that columns abut. D and Q leave at
-the bottom edge on the third metal.
+The next table gives the ports of ``gc_rslice``. Bars lie inside the slice,
+for a line of the passing layer to land on, and the other ports run from side
+to side.
 
 .. list-table::
    :header-rows: 1
    :widths: 22 12 66
 
-   * - Port of gc_col
+   * - Port of gc_rslice
      - Direction
      - Function
-   * - WWL0 to WWL15
-     - input
-     - write word lines, active low
-   * - RWL0 to RWL15
-     - input
-     - read word lines, active low, idle at VDD
-   * - D
-     - input
-     - data to write
-   * - Q
-     - output
-     - data read, held until the next read
-   * - WE
-     - input
-     - write enable; WBL idles at 0 V while it is low
-   * - SAE
-     - input
-     - sense enable from gc_timing
-   * - PRECHARGE_B
-     - input
-     - RBL precharged to VDD while low
+   * - RBL
+     - inout
+     - bit line of the column, a bar
    * - RBLR
      - inout
-     - reference bit line of gc_refcol
-   * - VBN
+     - reference bit line
+   * - PRECHARGE_B
      - input
-     - bias of the write driver's tail, from gc_bias
-   * - VWR
-     - power
-     - level of a written 1
-   * - RBL, WBL
-     - inout
-     - the column's bit lines, labelled for probing
+     - RBL and RBLR precharged to VDD while low
+   * - SAES
+     - input
+     - input switches open while high
+   * - DUMMY
+     - input
+     - charge dummies on while low
+   * - SAED
+     - input
+     - tail on and latch released while high
+   * - Q
+     - output
+     - data read, a bar
    * - VDD, VSS
      - power
-     - supplies
+     - tie rails
 
-The following table gives the ports of the other cells in the same terms.
+The next table gives the ports of ``gc_group`` and ``gc_refcol``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 82
+   :widths: 30 12 58
 
-   * - Cell
-     - Ports, in the order of the subcircuit
-   * - gc_sa
-     - RBL, RBLR, SAE, Q, VDD, VSS
-   * - gc_wdrv
-     - D, WE, VBN, VWR, WBL, VDD, VSS
-   * - gc_rdrv
-     - VMID, WE, VBN, WBLR, VDD, VSS
-   * - gc_refcol
-     - WE, PRECHARGE_B, RBLR, VMID, VBN, VDD, VSS, WBLR, WWL0 to WWL15,
-       RWL0 to RWL15
-   * - gc_bias
-     - VBN, VMID, VWR, VDD, VSS
-   * - gc_timing
-     - CLK, WE, PRECHARGE_B, READ, SAE, VDD, VSS
+   * - Port
+     - Direction
+     - Function
+   * - WWL0 to WWL15, RWL0 to RWL15
+     - input
+     - word lines of both cells, first metal from side to side
+   * - WBL0 to WBL7 (group), WBLR (reference)
+     - input
+     - write bit lines at the top edge
+   * - RBL0 to RBL7
+     - inout
+     - bit lines, labelled on the passing layer
+   * - Q0 to Q7
+     - output
+     - outputs at the bottom edge, on the output layer
+   * - RBLR<t>, PRECHARGE_B<t>, SAES<t>, DUMMY<t>, SAED<t>
+     - input
+     - control lines of tier t, from side to side (group)
+   * - RBLR, PRECHARGE_B
+     - inout, input
+     - RBLR of every tier and PRECHARGE_B of the shallowest, at the left edge
+       (reference)
+   * - VDD, VSS
+     - power
+     - straps of the array, tie rails of the tiers, supply lines
 
-4. Sizes
---------
+6. Devices, areas and stack height
+----------------------------------
 
-The sizes are kit data under ``[periphery]`` in ``geomat/kits/<kit>.toml``, and
-the next table repeats them in um. The width of a pair or mirror is that of
-one side, and the width of a logic block is that of one finger.
+The next table gives the devices of the extracted netlists of ``signoff run``
+and the areas of the cell boundaries that it reports, from the clean-clone
+run of section 10.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
-   * - Device
-     - SKY130 W/L
-     - SG13G2 W/L
-   * - gc_sa input pair, each side
-     - 3.36/0.30
-     - 2.00/0.13
-   * - gc_sa PMOS latch pair, each side
-     - 1.68/0.15
-     - 2.40/0.13
-   * - gc_sa output keepers
-     - 0.42/0.30
-     - 0.30/0.30
-   * - logic fingers, NMOS and PMOS
-     - 0.42/0.15
-     - 0.60/0.13
-   * - RBL and RBLR precharge
-     - 0.84/0.15
-     - 0.60/0.13
-   * - gc_wdrv pair, each side, and mirror
-     - 0.84/0.15, 0.84/0.50
-     - 0.60/0.13, 0.60/0.50
-   * - gc_wdrv tail
-     - 6.72/0.50
-     - 4.80/0.50
-   * - gc_wdrv output inverter, NMOS and PMOS fingers
-     - 0.84/0.15, 0.84/0.15
-     - 0.60/0.13, 0.60/0.13
-   * - gc_rdrv pair, mirror and tail
-     - 1.68/0.30, 1.68/1.00, 6.72/0.50
-     - 1.20/0.30, 1.20/1.00, 4.80/0.50
-   * - gc_bias source, diode and decoupling
-     - 0.42/1.00, 0.84/0.50, 16.00/4.00
-     - 0.30/1.00, 0.60/0.50, 16.00/4.00
-   * - gc_bias string diodes and replica
-     - 6.72/0.18, 6.72/0.18
-     - 2.40/0.30, 2.40/0.30
-   * - gc_timing stages from READ to SAE
-     - 4
-     - 6 (2 before the row driver)
+   * - Figure
+     - SKY130
+     - SG13G2
+   * - Devices of gc_rslice (gc_sa had 88)
+     - 60
+     - 60
+   * - gc_rslice, width x height (um)
+     - 8.16 x 31.89
+     - 10.00 x 33.97
+   * - gc_rslice area (um2), row rslice_area_um2, limit 150
+     - 260.2
+     - 339.7
+   * - Stack of eight tiers, height (um)
+     - 255.1
+     - 271.7
+   * - gc_group, width x height (um)
+     - 9.42 x 297.54
+     - 11.96 x 312.45
+   * - gc_refcol, width x height (um)
+     - 2.28 x 297.54
+     - 3.21 x 312.45
+   * - gc_timing area (um2)
+     - 3021.8
+     - 3708.5
 
-The tails of the drivers are eight times the width of the bias diode, so that
-their output nodes, loaded by the wiring of the assembled layout, settle
-within the write pulse. Their gates take so much charge from VBN as they
-switch on that the decoupling of gc_bias is 64 um2 of gate, with which a
-write of 1 at ss completes within its pulse. The replica of gc_bias is 16 write devices wide on
-SKY130. On SG13G2 its fingers are 0.30 um wide, twice the width of PW, because
-a finger with a contact is no narrower.
+The slice misses its area row by a factor of about 1.7 on SKY130 and 2.3 on
+SG13G2. A track of the strip is one net of one band, so a row of ten
+fingers with eight nets is about 3.5 um tall, and the connectors that join
+rows stand beside the longest row they pass. The stack is therefore about
+twice as tall as the 150 um of Geomat architecture, section 3.2, and the row
+stands on ``signoff/pending`` with these figures.
 
-5. Areas
---------
+7. Bit line load
+----------------
 
-The next table gives the boundary of each cell as ``signoff run`` reports it
-in the figure ``<cell>.area_um2``, from the run of section 9.
+Each RBL runs from the bottom of the stack to the top of the array. The next
+table compares the capacitance that extraction gives the wires of RBL0 and
+RBL7 (the shallowest and the deepest tier) and of RBLR in ``gc_refcol`` with a
+hand calculation from the wire length. The hand calculation takes the area
+and edge capacitance of each layer from the kit's technology LEF (SKY130 met2
+16.9 aF/um2 and 37.8 aF/um an edge; SG13G2 Metal3 12.0 aF/um2 and 44.8 aF/um,
+Metal2 18.1 aF/um2 and 44.7 aF/um) over the whole length, and adds the
+coupling to the lines on either side over the stack as parallel plates of
+the layer's thickness (0.35 um and 0.45 um from the same LEF) over the gap, in
+an oxide of relative permittivity 3.9. The near gap is to the supply line
+(0.20 um on SKY130, 0.22 um on SG13G2), the far one to the supply line of the
+column to the left across the empty slot of Q (0.54 um and 0.64 um). The
+extracted figure is the sum of the capacitors that touch the net in the
+extracted group of the read run at tt, without the drains of the cells and
+slices.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 36 36
+   :widths: 40 30 30
 
-   * - Cell
-     - SKY130 (um2)
-     - SG13G2 (um2)
-   * - gc_sa
-     - 1550.3
-     - 1588.9
-   * - gc_wdrv
-     - 694.0
-     - 657.1
-   * - gc_rdrv
-     - 596.8
-     - 536.5
-   * - gc_bias
-     - 972.0
-     - 737.9
-   * - gc_timing
-     - 869.6
-     - 746.3
-   * - gc_col
-     - 9304.7
-     - 8690.3
-   * - gc_refcol
-     - 3160.2
-     - 2766.9
-   * - gc2t, for comparison
-     - 2.6
-     - 3.1
+   * - Figure
+     - SKY130
+     - SG13G2
+   * - Length of an RBL, stack and array (um)
+     - 297.5 (255.1 and 42.4)
+     - 312.5 (271.7 on Metal3, 40.7 on Metal2)
+   * - Hand calculation, area and edges (fF)
+     - 23.2
+     - 28.8
+   * - Hand calculation, with the lines beside it (fF)
+     - 44.3
+     - 55.1
+   * - Extracted, RBL0 (fF)
+     - 65.4
+     - 92.9
+   * - Extracted, RBL7 (fF)
+     - 64.6
+     - 96.8
+   * - Extracted, RBLR in gc_refcol (fF)
+     - 51.6
+     - 86.0
+   * - Extracted, the RBLR line of one tier in the group (fF)
+     - 3.2
+     - 5.5
 
-gc_col is 128.9 um wide on SKY130 and 122.9 um on SG13G2, by 72.2 um and
-70.7 um, far wider than the bitcell, whose pitch is 1.02 um and 1.25 um, because every block of the periphery stands in its own
-guard ring beside the others and the channel above them holds one track for
-each net. Columns of gc_col therefore cannot abut at the array pitch, and the
-row column_pitch of ``signoff/pending`` holds this for the macro tiler.
+RBL0 and RBL7 carry the same wire within 1.3 % on SKY130 and 4.2 % on
+SG13G2, which covers finding 21 of Design review of the architecture,
+section 4. The hand calculation comes to 0.68 (SKY130) and 0.59 (SG13G2) of
+the extracted RBL0. It leaves out the crossings with the tracks and rails of
+the eight tiers, some sixty a tier, and the lines of the array beside the bit
+line, which is why it falls short, but it is within a factor of two. RBLR
+carries its own stack wire, the tier lines of both stacks of a 16-column
+macro (sixteen times 3.2 fF or 5.5 fF) and sixteen switch and dummy drains
+with the input pairs behind the switches, about 2.5 times the load of a data
+bit line.
 
-6. Read bench
+8. Read bench
 -------------
 
 ``benches/read.sp`` is typed out by ``benches/read_deck.py``. It instantiates
-the extracted gc_col, gc_refcol, gc_bias and gc_timing, and fifteen more
-extracted gc_sa whose RBLR inputs and tracks join RBLR, as the other columns
-of a 16-column macro would. Their RBL inputs are held at VDD while the
-measured amplifier reads a 1 and at half of VDD while it reads a 0, so that
-all fifteen resolve the other way. CLK has a period of 10 ns. WE and D change
-50 ps after the rising edge, as the registers of gc_ctrl will. Row 15, the row
-farthest from the amplifier, takes WWL and RWL from the extracted gc_rowdrv,
-whose WRITE is high from 1.0 to 4.0 ns after the edge of a write and whose
-READ is READ of gc_timing. The word lines of rows 0 to 14 are sources with
-400 ps edges, low from 1.0 to 4.0 ns after the edge of a write of every row
-and released 200 ps apart. VWR is an ideal source at the kit's write level
-(1.6 V on SKY130, 1.2 V on SG13G2), since no block makes it yet.
+the extracted ``gc_group``, ``gc_refcol``, ``gc_timing``, ``gc_bias``,
+``gc_rowdrv`` for row 15, ``gc_wdrv`` for columns 0 and 7, ``gc_rdrv`` for
+WBLR, and a second extracted ``gc_rstack`` for the other eight columns of a
+16-column macro, whose bit lines are held at VDD while the measured columns
+read a 1 and at half of VDD while they read a 0. Column 0 (the shallowest
+tier) and column 7 (the deepest) are measured, each for a 1 and a 0. Columns
+1 to 6 take the inverse of the data from one bench source on their write bit
+lines, so that with the second stack fourteen slices resolve the other way
+to the two measured. Every tier's control lines join the outputs of
+``gc_timing``. VWR is an ideal source at the kit's write level, since no
+block makes it yet (write_level_source on ``signoff/pending``).
 
-The cycles are given in the next table.
+The cycles are those of the earlier bench: a write of 1 into every row, a
+read of row 15 (case a, a fresh 1 beside 15 cells holding 1), a write of 0
+into every row, a read (case b, a fresh 0 beside 15 holding 0), a write of 1
+into row 15, a read (case c, a fresh 1 beside 15 holding 0) and a write of 0
+into row 15. CLK has a period of 10 ns. Each Q is sampled 0.1 ns before the
+next read edge, so it must hold through a write cycle. Every cycle decides
+read_correct, so the 40-sample rows run the same seven cycles as the plain
+rows. The bench prints read_swing_ns as the larger of the two columns, and
+for each case and column the margin at the rise of SAES, which is RBLR less
+RBL for a read of 1 and RBL less RBLR for a read of 0.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 10 90
-
-   * - Cycle
-     - Action
-   * - 0
-     - Write of 1 into every row, the bit lines precharged
-   * - 1
-     - Read of row 15, case a (a fresh 1 beside 15 cells holding 1)
-   * - 2
-     - Write of 0 into every row
-   * - 3
-     - Read of row 15, case b (a fresh 0 beside 15 cells holding 0)
-   * - 4
-     - Write of 1 into row 15
-   * - 5
-     - Read of row 15, case c (a fresh 1 beside 15 cells holding 0)
-   * - 6
-     - Write of 0 into row 15
-
-Before the row driver the bench had nine cycles, with rows 0 to 14 loaded in
-cycles of their own with CLK held low. Sections 7 to 9 give the figures of that
-bench.
-
-Each Q is sampled 0.1 ns before the rising edge of the next read, or of the
-end of the run, so it must have held through a write cycle. ``benches/read.py``
-takes Q above 80 % of VDD as 1 and below 20 % as 0, counts anything between as
-wrong, and prints ``read_correct`` as 1 only when all three are right.
-
-The bench prints read_swing_ns, the time from the RWL 50 % edge until RBL has
-fallen 100 mV in case a, and for each case the margin at SAE, which is RBLR
-less RBL for a read of 1 and RBL less RBLR for a read of 0, both taken when
-SAE crosses half of VDD. It also prints how far RBLR moves in the 0.5 ns
-before and after that instant, with the fifteen other amplifiers resolving,
-the delay of SAE after the CLK edge, and VMID and VBN at the end of the run.
-The device voltage check ``benches/devices.py`` reads the node voltages of the
-whole run, resampled on a 50 ps step.
-
-7. Results
+9. Results
 ----------
 
-Every figure of this section comes from the extracted cells in the sign-off
-run of section 9, that is ``signoff run signoff/geomat_<kit>.toml`` on a clean
-clone, which simulates the read bench at tt, ss and ff and over 40 mismatch
-samples at tt on each kit.
-
-The next table gives the figures of each corner. The margin at SAE is in mV,
-for case a (a fresh 1 beside 15 cells holding 1), case b (a fresh 0 beside 15
-holding 0) and case c (a fresh 1 beside 15 holding 0). read_correct is 1 when
-every Q was right.
+Every figure of this section comes from ``signoff sim
+signoff/geomat_<kit>.toml read --samples 40`` on commit a9fafda, which
+simulates the read bench on the extracted cells at tt, ss and ff and over 40
+mismatch samples at tt on each kit, and whose read rows the clean-clone run
+of section 10 repeats. The next table gives the figures of each corner, with
+the margins in mV of the shallow and the deep column and the largest device
+excess of the run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 16 12 12 14 14 14 10 12
 
    * - Kit, corner
      - read_swing_ns
-     - SAE after CLK (ns)
-     - Margin a
-     - Margin b
-     - Margin c
+     - SAES after CLK (ns)
+     - Margin a, shallow and deep
+     - Margin b, shallow and deep
+     - Margin c, shallow and deep
      - read_correct
+     - Device excess (mV)
    * - SKY130 tt
-     - 0.286
-     - 3.00
-     - 1062
-     - 209
-     - 1616
+     - 0.134
+     - 4.82
+     - 742, 742
+     - 255, 262
+     - 1083, 1078
      - 1
+     - 130.8
    * - SKY130 ss
-     - 0.381
-     - 3.86
-     - 1124
-     - 190
-     - 1600
+     - 0.171
+     - 6.27
+     - 806, 802
+     - 243, 248
+     - 1098, 1094
      - 1
+     - 143.7
    * - SKY130 ff
-     - 0.211
-     - 2.37
-     - 992
-     - 233
-     - 1579
+     - 0.106
+     - 3.76
+     - 668, 665
+     - 273, 282
+     - 1024, 1018
      - 1
+     - 130.3
    * - SG13G2 tt
-     - 0.235
-     - 1.49
-     - 306
-     - 155
-     - 378
+     - 0.257
+     - 3.50
+     - 401, 387
+     - 140, 146
+     - 438, 419
      - 1
+     - -230.9
    * - SG13G2 ss
-     - 0.299
-     - 1.85
-     - 304
-     - 152
-     - 376
+     - 0.326
+     - 4.40
+     - 404, 387
+     - 138, 144
+     - 427, 409
      - 1
+     - -204.8
    * - SG13G2 ff
-     - 0.192
-     - 1.20
-     - 285
-     - 158
-     - 356
+     - 0.207
+     - 2.75
+     - 380, 367
+     - 140, 147
+     - 425, 406
      - 1
-
-read_swing_ns holds with a wide margin, since a fresh 1 turns NR on hard and
-RBL falls 100 mV within a few tenths of a ns of the RWL edge. The margin of a
-read of 0 is the smallest, because a stored 0 stalls near the threshold of PW
-and its NR still conducts.
+     - -248.0
 
 The 40 mismatch samples at tt are summed up in the next table, with the worst
 sample of each figure.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 10 14 12 12 12 16 12
+   :widths: 12 10 14 14 14 14 14 10
 
    * - Kit
      - Samples
@@ -392,227 +407,219 @@ sample of each figure.
      - Least margin a
      - Least margin b
      - Least margin c
-     - SAE after CLK (ns)
+     - SAES after CLK (ns)
      - Samples read right
    * - SKY130
      - 40
-     - 0.344
-     - 997
-     - 103
-     - 1348
-     - 2.86 to 3.16
+     - 0.182
+     - 561
+     - 227
+     - 607
+     - 4.63 to 5.09
      - 40
    * - SG13G2
      - 40
-     - 0.252
-     - 277
-     - 154
-     - 348
-     - 1.45 to 1.54
+     - 0.282
+     - 351
+     - 133
+     - 376
+     - 3.41 to 3.58
      - 40
 
-The movement of RBLR while the sixteen amplifiers resolve is given in the next
-table, in mV, as the rise of RBLR in the 0.5 ns before SAE crosses half of
-VDD and its fall in the 0.5 ns after, for cases a and b. The fall after SAE
-holds the discharge by the reference cell as well as what reaches RBLR from
-the amplifiers. The table also gives the RBL level at the RWL edge, VMID, VBN
-and the largest device excess of the run.
+At SKY130 ss the sense enables come 6.3 ns after the CLK edge, after the
+fall of CLK at 5 ns in the bench. The reads are still right, and the control
+of a later issue must hold its read phase past SAES (gc_ctrl on
+``signoff/pending``).
+
+On SG13G2 the device check passes with margin. On SKY130 it does not, and the
+row device_excess_read_mv stays on ``signoff/pending`` with three recorded
+attempts, each made on the extracted bench at tt. With the tails firing
+before the switches open and one RBLR precharge finger in every slice, the
+reset of the latches lifted the inputs to 2.05 V and the excess was 155 mV.
+With switches of two fingers and charge dummies of one, RBLR peaked at
+1.93 V and the excess was 144 mV, now at a node of the chain of
+``gc_timing``. With SAED falling softly and the tracks of ``gc_timing`` two
+spaces apart, the excess was 116 mV, at the same chain node (2.02 V), 99 mV
+at the off finger between OUTA and Q of a slice and 96 mV in ``gc_rdrv``.
+In the design as committed, with the RBLR finger of each slice held off, the
+excess is 130.3 to 143.7 mV: the input switch of a slice whose input rises to
+about 2.03 V when the latches reset at the end of a read of 0 (tt and ff),
+and the chain node s1 of ``gc_timing`` at 2.04 V (ss). Before this issue the
+excess was 113.6 to 125.7 mV with RBLR itself at 2.00 to 2.04 V; RBLR now
+stays below 1.95 V.
+
+The next table compares the level of the reference cell of row 15 with those
+of the data cell of row 15 after the kick of their writes, read from the node
+voltages of the runs at tt, ss and ff, 0.5 ns before the next read. A
+decoupling capacitor on VMID, 64 um2 of gate in ``gc_bias``, holds VMID while
+the reference driver's pair switches on.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 10 10 10 10 10 10 12
-
-   * - Kit, corner
-     - RBL at RWL edge (V)
-     - RBLR rise before, a
-     - RBLR fall after, a
-     - RBLR rise before, b
-     - RBLR fall after, b
-     - VMID (V)
-     - VBN (V)
-     - Device excess (mV)
-   * - SKY130 tt
-     - 1.742
-     - 7
-     - 161
-     - 4
-     - 158
-     - 1.132
-     - 0.843
-     - 111
-   * - SKY130 ss
-     - 1.744
-     - -2
-     - 172
-     - -4
-     - 169
-     - 1.111
-     - 0.849
-     - 127
-   * - SKY130 ff
-     - 1.740
-     - 26
-     - 143
-     - 21
-     - 143
-     - 1.156
-     - 0.833
-     - 118
-   * - SG13G2 tt
-     - 1.199
-     - 1
-     - 126
-     - -2
-     - 128
-     - 0.870
-     - 0.501
-     - -283
-   * - SG13G2 ss
-     - 1.200
-     - -3
-     - 132
-     - -5
-     - 134
-     - 0.847
-     - 0.541
-     - -266
-   * - SG13G2 ff
-     - 1.198
-     - 4
-     - 128
-     - 1
-     - 129
-     - 0.907
-     - 0.463
-     - -301
-
-RBLR moves by less than 30 mV in the 0.5 ns before SAE, so the isolation
-keeps the kickback of the sixteen latches off the reference. A finding of the
-first review measured 550 mV on a floating RBLR with unisolated latches
-(Design review of the architecture, section 3, finding 14).
-
-The next table compares the level of the reference cell with those of the
-data cells, each read from the node voltages of the run at tt, ss and ff: a
-fresh 1 and a fresh 0 of row 15 after the kick of their write, and the
-reference cell of row 15 after the same write. The reference sits about
-0.2 V below the middle of the two levels on both kits. VMID itself lies one
-diode below VWR, and gc_rdrv ends its write 140 mV (SKY130) and 240 mV
-(SG13G2) below VMID at tt. This is why the read of 0 keeps the smaller
-margin, and the row reference_level of ``signoff/pending`` holds it.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 16 14 14 14 22 20
 
    * - Kit, corner
      - Kicked 1 (V)
      - Kicked 0 (V)
      - Middle (V)
-     - Reference cell (V)
-     - VMID (V)
-     - WBLR at the end of the write (V)
+     - Reference cell after a write of 1 and of 0 (V)
+     - VMID idle and in a write (V)
    * - SKY130 tt
-     - 1.839
-     - 0.877
-     - 1.358
-     - 1.150
-     - 1.104
-     - 0.966
+     - 1.814
+     - 0.727
+     - 1.270
+     - 1.225, 1.230
+     - 1.253, 1.235
    * - SKY130 ss
-     - 1.843
-     - 0.931
-     - 1.387
-     - 1.158
-     - 1.092
-     - 0.984
+     - 1.811
+     - 0.776
+     - 1.294
+     - 1.182, 1.203
+     - 1.255, 1.237
    * - SKY130 ff
-     - 1.835
-     - 0.816
-     - 1.326
-     - 1.149
-     - 1.128
-     - 0.952
+     - 1.816
+     - 0.670
+     - 1.243
+     - 1.229, 1.230
+     - 1.248, 1.230
    * - SG13G2 tt
-     - 1.381
-     - 0.603
-     - 0.992
-     - 0.831
-     - 0.891
-     - 0.653
+     - 1.334
+     - 0.498
+     - 0.916
+     - 0.857, 0.865
+     - 0.928, 0.915
    * - SG13G2 ss
-     - 1.386
-     - 0.659
-     - 1.023
-     - 0.857
-     - 0.846
-     - 0.685
+     - 1.337
+     - 0.553
+     - 0.945
+     - 0.887, 0.895
+     - 0.928, 0.914
    * - SG13G2 ff
-     - 1.351
-     - 0.535
-     - 0.943
-     - 0.807
-     - 0.924
-     - 0.620
+     - 1.327
+     - 0.431
+     - 0.879
+     - 0.830, 0.837
+     - 0.928, 0.916
 
-VBN is there from the start of every run at every corner, since the source
-of gc_bias is a PMOS whose gate is held at VSS and needs no start-up.
+The reference level of Geomat architecture, section 4.1, is the middle of a
+kicked 1 and a kicked 0.
 
-On SG13G2 the device check passes with margin. On SKY130 it does not: at the
-end of each read, when SAE falls, the charge dummies of the sixteen amplifiers
-give their charge back to RBLR at once, and RBLR and the amplifier inputs rise
-to about 2.0 V, above the 1.95 V of pfet_01v8, while the drains of the input
-switches are forward biased by up to 0.25 V against a bound of 0.1 V. The row
-device_excess_read_mv stands on the pending list with these figures.
+At tt the reference cell sits 40 to 45 mV below the middle on SKY130, within
+the 50 mV asked for, and 51 to 59 mV below it on SG13G2, just outside. The
+row reference_level stays on ``signoff/pending`` for SG13G2 and for SKY130 ss,
+where the reference driver does not finish its write (91 to 112 mV below),
+with three attempts. The decoupling of VMID took the tt gap from 80 to
+103 mV (SKY130) and 56 to 65 mV (SG13G2) to the figures above. A PMOS diode of
+four times the width at the top of the string of ``gc_bias``, tried at SKY130
+tt, left VMID and the read figures where they were. Writing the reference
+cell from VWR through ``gc_rdrv``, tried at both kits' tt, stopped at 1.07 V,
+where the follower runs out of headroom, and gave no more read margin.
 
-8. Checks of the figures
-------------------------
-
-read_swing_ns and the SAE margins were read a second time from the node
-voltages of the run of section 9 at SKY130 tt, by a short numpy script that
-finds the RWL and SAE crossings and the RBL and RBLR levels itself, on the
-50 ps step of the resampled waveform. It gave 0.284 ns against the printed
-0.286 ns, and margins of 1061.3, 209.0 and 1615.9 mV against the printed
-1061.7, 208.7 and 1616.3 mV. The script is not part of the project. The judge
-of Q, ``benches/read.py``, has 41 unit cases in ``tests/test_read.py``.
-
-9. Cost
--------
-
-The cost of the cells and the read rows in CI is given in the next table, from
-the clean-clone run of ``.ci/run`` that made the figures of section 7.
+The bench was run once outside CI at ss with VDD 10 % below nominal on both
+kits (``signoff sim signoff/geomat_<kit>.toml read --corner ss --at
+vdd=1.62`` and ``--at vdd=1.08``, ``--samples 0``, on commit a9fafda), with
+VWR still at its nominal level from the bench source. The next table gives
+its figures. Both kits read right. The sense enables then come 8.1 ns
+(SKY130) and 5.8 ns (SG13G2) after the edge, long after the fall of CLK, and
+the device excess of SKY130 is on the pending list already.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 18 14 14 18 18 18 10 12
 
-   * - Item
-     - Wall time
-     - Core-minutes
-   * - .ci/run, both kits, of which the read bench is the most
-     - 19 min 51 s
-     - 143.8
-   * - spec group of SKY130, 43 read runs among its 49 runs
-     - 18 min 25 s
-     - not measured apart
-   * - spec group of SG13G2, 43 read runs among its 49 runs
-     - 15 min 26 s
-     - not measured apart
+   * - Kit, VDD
+     - read_swing_ns
+     - SAES after CLK (ns)
+     - Margin a, shallow and deep
+     - Margin b, shallow and deep
+     - Margin c, shallow and deep
+     - read_correct
+     - Device excess (mV)
+   * - SKY130 ss, 1.62 V
+     - 0.184
+     - 8.07
+     - 471, 397
+     - 156, 163
+     - 443, 435
+     - 1
+     - 118.8
+   * - SG13G2 ss, 1.08 V
+     - 0.367
+     - 5.77
+     - 407, 402
+     - 118, 123
+     - 508, 489
+     - 1
+     - -310.8
 
-The two kits ran side by side on 8 cores. In an earlier run of the read bench
-alone on SKY130 (``signoff sim signoff/geomat_sky130.toml read``, before the
-last two changes of the layout), its 43 runs took 8 min 8 s of wall time and
-57.5 core-minutes on 8 cores, about 80 s of one core a run. The whole of CI before
-the read path took 6.2 core-minutes, so the read path adds about 137
-core-minutes and stays within the 200 core-minutes and 60 minutes of
-Geomat architecture, section 13.
+read_swing_ns and the margins of the SKY130 tt run were read a second time
+from its node voltages by a numpy script that finds the RWL and SAES
+crossings and the bit line levels itself. It gave read_swing_ns of 0.135 ns for both
+columns against the printed 0.134 and 0.133 ns, and margins within 0.3 mV of
+the printed ones in all six cases (742.0 against 741.7 mV for case a of the
+shallow column, 255.0 against 255.1 mV for case b). The script is not
+part of the project.
 
-10. Open items
+10. Cost
+--------
+
+One read run at tt, timed alone with ``/usr/bin/time`` around ``signoff sim
+signoff/geomat_<kit>.toml read --corner tt --samples 0`` on commit a9fafda,
+took 83.1 s of wall time and 80.6 s of one core on SKY130 (with the
+extraction of its cells and the device check) and 74.1 s and 72.7 s on
+SG13G2. The bench of ``gc_sa`` took 66 s and 71 s (Geomat architecture,
+section 13), so the run is not halved. The slice has 60 devices against 88,
+but the bench now carries a group of 128 cells, two stacks with the wiring
+of sixteen tiers and all the lines that pass over them, and the row
+read_run_cost stays on ``signoff/pending`` with its attempts (a largest step
+of 100 ps against 50 ps took 52 s in a loaded run, but read_swing_ns moved by
+10 %). The 43 read runs of a kit come to about 57 core-minutes, and the
+core-minutes of the clean-clone CI run of this change are given in its
+closing note.
+
+11. Retired cells
+-----------------
+
+``gc_sa`` and ``gc_col`` leave the build and the configurations, since no
+macro will use a column 129 um wide. Their last figures are kept in the next
+table. The areas and the SKY130 device excess come from the clean-clone run
+of ``.ci/run`` on commit 5c49cd3, with row 15 on ``gc_rowdrv``. The other read
+figures come from the clean-clone run on commit 418513f, before the row
+driver, which the earlier edition of this datasheet quoted. The run times are
+those of Geomat architecture, section 13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - SKY130
+     - SG13G2
+   * - gc_sa area (um2), devices
+     - 1550.3, 88
+     - 1588.9, 88
+   * - gc_col area (um2), width (um)
+     - 9304.7, 128.9
+     - 8690.3, 122.9
+   * - read_swing_ns at tt
+     - 0.286
+     - 0.235
+   * - Margins a, b, c at tt (mV)
+     - 1062, 209, 1616
+     - 306, 155, 378
+   * - Device excess of the read bench (mV)
+     - 113.6 to 125.7
+     - -266 to -301
+   * - Read run at tt, one core (s)
+     - 66
+     - 71
+
+12. Open items
 --------------
 
-The following items stand on ``signoff/pending``. VWR is an ideal source in
-the bench (write_level_source), the column is far wider than the bitcell
-pitch (column_pitch), the reference cell is written about 0.2 V below the
-middle of a 1 and a 0 (reference_level), and on SKY130 the device check of
-the read bench fails by the figure of section 7 (device_excess_read_mv). The read bench runs at the
-RBLR load of a 16-column macro only (rblr_load_per_size), and with the
-reference cells written in the same run (reference_state).
+The following items of the read side stand on ``signoff/pending``: the area
+of the slice (rslice_area_um2), the device check on SKY130
+(device_excess_read_mv), the cost of a read run (read_run_cost), the
+reference level (reference_level), VWR from an ideal source
+(write_level_source), the RBLR load of the smaller macros
+(rblr_load_per_size) and the state of the reference cells (reference_state).

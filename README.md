@@ -1,6 +1,6 @@
 # Geomat
 
-Geomat is a gain-cell eDRAM layout library and array compiler for one design on two open process kits, SKY130 (sky130A, 1.8 V) and SG13G2 (ihp-sg13g2, 1.2 V). It draws its own devices and a 2T bitcell, `gc2t`, with a PMOS write device and an NMOS read device, and tiles it into arrays of 8x8 to 16x16 bits. Five layout primitives, a multi-finger MOS, a current mirror, a differential pair, a common-centroid array and a guard ring, choose their finger arrangement from a shape function and an aspect-ratio window, and a block of logic fingers in rows serves the gates of the periphery. The column read path is built from them: the sense amplifier `gc_sa`, the write drivers `gc_wdrv` and `gc_rdrv`, the column `gc_col` and the reference column `gc_refcol` with 16 cells each, the bias `gc_bias` and the SAE timing `gc_timing`. The row driver `gc_rowdrv` pulls the write word line below ground with a boot capacitor of its own, sized for the row width, and drives the read word line. Geomat writes SPICE, GDS and LEF views of every cell and array from one Python code base.
+Geomat is a gain-cell eDRAM layout library and array compiler for one design on two open process kits, SKY130 (sky130A, 1.8 V) and SG13G2 (ihp-sg13g2, 1.2 V). It draws its own devices and a 2T bitcell, `gc2t`, with a PMOS write device and an NMOS read device, and tiles it into arrays of 8x8 to 16x16 bits. Five layout primitives, a multi-finger MOS, a current mirror, a differential pair, a common-centroid array and a guard ring, choose their finger arrangement from a shape function and an aspect-ratio window, and a block of logic fingers in rows serves the gates of the periphery. The write drivers `gc_wdrv` and `gc_rdrv`, the bias `gc_bias` and the sense timing `gc_timing` are built from them. The read side stands at the column pitch: a strip placement stacks rows of fingers across a strip a whole number of column pitches wide, the read slice `gc_rslice` of one column is eight pitches wide, eight slices stand in eight tiers in the read stack `gc_rstack`, the column group `gc_group` puts eight columns of 16 cells over it, and the reference column `gc_refcol` carries RBLR the height of the stack with its precharge `gc_rref`. The row driver `gc_rowdrv` pulls the write word line below ground with a boot capacitor of its own, sized for the row width, and drives the read word line. Geomat writes SPICE, GDS and LEF views of every cell and array from one Python code base.
 
 ## 1. Set-up and use
 
@@ -17,7 +17,7 @@ make test
 
 The project needs the sign-off command `signoff`, which is installed on the build machine and is not part of this repository. Its configurations are `signoff/geomat_sky130.toml` and `signoff/geomat_sg13g2.toml`, each of which includes its locked limits file unchanged. A design is signed off only when the last line of `signoff run` is SIGNOFF PASS. Every item that is not met yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-The read bench `benches/read.sp` runs on the extracted `gc_col`, `gc_refcol`, `gc_bias` and `gc_timing`, with fifteen more extracted `gc_sa` on RBLR as in a 16-column macro. It is typed out by `benches/read_deck.py`, and its post step `benches/read.py` judges every Q into the project row `read_correct`. Its figures are reported in Column read path of the gain-cell macro. Row 15 takes its word lines from the extracted `gc_rowdrv`.
+The read bench `benches/read.sp` runs on the extracted `gc_group`, `gc_refcol`, `gc_bias` and `gc_timing`, with a second extracted `gc_rstack` on RBLR as the other eight columns of a 16-column macro, and measures a column in the shallowest and one in the deepest tier. It is typed out by `benches/read_deck.py`, and its post step `benches/read.py` judges every Q into the project row `read_correct`. Its figures are reported in Column read path of the gain-cell macro. Row 15 takes its word lines from the extracted `gc_rowdrv`.
 
 The write bench `benches/write.sp`, typed out by `benches/write_deck.py`, writes through the extracted `gc_rowdrv` and `gc_wdrv` into the far cell of a full extracted row of 17 cells, and its post step `benches/write.py` gives `write_settle_ns` and the project row `write_zero_worst_ns`. The underdrive bench `benches/underdrive.sp` drives rows of 3, 9 and 17 cells, and `benches/underdrive.py` gives the project row `underdrive_spread_pct`. Their figures are reported in Write path of the gain-cell macro.
 
