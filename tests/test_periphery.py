@@ -122,24 +122,15 @@ def test_every_builder_has_its_terminals_listed():
     assert {make.__name__ for make in periphery.PARTS} == set(TERMINALS)
 
 
-@pytest.mark.parametrize("make", periphery.PARTS, ids=lambda make: make.__name__)
+@pytest.mark.parametrize("make", list(periphery.PARTS) + [slices.read_slice, slices.reference_slice],
+                         ids=lambda make: make.__name__)
 @pytest.mark.parametrize("kit_name", KIT_NAMES)
 def test_builder_gives_its_terminals(built, kit_name, make):
     part = built(kit_name, make)
-    name, terminals = TERMINALS[make.__name__]
+    name, terminals = (TERMINALS | STRIPS)[make.__name__]
     assert part.name == name
     assert part.terminals == terminals
     assert part.width > 0 and part.height > 0
-    assert part.netlist[-1].splitlines()[0] == f".subckt {name} {' '.join(terminals)}"
-
-
-@pytest.mark.parametrize("make", [slices.read_slice, slices.reference_slice], ids=lambda make: make.__name__)
-@pytest.mark.parametrize("kit_name", KIT_NAMES)
-def test_slice_gives_its_terminals(built, kit_name, make):
-    part = built(kit_name, make)
-    name, terminals = STRIPS[make.__name__]
-    assert part.name == name
-    assert part.terminals == terminals
     assert part.netlist[-1].splitlines()[0] == f".subckt {name} {' '.join(terminals)}"
 
 
