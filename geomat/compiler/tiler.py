@@ -325,19 +325,17 @@ def read_stack(kit, layout=None):
         ports.append(Port(f"RBL{column}", "inout", stack.passing, x_rbl, tiers * height - stack.line, ("top",)))
         ports.append(Port(f"Q{column}", "output", stack.output, x_q, stack.output_line, ("bottom",)))
         for port in piece.ports:
-            if port.horizontal and port.name not in ("VDD", "VSS"):
-                ports.append(Port(f"{port.name}{column}", port.direction, port.layer, tap_width / 2,
-                                  y_tier + port.y, ("left", "right")))
-        for port in piece.ports:
             if port.name in ("VDD", "VSS"):
                 ports.append(Port(port.name, "inout", port.layer, tap_width / 2, y_tier + port.y,
                                   ("left", "right"), port.use))
+            elif port.horizontal:
+                ports.append(Port(f"{port.name}{column}", port.direction, port.layer, tap_width / 2,
+                                  y_tier + port.y, ("left", "right")))
 
     top.rect("boundary", 0, 0, width, tiers * height)
     terminals = labelled(top, ports)
     subcircuit = netlist.subcircuit(name, names(terminals), lines)
-    part = Part(name, top, terminals, piece.netlist + (subcircuit,), width, tiers * height, lef=True)
-    return dataclasses.replace(part, pitches=tiers)
+    return Part(name, top, terminals, piece.netlist + (subcircuit,), width, tiers * height, lef=True, pitches=tiers)
 
 
 def group(kit, layout=None):

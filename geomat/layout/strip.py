@@ -218,7 +218,8 @@ def strip(kit, name, pitches, pitch, rows, terminals, layout=None):
     # rows from the left edge
     margin = snap(max(metrics.vertical_space / 2, kit.rule("diff_space") / 2, kit.rule("nwell_pdiff_enclosure"),
                       metrics.implant, kit.rule("pimplant_pgate_enclosure")))
-    rows_right = margin + max(size.diffusion_length(len(row.gates)) for size, row in zip(sizes, rows))
+    rights = [margin + size.diffusion_length(len(row.gates)) for size, row in zip(sizes, rows)]
+    rows_right = max(rights)
     if rows_right + margin > width + 1e-9:
         raise StripError(f"{name}: the longest row needs {rows_right + margin:.3f} um, more than the strip's "
                          f"{width:.3f} um")
@@ -248,7 +249,6 @@ def strip(kit, name, pitches, pitch, rows, terminals, layout=None):
     # fingers and their stubs; each row blocks the connectors over its span
     top = Drawing(kit, name, layout)
     vias, fingers, blocked = {}, [], []
-    rights = [margin + size.diffusion_length(len(row.gates)) for size, row in zip(sizes, rows)]
     for index, (row, size, frame, origin) in enumerate(zip(rows, sizes, frames, origins)):
         fingers += draw_row(top, metrics, size, row, frame, origin, margin, vias, index)
         low, high = sorted((origin[0], origin[0] + origin[1] * frame.outer))
