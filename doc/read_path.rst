@@ -119,8 +119,12 @@ and started every read with RBLR 31 mV above RBL on SKY130, which took most
 of the signal of a read of 0.
 
 The kick of the tails on the lines depends on the number of slices on RBLR,
-which is sixteen in the bench. A macro with fewer data columns moves RBLR
-less, and the row rblr_load_per_size of ``signoff/pending`` keeps this open.
+which is sixteen in the bench. It also gives most of the margin of a read of
+0: in a run at tt of the committed circuits, made before the commit of
+section 9, RBL stood 74 to 86 mV above RBLR when SAED rose on SKY130 (about
+100 mV on SG13G2), against 255 to 262 mV at the rise of SAES. A macro with
+fewer data columns moves RBLR less, and the row rblr_load_per_size of
+``signoff/pending`` keeps this open.
 
 5. Ports
 --------
@@ -573,9 +577,14 @@ but the bench now carries a group of 128 cells, two stacks with the wiring
 of sixteen tiers and all the lines that pass over them, and the row
 read_run_cost stays on ``signoff/pending`` with its attempts (a largest step
 of 100 ps against 50 ps took 52 s in a loaded run, but read_swing_ns moved by
-10 %). The 43 read runs of a kit come to about 57 core-minutes, and the
-core-minutes of the clean-clone CI run of this change are given in its
-closing note.
+10 %). The 43 read runs of a kit come to about 57 core-minutes.
+
+The clean-clone run of ``.ci/run`` on commit 0708d2d, whose cells, benches
+and configurations the final commit of this change keeps, took 20 min 52 s
+of wall time and 148.5 core-minutes (8735 s of user and 177 s of system
+time) on 8 cores, within the 60 minutes and 200 core-minutes of Geomat
+architecture, section 13. Its spec groups took 1129 s (SKY130) and 1017 s
+(SG13G2) side by side. The read rows in it gave the figures of section 9.
 
 11. Retired cells
 -----------------
