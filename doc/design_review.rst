@@ -563,8 +563,9 @@ of the read bench on its extracted cells where a row says so.
        latch beside OUTA, XA and OUTA carried more junction than XB and
        OUTB, and every latch resolved toward OUTB whatever its input.
      - Breaks every read of one value.
-     - Each half of both pairs is two fingers about one drain, and the
-       dummies stand beside the tail and the supply.
+     - Each half of both pairs is two fingers about one drain. The dummies
+       of the input pair stand beside the tail, and the PMOS half ends on
+       the resets of XA and XB.
      - read_correct and its mismatch row.
    * - 39
      - A strip track of PRECHARGE_B beside the gate track of INN lifted

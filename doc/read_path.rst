@@ -212,8 +212,8 @@ run of section 10.
      - SKY130
      - SG13G2
    * - Devices of gc_rslice (gc_sa had 88)
-     - 60
-     - 60
+     - 57
+     - 57
    * - gc_rslice, width x height (um)
      - 8.16 x 31.89
      - 10.00 x 33.97
@@ -572,7 +572,7 @@ signoff/geomat_<kit>.toml read --corner tt --samples 0`` on commit a9fafda,
 took 83.1 s of wall time and 80.6 s of one core on SKY130 (with the
 extraction of its cells and the device check) and 74.1 s and 72.7 s on
 SG13G2. The bench of ``gc_sa`` took 66 s and 71 s (Geomat architecture,
-section 13), so the run is not halved. The slice has 60 devices against 88,
+section 13), so the run is not halved. The slice has 57 devices against 88,
 but the bench now carries a group of 128 cells, two stacks with the wiring
 of sixteen tiers and all the lines that pass over them, and the row
 read_run_cost stays on ``signoff/pending`` with its attempts (a largest step
