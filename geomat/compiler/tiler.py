@@ -352,7 +352,7 @@ def group(kit, layout=None):
     tap_width = (array.width - tiers * pitch) / 2
     stack = Stack(kit, pitch)
     y_array = kit.snap(below.height + stack.gap)
-    rbl_x = bitcell.part(kit, sizes, layout=db.Layout()).port("RBL").x
+    rbl_x = bitcell.plan(kit, sizes)[0].read_bitline[0]
 
     top.place(below.drawing.cell, 0, 0)
     top.place(array.drawing.cell, 0, y_array)
@@ -396,13 +396,13 @@ def reference_column(kit, layout=None):
     height = piece.height
     y_array = kit.snap(tiers * height + stack.gap)
     width = array.width
-    cell = bitcell.part(kit, sizes, layout=db.Layout())
+    rbl_x = bitcell.plan(kit, sizes)[0].read_bitline[0]
     x_jumper, x_rblr, x_shield = (tap_width + slot for slot in stack.slots)
 
     top.place(array.drawing.cell, 0, y_array)
     renamed = {"WBL0": "WBLR", "RBL0": "RBLR"}
     ports = [port.moved(renamed.get(port.name, port.name), port.x, port.y + y_array) for port in array.ports]
-    stack.enter(top, tap_width + cell.port("RBL").x, x_rblr, y_array, 0.0)
+    stack.enter(top, tap_width + rbl_x, x_rblr, y_array, 0.0)
 
     # RBLR of every tier, and PRECHARGE_B of the shallowest, from the left edge
     stubs = []

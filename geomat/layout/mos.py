@@ -91,6 +91,13 @@ class Sizes:
         """Left edge of gate index."""
         return self.reach + index * self.pitch
 
+    def columns(self, x0, fingers):
+        """Centres of the contact columns of a row of fingers from x0: the two ends and between every two gates."""
+        contact = self.contact
+        return ([x0 + self.reach - self.edge - contact / 2]
+                + [x0 + self.gate_x(index) - (self.pitch - self.length) / 2 for index in range(1, fingers)]
+                + [x0 + self.gate_x(fingers - 1) + self.length + self.edge + contact / 2])
+
 
 # ------------------------------------------------------------------
 # one row
@@ -148,9 +155,7 @@ def draw_row(drawing, sizes, row, x0, y0, ties):
                          x0 + sizes.gate_x(fingers - 1) + sizes.length / 2 + grow, level + grow)
 
     # diffusion contacts and their local strips
-    columns = ([x0 + sizes.reach - sizes.edge - contact / 2]
-               + [x0 + sizes.gate_x(index) - (sizes.pitch - sizes.length) / 2 for index in range(1, fingers)]
-               + [x0 + sizes.gate_x(fingers - 1) + sizes.length + sizes.edge + contact / 2])
+    columns = sizes.columns(x0, fingers)
     for x in columns:
         for step in range(sizes.count):
             y = base + sizes.lowest_contact + step * (contact + rule("contact_space"))

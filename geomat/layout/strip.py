@@ -338,10 +338,7 @@ def draw_row(top, metrics, size, row, frame, origin, x0, vias, index):
              x0 + size.gate_x(count - 1) + size.length / 2 + grow, gate_y + grow)
 
     # diffusion contacts, their strips, and stubs to the tracks or the rail
-    columns = ([x0 + size.reach - size.edge - contact / 2]
-               + [x0 + size.gate_x(position) - (size.pitch - size.length) / 2 for position in range(1, count)]
-               + [x0 + size.gate_x(count - 1) + size.length + size.edge + contact / 2])
-    for x, net in zip(columns, row.diffusions):
+    for x, net in zip(size.columns(x0, count), row.diffusions):
         for step in range(size.count):
             centred("contact", x, base + size.lowest_contact + step * (contact + rule("contact_space")),
                     contact, contact)
