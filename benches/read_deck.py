@@ -108,7 +108,6 @@ def deck():
     neighbours = [index for index, (kind, rows, _) in enumerate(CYCLES) if rows == "all"]
     reads = [(index, case, data) for index, (kind, case, data) in enumerate(CYCLES) if kind == "read"]
     lines = ["{vdd}" if data else "0" for _, _, data in CYCLES]
-    inverse = ["0" if data else "{vdd}" for _, _, data in CYCLES]
     stop = edge(len(CYCLES), 0.2)
     words = " ".join(f"wwl{row}" for row in range(ROWS))
     read_words = " ".join(f"rwl{row}" for row in range(ROWS))
@@ -165,7 +164,7 @@ def deck():
     enable = [(index, "{vdd}" if kind == "write" else "0") for index, (kind, _, _) in enumerate(CYCLES)]
     put(f"vwe    we   0  {steps(enable, '0')}")
     put(f"vd     d    0  {steps([(index, lines[index]) for index in writes], '0')}")
-    inverse_ones = [index for index in writes if inverse[index] != "0"]
+    inverse_ones = [index for index in writes if not CYCLES[index][2]]
     start, slope = OTHER_WRITE
     put(f"vother_write wbl_other 0  {pulses(inverse_ones, start, PERIOD + REGISTER, '0', '{wbl_one}', slope)}")
     low, high = WRITE_PHASE
