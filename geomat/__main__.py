@@ -24,6 +24,7 @@ def parts(kit):
                for name, (sizing, arrangement) in primitives.INSTANCES.items()]
             + [make(kit) for make in periphery.PARTS]
             + [slices.read_slice(kit), slices.reference_slice(kit), tiler.read_stack(kit), tiler.group(kit),
+               slices.write_slice(kit), slices.reference_write_slice(kit), tiler.write_stack(kit),
                tiler.reference_column(kit)]
             + rowdrv.parts(kit))
 

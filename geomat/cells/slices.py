@@ -102,3 +102,118 @@ def reference_slice(kit, layout=None):
     rows = [logic(kit, "pmos", ("PRECHARGE_B", "PRECHARGE_B"), ("VDD", "RBLR", "VDD"))]
     terminals = [StripTerminal("RBLR", "inout", BAR), StripTerminal("PRECHARGE_B", "input", BAR)]
     return strip(kit, "gc_rref", 2, pitch(kit), rows, terminals, layout)
+
+
+# ------------------------------------------------------------------
+# write slice
+# ------------------------------------------------------------------
+
+def write_slice(kit, layout=None):
+    """gc_wslice: the write driver of one column, above the array.
+
+    D steers the pair, whose PMOS mirror load sets the drive of the
+    output inverter, and the tail mirrors VBN through a foot switch that
+    WE closes. O is held at VDD while WE is low, so that WBL idles at 0 V,
+    and the hold lets go two stages after WE rises, while a D edge of the
+    same clock still couples into O through the pair.
+    """
+    from .periphery import chained, stage
+
+    tail_width, tail_length = kit.periphery["write_tail"]
+    pair = kit.periphery["write_pair"]
+    mirror = kit.periphery["write_mirror"]
+    out_n, out_p = kit.periphery["write_out_n"], kit.periphery["write_out_p"]
+    # each device of the pair and mirror in two fingers, the tail in four
+    pair_finger = (kit.snap(pair[0] / 2), pair[1])
+    mirror_finger = (kit.snap(mirror[0] / 2), mirror[1])
+    rows = [
+        # mirror load between dummies, facing the pair across the well edge
+        StripRow("pmos", *mirror_finger, ("VDD", "M", "M", "M", "M", "VDD"),
+                 ("VDD", "VDD", "M", "VDD", "O", "VDD", "VDD")),
+
+        # pair between dummies; DN pulls the mirror's input, D the output O
+        StripRow("nmos", *pair_finger, ("VSS", "DN", "DN", "D", "D", "VSS"),
+                 ("VSS", "TAIL", "M", "TAIL", "O", "TAIL", "VSS")),
+
+        tail(kit, tail_width, tail_length),
+
+        # output inverter's pull-down
+        logic(kit, "nmos", *stage("O", "WBL", "VSS", _fingers(kit, out_n))),
+
+        # inverters of D and WE, and the stage that delays WE
+        logic(kit, "nmos", *chained((
+            (("D", "WE"), ("DN", "VSS", "WEB")),
+            stage("WEB", "WED", "VSS", 2),
+        ), "VSS")[0]),
+        logic(kit, "pmos", *chained((
+            (("D", "WE"), ("DN", "VDD", "WEB")),
+            stage("WEB", "WED", "VDD", 2),
+            (("WED", "WED"), ("O", "VDD", "O")),
+        ), "VDD")[0]),
+
+        # output inverter's pull-up from VWR
+        logic(kit, "pmos", *stage("O", "WBL", "VWR", _fingers(kit, out_p))),
+    ]
+    terminals = [StripTerminal("WBL", "output", BAR), StripTerminal("D", "input", BAR),
+                 StripTerminal("WE", "input"), StripTerminal("VBN", "input"), StripTerminal("VWR", "inout")]
+    return strip(kit, "gc_wslice", PITCHES, pitch(kit), rows, terminals, layout)
+
+
+def tail(kit, width, length):
+    """A tail of four fingers whose gate stays on VBN, between the two fingers of its foot switch.
+
+    The gates of every tail stay on VBN, since switching the gates of
+    sixteen tails onto VBN at once would share its charge down by half.
+    The foot switch, closed while WE is high, takes the tail's length.
+    """
+    return StripRow("nmos", kit.snap(width / 4), length, ("WE",) + ("VBN",) * 4 + ("WE",),
+                    ("VSS", "FOOT", "TAIL", "FOOT", "TAIL", "FOOT", "VSS"))
+
+
+def _fingers(kit, size):
+    """Fingers of the logic width that make a device of total width size[0], an even number."""
+    width = kit.periphery["logic_n"][0]
+    return max(2, 2 * round(size[0] * 2 / width / 2))
+
+
+# ------------------------------------------------------------------
+# reference write slice
+# ------------------------------------------------------------------
+
+REFERENCE_PITCHES = PITCHES
+
+
+def reference_write_slice(kit, layout=None):
+    """gc_wref: a follower that drives WBLR to VMID while WE is high, and to 0 V otherwise.
+
+    A second hold device lets go only once M has fallen through an
+    inverter's threshold, because the fall of M couples WBLR below ground
+    through the mirror while nothing else holds it.
+    """
+    from .periphery import chained
+
+    tail_width, tail_length = kit.periphery["reference_tail"]
+    pair = kit.periphery["reference_pair"]
+    mirror = kit.periphery["reference_mirror"]
+    pair_finger = (kit.snap(pair[0] / 2), pair[1])
+    mirror_finger = (kit.snap(mirror[0] / 2), mirror[1])
+    rows = [
+        tail(kit, tail_width, tail_length),
+        StripRow("nmos", *pair_finger, ("VSS", "VMID", "VMID", "WBLR", "WBLR", "VSS"),
+                 ("VSS", "TAIL", "M", "TAIL", "WBLR", "TAIL", "VSS")),
+        logic(kit, "nmos", *chained((
+            (("WE", "M"), ("WEB", "VSS", "MB")),
+            (("MB", "WEB", "MH"), ("MH", "VSS", "WBLR", "VSS")),
+        ), "VSS")[0]),
+        logic(kit, "pmos", *chained((
+            (("WE", "M"), ("WEB", "VDD", "MB")),
+            (("MB", "WE"), ("MH", "VDD", "M")),
+        ), "VDD")[0]),
+
+        # mirror in two rows, each half of it between a dummy and the other half
+        StripRow("pmos", *mirror_finger, ("VDD", "M", "M"), ("VDD", "VDD", "M", "VDD")),
+        StripRow("pmos", *mirror_finger, ("M", "M", "VDD"), ("VDD", "WBLR", "VDD", "VDD")),
+    ]
+    terminals = [StripTerminal("WBLR", "output", BAR), StripTerminal("VMID", "input"),
+                 StripTerminal("WE", "input"), StripTerminal("VBN", "input")]
+    return strip(kit, "gc_wref", REFERENCE_PITCHES, pitch(kit), rows, terminals, layout)

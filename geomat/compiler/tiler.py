@@ -219,41 +219,46 @@ class Stack:
     def line_at(self, drawing, x, low, high):
         drawing.rect(self.passing, x - self.line / 2, low, x + self.line / 2, high)
 
-    def output_at(self, drawing, x, y):
-        """Q from its bar up to the output layer, and down to the bottom edge there."""
+    def output_at(self, drawing, x, y, end=0.0):
+        """A pin from its bar up to the output layer, and along it to the edge at end."""
         kit = self.kit
-        drawing.centred(self.cut, x, y, self.cut_size, self.cut_size)
-        drawing.centred(self.horizontal, x, y, *self.lower)
-        drawing.centred(self.passing, x, y, *self.through)
+        self.land(drawing, x, y, self.through)
         size = kit.rule(f"{self.output_cut}_size")
         drawing.centred(self.output_cut, x, y, size, size)
         drawing.centred(self.output, x, y, *self.top_pad)
-        drawing.rect(self.output, x - self.output_line / 2, 0.0, x + self.output_line / 2, y)
+        low, high = sorted((end, y))
+        drawing.rect(self.output, x - self.output_line / 2, low, x + self.output_line / 2, high)
 
-    def land(self, drawing, x, y):
+    def land(self, drawing, x, y, upper=None):
         """A cut from the passing layer onto a strip track."""
         drawing.centred(self.cut, x, y, self.cut_size, self.cut_size)
-        drawing.centred(self.passing, x, y, *self.upper)
+        drawing.centred(self.passing, x, y, *(upper or self.upper))
         drawing.centred(self.horizontal, x, y, *self.lower)
 
-    def enter(self, drawing, x_array, x_slot, y_array, y_top):
-        """A bit line from the array edge down into its slot, jogging in the gap."""
+    def enter(self, drawing, x_array, x_slot, y_array, y_end, sense=-1):
+        """A bit line from the array edge into its slot, jogging in the gap.
+
+        sense is -1 for a stack below the array and +1 for one above it,
+        and the line runs on to y_end, the far edge of the stack.
+        """
         kit, column = self.kit, self.column
         width = kit.rule(f"{column}_width")
-        y_jog = kit.snap(y_array - self.upper[1] / 2 - kit.rule(f"{column}_space"))
+        y_jog = kit.snap(y_array + sense * (self.upper[1] / 2 + kit.rule(f"{column}_space")))
         landing = pad(kit, column, [self.cut], area=False)
         # the jog is as tall as the landing of the cut, so that no notch opens beside it
         half = width / 2 if column == self.passing else landing[1] / 2
-        drawing.rect(column, x_array - width / 2, y_jog - half, x_array + width / 2, y_array)
+        low, high = sorted((y_array, y_jog + sense * half))
+        drawing.rect(column, x_array - width / 2, low, x_array + width / 2, high)
         drawing.rect(column, min(x_array, x_slot) - width / 2, y_jog - half, max(x_array, x_slot) + width / 2,
                      y_jog + half)
         if column == self.passing:
-            self.line_at(drawing, x_slot, y_top, y_jog + width / 2)
+            low, high = sorted((y_end, y_jog - sense * width / 2))
+            self.line_at(drawing, x_slot, low, high)
             return
         drawing.centred(column, x_slot, y_jog, *landing)
         drawing.centred(self.cut, x_slot, y_jog, self.cut_size, self.cut_size)
         drawing.centred(self.passing, x_slot, y_jog, *self.upper)
-        self.line_at(drawing, x_slot, y_top, y_jog)
+        self.line_at(drawing, x_slot, *sorted((y_end, y_jog)))
 
 
 def _bridges(drawing, part, x_part, y_part, right_of, width):
@@ -267,51 +272,78 @@ def _bridges(drawing, part, x_part, y_part, right_of, width):
 
 
 def read_stack(kit, layout=None):
-    """gc_rstack: k read slices in k tiers, with the lines that pass over them.
+    """gc_rstack: k read slices in k tiers below the array, with the lines that pass over them.
 
     The slice of column c sits in tier c, counted from the top down, so
     the RBL of column c passes over the c shallower tiers and its Q under
-    the deeper ones. Every RBL runs the whole height of the stack. A
-    supply line stands between each two bit lines, and the supply lines
-    join the tie rails of every tier. The control lines of each tier keep
-    their own ports, which the macro joins.
+    the deeper ones.
     """
     from ..cells import slices
 
-    name = "gc_rstack"
+    return _tiers(kit, "gc_rstack", slices.read_slice, "RBL", "Q", False, layout)
+
+
+def write_stack(kit, layout=None):
+    """gc_wstack: k write slices in k tiers above the array, tier c counted from the bottom up.
+
+    The WBL of column c passes over the c shallower tiers, and its D
+    comes down from the top edge over the deeper ones.
+    """
+    from ..cells import slices
+
+    return _tiers(kit, "gc_wstack", slices.write_slice, "WBL", "D", True, layout)
+
+
+def _tiers(kit, name, make, line, pin, above, layout):
+    """Slices of k columns in k tiers, with their bit lines and pins passing over the others.
+
+    Every bit line runs the whole height of the stack. A supply line
+    stands between each two bit lines, and the supply lines join the tie
+    rails of every tier. The control lines of each tier keep their own
+    ports, which the macro joins.
+    """
+    from ..cells import slices
+
     top = Drawing(kit, name, layout)
-    piece = slices.read_slice(kit, top.layout)
+    piece = make(kit, top.layout)
     pitch = slices.pitch(kit)
     tiers = check_pitch(kit, piece, pitch)
     tap_width = tap.width(kit)
     stack = Stack(kit, pitch)
     height = piece.height
+    total = tiers * height
     width = 2 * tap_width + tiers * pitch
 
+    def tier_y(column):
+        return column * height if above else (tiers - 1 - column) * height
+
+    line_y, line_edge = (stack.line, "bottom") if above else (total - stack.line, "top")
+    pin_end, pin_y, pin_edge = (total, total - stack.output_line, "top") if above else \
+        (0.0, stack.output_line, "bottom")
     ports, lines = [], []
     for column in range(tiers):
-        y_tier = (tiers - 1 - column) * height
+        y_tier = tier_y(column)
         left = tap_width + column * pitch
-        x_q, x_rbl, x_shield = (left + slot for slot in stack.slots)
+        x_pin, x_line, x_shield = (left + slot for slot in stack.slots)
         top.place(piece.drawing.cell, tap_width, y_tier)
         _bridges(top, piece, tap_width, y_tier, tap_width + tiers * pitch, width)
 
-        # RBL down the whole stack, onto its bar
-        stack.line_at(top, x_rbl, 0.0, tiers * height)
-        stack.land(top, x_rbl, y_tier + piece.port("RBL").y)
+        # bit line the whole stack, onto its bar
+        stack.line_at(top, x_line, 0.0, total)
+        stack.land(top, x_line, y_tier + piece.port(line).y)
 
-        # Q from its bar down to the bottom edge
-        x_q -= stack.shift
-        stack.output_at(top, x_q, y_tier + piece.port("Q").y)
+        # pin from its bar to the far edge
+        x_pin -= stack.shift
+        stack.output_at(top, x_pin, y_tier + piece.port(pin).y, pin_end)
 
         # supply line, tied to the rails of its net in every tier, open
-        # around the cuts of the next column's Q where they need the room
+        # around the cuts of the next column's pin where they need the room
         net = "VSS" if column % 2 == 0 else "VDD"
-        spans = [(0.0, tiers * height)]
+        spans = [(0.0, total)]
         if stack.opens and column + 1 < tiers:
-            y_next = (tiers - 2 - column) * height + piece.port("Q").y
+            y_next = tier_y(column + 1) + piece.port(pin).y
             reach = stack.through[1] / 2 + stack.space
-            spans = [(0.0, y_next - reach), (y_next + reach, tiers * height)]
+            spans = [(0.0, y_next - reach), (y_next + reach, total)]
         for low, high in spans:
             stack.line_at(top, x_shield, low, high)
         for tier in range(tiers):
@@ -322,8 +354,9 @@ def read_stack(kit, layout=None):
         nets = {terminal: f"{terminal}{column}" for terminal in piece.terminals}
         nets.update({"VDD": "VDD", "VSS": "VSS"})
         lines.append(f"Xslice{column} {' '.join(nets[terminal] for terminal in piece.terminals)} {piece.name}")
-        ports.append(Port(f"RBL{column}", "inout", stack.passing, x_rbl, tiers * height - stack.line, ("top",)))
-        ports.append(Port(f"Q{column}", "output", stack.output, x_q, stack.output_line, ("bottom",)))
+        ports.append(Port(f"{line}{column}", piece.port(line).direction, stack.passing, x_line, line_y,
+                          (line_edge,)))
+        ports.append(Port(f"{pin}{column}", piece.port(pin).direction, stack.output, x_pin, pin_y, (pin_edge,)))
         for port in piece.ports:
             if port.name in ("VDD", "VSS"):
                 ports.append(Port(port.name, "inout", port.layer, tap_width / 2, y_tier + port.y,
@@ -332,10 +365,10 @@ def read_stack(kit, layout=None):
                 ports.append(Port(f"{port.name}{column}", port.direction, port.layer, tap_width / 2,
                                   y_tier + port.y, ("left", "right")))
 
-    top.rect("boundary", 0, 0, width, tiers * height)
+    top.rect("boundary", 0, 0, width, total)
     terminals = labelled(top, ports)
     subcircuit = netlist.subcircuit(name, names(terminals), lines)
-    return Part(name, top, terminals, piece.netlist + (subcircuit,), width, tiers * height, lef=True, pitches=tiers)
+    return Part(name, top, terminals, piece.netlist + (subcircuit,), width, total, lef=True, pitches=tiers)
 
 
 def group(kit, layout=None):
@@ -374,11 +407,14 @@ def group(kit, layout=None):
 
 
 def reference_column(kit, layout=None):
-    """gc_refcol: the reference column over a stack as tall as the group's, with the RBLR precharge.
+    """gc_refcol: the reference column between stacks as tall as the group's, with both its slices.
 
-    RBLR runs the whole height of the stack, as every RBL does, and meets
-    the RBLR line of each tier of the group at the left edge. The precharge
-    sits in the shallowest tier and takes PRECHARGE_B of that tier.
+    RBLR runs the whole height of the read stack, as every RBL does, and
+    meets the RBLR line of each tier of the group at the left edge. The
+    precharge sits in the shallowest read tier and takes PRECHARGE_B of
+    that tier. WBLR runs the whole height of the write stack above, and
+    the reference write slice sits in its shallowest tier, as wide as a
+    write slice, so the column is as wide there.
     """
     from ..cells import slices
 
@@ -387,16 +423,20 @@ def reference_column(kit, layout=None):
     top = Drawing(kit, name, layout)
     piece = slices.read_slice(kit, db.Layout())
     precharge = slices.reference_slice(kit, top.layout)
+    writer = slices.reference_write_slice(kit, top.layout)
+    written = slices.write_slice(kit, db.Layout())
     pitch = slices.pitch(kit)
     check_pitch(kit, precharge, pitch)
+    check_pitch(kit, writer, pitch)
     tiers = piece.pitches
     array = grid(kit, f"{name}_cells", GROUP_ROWS, 1, sizes, top.layout)
     tap_width = (array.width - pitch) / 2
     stack = Stack(kit, pitch)
     height = piece.height
     y_array = kit.snap(tiers * height + stack.gap)
-    width = array.width
-    rbl_x = bitcell.plan(kit, sizes)[0].read_bitline[0]
+    width = max(array.width, writer.width)
+    plan = bitcell.plan(kit, sizes)[0]
+    rbl_x, wbl_x = plan.read_bitline[0], plan.write_bitline[0]
     x_jumper, x_rblr, x_shield = (tap_width + slot for slot in stack.slots)
 
     top.place(array.drawing.cell, 0, y_array)
@@ -419,7 +459,7 @@ def reference_column(kit, layout=None):
 
     # the precharge in the shallowest tier, clear of the lines from the left
     clearance = track / 2 + kit.rule(f"{stack.horizontal}_space")
-    x_precharge = kit.snap((width - precharge.width) / 2)
+    x_precharge = kit.snap((array.width - precharge.width) / 2)
     y_precharge = kit.snap(tiers * height - precharge.height)
     while any(y_precharge - clearance < y < y_precharge + precharge.height + clearance for _, y, _ in stubs):
         y_precharge = kit.snap(y_precharge - 0.5)
@@ -437,11 +477,27 @@ def reference_column(kit, layout=None):
             stack.land(top, x_shield, y_precharge + port.y)
     ports.append(Port("VDD", "inout", stack.passing, x_shield, stack.line, ("bottom",), "power"))
 
-    top.rect("boundary", 0, 0, width, y_array + array.height)
+    # the write stack: WBLR up its whole height, onto the bar of the
+    # reference write slice in the shallowest tier, with a supply line beside
+    y_write = kit.snap(y_array + array.height + stack.gap)
+    y_top = y_write + written.pitches * written.height
+    stack.enter(top, tap_width + wbl_x, x_rblr, y_array + array.height, y_top, sense=1)
+    top.place(writer.drawing.cell, 0, y_write)
+    stack.land(top, x_rblr, y_write + writer.port("WBLR").y)
+    stack.line_at(top, x_shield, y_write, y_top)
+    for port in writer.ports:
+        if port.name == "VDD":
+            stack.land(top, x_shield, y_write + port.y)
+        if port.horizontal:
+            ports.append(Port(port.name, port.direction, port.layer, tap_width / 2, y_write + port.y,
+                              ("left",), port.use))
+
+    top.rect("boundary", 0, 0, width, y_top)
     terminals = labelled(top, ports)
     nets = {terminal: renamed.get(terminal, terminal) for terminal in array.terminals}
     lines = [f"Xcells {' '.join(nets[terminal] for terminal in array.terminals)} {array.name}",
-             f"Xprecharge {' '.join(precharge.terminals)} {precharge.name}"]
+             f"Xprecharge {' '.join(precharge.terminals)} {precharge.name}",
+             f"Xwrite {' '.join(writer.terminals)} {writer.name}"]
     subcircuit = netlist.subcircuit(name, names(terminals), lines)
-    return Part(name, top, terminals, array.netlist + precharge.netlist + (subcircuit,), width,
-                y_array + array.height, lef=True)
+    return Part(name, top, terminals, array.netlist + precharge.netlist + writer.netlist + (subcircuit,), width,
+                y_top, lef=True)
