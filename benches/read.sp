@@ -5,13 +5,13 @@
 
 *-------------------------------------------------------------------
 * column group of 8 columns over its 8 tiers, reference column,
-* write drivers of the measured columns, bias, timing and the row driver
+* write slices, bias, timing and the row driver
 *-------------------------------------------------------------------
 xgroup  wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wbl0 wbl_other wbl_other wbl_other wbl_other wbl_other wbl_other wbl7 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd vss rbl0 q0 rblr precharge_b saes dummy saed rbl1 q1 rblr precharge_b saes dummy saed rbl2 q2 rblr precharge_b saes dummy saed rbl3 q3 rblr precharge_b saes dummy saed rbl4 q4 rblr precharge_b saes dummy saed rbl5 q5 rblr precharge_b saes dummy saed rbl6 q6 rblr precharge_b saes dummy saed rbl7 q7 rblr precharge_b saes dummy saed gc_group
-xref    wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wblr rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rblr vdd vss precharge_b gc_refcol
-xwrite0 d we vbn vwr wbl0 vdd vss gc_wdrv
-xwrite7 d we vbn vwr wbl7 vdd vss gc_wdrv
-xrefwrite vmid we vbn wblr vdd vss gc_rdrv
+xref    wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wblr rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rblr vdd vss precharge_b vmid we vbn gc_refcol
+xwrite0 wbl0 d we vbn vwr vdd vss gc_wslice
+xwrite7 wbl7 d we vbn vwr vdd vss gc_wslice
+xwrite_other wbl_other d_other we vbn vwr vdd vss gc_wslice
 xbias   vbn vmid vwr vdd vss gc_bias
 xtiming clk we precharge_b read sae saes dummy saed vdd vss gc_timing
 xrowdrv select write read wwl15 rwl15 vdd vss gc_rowdrv
@@ -21,11 +21,10 @@ xrowdrv select write read wwl15 rwl15 vdd vss gc_rowdrv
 xother  rbl_other q_other0 rblr precharge_b saes dummy saed vdd vss rbl_other q_other1 rblr precharge_b saes dummy saed rbl_other q_other2 rblr precharge_b saes dummy saed rbl_other q_other3 rblr precharge_b saes dummy saed rbl_other q_other4 rblr precharge_b saes dummy saed rbl_other q_other5 rblr precharge_b saes dummy saed rbl_other q_other6 rblr precharge_b saes dummy saed rbl_other q_other7 rblr precharge_b saes dummy saed gc_rstack
 
 *-------------------------------------------------------------------
-* supplies; VWR stands for the write level, which no block makes yet
+* supplies; VWR, the write level, comes from gc_bias
 *-------------------------------------------------------------------
 vvdd  vdd  0  {vdd}
 vvss  vss  0  0
-vvwr  vwr  0  {wbl_one}
 
 *-------------------------------------------------------------------
 * stimulus; 10 ns cycles, CLK rising at 5 ns + k x 10 ns
@@ -36,9 +35,9 @@ vvwr  vwr  0  {wbl_one}
 * cycle 4  write of 1 into row 15
 * cycle 5  read of row 15, case c
 * cycle 6  write of 0 into row 15
-* columns 0 and 7 take D through their write drivers; the bit lines of
-* columns 1 to 6 take the inverse of D from one source, as their drivers
-* would give it, rising 0.5 ns after the edge and falling with WE
+* columns 0 and 7 take D through their write slices; the bit lines of
+* columns 1 to 6 take the inverse of D from one write slice that drives
+* the six together, since they take the same data
 * WE and D change 50 ps after each edge, as registers would, and
 * WRITE of gc_rowdrv is high from 1 to 4 ns after the edge of a
 * write, and row 15 is selected in every cycle
@@ -56,7 +55,7 @@ vvwr  vwr  0  {wbl_one}
 vclk   clk  0  pwl(0n 0 4.975n 0 5.075n {vdd} 9.975n {vdd} 10.075n 0 14.975n 0 15.075n {vdd} 19.975n {vdd} 20.075n 0 24.975n 0 25.075n {vdd} 29.975n {vdd} 30.075n 0 34.975n 0 35.075n {vdd} 39.975n {vdd} 40.075n 0 44.975n 0 45.075n {vdd} 49.975n {vdd} 50.075n 0 54.975n 0 55.075n {vdd} 59.975n {vdd} 60.075n 0 64.975n 0 65.075n {vdd} 69.975n {vdd} 70.075n 0)
 vwe    we   0  pwl(0n 0 5.05n 0 5.15n {vdd} 15.05n {vdd} 15.15n 0 25.05n 0 25.15n {vdd} 35.05n {vdd} 35.15n 0 45.05n 0 45.15n {vdd} 55.05n {vdd} 55.15n 0 65.05n 0 65.15n {vdd})
 vd     d    0  pwl(0n 0 5.05n 0 5.15n {vdd} 25.05n {vdd} 25.15n 0 45.05n 0 45.15n {vdd} 65.05n {vdd} 65.15n 0)
-vother_write wbl_other 0  pwl(0n 0 25.5n 0 26n {wbl_one} 35.05n {wbl_one} 35.55n 0 65.5n 0 66n {wbl_one} 75.05n {wbl_one} 75.55n 0)
+vd_other d_other 0  pwl(0n 0 5.05n 0 5.15n 0 25.05n 0 25.15n {vdd} 45.05n {vdd} 45.15n 0 65.05n 0 65.15n {vdd})
 vwwl0  wwl0  0  pwl(0n {vdd} 6n {vdd} 6.4n 0 9n 0 9.4n {vdd} 26n {vdd} 26.4n 0 29n 0 29.4n {vdd})
 vwwl1  wwl1  0  pwl(0n {vdd} 6n {vdd} 6.4n 0 9.2n 0 9.6n {vdd} 26n {vdd} 26.4n 0 29.2n 0 29.6n {vdd})
 vwwl2  wwl2  0  pwl(0n {vdd} 6n {vdd} 6.4n 0 9.4n 0 9.8n {vdd} 26n {vdd} 26.4n 0 29.4n 0 29.8n {vdd})

@@ -16,7 +16,6 @@ STAGGER = 0.2
 REGISTER = 0.05
 WRITE_PHASE = (1.0, 4.0)
 ROW_EDGE = 0.4
-OTHER_WRITE = (0.5, 0.5)
 
 # measured columns: the shallowest tier reads column 0, the deepest column 7
 MEASURED = {"shallow": 0, "deep": TIERS - 1}
@@ -43,11 +42,10 @@ CASES = {
 # supplies of the column benches
 SUPPLIES = [
     "*-------------------------------------------------------------------",
-    "* supplies; VWR stands for the write level, which no block makes yet",
+    "* supplies; VWR, the write level, comes from gc_bias",
     "*-------------------------------------------------------------------",
     "vvdd  vdd  0  {vdd}",
     "vvss  vss  0  0",
-    "vvwr  vwr  0  {wbl_one}",
     "",
 ]
 
@@ -122,13 +120,13 @@ def deck():
     put("")
     put("*-------------------------------------------------------------------")
     put(f"* column group of {TIERS} columns over its {TIERS} tiers, reference column,")
-    put("* write drivers of the measured columns, bias, timing and the row driver")
+    put("* write slices, bias, timing and the row driver")
     put("*-------------------------------------------------------------------")
     put(group_line())
-    put(f"xref    {words} wblr {read_words} rblr vdd vss precharge_b gc_refcol")
+    put(f"xref    {words} wblr {read_words} rblr vdd vss precharge_b vmid we vbn gc_refcol")
     for column in MEASURED.values():
-        put(f"xwrite{column} d we vbn vwr wbl{column} vdd vss gc_wdrv")
-    put("xrefwrite vmid we vbn wblr vdd vss gc_rdrv")
+        put(f"xwrite{column} wbl{column} d we vbn vwr vdd vss gc_wslice")
+    put("xwrite_other wbl_other d_other we vbn vwr vdd vss gc_wslice")
     put("xbias   vbn vmid vwr vdd vss gc_bias")
     put("xtiming clk we precharge_b read sae saes dummy saed vdd vss gc_timing")
     put("xrowdrv select write read wwl15 rwl15 vdd vss gc_rowdrv")
@@ -144,9 +142,9 @@ def deck():
         what = (f"read of row 15, case {rows}" if kind == "read" else
                 f"write of {data} into {'every row' if rows == 'all' else 'row 15'}")
         put(f"* cycle {index}  {what}")
-    put("* columns 0 and 7 take D through their write drivers; the bit lines of")
-    put("* columns 1 to 6 take the inverse of D from one source, as their drivers")
-    put(f"* would give it, rising {OTHER_WRITE[0]:g} ns after the edge and falling with WE")
+    put("* columns 0 and 7 take D through their write slices; the bit lines of")
+    put("* columns 1 to 6 take the inverse of D from one write slice that drives")
+    put("* the six together, since they take the same data")
     put(f"* WE and D change {REGISTER * 1000:g} ps after each edge, as registers would, and")
     put(f"* WRITE of gc_rowdrv is high from {WRITE_PHASE[0]:g} to {WRITE_PHASE[1]:g} ns after the edge of a")
     put("* write, and row 15 is selected in every cycle")
@@ -164,9 +162,8 @@ def deck():
     enable = [(index, "{vdd}" if kind == "write" else "0") for index, (kind, _, _) in enumerate(CYCLES)]
     put(f"vwe    we   0  {steps(enable, '0')}")
     put(f"vd     d    0  {steps([(index, lines[index]) for index in writes], '0')}")
-    inverse_ones = [index for index in writes if not CYCLES[index][2]]
-    start, slope = OTHER_WRITE
-    put(f"vother_write wbl_other 0  {pulses(inverse_ones, start, PERIOD + REGISTER, '0', '{wbl_one}', slope)}")
+    inverse = [(index, "0" if CYCLES[index][2] else "{vdd}") for index in writes]
+    put(f"vd_other d_other 0  {steps(inverse, '0')}")
     low, high = WRITE_PHASE
     for row in range(ROWS - 1):
         put(f"vwwl{row:<3d}wwl{row:<3d}0  {pulses(neighbours, low, high + STAGGER * row, '{vdd}', '0', ROW_EDGE)}")

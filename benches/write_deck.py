@@ -7,8 +7,11 @@ import sys
 from read_deck import SUPPLIES, typed_out
 
 ROWS         = 16
-CELLS        = 17
-SN           = f"xrow.xr0c{CELLS - 1}_sn"
+COLUMNS      = 16
+TIERS        = 8
+CELLS        = COLUMNS + 1
+MEASURED     = COLUMNS - 1
+SN           = f"xrow.xr0c{MEASURED}_sn"
 HOLD         = 10000.0
 SETTLE       = 20.0
 ENABLE_LEAD  = 2.5
@@ -17,17 +20,22 @@ WINDOW       = 28.0
 GAP          = 4.0
 EDGE         = 0.1
 
-# writes into the far cell: (name, data, start in ns); a 0 from VDD, a 1
-# over the 0, a 0 over the kicked 1, a 1, then a 0 over that 1 once it
-# has been held HOLD ns from the fall of its WRITE
+# writes into the measured cell: (name, data, start in ns, data of the
+# other columns); a 0 from VDD, a 1 over the 0, a 0 over the kicked 1, a
+# 1, a 0 over that 1 once it has been held HOLD ns from the fall of its
+# WRITE, a 0 on every column, and a 1 on every column over it
+AGED = 2.0 + 3 * (WINDOW + GAP) + WINDOW - ENABLE_TRAIL + EDGE + HOLD - ENABLE_LEAD
 WRITES = (
-    ("zero_vdd",    0, 2.0),
-    ("one",         1, 2.0 + (WINDOW + GAP)),
-    ("zero_kicked", 0, 2.0 + 2 * (WINDOW + GAP)),
-    ("one_aged",    1, 2.0 + 3 * (WINDOW + GAP)),
-    ("zero_aged",   0, 2.0 + 3 * (WINDOW + GAP) + WINDOW - ENABLE_TRAIL + EDGE + HOLD - ENABLE_LEAD),
+    ("zero_vdd",    0, 2.0,                        1),
+    ("one",         1, 2.0 + (WINDOW + GAP),       0),
+    ("zero_kicked", 0, 2.0 + 2 * (WINDOW + GAP),   1),
+    ("one_aged",    1, 2.0 + 3 * (WINDOW + GAP),   0),
+    ("zero_aged",   0, AGED,                       1),
+    ("zero_all",    0, AGED + (WINDOW + GAP),      0),
+    ("one_all",     1, AGED + 2 * (WINDOW + GAP),  1),
 )
-MEASURED = ("zero_vdd", "one", "zero_kicked", "zero_aged")
+TIMED = ("zero_vdd", "one", "zero_kicked", "zero_aged", "one_all")
+ALL_ONES = "one_all"
 
 
 def pwl(points):
@@ -51,50 +59,91 @@ def level_line(levels):
     """A line that holds each level from its time on, with the bench's edge."""
     points = [(0, levels[0][1])]
     for time, level in levels[1:]:
+        if time <= points[-1][0]:
+            points[-1] = (points[-1][0], level)
+            continue
         points += [(time, points[-1][1]), (time + EDGE, level)]
     return pwl(points)
 
 
+def stack_line(index):
+    """One stack of write slices, columns TIERS x index on."""
+    nets = []
+    for tier in range(TIERS):
+        column = TIERS * index + tier
+        nets += [f"wbl{column}", "d" if column == MEASURED else "d_other", "we", "vbn", "vwr"]
+        if tier == 0:
+            nets += ["vdd", "vss"]
+    return f"xwrite{index} {' '.join(nets)} gc_wstack"
+
+
+def column_line(name, bitline):
+    """The other 15 cells of a column, held with WWL and RWL at VDD."""
+    held = " ".join(["vdd"] * (ROWS - 1))
+    return f"{name:<9s} {held} {bitline} {held} vdd vdd vss gc_column_{ROWS - 1}"
+
+
+def timed(put, name, data, start, cell):
+    """Measures of the write of one cell: its time from the WWL edge, levels and depth."""
+    rises = window(start)[1]
+    tag = name if cell == MEASURED else f"{name}_c{cell}"
+    node = f"xrow.xr0c{cell}_sn"
+    put(f"meas tran start_{tag} find v({node}) at={rises:g}n")
+    put(f"meas tran settled_{tag} find v({node}) at=$&settle_time_{name}")
+    put(f"let target_{tag} = start_{tag} + 0.9 * (settled_{tag} - start_{tag})")
+    sense = "rise" if data else "fall"
+    put(f"meas tran cross_{tag} when v({node})=$&target_{tag} {sense}=1 td={rises:g}n")
+    put(f"let t_{tag}_ns = (cross_{tag} - edge_{name}) * 1e9")
+    figures = (f"t_{tag}_ns", f"start_{tag}", f"settled_{tag}")
+    for figure in figures:
+        put(f'echo "{figure} = $&{figure}"')
+
+
 def deck():
     stop = WRITES[-1][2] + WINDOW + GAP
+    bitlines = " ".join([f"wbl{column}" for column in range(COLUMNS)] + ["wblr"])
     out = []
     put = out.append
-    put("* write through gc_rowdrv and gc_wdrv into the far cell of a row of 17")
+    put("* write through gc_rowdrv and the write slices of a 16-column macro")
     put("*-------------------------------------------------------------------")
     put("* typed out by benches/write_deck.py; edit the script, not this deck")
     put("*-------------------------------------------------------------------")
     put("")
     put("*-------------------------------------------------------------------")
-    put("* row driver and its full row of 17 cells; the measured cell is the")
-    put("* last, farthest from the driver, and its WBL comes from the write")
-    put("* driver and carries the other 15 cells of a 16-row column")
+    put(f"* row driver and its full row of {CELLS} cells; the measured cell is column")
+    put(f"* {MEASURED}, in the deepest write tier and farthest of the data cells from the")
+    put("* driver. Every WBL comes from its write slice through the bit line")
+    put(f"* drawn over the tiers, and carries the other {ROWS - 1} cells of its column;")
+    put("* WBLR comes from the reference write slice, and VWR, VMID and VBN")
+    put("* from gc_bias")
     put("*-------------------------------------------------------------------")
-    put("xdrv    vdd write vss wwl rwl vdd vss gc_rowdrv")
-    bitlines = " ".join(["wbl_other"] * (CELLS - 1) + ["wbl"])
-    put(f"xrow    wwl {bitlines} rwl {' '.join(['vdd'] * CELLS)} vdd vss gc_row_{CELLS}")
-    put("xwdrv   d we vbn vwr wbl vdd vss gc_wdrv")
-    column = " ".join(["vdd"] * (ROWS - 1))
-    put(f"xcolumn {column} wbl {column} vdd vdd vss gc_column_{ROWS - 1}")
-    put("xbias   vbn vmid vwr vdd vss gc_bias")
+    put("xdrv     vdd write vss wwl rwl vdd vss gc_rowdrv")
+    put(f"xrow     wwl {bitlines} rwl {' '.join(['vdd'] * CELLS)} vdd vss gc_row_{CELLS}")
+    for index in range(COLUMNS // TIERS):
+        put(stack_line(index))
+    put("xwref    wblr vmid we vbn vdd vss gc_wref")
+    for column in range(COLUMNS):
+        put(column_line(f"xcolumn{column}", f"wbl{column}"))
+    put(column_line("xcolumnr", "wblr"))
+    put("xbias    vbn vmid vwr vdd vss gc_bias")
     put("")
     out += SUPPLIES
     put("*-------------------------------------------------------------------")
     put(f"* stimulus; WE rises {ENABLE_LEAD:g} ns before WRITE and falls {ENABLE_TRAIL:g} ns after it,")
     put(f"* so that WBL is settled while WWL is low, and WRITE is held {WINDOW - ENABLE_LEAD - ENABLE_TRAIL:g} ns, beyond the")
     put(f"* {SETTLE:g} ns at which the settled level is read")
-    for name, data, start in WRITES:
-        put(f"* {start:g} ns  write of {data}, {name}")
-    put("* the other cells of the row write the other data, the heaviest")
-    put("* load on WWL for a 0 and the deepest underdrive for a 1")
+    for name, data, start, other in WRITES:
+        put(f"* {start:g} ns  write of {data}, {name}, the other columns writing {other}")
+    put("* the other columns write the other data but in the last two writes,")
+    put("* the heaviest load on WWL for a 0 and the deepest underdrive for a 1,")
+    put("* and every column writes 1 in the last, the heaviest load on VWR")
     put("*-------------------------------------------------------------------")
-    put(f"vwe     we         0  {pulse_line([(window(start)[0], window(start)[3]) for _, _, start in WRITES])}")
-    put(f"vwrite  write      0  {pulse_line([(window(start)[1], window(start)[2]) for _, _, start in WRITES])}")
-    data_levels = [(0, "0")] + [(start - GAP / 2, "{vdd}" if data else "0") for _, data, start in WRITES]
-    put(f"vd      d          0  {level_line(data_levels)}")
-    other = [(0, "0")]
-    for _, data, start in WRITES:
-        other += [(window(start)[0], "0" if data else "{wbl_one}"), (window(start)[3], "0")]
-    put(f"vother  wbl_other  0  {level_line(other)}")
+    put(f"vwe      we       0  {pulse_line([(window(start)[0], window(start)[3]) for _, _, start, _ in WRITES])}")
+    put(f"vwrite   write    0  {pulse_line([(window(start)[1], window(start)[2]) for _, _, start, _ in WRITES])}")
+    data_levels = [(0, "0")] + [(start - GAP / 2, "{vdd}" if data else "0") for _, data, start, _ in WRITES]
+    put(f"vd       d        0  {level_line(data_levels)}")
+    other_levels = [(0, "0")] + [(start - GAP / 2, "{vdd}" if other else "0") for _, _, start, other in WRITES]
+    put(f"vother   d_other  0  {level_line(other_levels)}")
     put(f".ic v({SN})={{vdd}}")
     put("")
     put(".control")
@@ -103,24 +152,42 @@ def deck():
     # of the sources and the error control set the steps of each write
     put(f"tran 10p {stop:g}n 0 {HOLD / 100:g}n")
     put("meas tran supply find v(vdd) at=1n")
-    for name, data, start in WRITES:
-        if name not in MEASURED:
+    for name, data, start, _ in WRITES:
+        if name not in TIMED:
             continue
-        rises = window(start)[1]
+        enable, rises, falls, _ = window(start)
         put("")
         put(f"* {name}: write of {data} from {start:g} ns")
         put(f"meas tran edge_{name} when v(wwl)={{vdd/2}} fall=1 td={rises:g}n")
-        put(f"meas tran start_{name} find v({SN}) at={rises:g}n")
         put(f"let settle_time_{name} = edge_{name} + {SETTLE:g}n")
-        put(f"meas tran settled_{name} find v({SN}) at=$&settle_time_{name}")
-        put(f"meas tran low_{name} min v(wwl) from={rises:g}n to={window(start)[2]:g}n")
-        put(f"let target_{name} = start_{name} + 0.9 * (settled_{name} - start_{name})")
-        sense = "rise" if data else "fall"
-        put(f"meas tran cross_{name} when v({SN})=$&target_{name} {sense}=1 td={rises:g}n")
-        put(f"let t_{name}_ns = (cross_{name} - edge_{name}) * 1e9")
+        put(f"meas tran low_{name} min v(wwl) from={rises:g}n to={falls:g}n")
         put(f"let depth_{name}_v = -low_{name}")
-        for figure in (f"t_{name}_ns", f"start_{name}", f"settled_{name}", f"depth_{name}_v"):
+        put(f'echo "depth_{name}_v = $&depth_{name}_v"')
+        timed(put, name, data, start, MEASURED)
+        if not data:
+            continue
+
+        # WBL of the measured column from the rise of WE to 90 % of its
+        # level at the settled time, and its lead on the WWL edge
+        put(f"meas tran enable_{name} when v(we)={{vdd/2}} rise=1 td={enable - EDGE:g}n")
+        put(f"meas tran wbl_settled_{name} find v(wbl{MEASURED}) at=$&settle_time_{name}")
+        put(f"meas tran wbl_cross_{name} when v(wbl{MEASURED})=$&wbl_settled_{name}*0.9 rise=1 td={enable - EDGE:g}n")
+        put(f"let we_wbl_{name}_ns = (wbl_cross_{name} - enable_{name}) * 1e9")
+        put(f"let wbl_lead_{name}_ns = (edge_{name} - wbl_cross_{name}) * 1e9")
+        for figure in (f"we_wbl_{name}_ns", f"wbl_lead_{name}_ns"):
             put(f'echo "{figure} = $&{figure}"')
+        if name != ALL_ONES:
+            continue
+
+        # every cell of the row, and the droop of VWR and VBN
+        for column in range(MEASURED):
+            timed(put, name, data, start, column)
+        for net in ("vwr", "vbn"):
+            put(f"meas tran {net}_before find v({net}) at={enable:g}n")
+            put(f"meas tran {net}_low min v({net}) from={enable:g}n to={window(start)[3]:g}n")
+            put(f"let {net}_droop_mv = ({net}_before - {net}_low) * 1e3")
+            put(f'echo "{net}_before = $&{net}_before"')
+            put(f'echo "{net}_droop_mv = $&{net}_droop_mv"')
     put("")
     put('echo "supply_v = $&supply"')
     put("")

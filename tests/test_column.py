@@ -7,6 +7,7 @@ import pytest
 
 from geomat.cells import slices
 from geomat.compiler import tiler
+from geomat.layout.draw import DBU
 
 ROWS = 16
 
@@ -132,6 +133,16 @@ def ports_named(part, name):
     return [port for port in part.ports if port.name == name]
 
 
+def outline(part, name):
+    """Boundary box of the one placed instance of a cell, in the part's frame."""
+    drawing = part.drawing
+    boundary = drawing.index("boundary")
+    boxes = [instance.cell.bbox_per_layer(boundary).transformed(instance.trans)
+             for instance in drawing.cell.each_inst() if instance.cell.name == name]
+    assert len(boxes) == 1, name
+    return boxes[0]
+
+
 def test_group_terminals_run_tier_by_tier(group):
     tiers = [f"{net}{tier}" for tier in range(TIERS) for net in ("RBL", "Q") + CONTROLS]
     assert group.name == "gc_group"
@@ -141,7 +152,8 @@ def test_group_terminals_run_tier_by_tier(group):
 
 def test_reference_column_terminals(reference):
     assert reference.name == "gc_refcol"
-    assert reference.terminals == WORDS[:ROWS] + ("WBLR",) + WORDS[ROWS:] + ("RBLR", "VDD", "VSS", "PRECHARGE_B")
+    assert reference.terminals == (WORDS[:ROWS] + ("WBLR",) + WORDS[ROWS:]
+                                   + ("RBLR", "VDD", "VSS", "PRECHARGE_B", "VMID", "WE", "VBN"))
 
 
 @pytest.mark.parametrize("make", [tiler.group, tiler.reference_column], ids=lambda make: make.__name__)
@@ -183,11 +195,17 @@ def test_reference_column_places_its_cells_and_precharge(reference):
     cells = placed.pop("Xcells")
     assert cells[-1] == "gc_refcol_cells"
     assert "RBLR" in cells and "WBLR" in cells
-    assert placed == {"Xprecharge": ["RBLR", "PRECHARGE_B", "VDD", "gc_rref"]}
+    assert placed.pop("Xprecharge") == ["RBLR", "PRECHARGE_B", "VDD", "gc_rref"]
+
+    # write side
+    assert list(placed) == ["Xwrite"]
+    assert placed["Xwrite"][-1] == "gc_wref"
 
 
 def test_reference_column_stands_beside_the_group(group, reference):
-    assert reference.height == pytest.approx(group.height)
+    cells, beside = outline(reference, "gc_refcol_cells"), outline(group, "gc_group_cells")
+    assert (cells.bottom, cells.top) == (beside.bottom, beside.top)
+    assert cells.top * DBU == pytest.approx(group.height)
     for word in WORDS:
         assert reference.port(word).y == pytest.approx(group.port(word).y), word
 

@@ -2,6 +2,8 @@
 # test_periphery.py   finger rows, periphery cells and the read slice
 # ------------------------------------------------------------------
 
+from fractions import Fraction
+
 import pytest
 
 from geomat import kits
@@ -13,8 +15,6 @@ KIT_NAMES = ("sky130", "sg13g2")
 SUPPLIES  = ("VDD", "VSS")
 
 TERMINALS = {
-    "write_driver":     ("gc_wdrv",   ("D", "WE", "VBN", "VWR", "WBL", "VDD", "VSS")),
-    "reference_driver": ("gc_rdrv",   ("VMID", "WE", "VBN", "WBLR", "VDD", "VSS")),
     "bias":             ("gc_bias",   ("VBN", "VMID", "VWR", "VDD", "VSS")),
     "timing":           ("gc_timing", ("CLK", "WE", "PRECHARGE_B", "READ", "SAE", "SAES", "DUMMY", "SAED",
                                        "VDD", "VSS")),
@@ -410,6 +410,96 @@ def test_enables_never_overlap_the_wrong_way(enables):
     for levels in rise + fall:
         if levels["SAES"]:
             assert levels["SAED"] == 1 and levels["DUMMY"] == 0, levels
+
+
+# ------------------------------------------------------------------
+# write level of gc_bias
+# ------------------------------------------------------------------
+
+def blocks(part):
+    """{instance: (nets, subcircuit)} of the top level of a part."""
+    _, lines = subcircuits(part.netlist)[part.name]
+    return {tokens[0]: (tokens[1:-1], tokens[-1]) for tokens in lines}
+
+
+def string_of(part):
+    """[(source, drain)] of the diodes of the reference string, from VDD down."""
+    found = {}
+    for instance, (nets, _) in blocks(part).items():
+        if instance.startswith("Xstring"):
+            drain, gate, source, bulk = nets
+            assert gate == drain and bulk == source, (instance, nets)
+            found[int(instance.removeprefix("Xstring"))] = (source, drain)
+    return [found[index] for index in sorted(found)]
+
+
+@pytest.mark.parametrize("kit_name, level", [("sky130", Fraction(8, 9)), ("sg13g2", Fraction(1))])
+def test_write_level_is_read_from_the_kit(kit_name, level):
+    assert periphery.write_level(kits.load(kit_name)) == level
+
+
+def test_sky130_divides_vdd_by_a_string_of_nine(built):
+    kit = kits.load("sky130")
+    part = built("sky130", periphery.bias)
+    string = string_of(part)
+    assert len(string) == 9
+    assert string[0] == ("VDD", "VREF")
+    assert string[-1][1] == "VSS"
+    assert all(upper[1] == lower[0] for upper, lower in zip(string, string[1:]))
+
+    # pass from VDD driven by PG, PG pulled down when VREF rises over VWR
+    found = devices(kit, part)
+    assert set(joining(found, "pmos", "VDD", "VWR")) == {"PG"}
+    assert ("nmos", "LT", "PG") in gated(found, "VREF")
+    assert ("nmos", "LM", "LT") in gated(found, "VWR")
+    assert set(switched(joining(found, "pmos", "LM", "VDD"))) == {"LM"}
+    assert set(switched(joining(found, "pmos", "PG", "VDD"))) == {"LM"}
+
+
+def test_sg13g2_pass_is_always_on_and_draws_no_string(built):
+    kit = kits.load("sg13g2")
+    part = built("sg13g2", periphery.bias)
+    found = devices(kit, part)
+    assert not string_of(part)
+    assert set(joining(found, "pmos", "VDD", "VWR")) == {"VSS"}
+    assert not [device for device in found if "PG" in device or "VREF" in device]
+
+
+def test_vwr_is_held_by_gate_capacitance(built, kit):
+    found = devices(kit, built(kit.name, periphery.bias))
+    assert ("nmos", "VSS", "VSS") in gated(found, "VWR")
+
+
+def test_vwr_is_a_power_output(built, kit):
+    port = built(kit.name, periphery.bias).port("VWR")
+    assert (port.direction, port.use) == ("output", "power")
+
+
+@pytest.mark.parametrize("name, level, length", [("sky130", "write_one = 1.80", 0), ("sg13g2", "write_one = 1.00", 6)])
+def test_string_follows_the_level_and_not_the_kit_name(kit_copy, name, level, length):
+    kit = kits.load(name, kit_copy(name, "levels", "write_one", level))
+    part = periphery.bias(kit)
+    assert len(string_of(part)) == length
+    gate = "PG" if length else "VSS"
+    assert set(joining(devices(kit, part), "pmos", "VDD", "VWR")) == {gate}
+
+
+@pytest.mark.parametrize("line", ["write_one = 1.63", "write_one = 0.0", "write_one = 0.11"])
+def test_level_that_no_string_divides_is_refused(kit_copy, line):
+    kit = kits.load("sky130", kit_copy("sky130", "levels", "write_one", line))
+    with pytest.raises(kits.KitError, match=r"\bwrite_one\b.*string"):
+        periphery.bias(kit)
+
+
+@pytest.mark.parametrize("name, table, key, line", [
+    ("sky130", "levels",    "write_one",   None),
+    ("sg13g2", "periphery", "level_pass",  None),
+    ("sky130", "periphery", "level_decap", "level_decap = [176.00]"),
+    ("sg13g2", "periphery", "level_diode", 'level_diode = ["2.40", 0.13]'),
+], ids=["missing_level", "missing_pass", "short_decap", "quoted_diode"])
+def test_missing_or_garbled_key_is_refused(kit_copy, name, table, key, line):
+    with pytest.raises(kits.KitError, match=rf"\b{key}\b"):
+        kits.load(name, kit_copy(name, table, key, line))
 
 
 # ------------------------------------------------------------------

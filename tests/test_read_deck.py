@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from geomat import kits
-from geomat.cells import periphery, rowdrv
+from geomat.cells import periphery, rowdrv, slices
 from geomat.compiler import tiler
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -96,11 +96,11 @@ INSTANCES = {
            for column in range(read_deck.TIERS)},
         **{f"{line}{tier}": line.lower() for tier in range(read_deck.TIERS) for line in read_deck.CONTROLS}}),
     "xref":      (tiler.reference_column, {}),
-    "xrefwrite": (periphery.reference_driver, {}),
     "xbias":     (periphery.bias, {}),
     "xtiming":   (periphery.timing, {}),
-    **{f"xwrite{column}": (periphery.write_driver, {"WBL": f"wbl{column}"})
+    **{f"xwrite{column}": (slices.write_slice, {"WBL": f"wbl{column}"})
        for column in read_deck.MEASURED.values()},
+    "xwrite_other": (slices.write_slice, {"WBL": "wbl_other", "D": "d_other"}),
     "xother":    (tiler.read_stack, {
         **{f"RBL{tier}": "rbl_other" for tier in range(read_deck.TIERS)},
         **{f"Q{tier}": f"q_other{tier}" for tier in range(read_deck.TIERS)},
@@ -136,9 +136,11 @@ def test_instances_follow_the_terminals_of_their_cells(built, instance):
     assert nodes[1:-1] == [renamed.get(terminal, terminal.lower()) for terminal in part.terminals]
 
 
-def test_write_drivers_serve_the_measured_columns_alone():
-    drivers = instances("gc_wdrv")
-    assert sorted(nodes[0] for nodes in drivers) == sorted(f"xwrite{column}" for column in read_deck.MEASURED.values())
+def test_write_slices_serve_the_measured_columns_and_the_others_once():
+    drivers = instances("gc_wslice")
+    assert sorted(nodes[0] for nodes in drivers) == \
+        sorted([f"xwrite{column}" for column in read_deck.MEASURED.values()] + ["xwrite_other"])
+    assert not instances("gc_wdrv") and not instances("gc_rdrv")
 
 
 @pytest.mark.parametrize("index", [index for index, (kind, _, _) in enumerate(read_deck.CYCLES) if kind == "write"])
@@ -146,12 +148,17 @@ def test_other_columns_take_the_inverse_data_in_every_write(index):
     data = read_deck.CYCLES[index][2]
     middle = read_deck.edge(index, read_deck.PERIOD / 2)
     assert at(pwl("vd"), middle) == float(data)
-    assert at(pwl("vother_write"), middle) == 1.0 - data
+    assert at(pwl("vd_other"), middle) == 1.0 - data
 
 
 @pytest.mark.parametrize("index", [index for index, _ in READS])
-def test_other_bit_lines_rest_low_in_every_read(index):
-    assert at(pwl("vother_write"), read_deck.edge(index, read_deck.PERIOD / 2)) == 0.0
+def test_write_is_disabled_in_every_read(index):
+    assert at(pwl("vwe"), read_deck.edge(index, read_deck.PERIOD / 2)) == 0.0
+
+
+def test_write_level_comes_from_the_bias_alone():
+    sources = [line for line in LINES if re.match(r"v\w+\s", line)]
+    assert not [line for line in sources if line.split()[1] == "vwr"]
 
 
 def test_eight_more_slices_load_the_reference_line(built):

@@ -122,32 +122,94 @@ def test_run_lasts_past_the_last_settle():
 # storage node
 # ------------------------------------------------------------------
 
-def test_initial_condition_and_measures_name_one_node():
+def test_initial_condition_names_the_measured_node():
     initial = [line for line in LINES if line.startswith(".ic ")]
     assert initial == [f".ic v({write_deck.SN})={{vdd}}"]
+
+
+def test_measures_name_the_row_the_measured_bit_line_and_the_supplies():
     nodes = {node for line in control() if line.startswith("meas ") for node in re.findall(r"v\(([\w.]+)\)", line)}
-    assert nodes - {"wwl", "vdd"} == {write_deck.SN}
+    cells = {f"xrow.xr0c{column}_sn" for column in range(write_deck.COLUMNS)}
+    assert nodes == {"wwl", "vdd", "we", "vwr", "vbn", f"wbl{write_deck.MEASURED}"} | cells
 
 
-def test_node_is_in_the_far_cell_of_the_row():
+def test_node_is_in_the_last_data_cell_of_the_row():
     row = element("xrow").split()
-    assert write_deck.SN.startswith(f"{row[0]}.")
-    assert write_deck.SN.endswith(f"c{write_deck.CELLS - 1}_sn")
+    assert write_deck.SN == f"{row[0]}.xr0c{write_deck.MEASURED}_sn"
+    assert write_deck.MEASURED == write_deck.COLUMNS - 1 == write_deck.CELLS - 2
     assert row[-1] == f"gc_row_{write_deck.CELLS}"
+    assert row[1 + write_deck.CELLS] == "wblr"
+
+
+def test_measured_column_sits_in_the_deepest_tier():
+    nodes = element("xwrite1").split()
+    tier = write_deck.TIERS - 1
+    # WBL, D, WE, VBN, VWR of each tier, VDD and VSS after the first
+    start = 1 + 5 * tier + 2
+    assert nodes[start:start + 5] == [f"wbl{write_deck.MEASURED}", "d", "we", "vbn", "vwr"]
+    assert nodes.count("d") == 1 and element("xwrite0").split().count("d") == 0
+
+
+def test_every_bit_line_has_its_column_and_its_slice():
+    columns = [line.split() for line in LINES if line.startswith("xcolumn")]
+    assert sorted(nodes[write_deck.ROWS] for nodes in columns) == \
+        sorted([f"wbl{column}" for column in range(write_deck.COLUMNS)] + ["wblr"])
+    stacks = element("xwrite0").split() + element("xwrite1").split()
+    assert sorted(node for node in stacks if node.startswith("wbl")) == \
+        sorted(f"wbl{column}" for column in range(write_deck.COLUMNS))
+    assert element("xwref").split()[1] == "wblr"
+
+
+def test_write_level_comes_from_the_bias_alone():
+    sources = [line for line in LINES if re.match(r"v\w+\s", line)]
+    assert not [line for line in sources if line.split()[1] == "vwr"]
+    assert element("xbias").split()[1:4] == ["vbn", "vmid", "vwr"]
 
 
 # ------------------------------------------------------------------
 # measured writes
 # ------------------------------------------------------------------
 
+def cell_writes():
+    """Measured writes of the measured cell alone, without the other cells of the row."""
+    return {name: found for name, found in measured().items() if not re.search(r"_c\d+$", name)}
+
+
 def test_measured_writes_in_order():
     data = pwl("vd")
     rises = [start for start, _, _, _ in pulses(pwl("vwrite"))]
-    writes = sorted(measured().items(), key=lambda item: item[1][0])
-    assert [name for name, _ in writes] == ["zero_vdd", "one", "zero_kicked", "zero_aged"]
-    assert [sense for _, (_, sense) in writes] == ["fall", "rise", "fall", "fall"]
-    assert [at(data, time) for _, (time, _) in writes] == [0.0, 1.0, 0.0, 0.0]
+    writes = sorted(cell_writes().items(), key=lambda item: item[1][0])
+    assert [name for name, _ in writes] == ["zero_vdd", "one", "zero_kicked", "zero_aged", "one_all"]
+    assert [sense for _, (_, sense) in writes] == ["fall", "rise", "fall", "fall", "rise"]
+    assert [at(data, time) for _, (time, _) in writes] == [0.0, 1.0, 0.0, 0.0, 1.0]
     assert all(time in rises for _, (time, _) in writes)
+
+
+@pytest.mark.parametrize("index", range(len(write_deck.WRITES)))
+def test_other_columns_take_the_other_data_but_in_the_last_two(index):
+    name, data, _, other = write_deck.WRITES[index]
+    enable_rises, _, _, enable_low = pulses(pwl("vwe"))[index]
+    middle = (enable_rises + enable_low) / 2
+    assert at(pwl("vd"), middle) == data
+    assert at(pwl("vother"), middle) == (data if name in ("zero_all", "one_all") else 1.0 - data)
+
+
+def test_every_cell_of_the_row_is_timed_when_all_write_one():
+    found = measured()
+    time, sense = found[write_deck.ALL_ONES]
+    for column in range(write_deck.MEASURED):
+        assert found[f"{write_deck.ALL_ONES}_c{column}"] == (time, sense)
+
+
+def test_all_ones_follows_a_write_of_zero_on_every_column():
+    _, before, data = write_before(write_deck.ALL_ONES)
+    assert data == 0.0
+    assert at(pwl("vother"), before[1]) == 0.0
+
+
+def test_level_line_takes_a_change_at_zero_as_its_first_level():
+    assert write_deck.level_line([(0, "0"), (0, "{vdd}"), (5, "0")]) == \
+        write_deck.pwl([(0, "{vdd}"), (5, "{vdd}"), (5 + write_deck.EDGE, "0")])
 
 
 def test_first_zero_is_written_over_vdd():

@@ -1,9 +1,13 @@
 # ------------------------------------------------------------------
-# periphery.py   write drivers, bias and timing
+# periphery.py   bias, timing and their shared logic rows
 # ------------------------------------------------------------------
+
+import math
+from fractions import Fraction
 
 import klayout.db as db
 
+from ..kits import KitError
 from ..layout import primitives
 from ..layout.draw import DBU
 from ..layout.assemble import UP, Child, Terminal, assemble
@@ -15,6 +19,7 @@ SPREAD = True
 PRECHARGE_FINGERS, SAE_FINGERS = 8, 16
 SWITCH_FINGERS, TAIL_FINGERS, RESET_FINGERS, DUMMY_FINGERS = 8, 16, 2, 8
 SUPPLIES = (Terminal("VDD", "inout", UP, "power"), Terminal("VSS", "inout", UP, "ground"))
+LONGEST_STRING, LEVEL_ERROR, DECAP_ROWS = 12, 0.001, 2
 
 
 # ------------------------------------------------------------------
@@ -95,99 +100,78 @@ def supplied(rows, supply):
 
 
 # ------------------------------------------------------------------
-# write drivers
-# ------------------------------------------------------------------
-
-def _steered(kit, name, role, plus, minus, output, layout):
-    """A pair with a PMOS mirror load and a tail whose gate is switched between VBN and VSS.
-
-    Switching the gate, and not the tail's drain, leaves no floating node
-    under the pair for the WE edges to couple below ground.
-    """
-    return [
-        block(kit, name, "pair", Pair("nmos", *size(kit, f"{role}_pair"), style="interdigitated"),
-              {"GA": plus, "GB": minus, "DA": "M", "DB": output, "S": "TAIL", "B": "VSS"}, layout),
-        block(kit, name, "mirror", Mirror("pmos", *size(kit, f"{role}_mirror"), 1),
-              {"IN": "M", "OUT": output, "S": "VDD", "B": "VDD"}, layout),
-        block(kit, name, "tail", Mos("nmos", *size(kit, f"{role}_tail")),
-              {"D": "TAIL", "G": "GATE", "S": "VSS", "B": "VSS"}, layout),
-    ]
-
-
-GATE_N = (("WE", "WEB"), ("VBN", "GATE", "VSS"))
-GATE_P = (("WEB",), ("VBN", "GATE"))
-
-
-def write_driver(kit, layout=None):
-    """gc_wdrv: D steers the pair, an inverter from VWR drives WBL while WE is high."""
-    layout = shared(layout)
-    name = "gc_wdrv"
-    n_logic, p_logic = size(kit, "logic_n"), size(kit, "logic_p")
-    children = _steered(kit, name, "write", "DN", "D", "O", layout) + [
-        # inverters of D and WE, tail gate switch, and O held at VDD while WE
-        # is low, so that WBL idles at 0 V. The hold lets go two stages after
-        # WE rises, so that it still holds O while a D edge at the same clock
-        # couples into O through the pair. WED has a stage of two fingers and
-        # a hold of two, so that the fall of WEB cannot pull it below ground.
-        block(kit, name, "logic_n", Rows("nmos", *n_logic, chained((
-            (("D", "WE"), ("DN", "VSS", "WEB")),
-            stage("WEB", "WED", "VSS", 2),
-            GATE_N,
-        ), "VSS")), "VSS", layout),
-        block(kit, name, "logic_p", Rows("pmos", *p_logic, chained((
-            (("D", "WE"), ("DN", "VDD", "WEB")),
-            stage("WEB", "WED", "VDD", 2),
-            (("WED", "WED"), ("O", "VDD", "O")),
-            GATE_P,
-        ), "VDD")), "VDD", layout),
-
-        # output inverter, pulled up from the write level VWR
-        block(kit, name, "out_n", Rows("nmos", *size(kit, "write_out_n"), (
-            (("O", "O"), ("WBL", "VSS", "WBL")),
-        )), "VSS", layout),
-        block(kit, name, "out_p", Rows("pmos", *size(kit, "write_out_p"), (
-            (("O", "O"), ("WBL", "VWR", "WBL")),
-        )), "VDD", layout),
-    ]
-    terminals = [Terminal("D", "input", UP), Terminal("WE", "input", UP), Terminal("VBN", "input", UP),
-                 Terminal("VWR", "inout", UP, "power"), Terminal("WBL", "output", UP), *SUPPLIES]
-
-    # a supply track between D and the pair's output O
-    return assemble(kit, name, children, terminals, layout, first=("D", "VSS", "O", "VDD"))[0]
-
-
-def reference_driver(kit, layout=None):
-    """gc_rdrv: a follower that drives WBLR to VMID while WE is high, and to 0 V otherwise."""
-    layout = shared(layout)
-    name = "gc_rdrv"
-    n_logic, p_logic = size(kit, "logic_n"), size(kit, "logic_p")
-    children = _steered(kit, name, "reference", "VMID", "WBLR", "WBLR", layout) + [
-        # WE inverter, tail gate switch, and WBLR held at 0 V while WE is low.
-        # A second hold device lets go only once M has fallen through an
-        # inverter's threshold, because the fall of M couples WBLR below
-        # ground through the mirror while nothing else holds it.
-        block(kit, name, "logic_n", Rows("nmos", *n_logic, chained((
-            (("WE", "M"), ("WEB", "VSS", "MB")),
-            (("MB", "WEB", "MH"), ("MH", "VSS", "WBLR", "VSS")),
-            GATE_N,
-        ), "VSS")), "VSS", layout),
-        block(kit, name, "logic_p", Rows("pmos", *p_logic, chained((
-            (("WE", "M"), ("WEB", "VDD", "MB")),
-            (("MB", "WE"), ("MH", "VDD", "M")),
-            GATE_P,
-        ), "VDD")), "VDD", layout),
-    ]
-    terminals = [Terminal("VMID", "input", UP), Terminal("WE", "input", UP), Terminal("VBN", "input", UP),
-                 Terminal("WBLR", "output", UP), *SUPPLIES]
-    return assemble(kit, name, children, terminals, layout)[0]
-
-
-# ------------------------------------------------------------------
 # bias
 # ------------------------------------------------------------------
 
+def write_level(kit):
+    """The level of a written 1 as a fraction of VDD, whose denominator is the length of the reference string."""
+    level, supply = kit.levels["write_one"], kit.supply
+    fraction = Fraction(level / supply).limit_denominator(LONGEST_STRING)
+    if fraction == 0 or abs(float(fraction) * supply - level) > LEVEL_ERROR:
+        raise KitError(f"{kit.name} [levels]: key 'write_one' holds {level} V, not a fraction of the {supply} V "
+                       f"supply that a string of at most {LONGEST_STRING} equal diodes divides")
+    return fraction
+
+
+def decap_rows(kit, key):
+    """Rows of decoupling fingers from VWR to VSS, of the total width of key in DECAP_ROWS rows."""
+    width, length = size(kit, key)
+    fingers = math.ceil(width / (primitives.WIDEST_FINGER * DECAP_ROWS))
+    finger = kit.snap(width / (fingers * DECAP_ROWS))
+    return Rows("nmos", finger, length, ((("VWR",) * fingers, ("VSS",) * (fingers + 1)),) * DECAP_ROWS)
+
+
+def _level_source(kit, name, layout):
+    """VWR through a PMOS pass from VDD, its gate driven by a pair against a string where VWR lies below VDD."""
+    level = write_level(kit)
+    output = [
+        # pass, held on where the level is VDD
+        block(kit, name, "level_pass", Mos("pmos", *size(kit, "level_pass")),
+              {"D": "VWR", "G": "VSS" if level == 1 else "PG", "S": "VDD", "B": "VDD"}, layout),
+
+        # Below VDD the loop is far slower than a write, so the decoupling
+        # alone carries the charge of sixteen bit lines written to 1 at
+        # once. It also sets the dominant pole of the loop.
+        block(kit, name, "level_decap", decap_rows(kit, "level_decap"), "VSS", layout),
+    ]
+    if level == 1:
+        return output
+
+    # The string of equal diodes runs from VDD to VSS, each well on its
+    # own source, with VREF at the level. It carries well under a
+    # nanoampere, so nothing but gates may load it.
+    length = level.denominator
+    nodes = ["VDD"] + [f"VS{index}" for index in range(1, length)] + ["VSS"]
+    nodes[length - level.numerator] = "VREF"
+    string = [block(kit, name, f"string{index}", Mos("pmos", *size(kit, "level_diode")),
+                    {"D": nodes[index + 1], "G": nodes[index + 1], "S": nodes[index], "B": nodes[index]}, layout)
+              for index in reversed(range(length))]
+
+    # The blocks that share PG stand side by side, since wiring on PG
+    # slows the pair and costs phase margin.
+    return string + [
+        # VREF decoupling
+        block(kit, name, "level_filter", Mos("nmos", *size(kit, "level_filter")),
+              {"D": "VSS", "G": "VREF", "S": "VSS", "B": "VSS"}, layout),
+
+        # one finger of bleed from VWR and two of tail, mirrored from VBN
+        block(kit, name, "level_tail", Rows("nmos", *size(kit, "level_tail"), (
+            (("VBN", "VBN", "VBN"), ("VWR", "VSS", "LT", "VSS")),
+        )), "VSS", layout),
+
+        # VWR on the mirror's input side, so that a rise of VWR lifts PG.
+        # The pair sits at the level of VWR, and only a mirror of the
+        # shortest length, whose threshold is low, leaves it out of the
+        # linear region.
+        block(kit, name, "level_pair", Pair("nmos", *size(kit, "level_pair"), style="interdigitated"),
+              {"GA": "VWR", "GB": "VREF", "DA": "LM", "DB": "PG", "S": "LT", "B": "VSS"}, layout),
+        block(kit, name, "level_mirror", Mirror("pmos", *size(kit, "level_mirror"), 1),
+              {"IN": "LM", "OUT": "PG", "S": "VDD", "B": "VDD"}, layout),
+    ] + output
+
+
 def bias(kit, layout=None):
-    """gc_bias: VBN from a grounded-gate source into a diode, VMID from a string on a replica."""
+    """gc_bias: VBN from a grounded-gate source into a diode, VMID from a string on a replica, VWR from VDD."""
     layout = shared(layout)
     name = "gc_bias"
     children = [
@@ -216,9 +200,9 @@ def bias(kit, layout=None):
               {"D": "V0R", "G": "V0R", "S": "VX", "B": "VX"}, layout),
         block(kit, name, "replica", Mos("pmos", *size(kit, "bias_replica")),
               {"D": "VSS", "G": "VSS", "S": "V0R", "B": "VDD"}, layout),
-    ]
+    ] + _level_source(kit, name, layout)
     terminals = [Terminal("VBN", "output", UP), Terminal("VMID", "output", UP),
-                 Terminal("VWR", "inout", UP, "power"), *SUPPLIES]
+                 Terminal("VWR", "output", UP, "power"), *SUPPLIES]
     return assemble(kit, name, children, terminals, layout)[0]
 
 
@@ -292,4 +276,4 @@ def timing(kit, layout=None):
     return assemble(kit, name, children, terminals, layout, spacing=2)[0]
 
 
-PARTS = (write_driver, reference_driver, bias, timing)
+PARTS = (bias, timing)

@@ -133,26 +133,30 @@ def write_slice(kit, layout=None):
 
         # pair between dummies; DN pulls the mirror's input, D the output O
         StripRow("nmos", *pair_finger, ("VSS", "DN", "DN", "D", "D", "VSS"),
-                 ("VSS", "TAIL", "M", "TAIL", "O", "TAIL", "VSS")),
+                 ("VSS", "TAIL", "M", "TAIL", "O", "TAIL", "VSS"), gate_order=("DN", "VSS", "D")),
 
         tail(kit, tail_width, tail_length),
 
         # output inverter's pull-down
         logic(kit, "nmos", *stage("O", "WBL", "VSS", _fingers(kit, out_n))),
 
-        # inverters of D and WE, and the stage that delays WE
+        # inverters of D and WE, and the stage that delays WE. A node held
+        # by a PMOS never runs beside a line whose edge would push it above
+        # VDD, since its drain would then forward-bias into the well
         logic(kit, "nmos", *chained((
             (("D", "WE"), ("DN", "VSS", "WEB")),
             stage("WEB", "WED", "VSS", 2),
-        ), "VSS")[0]),
+        ), "VSS")[0], diffusion_order=("WED", "WEB", "VSS", "DN"), gate_order=("WEB", "VSS", "D", "WE")),
         logic(kit, "pmos", *chained((
             (("D", "WE"), ("DN", "VDD", "WEB")),
             stage("WEB", "WED", "VDD", 2),
-            (("WED", "WED"), ("O", "VDD", "O")),
-        ), "VDD")[0]),
+        ), "VDD")[0], diffusion_order=("WED", "WEB", "VDD", "DN"), gate_order=("WEB", "VDD", "D", "WE")),
 
-        # output inverter's pull-up from VWR
-        logic(kit, "pmos", *stage("O", "WBL", "VWR", _fingers(kit, out_p))),
+        # hold of O and the output inverter's pull-up from VWR
+        logic(kit, "pmos", *chained((
+            (("WED", "WED"), ("O", "VDD", "O")),
+            stage("O", "WBL", "VWR", _fingers(kit, out_p)),
+        ), "VDD")[0], gate_order=("O", "VDD", "WED")),
     ]
     terminals = [StripTerminal("WBL", "output", BAR), StripTerminal("D", "input", BAR),
                  StripTerminal("WE", "input"), StripTerminal("VBN", "input"), StripTerminal("VWR", "inout")]
@@ -164,9 +168,11 @@ def tail(kit, width, length):
 
     The gates of every tail stay on VBN, since switching the gates of
     sixteen tails onto VBN at once would share its charge down by half.
-    The foot switch, closed while WE is high, takes the tail's length.
+    The foot switch takes the tail's length and follows WED, two stages
+    after WE, so that its opening pushes the tail and the pair's output
+    down only while the hold of that output pulls it up.
     """
-    return StripRow("nmos", kit.snap(width / 4), length, ("WE",) + ("VBN",) * 4 + ("WE",),
+    return StripRow("nmos", kit.snap(width / 4), length, ("WED",) + ("VBN",) * 4 + ("WED",),
                     ("VSS", "FOOT", "TAIL", "FOOT", "TAIL", "FOOT", "VSS"))
 
 
@@ -188,9 +194,11 @@ def reference_write_slice(kit, layout=None):
 
     A second hold device lets go only once M has fallen through an
     inverter's threshold, because the fall of M couples WBLR below ground
-    through the mirror while nothing else holds it.
+    through the mirror while nothing else holds it. M is held at VDD
+    until two stages after WE rises, once the tail draws current through
+    the mirror, so that the edge of WE cannot lift M above VDD.
     """
-    from .periphery import chained
+    from .periphery import chained, stage
 
     tail_width, tail_length = kit.periphery["reference_tail"]
     pair = kit.periphery["reference_pair"]
@@ -204,11 +212,15 @@ def reference_write_slice(kit, layout=None):
         logic(kit, "nmos", *chained((
             (("WE", "M"), ("WEB", "VSS", "MB")),
             (("MB", "WEB", "MH"), ("MH", "VSS", "WBLR", "VSS")),
-        ), "VSS")[0]),
+            stage("WEB", "WED", "VSS", 2),
+        ), "VSS")[0], diffusion_order=("WEB", "WBLR", "MB", "WED", "VSS", "MH"),
+              gate_order=("MH", "VSS", "WE", "MB", "M", "WEB")),
         logic(kit, "pmos", *chained((
             (("WE", "M"), ("WEB", "VDD", "MB")),
-            (("MB", "WE"), ("MH", "VDD", "M")),
-        ), "VDD")[0]),
+            (("MB", "WED"), ("MH", "VDD", "M")),
+            stage("WEB", "WED", "VDD", 2),
+        ), "VDD")[0], diffusion_order=("WEB", "M", "MB", "WED", "VDD", "MH"),
+              gate_order=("WEB", "M", "MB", "WED", "WE", "VDD")),
 
         # mirror in two rows, each half of it between a dummy and the other half
         StripRow("pmos", *mirror_finger, ("VDD", "M", "M"), ("VDD", "VDD", "M", "VDD")),
