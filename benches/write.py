@@ -8,7 +8,7 @@ from printed import judged, value
 from write_deck import ALL_ONES, MEASURED
 
 ZEROS   = ("t_zero_vdd_ns", "t_zero_kicked_ns", "t_zero_aged_ns")
-ONES    = ("t_one_ns", f"t_{ALL_ONES}_ns")
+ONES    = ("t_one_ns",)
 ROW     = tuple(f"t_{ALL_ONES}_c{column}_ns" for column in range(MEASURED))
 ENABLES = ("one", ALL_ONES)
 
@@ -37,14 +37,14 @@ def main():
         return code
     zero_name, zero = slowest(found, ZEROS)
     _, settle = slowest(found, ZEROS + ONES + ROW)
-    row_name, row = slowest(found, (f"t_{ALL_ONES}_ns",) + ROW)
+    row_name, row = slowest(found, ROW)
     enable = max(found[f"we_wbl_{write}_ns"] for write in ENABLES)
     lead = min(found[f"wbl_lead_{write}_ns"] for write in ENABLES)
     print(f"write_settle_ns = {settle:.6g}")
     print(f"write_zero_worst_ns = {zero:.6g}")
     print(f"write_zero_worst_start = {ZEROS.index(zero_name)}")
     print(f"row_slowest_ns = {row:.6g}")
-    print(f"row_slowest_column = {MEASURED if row_name == f't_{ALL_ONES}_ns' else ROW.index(row_name)}")
+    print(f"row_slowest_column = {ROW.index(row_name)}")
     print(f"we_wbl_ns = {enable:.6g}")
     print(f"wbl_lead_ns = {lead:.6g}")
     return 0

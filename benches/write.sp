@@ -47,24 +47,24 @@ vvss  vss  0  0
 * 20 ns at which the settled level is read
 * 2 ns  write of 0, zero_vdd, the other columns writing 1
 * 34 ns  write of 1, one, the other columns writing 0
-* 66 ns  write of 0, zero_kicked, the other columns writing 1
-* 98 ns  write of 1, one_aged, the other columns writing 0
-* 10120.6 ns  write of 0, zero_aged, the other columns writing 1
-* 10152.6 ns  write of 0, zero_all, the other columns writing 0
-* 10184.6 ns  write of 1, one_all, the other columns writing 1
-* the other columns write the other data but in the last two writes,
-* the heaviest load on WWL for a 0 and the deepest underdrive for a 1,
-* and every column writes 1 in the last, the heaviest load on VWR
+* 66 ns  write of 1, one_all, the other columns writing 1
+* 98 ns  write of 0, zero_kicked, the other columns writing 1
+* 130 ns  write of 1, one_aged, the other columns writing 0
+* 10152.6 ns  write of 0, zero_aged, the other columns writing 1
+* the other columns write the other data, the heaviest load on WWL for
+* a 0 and the deepest underdrive for a 1, but in one_all, where every
+* column writes 1, the heaviest load on VWR; the measured cell holds
+* its 1 there, and the other 15 cells of the row are timed
 *-------------------------------------------------------------------
-vwe      we       0  pwl(0.000n 0 2.000n 0 2.100n {vdd} 30.000n {vdd} 30.100n 0 34.000n 0 34.100n {vdd} 62.000n {vdd} 62.100n 0 66.000n 0 66.100n {vdd} 94.000n {vdd} 94.100n 0 98.000n 0 98.100n {vdd} 126.000n {vdd} 126.100n 0 10120.600n 0 10120.700n {vdd} 10148.600n {vdd} 10148.700n 0 10152.600n 0 10152.700n {vdd} 10180.600n {vdd} 10180.700n 0 10184.600n 0 10184.700n {vdd} 10212.600n {vdd} 10212.700n 0)
-vwrite   write    0  pwl(0.000n 0 4.500n 0 4.600n {vdd} 27.000n {vdd} 27.100n 0 36.500n 0 36.600n {vdd} 59.000n {vdd} 59.100n 0 68.500n 0 68.600n {vdd} 91.000n {vdd} 91.100n 0 100.500n 0 100.600n {vdd} 123.000n {vdd} 123.100n 0 10123.100n 0 10123.200n {vdd} 10145.600n {vdd} 10145.700n 0 10155.100n 0 10155.200n {vdd} 10177.600n {vdd} 10177.700n 0 10187.100n 0 10187.200n {vdd} 10209.600n {vdd} 10209.700n 0)
-vd       d        0  pwl(0.000n 0 32.000n 0 32.100n {vdd} 64.000n {vdd} 64.100n 0 96.000n 0 96.100n {vdd} 10118.600n {vdd} 10118.700n 0 10150.600n 0 10150.700n 0 10182.600n 0 10182.700n {vdd})
-vother   d_other  0  pwl(0.000n {vdd} 32.000n {vdd} 32.100n 0 64.000n 0 64.100n {vdd} 96.000n {vdd} 96.100n 0 10118.600n 0 10118.700n {vdd} 10150.600n {vdd} 10150.700n 0 10182.600n 0 10182.700n {vdd})
+vwe      we       0  pwl(0.000n 0 2.000n 0 2.100n {vdd} 30.000n {vdd} 30.100n 0 34.000n 0 34.100n {vdd} 62.000n {vdd} 62.100n 0 66.000n 0 66.100n {vdd} 94.000n {vdd} 94.100n 0 98.000n 0 98.100n {vdd} 126.000n {vdd} 126.100n 0 130.000n 0 130.100n {vdd} 158.000n {vdd} 158.100n 0 10152.600n 0 10152.700n {vdd} 10180.600n {vdd} 10180.700n 0)
+vwrite   write    0  pwl(0.000n 0 4.500n 0 4.600n {vdd} 27.000n {vdd} 27.100n 0 36.500n 0 36.600n {vdd} 59.000n {vdd} 59.100n 0 68.500n 0 68.600n {vdd} 91.000n {vdd} 91.100n 0 100.500n 0 100.600n {vdd} 123.000n {vdd} 123.100n 0 132.500n 0 132.600n {vdd} 155.000n {vdd} 155.100n 0 10155.100n 0 10155.200n {vdd} 10177.600n {vdd} 10177.700n 0)
+vd       d        0  pwl(0.000n 0 32.000n 0 32.100n {vdd} 64.000n {vdd} 64.100n {vdd} 96.000n {vdd} 96.100n 0 128.000n 0 128.100n {vdd} 10150.600n {vdd} 10150.700n 0)
+vother   d_other  0  pwl(0.000n {vdd} 32.000n {vdd} 32.100n 0 64.000n 0 64.100n {vdd} 96.000n {vdd} 96.100n {vdd} 128.000n {vdd} 128.100n 0 10150.600n 0 10150.700n {vdd})
 .ic v(xrow.xr0c15_sn)={vdd}
 
 .control
 set num_threads=1
-tran 10p 10216.6n 0 100n
+tran 10p 10184.6n 0 100n
 meas tran supply find v(vdd) at=1n
 
 * zero_vdd: write of 0 from 2 ns
@@ -104,187 +104,179 @@ let wbl_lead_one_ns = (edge_one - wbl_cross_one) * 1e9
 echo "we_wbl_one_ns = $&we_wbl_one_ns"
 echo "wbl_lead_one_ns = $&wbl_lead_one_ns"
 
-* zero_kicked: write of 0 from 66 ns
-meas tran edge_zero_kicked when v(wwl)={vdd/2} fall=1 td=68.5n
+* one_all: write of 1 from 66 ns
+meas tran edge_one_all when v(wwl)={vdd/2} fall=1 td=68.5n
+let settle_time_one_all = edge_one_all + 20n
+meas tran low_one_all min v(wwl) from=68.5n to=91n
+let depth_one_all_v = -low_one_all
+echo "depth_one_all_v = $&depth_one_all_v"
+meas tran enable_one_all when v(we)={vdd/2} rise=1 td=65.9n
+meas tran wbl_settled_one_all find v(wbl15) at=$&settle_time_one_all
+meas tran wbl_cross_one_all when v(wbl15)=$&wbl_settled_one_all*0.9 rise=1 td=65.9n
+let we_wbl_one_all_ns = (wbl_cross_one_all - enable_one_all) * 1e9
+let wbl_lead_one_all_ns = (edge_one_all - wbl_cross_one_all) * 1e9
+echo "we_wbl_one_all_ns = $&we_wbl_one_all_ns"
+echo "wbl_lead_one_all_ns = $&wbl_lead_one_all_ns"
+meas tran start_one_all_c0 find v(xrow.xr0c0_sn) at=68.5n
+meas tran settled_one_all_c0 find v(xrow.xr0c0_sn) at=$&settle_time_one_all
+let target_one_all_c0 = start_one_all_c0 + 0.9 * (settled_one_all_c0 - start_one_all_c0)
+meas tran cross_one_all_c0 when v(xrow.xr0c0_sn)=$&target_one_all_c0 rise=1 td=68.5n
+let t_one_all_c0_ns = (cross_one_all_c0 - edge_one_all) * 1e9
+echo "t_one_all_c0_ns = $&t_one_all_c0_ns"
+echo "start_one_all_c0 = $&start_one_all_c0"
+echo "settled_one_all_c0 = $&settled_one_all_c0"
+meas tran start_one_all_c1 find v(xrow.xr0c1_sn) at=68.5n
+meas tran settled_one_all_c1 find v(xrow.xr0c1_sn) at=$&settle_time_one_all
+let target_one_all_c1 = start_one_all_c1 + 0.9 * (settled_one_all_c1 - start_one_all_c1)
+meas tran cross_one_all_c1 when v(xrow.xr0c1_sn)=$&target_one_all_c1 rise=1 td=68.5n
+let t_one_all_c1_ns = (cross_one_all_c1 - edge_one_all) * 1e9
+echo "t_one_all_c1_ns = $&t_one_all_c1_ns"
+echo "start_one_all_c1 = $&start_one_all_c1"
+echo "settled_one_all_c1 = $&settled_one_all_c1"
+meas tran start_one_all_c2 find v(xrow.xr0c2_sn) at=68.5n
+meas tran settled_one_all_c2 find v(xrow.xr0c2_sn) at=$&settle_time_one_all
+let target_one_all_c2 = start_one_all_c2 + 0.9 * (settled_one_all_c2 - start_one_all_c2)
+meas tran cross_one_all_c2 when v(xrow.xr0c2_sn)=$&target_one_all_c2 rise=1 td=68.5n
+let t_one_all_c2_ns = (cross_one_all_c2 - edge_one_all) * 1e9
+echo "t_one_all_c2_ns = $&t_one_all_c2_ns"
+echo "start_one_all_c2 = $&start_one_all_c2"
+echo "settled_one_all_c2 = $&settled_one_all_c2"
+meas tran start_one_all_c3 find v(xrow.xr0c3_sn) at=68.5n
+meas tran settled_one_all_c3 find v(xrow.xr0c3_sn) at=$&settle_time_one_all
+let target_one_all_c3 = start_one_all_c3 + 0.9 * (settled_one_all_c3 - start_one_all_c3)
+meas tran cross_one_all_c3 when v(xrow.xr0c3_sn)=$&target_one_all_c3 rise=1 td=68.5n
+let t_one_all_c3_ns = (cross_one_all_c3 - edge_one_all) * 1e9
+echo "t_one_all_c3_ns = $&t_one_all_c3_ns"
+echo "start_one_all_c3 = $&start_one_all_c3"
+echo "settled_one_all_c3 = $&settled_one_all_c3"
+meas tran start_one_all_c4 find v(xrow.xr0c4_sn) at=68.5n
+meas tran settled_one_all_c4 find v(xrow.xr0c4_sn) at=$&settle_time_one_all
+let target_one_all_c4 = start_one_all_c4 + 0.9 * (settled_one_all_c4 - start_one_all_c4)
+meas tran cross_one_all_c4 when v(xrow.xr0c4_sn)=$&target_one_all_c4 rise=1 td=68.5n
+let t_one_all_c4_ns = (cross_one_all_c4 - edge_one_all) * 1e9
+echo "t_one_all_c4_ns = $&t_one_all_c4_ns"
+echo "start_one_all_c4 = $&start_one_all_c4"
+echo "settled_one_all_c4 = $&settled_one_all_c4"
+meas tran start_one_all_c5 find v(xrow.xr0c5_sn) at=68.5n
+meas tran settled_one_all_c5 find v(xrow.xr0c5_sn) at=$&settle_time_one_all
+let target_one_all_c5 = start_one_all_c5 + 0.9 * (settled_one_all_c5 - start_one_all_c5)
+meas tran cross_one_all_c5 when v(xrow.xr0c5_sn)=$&target_one_all_c5 rise=1 td=68.5n
+let t_one_all_c5_ns = (cross_one_all_c5 - edge_one_all) * 1e9
+echo "t_one_all_c5_ns = $&t_one_all_c5_ns"
+echo "start_one_all_c5 = $&start_one_all_c5"
+echo "settled_one_all_c5 = $&settled_one_all_c5"
+meas tran start_one_all_c6 find v(xrow.xr0c6_sn) at=68.5n
+meas tran settled_one_all_c6 find v(xrow.xr0c6_sn) at=$&settle_time_one_all
+let target_one_all_c6 = start_one_all_c6 + 0.9 * (settled_one_all_c6 - start_one_all_c6)
+meas tran cross_one_all_c6 when v(xrow.xr0c6_sn)=$&target_one_all_c6 rise=1 td=68.5n
+let t_one_all_c6_ns = (cross_one_all_c6 - edge_one_all) * 1e9
+echo "t_one_all_c6_ns = $&t_one_all_c6_ns"
+echo "start_one_all_c6 = $&start_one_all_c6"
+echo "settled_one_all_c6 = $&settled_one_all_c6"
+meas tran start_one_all_c7 find v(xrow.xr0c7_sn) at=68.5n
+meas tran settled_one_all_c7 find v(xrow.xr0c7_sn) at=$&settle_time_one_all
+let target_one_all_c7 = start_one_all_c7 + 0.9 * (settled_one_all_c7 - start_one_all_c7)
+meas tran cross_one_all_c7 when v(xrow.xr0c7_sn)=$&target_one_all_c7 rise=1 td=68.5n
+let t_one_all_c7_ns = (cross_one_all_c7 - edge_one_all) * 1e9
+echo "t_one_all_c7_ns = $&t_one_all_c7_ns"
+echo "start_one_all_c7 = $&start_one_all_c7"
+echo "settled_one_all_c7 = $&settled_one_all_c7"
+meas tran start_one_all_c8 find v(xrow.xr0c8_sn) at=68.5n
+meas tran settled_one_all_c8 find v(xrow.xr0c8_sn) at=$&settle_time_one_all
+let target_one_all_c8 = start_one_all_c8 + 0.9 * (settled_one_all_c8 - start_one_all_c8)
+meas tran cross_one_all_c8 when v(xrow.xr0c8_sn)=$&target_one_all_c8 rise=1 td=68.5n
+let t_one_all_c8_ns = (cross_one_all_c8 - edge_one_all) * 1e9
+echo "t_one_all_c8_ns = $&t_one_all_c8_ns"
+echo "start_one_all_c8 = $&start_one_all_c8"
+echo "settled_one_all_c8 = $&settled_one_all_c8"
+meas tran start_one_all_c9 find v(xrow.xr0c9_sn) at=68.5n
+meas tran settled_one_all_c9 find v(xrow.xr0c9_sn) at=$&settle_time_one_all
+let target_one_all_c9 = start_one_all_c9 + 0.9 * (settled_one_all_c9 - start_one_all_c9)
+meas tran cross_one_all_c9 when v(xrow.xr0c9_sn)=$&target_one_all_c9 rise=1 td=68.5n
+let t_one_all_c9_ns = (cross_one_all_c9 - edge_one_all) * 1e9
+echo "t_one_all_c9_ns = $&t_one_all_c9_ns"
+echo "start_one_all_c9 = $&start_one_all_c9"
+echo "settled_one_all_c9 = $&settled_one_all_c9"
+meas tran start_one_all_c10 find v(xrow.xr0c10_sn) at=68.5n
+meas tran settled_one_all_c10 find v(xrow.xr0c10_sn) at=$&settle_time_one_all
+let target_one_all_c10 = start_one_all_c10 + 0.9 * (settled_one_all_c10 - start_one_all_c10)
+meas tran cross_one_all_c10 when v(xrow.xr0c10_sn)=$&target_one_all_c10 rise=1 td=68.5n
+let t_one_all_c10_ns = (cross_one_all_c10 - edge_one_all) * 1e9
+echo "t_one_all_c10_ns = $&t_one_all_c10_ns"
+echo "start_one_all_c10 = $&start_one_all_c10"
+echo "settled_one_all_c10 = $&settled_one_all_c10"
+meas tran start_one_all_c11 find v(xrow.xr0c11_sn) at=68.5n
+meas tran settled_one_all_c11 find v(xrow.xr0c11_sn) at=$&settle_time_one_all
+let target_one_all_c11 = start_one_all_c11 + 0.9 * (settled_one_all_c11 - start_one_all_c11)
+meas tran cross_one_all_c11 when v(xrow.xr0c11_sn)=$&target_one_all_c11 rise=1 td=68.5n
+let t_one_all_c11_ns = (cross_one_all_c11 - edge_one_all) * 1e9
+echo "t_one_all_c11_ns = $&t_one_all_c11_ns"
+echo "start_one_all_c11 = $&start_one_all_c11"
+echo "settled_one_all_c11 = $&settled_one_all_c11"
+meas tran start_one_all_c12 find v(xrow.xr0c12_sn) at=68.5n
+meas tran settled_one_all_c12 find v(xrow.xr0c12_sn) at=$&settle_time_one_all
+let target_one_all_c12 = start_one_all_c12 + 0.9 * (settled_one_all_c12 - start_one_all_c12)
+meas tran cross_one_all_c12 when v(xrow.xr0c12_sn)=$&target_one_all_c12 rise=1 td=68.5n
+let t_one_all_c12_ns = (cross_one_all_c12 - edge_one_all) * 1e9
+echo "t_one_all_c12_ns = $&t_one_all_c12_ns"
+echo "start_one_all_c12 = $&start_one_all_c12"
+echo "settled_one_all_c12 = $&settled_one_all_c12"
+meas tran start_one_all_c13 find v(xrow.xr0c13_sn) at=68.5n
+meas tran settled_one_all_c13 find v(xrow.xr0c13_sn) at=$&settle_time_one_all
+let target_one_all_c13 = start_one_all_c13 + 0.9 * (settled_one_all_c13 - start_one_all_c13)
+meas tran cross_one_all_c13 when v(xrow.xr0c13_sn)=$&target_one_all_c13 rise=1 td=68.5n
+let t_one_all_c13_ns = (cross_one_all_c13 - edge_one_all) * 1e9
+echo "t_one_all_c13_ns = $&t_one_all_c13_ns"
+echo "start_one_all_c13 = $&start_one_all_c13"
+echo "settled_one_all_c13 = $&settled_one_all_c13"
+meas tran start_one_all_c14 find v(xrow.xr0c14_sn) at=68.5n
+meas tran settled_one_all_c14 find v(xrow.xr0c14_sn) at=$&settle_time_one_all
+let target_one_all_c14 = start_one_all_c14 + 0.9 * (settled_one_all_c14 - start_one_all_c14)
+meas tran cross_one_all_c14 when v(xrow.xr0c14_sn)=$&target_one_all_c14 rise=1 td=68.5n
+let t_one_all_c14_ns = (cross_one_all_c14 - edge_one_all) * 1e9
+echo "t_one_all_c14_ns = $&t_one_all_c14_ns"
+echo "start_one_all_c14 = $&start_one_all_c14"
+echo "settled_one_all_c14 = $&settled_one_all_c14"
+meas tran vwr_before find v(vwr) at=66n
+meas tran vwr_low min v(vwr) from=66n to=94n
+let vwr_droop_mv = (vwr_before - vwr_low) * 1e3
+echo "vwr_before = $&vwr_before"
+echo "vwr_droop_mv = $&vwr_droop_mv"
+meas tran vbn_before find v(vbn) at=66n
+meas tran vbn_low min v(vbn) from=66n to=94n
+let vbn_droop_mv = (vbn_before - vbn_low) * 1e3
+echo "vbn_before = $&vbn_before"
+echo "vbn_droop_mv = $&vbn_droop_mv"
+
+* zero_kicked: write of 0 from 98 ns
+meas tran edge_zero_kicked when v(wwl)={vdd/2} fall=1 td=100.5n
 let settle_time_zero_kicked = edge_zero_kicked + 20n
-meas tran low_zero_kicked min v(wwl) from=68.5n to=91n
+meas tran low_zero_kicked min v(wwl) from=100.5n to=123n
 let depth_zero_kicked_v = -low_zero_kicked
 echo "depth_zero_kicked_v = $&depth_zero_kicked_v"
-meas tran start_zero_kicked find v(xrow.xr0c15_sn) at=68.5n
+meas tran start_zero_kicked find v(xrow.xr0c15_sn) at=100.5n
 meas tran settled_zero_kicked find v(xrow.xr0c15_sn) at=$&settle_time_zero_kicked
 let target_zero_kicked = start_zero_kicked + 0.9 * (settled_zero_kicked - start_zero_kicked)
-meas tran cross_zero_kicked when v(xrow.xr0c15_sn)=$&target_zero_kicked fall=1 td=68.5n
+meas tran cross_zero_kicked when v(xrow.xr0c15_sn)=$&target_zero_kicked fall=1 td=100.5n
 let t_zero_kicked_ns = (cross_zero_kicked - edge_zero_kicked) * 1e9
 echo "t_zero_kicked_ns = $&t_zero_kicked_ns"
 echo "start_zero_kicked = $&start_zero_kicked"
 echo "settled_zero_kicked = $&settled_zero_kicked"
 
-* zero_aged: write of 0 from 10120.6 ns
-meas tran edge_zero_aged when v(wwl)={vdd/2} fall=1 td=10123.1n
+* zero_aged: write of 0 from 10152.6 ns
+meas tran edge_zero_aged when v(wwl)={vdd/2} fall=1 td=10155.1n
 let settle_time_zero_aged = edge_zero_aged + 20n
-meas tran low_zero_aged min v(wwl) from=10123.1n to=10145.6n
+meas tran low_zero_aged min v(wwl) from=10155.1n to=10177.6n
 let depth_zero_aged_v = -low_zero_aged
 echo "depth_zero_aged_v = $&depth_zero_aged_v"
-meas tran start_zero_aged find v(xrow.xr0c15_sn) at=10123.1n
+meas tran start_zero_aged find v(xrow.xr0c15_sn) at=10155.1n
 meas tran settled_zero_aged find v(xrow.xr0c15_sn) at=$&settle_time_zero_aged
 let target_zero_aged = start_zero_aged + 0.9 * (settled_zero_aged - start_zero_aged)
-meas tran cross_zero_aged when v(xrow.xr0c15_sn)=$&target_zero_aged fall=1 td=10123.1n
+meas tran cross_zero_aged when v(xrow.xr0c15_sn)=$&target_zero_aged fall=1 td=10155.1n
 let t_zero_aged_ns = (cross_zero_aged - edge_zero_aged) * 1e9
 echo "t_zero_aged_ns = $&t_zero_aged_ns"
 echo "start_zero_aged = $&start_zero_aged"
 echo "settled_zero_aged = $&settled_zero_aged"
-
-* one_all: write of 1 from 10184.6 ns
-meas tran edge_one_all when v(wwl)={vdd/2} fall=1 td=10187.1n
-let settle_time_one_all = edge_one_all + 20n
-meas tran low_one_all min v(wwl) from=10187.1n to=10209.6n
-let depth_one_all_v = -low_one_all
-echo "depth_one_all_v = $&depth_one_all_v"
-meas tran start_one_all find v(xrow.xr0c15_sn) at=10187.1n
-meas tran settled_one_all find v(xrow.xr0c15_sn) at=$&settle_time_one_all
-let target_one_all = start_one_all + 0.9 * (settled_one_all - start_one_all)
-meas tran cross_one_all when v(xrow.xr0c15_sn)=$&target_one_all rise=1 td=10187.1n
-let t_one_all_ns = (cross_one_all - edge_one_all) * 1e9
-echo "t_one_all_ns = $&t_one_all_ns"
-echo "start_one_all = $&start_one_all"
-echo "settled_one_all = $&settled_one_all"
-meas tran enable_one_all when v(we)={vdd/2} rise=1 td=10184.5n
-meas tran wbl_settled_one_all find v(wbl15) at=$&settle_time_one_all
-meas tran wbl_cross_one_all when v(wbl15)=$&wbl_settled_one_all*0.9 rise=1 td=10184.5n
-let we_wbl_one_all_ns = (wbl_cross_one_all - enable_one_all) * 1e9
-let wbl_lead_one_all_ns = (edge_one_all - wbl_cross_one_all) * 1e9
-echo "we_wbl_one_all_ns = $&we_wbl_one_all_ns"
-echo "wbl_lead_one_all_ns = $&wbl_lead_one_all_ns"
-meas tran start_one_all_c0 find v(xrow.xr0c0_sn) at=10187.1n
-meas tran settled_one_all_c0 find v(xrow.xr0c0_sn) at=$&settle_time_one_all
-let target_one_all_c0 = start_one_all_c0 + 0.9 * (settled_one_all_c0 - start_one_all_c0)
-meas tran cross_one_all_c0 when v(xrow.xr0c0_sn)=$&target_one_all_c0 rise=1 td=10187.1n
-let t_one_all_c0_ns = (cross_one_all_c0 - edge_one_all) * 1e9
-echo "t_one_all_c0_ns = $&t_one_all_c0_ns"
-echo "start_one_all_c0 = $&start_one_all_c0"
-echo "settled_one_all_c0 = $&settled_one_all_c0"
-meas tran start_one_all_c1 find v(xrow.xr0c1_sn) at=10187.1n
-meas tran settled_one_all_c1 find v(xrow.xr0c1_sn) at=$&settle_time_one_all
-let target_one_all_c1 = start_one_all_c1 + 0.9 * (settled_one_all_c1 - start_one_all_c1)
-meas tran cross_one_all_c1 when v(xrow.xr0c1_sn)=$&target_one_all_c1 rise=1 td=10187.1n
-let t_one_all_c1_ns = (cross_one_all_c1 - edge_one_all) * 1e9
-echo "t_one_all_c1_ns = $&t_one_all_c1_ns"
-echo "start_one_all_c1 = $&start_one_all_c1"
-echo "settled_one_all_c1 = $&settled_one_all_c1"
-meas tran start_one_all_c2 find v(xrow.xr0c2_sn) at=10187.1n
-meas tran settled_one_all_c2 find v(xrow.xr0c2_sn) at=$&settle_time_one_all
-let target_one_all_c2 = start_one_all_c2 + 0.9 * (settled_one_all_c2 - start_one_all_c2)
-meas tran cross_one_all_c2 when v(xrow.xr0c2_sn)=$&target_one_all_c2 rise=1 td=10187.1n
-let t_one_all_c2_ns = (cross_one_all_c2 - edge_one_all) * 1e9
-echo "t_one_all_c2_ns = $&t_one_all_c2_ns"
-echo "start_one_all_c2 = $&start_one_all_c2"
-echo "settled_one_all_c2 = $&settled_one_all_c2"
-meas tran start_one_all_c3 find v(xrow.xr0c3_sn) at=10187.1n
-meas tran settled_one_all_c3 find v(xrow.xr0c3_sn) at=$&settle_time_one_all
-let target_one_all_c3 = start_one_all_c3 + 0.9 * (settled_one_all_c3 - start_one_all_c3)
-meas tran cross_one_all_c3 when v(xrow.xr0c3_sn)=$&target_one_all_c3 rise=1 td=10187.1n
-let t_one_all_c3_ns = (cross_one_all_c3 - edge_one_all) * 1e9
-echo "t_one_all_c3_ns = $&t_one_all_c3_ns"
-echo "start_one_all_c3 = $&start_one_all_c3"
-echo "settled_one_all_c3 = $&settled_one_all_c3"
-meas tran start_one_all_c4 find v(xrow.xr0c4_sn) at=10187.1n
-meas tran settled_one_all_c4 find v(xrow.xr0c4_sn) at=$&settle_time_one_all
-let target_one_all_c4 = start_one_all_c4 + 0.9 * (settled_one_all_c4 - start_one_all_c4)
-meas tran cross_one_all_c4 when v(xrow.xr0c4_sn)=$&target_one_all_c4 rise=1 td=10187.1n
-let t_one_all_c4_ns = (cross_one_all_c4 - edge_one_all) * 1e9
-echo "t_one_all_c4_ns = $&t_one_all_c4_ns"
-echo "start_one_all_c4 = $&start_one_all_c4"
-echo "settled_one_all_c4 = $&settled_one_all_c4"
-meas tran start_one_all_c5 find v(xrow.xr0c5_sn) at=10187.1n
-meas tran settled_one_all_c5 find v(xrow.xr0c5_sn) at=$&settle_time_one_all
-let target_one_all_c5 = start_one_all_c5 + 0.9 * (settled_one_all_c5 - start_one_all_c5)
-meas tran cross_one_all_c5 when v(xrow.xr0c5_sn)=$&target_one_all_c5 rise=1 td=10187.1n
-let t_one_all_c5_ns = (cross_one_all_c5 - edge_one_all) * 1e9
-echo "t_one_all_c5_ns = $&t_one_all_c5_ns"
-echo "start_one_all_c5 = $&start_one_all_c5"
-echo "settled_one_all_c5 = $&settled_one_all_c5"
-meas tran start_one_all_c6 find v(xrow.xr0c6_sn) at=10187.1n
-meas tran settled_one_all_c6 find v(xrow.xr0c6_sn) at=$&settle_time_one_all
-let target_one_all_c6 = start_one_all_c6 + 0.9 * (settled_one_all_c6 - start_one_all_c6)
-meas tran cross_one_all_c6 when v(xrow.xr0c6_sn)=$&target_one_all_c6 rise=1 td=10187.1n
-let t_one_all_c6_ns = (cross_one_all_c6 - edge_one_all) * 1e9
-echo "t_one_all_c6_ns = $&t_one_all_c6_ns"
-echo "start_one_all_c6 = $&start_one_all_c6"
-echo "settled_one_all_c6 = $&settled_one_all_c6"
-meas tran start_one_all_c7 find v(xrow.xr0c7_sn) at=10187.1n
-meas tran settled_one_all_c7 find v(xrow.xr0c7_sn) at=$&settle_time_one_all
-let target_one_all_c7 = start_one_all_c7 + 0.9 * (settled_one_all_c7 - start_one_all_c7)
-meas tran cross_one_all_c7 when v(xrow.xr0c7_sn)=$&target_one_all_c7 rise=1 td=10187.1n
-let t_one_all_c7_ns = (cross_one_all_c7 - edge_one_all) * 1e9
-echo "t_one_all_c7_ns = $&t_one_all_c7_ns"
-echo "start_one_all_c7 = $&start_one_all_c7"
-echo "settled_one_all_c7 = $&settled_one_all_c7"
-meas tran start_one_all_c8 find v(xrow.xr0c8_sn) at=10187.1n
-meas tran settled_one_all_c8 find v(xrow.xr0c8_sn) at=$&settle_time_one_all
-let target_one_all_c8 = start_one_all_c8 + 0.9 * (settled_one_all_c8 - start_one_all_c8)
-meas tran cross_one_all_c8 when v(xrow.xr0c8_sn)=$&target_one_all_c8 rise=1 td=10187.1n
-let t_one_all_c8_ns = (cross_one_all_c8 - edge_one_all) * 1e9
-echo "t_one_all_c8_ns = $&t_one_all_c8_ns"
-echo "start_one_all_c8 = $&start_one_all_c8"
-echo "settled_one_all_c8 = $&settled_one_all_c8"
-meas tran start_one_all_c9 find v(xrow.xr0c9_sn) at=10187.1n
-meas tran settled_one_all_c9 find v(xrow.xr0c9_sn) at=$&settle_time_one_all
-let target_one_all_c9 = start_one_all_c9 + 0.9 * (settled_one_all_c9 - start_one_all_c9)
-meas tran cross_one_all_c9 when v(xrow.xr0c9_sn)=$&target_one_all_c9 rise=1 td=10187.1n
-let t_one_all_c9_ns = (cross_one_all_c9 - edge_one_all) * 1e9
-echo "t_one_all_c9_ns = $&t_one_all_c9_ns"
-echo "start_one_all_c9 = $&start_one_all_c9"
-echo "settled_one_all_c9 = $&settled_one_all_c9"
-meas tran start_one_all_c10 find v(xrow.xr0c10_sn) at=10187.1n
-meas tran settled_one_all_c10 find v(xrow.xr0c10_sn) at=$&settle_time_one_all
-let target_one_all_c10 = start_one_all_c10 + 0.9 * (settled_one_all_c10 - start_one_all_c10)
-meas tran cross_one_all_c10 when v(xrow.xr0c10_sn)=$&target_one_all_c10 rise=1 td=10187.1n
-let t_one_all_c10_ns = (cross_one_all_c10 - edge_one_all) * 1e9
-echo "t_one_all_c10_ns = $&t_one_all_c10_ns"
-echo "start_one_all_c10 = $&start_one_all_c10"
-echo "settled_one_all_c10 = $&settled_one_all_c10"
-meas tran start_one_all_c11 find v(xrow.xr0c11_sn) at=10187.1n
-meas tran settled_one_all_c11 find v(xrow.xr0c11_sn) at=$&settle_time_one_all
-let target_one_all_c11 = start_one_all_c11 + 0.9 * (settled_one_all_c11 - start_one_all_c11)
-meas tran cross_one_all_c11 when v(xrow.xr0c11_sn)=$&target_one_all_c11 rise=1 td=10187.1n
-let t_one_all_c11_ns = (cross_one_all_c11 - edge_one_all) * 1e9
-echo "t_one_all_c11_ns = $&t_one_all_c11_ns"
-echo "start_one_all_c11 = $&start_one_all_c11"
-echo "settled_one_all_c11 = $&settled_one_all_c11"
-meas tran start_one_all_c12 find v(xrow.xr0c12_sn) at=10187.1n
-meas tran settled_one_all_c12 find v(xrow.xr0c12_sn) at=$&settle_time_one_all
-let target_one_all_c12 = start_one_all_c12 + 0.9 * (settled_one_all_c12 - start_one_all_c12)
-meas tran cross_one_all_c12 when v(xrow.xr0c12_sn)=$&target_one_all_c12 rise=1 td=10187.1n
-let t_one_all_c12_ns = (cross_one_all_c12 - edge_one_all) * 1e9
-echo "t_one_all_c12_ns = $&t_one_all_c12_ns"
-echo "start_one_all_c12 = $&start_one_all_c12"
-echo "settled_one_all_c12 = $&settled_one_all_c12"
-meas tran start_one_all_c13 find v(xrow.xr0c13_sn) at=10187.1n
-meas tran settled_one_all_c13 find v(xrow.xr0c13_sn) at=$&settle_time_one_all
-let target_one_all_c13 = start_one_all_c13 + 0.9 * (settled_one_all_c13 - start_one_all_c13)
-meas tran cross_one_all_c13 when v(xrow.xr0c13_sn)=$&target_one_all_c13 rise=1 td=10187.1n
-let t_one_all_c13_ns = (cross_one_all_c13 - edge_one_all) * 1e9
-echo "t_one_all_c13_ns = $&t_one_all_c13_ns"
-echo "start_one_all_c13 = $&start_one_all_c13"
-echo "settled_one_all_c13 = $&settled_one_all_c13"
-meas tran start_one_all_c14 find v(xrow.xr0c14_sn) at=10187.1n
-meas tran settled_one_all_c14 find v(xrow.xr0c14_sn) at=$&settle_time_one_all
-let target_one_all_c14 = start_one_all_c14 + 0.9 * (settled_one_all_c14 - start_one_all_c14)
-meas tran cross_one_all_c14 when v(xrow.xr0c14_sn)=$&target_one_all_c14 rise=1 td=10187.1n
-let t_one_all_c14_ns = (cross_one_all_c14 - edge_one_all) * 1e9
-echo "t_one_all_c14_ns = $&t_one_all_c14_ns"
-echo "start_one_all_c14 = $&start_one_all_c14"
-echo "settled_one_all_c14 = $&settled_one_all_c14"
-meas tran vwr_before find v(vwr) at=10184.6n
-meas tran vwr_low min v(vwr) from=10184.6n to=10212.6n
-let vwr_droop_mv = (vwr_before - vwr_low) * 1e3
-echo "vwr_before = $&vwr_before"
-echo "vwr_droop_mv = $&vwr_droop_mv"
-meas tran vbn_before find v(vbn) at=10184.6n
-meas tran vbn_low min v(vbn) from=10184.6n to=10212.6n
-let vbn_droop_mv = (vbn_before - vbn_low) * 1e3
-echo "vbn_before = $&vbn_before"
-echo "vbn_droop_mv = $&vbn_droop_mv"
 
 echo "supply_v = $&supply"
 

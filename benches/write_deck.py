@@ -20,21 +20,21 @@ WINDOW       = 28.0
 GAP          = 4.0
 EDGE         = 0.1
 
-# writes into the measured cell: (name, data, start in ns, data of the
-# other columns); a 0 from VDD, a 1 over the 0, a 0 over the kicked 1, a
-# 1, a 0 over that 1 once it has been held HOLD ns from the fall of its
-# WRITE, a 0 on every column, and a 1 on every column over it
-AGED = 2.0 + 3 * (WINDOW + GAP) + WINDOW - ENABLE_TRAIL + EDGE + HOLD - ENABLE_LEAD
+# writes: (name, data of the measured cell, start in ns, data of the
+# other columns); a 0 from VDD, a 1 over the 0, a 1 on every column with
+# the measured cell holding its 1, a 0 over the kicked 1, a 1, and a 0
+# over that 1 once it has been held HOLD ns from the fall of its WRITE
+STEP = WINDOW + GAP
+AGED = 2.0 + 4 * STEP + WINDOW - ENABLE_TRAIL + EDGE + HOLD - ENABLE_LEAD
 WRITES = (
-    ("zero_vdd",    0, 2.0,                        1),
-    ("one",         1, 2.0 + (WINDOW + GAP),       0),
-    ("zero_kicked", 0, 2.0 + 2 * (WINDOW + GAP),   1),
-    ("one_aged",    1, 2.0 + 3 * (WINDOW + GAP),   0),
-    ("zero_aged",   0, AGED,                       1),
-    ("zero_all",    0, AGED + (WINDOW + GAP),      0),
-    ("one_all",     1, AGED + 2 * (WINDOW + GAP),  1),
+    ("zero_vdd",    0, 2.0,             1),
+    ("one",         1, 2.0 + STEP,      0),
+    ("one_all",     1, 2.0 + 2 * STEP,  1),
+    ("zero_kicked", 0, 2.0 + 3 * STEP,  1),
+    ("one_aged",    1, 2.0 + 4 * STEP,  0),
+    ("zero_aged",   0, AGED,            1),
 )
-TIMED = ("zero_vdd", "one", "zero_kicked", "zero_aged", "one_all")
+TIMED = ("zero_vdd", "one", "one_all", "zero_kicked", "zero_aged")
 ALL_ONES = "one_all"
 
 
@@ -134,9 +134,10 @@ def deck():
     put(f"* {SETTLE:g} ns at which the settled level is read")
     for name, data, start, other in WRITES:
         put(f"* {start:g} ns  write of {data}, {name}, the other columns writing {other}")
-    put("* the other columns write the other data but in the last two writes,")
-    put("* the heaviest load on WWL for a 0 and the deepest underdrive for a 1,")
-    put("* and every column writes 1 in the last, the heaviest load on VWR")
+    put("* the other columns write the other data, the heaviest load on WWL for")
+    put("* a 0 and the deepest underdrive for a 1, but in one_all, where every")
+    put("* column writes 1, the heaviest load on VWR; the measured cell holds")
+    put("* its 1 there, and the other 15 cells of the row are timed")
     put("*-------------------------------------------------------------------")
     put(f"vwe      we       0  {pulse_line([(window(start)[0], window(start)[3]) for _, _, start, _ in WRITES])}")
     put(f"vwrite   write    0  {pulse_line([(window(start)[1], window(start)[2]) for _, _, start, _ in WRITES])}")
@@ -163,7 +164,8 @@ def deck():
         put(f"meas tran low_{name} min v(wwl) from={rises:g}n to={falls:g}n")
         put(f"let depth_{name}_v = -low_{name}")
         put(f'echo "depth_{name}_v = $&depth_{name}_v"')
-        timed(put, name, data, start, MEASURED)
+        if name != ALL_ONES:
+            timed(put, name, data, start, MEASURED)
         if not data:
             continue
 
@@ -179,7 +181,7 @@ def deck():
         if name != ALL_ONES:
             continue
 
-        # every cell of the row, and the droop of VWR and VBN
+        # the other cells of the row, and the droop of VWR and VBN
         for column in range(MEASURED):
             timed(put, name, data, start, column)
         for net in ("vwr", "vbn"):

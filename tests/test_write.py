@@ -15,15 +15,15 @@ LOG = ("t_zero_vdd_ns = {}\nstart_zero_vdd = 1.8\ndepth_zero_vdd_v = 0.31\n"
        "t_one_ns = {}\nstart_one = 0.01\nwe_wbl_one_ns = {}\nwbl_lead_one_ns = {}\n"
        "t_zero_kicked_ns = {}\ndepth_zero_kicked_v = 0.30\n"
        "t_zero_aged_ns = {}\n"
-       "t_one_all_ns = {}\nwe_wbl_one_all_ns = {}\nwbl_lead_one_all_ns = {}\n"
+       "we_wbl_one_all_ns = {}\nwbl_lead_one_all_ns = {}\n"
        "{}supply_v = 1.8\n")
 ROW_CELLS = 15
 
 
-def log(vdd, kicked, aged, one, all_ones=0.5, row=None, enables=(1.2, 1.1), leads=(2.2, 2.3)):
+def log(vdd, kicked, aged, one, row=None, enables=(1.2, 1.1), leads=(2.2, 2.3)):
     row = [0.4] * ROW_CELLS if row is None else row
     cells = "".join(f"t_one_all_c{column}_ns = {time}\n" for column, time in enumerate(row))
-    return LOG.format(vdd, one, enables[0], leads[0], kicked, aged, all_ones, enables[1], leads[1], cells)
+    return LOG.format(vdd, one, enables[0], leads[0], kicked, aged, enables[1], leads[1], cells)
 
 
 def run(tmp_path, text):
@@ -75,16 +75,16 @@ def test_slow_one_sets_the_settle_but_not_the_zero(tmp_path):
     assert "write_zero_worst_start = 1" in result.stdout.splitlines()
 
 
-@pytest.mark.parametrize("all_ones, slow, column, slowest", [
-    (0.5, (3, 0.9),  3,  0.9),
-    (0.5, (11, 0.9), 11, 0.9),
-    (0.95, (3, 0.9), 15, 0.95),
-    (0.9, (3, 0.95), 3,  0.95),
+@pytest.mark.parametrize("first, second, column, slowest", [
+    ((3, 0.9),  (11, 0.8), 3,  0.9),
+    ((3, 0.8),  (11, 0.9), 11, 0.9),
+    ((0, 0.41), (14, 0.4), 0,  0.41),
 ])
-def test_slowest_cell_of_the_row(tmp_path, all_ones, slow, column, slowest):
+def test_slowest_cell_of_the_row(tmp_path, first, second, column, slowest):
     row = [0.4] * ROW_CELLS
-    row[slow[0]] = slow[1]
-    result = run(tmp_path, log(1.2, 1.4, 1.3, 0.2, all_ones, row))
+    for index, time in (first, second):
+        row[index] = time
+    result = run(tmp_path, log(1.2, 1.4, 1.3, 0.2, row=row))
     assert result.returncode == 0, result.stderr
     found = printed(result)
     assert (found["row_slowest_ns"], found["row_slowest_column"]) == (pytest.approx(slowest), column)
@@ -93,7 +93,7 @@ def test_slowest_cell_of_the_row(tmp_path, all_ones, slow, column, slowest):
 def test_slow_cell_of_the_row_sets_the_settle(tmp_path):
     row = [0.4] * ROW_CELLS
     row[7] = 2.4
-    result = run(tmp_path, log(1.2, 1.4, 1.3, 0.2, 0.5, row))
+    result = run(tmp_path, log(1.2, 1.4, 1.3, 0.2, row=row))
     assert result.returncode == 0, result.stderr
     assert printed(result)["write_settle_ns"] == pytest.approx(2.4)
 

@@ -179,32 +179,35 @@ def test_measured_writes_in_order():
     data = pwl("vd")
     rises = [start for start, _, _, _ in pulses(pwl("vwrite"))]
     writes = sorted(cell_writes().items(), key=lambda item: item[1][0])
-    assert [name for name, _ in writes] == ["zero_vdd", "one", "zero_kicked", "zero_aged", "one_all"]
-    assert [sense for _, (_, sense) in writes] == ["fall", "rise", "fall", "fall", "rise"]
-    assert [at(data, time) for _, (time, _) in writes] == [0.0, 1.0, 0.0, 0.0, 1.0]
+    assert [name for name, _ in writes] == ["zero_vdd", "one", "zero_kicked", "zero_aged"]
+    assert [sense for _, (_, sense) in writes] == ["fall", "rise", "fall", "fall"]
+    assert [at(data, time) for _, (time, _) in writes] == [0.0, 1.0, 0.0, 0.0]
     assert all(time in rises for _, (time, _) in writes)
 
 
 @pytest.mark.parametrize("index", range(len(write_deck.WRITES)))
-def test_other_columns_take_the_other_data_but_in_the_last_two(index):
+def test_other_columns_take_the_other_data_but_when_all_write_one(index):
     name, data, _, other = write_deck.WRITES[index]
     enable_rises, _, _, enable_low = pulses(pwl("vwe"))[index]
     middle = (enable_rises + enable_low) / 2
     assert at(pwl("vd"), middle) == data
-    assert at(pwl("vother"), middle) == (data if name in ("zero_all", "one_all") else 1.0 - data)
+    assert at(pwl("vother"), middle) == (1.0 if name == write_deck.ALL_ONES else 1.0 - data)
 
 
-def test_every_cell_of_the_row_is_timed_when_all_write_one():
+def test_other_cells_of_the_row_are_timed_when_all_write_one():
     found = measured()
-    time, sense = found[write_deck.ALL_ONES]
-    for column in range(write_deck.MEASURED):
-        assert found[f"{write_deck.ALL_ONES}_c{column}"] == (time, sense)
+    index = [name for name, _, _, _ in write_deck.WRITES].index(write_deck.ALL_ONES)
+    rises = pulses(pwl("vwrite"))[index][0]
+    assert write_deck.ALL_ONES not in found
+    assert {found[f"{write_deck.ALL_ONES}_c{column}"] for column in range(write_deck.MEASURED)} == {(rises, "rise")}
+    assert f"{write_deck.ALL_ONES}_c{write_deck.MEASURED}" not in found
 
 
-def test_all_ones_follows_a_write_of_zero_on_every_column():
-    _, before, data = write_before(write_deck.ALL_ONES)
-    assert data == 0.0
+def test_all_ones_follows_a_write_of_zero_on_the_other_columns():
+    index = [name for name, _, _, _ in write_deck.WRITES].index(write_deck.ALL_ONES)
+    before = pulses(pwl("vwrite"))[index - 1]
     assert at(pwl("vother"), before[1]) == 0.0
+    assert at(pwl("vd"), before[1]) == 1.0
 
 
 def test_level_line_takes_a_change_at_zero_as_its_first_level():
