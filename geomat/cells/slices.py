@@ -4,6 +4,7 @@
 
 from ..layout.strip import BAR, StripRow, StripTerminal, strip
 from . import bitcell
+from .periphery import chained, stage
 
 PITCHES = 8
 CONTROLS = ("PRECHARGE_B", "SAES", "DUMMY", "SAED", "RBLR")
@@ -112,13 +113,11 @@ def write_slice(kit, layout=None):
     """gc_wslice: the write driver of one column, above the array.
 
     D steers the pair, whose PMOS mirror load sets the drive of the
-    output inverter, and the tail mirrors VBN through a foot switch that
-    WE closes. O is held at VDD while WE is low, so that WBL idles at 0 V,
-    and the hold lets go two stages after WE rises, while a D edge of the
-    same clock still couples into O through the pair.
+    output inverter, and the tail mirrors VBN through a foot switch. O is
+    held at VDD while WE is low, so that WBL idles at 0 V. The hold lets
+    go and the foot switch closes two stages after WE rises, while a D
+    edge of the same clock still couples into O through the pair.
     """
-    from .periphery import chained, stage
-
     tail_width, tail_length = kit.periphery["write_tail"]
     pair = kit.periphery["write_pair"]
     mirror = kit.periphery["write_mirror"]
@@ -198,8 +197,6 @@ def reference_write_slice(kit, layout=None):
     until two stages after WE rises, once the tail draws current through
     the mirror, so that the edge of WE cannot lift M above VDD.
     """
-    from .periphery import chained, stage
-
     tail_width, tail_length = kit.periphery["reference_tail"]
     pair = kit.periphery["reference_pair"]
     mirror = kit.periphery["reference_mirror"]
@@ -207,8 +204,14 @@ def reference_write_slice(kit, layout=None):
     mirror_finger = (kit.snap(mirror[0] / 2), mirror[1])
     rows = [
         tail(kit, tail_width, tail_length),
+
+        # follower pair between dummies, VMID against WBLR
         StripRow("nmos", *pair_finger, ("VSS", "VMID", "VMID", "WBLR", "WBLR", "VSS"),
                  ("VSS", "TAIL", "M", "TAIL", "WBLR", "TAIL", "VSS")),
+
+        # WE inverter, the holds of WBLR and M, and the stage that delays WE;
+        # the tracks stand as in gc_wslice, a held node away from an edge
+        # that would push it past its rail
         logic(kit, "nmos", *chained((
             (("WE", "M"), ("WEB", "VSS", "MB")),
             (("MB", "WEB", "MH"), ("MH", "VSS", "WBLR", "VSS")),

@@ -442,6 +442,9 @@ def reference_column(kit, layout=None):
     top.place(array.drawing.cell, 0, y_array)
     renamed = {"WBL0": "WBLR", "RBL0": "RBLR"}
     ports = [port.moved(renamed.get(port.name, port.name), port.x, port.y + y_array) for port in array.ports]
+
+    # WBLR is driven inside the column, by its own write slice
+    ports = [dataclasses.replace(port, direction="inout") if port.name == "WBLR" else port for port in ports]
     stack.enter(top, tap_width + rbl_x, x_rblr, y_array, 0.0)
 
     # RBLR of every tier, and PRECHARGE_B of the shallowest, from the left edge
