@@ -10,7 +10,8 @@ import pytest
 
 from geomat.cells import bitcell, slices, tap
 from geomat.compiler import tiler
-from geomat.layout.draw import DBU, nm
+from geomat.layout.draw import nm
+from shapes import centres, covers, merged, outlines
 
 
 SIZES = {"gc_core_8x8": (8, 8), "gc_core_16x16": (16, 16)}
@@ -19,14 +20,6 @@ SIZES = {"gc_core_8x8": (8, 8), "gc_core_16x16": (16, 16)}
 @pytest.fixture(params=[(8, 8), (16, 16)], ids=["8x8", "16x16"])
 def core(kit, request):
     return tiler.core(kit, *request.param)
-
-
-def outlines(array, name):
-    """Boundary boxes of the placed instances of one cell, in the array's frame."""
-    drawing = array.drawing
-    boundary = drawing.index("boundary")
-    return [instance.cell.bbox_per_layer(boundary).transformed(instance.trans)
-            for instance in drawing.cell.each_inst() if instance.cell.name == name]
 
 
 # ------------------------------------------------------------------
@@ -126,17 +119,6 @@ def group(kit):
     return tiler.group(kit)
 
 
-def merged(part, role):
-    drawing = part.drawing
-    return db.Region(drawing.cell.begin_shapes_rec(drawing.index(role))).merged()
-
-
-def covers(region, left, bottom, right, top):
-    """Whether region holds the whole box, given in um."""
-    box = db.Region(db.Box(nm(left), nm(bottom), nm(right), nm(top)))
-    return (box - region).is_empty()
-
-
 def test_read_bit_lines_run_the_stack_height(kit, group):
     piece = slices.read_slice(kit)
     line = kit.rule(f"{kit.stack['passing']}_width")
@@ -184,19 +166,16 @@ def read_stack(kit):
     return tiler.read_stack(kit)
 
 
-def centres(part, role):
-    """(x, y) in um of the centres of the part's own shapes on one layer."""
-    drawing = part.drawing
-    return [(box.center().x * DBU, box.center().y * DBU)
-            for box in (shape.bbox() for shape in drawing.cell.shapes(drawing.index(role)).each())]
-
-
-def test_stack_is_as_many_pitches_as_the_slice(kit, read_stack):
-    piece = slices.read_slice(kit)
-    assert read_stack.name == "gc_rstack"
-    assert read_stack.pitches == piece.pitches == slices.PITCHES
-    assert read_stack.width == pytest.approx(2 * tap.width(kit) + piece.pitches * slices.pitch(kit))
-    assert read_stack.height == pytest.approx(piece.pitches * piece.height)
+@pytest.mark.parametrize("make, slice_of, name", [
+    (tiler.read_stack,  slices.read_slice,  "gc_rstack"),
+    (tiler.write_stack, slices.write_slice, "gc_wstack"),
+])
+def test_stack_is_as_many_pitches_as_the_slice(kit, make, slice_of, name):
+    stack, piece = make(kit), slice_of(kit)
+    assert stack.name == name
+    assert stack.pitches == piece.pitches == slices.PITCHES
+    assert stack.width == pytest.approx(2 * tap.width(kit) + piece.pitches * slices.pitch(kit))
+    assert stack.height == pytest.approx(piece.pitches * piece.height)
 
 
 def test_stack_terminals_run_column_by_column(read_stack):
@@ -243,22 +222,24 @@ def test_stack_outputs_reach_the_bottom_edge(kit, read_stack):
         assert line.bbox().top >= nm(bar), port.name
 
 
-def test_stack_supply_lines_land_on_rails_of_their_net(kit, read_stack):
-    piece = slices.read_slice(kit)
+@pytest.mark.parametrize("make, slice_of", [(tiler.read_stack, slices.read_slice),
+                                             (tiler.write_stack, slices.write_slice)])
+def test_stack_supply_lines_land_on_rails_of_their_net(kit, make, slice_of):
+    built, piece = make(kit), slice_of(kit)
     pitch = slices.pitch(kit)
     stack = tiler.Stack(kit, pitch)
     rails = {net: sorted(tier * piece.height + port.y for tier in range(piece.pitches)
                          for port in piece.ports if port.name == net) for net in ("VDD", "VSS")}
-    cuts = centres(read_stack, stack.cut)
-    passing = merged(read_stack, stack.passing)
+    cuts = centres(built, stack.cut)
+    passing = merged(built, stack.passing)
     size = stack.cut_size
 
-    nets = set()
+    nets = []
     for column in range(slices.PITCHES):
         x_line = tap.width(kit) + column * pitch + stack.slots[2]
         landed = sorted(y for x, y in cuts if abs(x - x_line) < kit.grid / 2)
         net, = [net for net, heights in rails.items() if landed == pytest.approx(heights, abs=kit.grid / 2)]
-        nets.add(net)
+        nets.append(net)
         for y in landed:
             assert covers(passing, x_line - size / 2, y - size / 2, x_line + size / 2, y + size / 2), (column, y)
-    assert nets == {"VDD", "VSS"}
+    assert nets == ["VSS", "VDD"] * (slices.PITCHES // 2)

@@ -10,6 +10,7 @@ import pytest
 from geomat.cells import slices, tap
 from geomat.compiler import tiler
 from geomat.layout.draw import DBU, nm
+from shapes import centres, covers, merged, outlines
 from geomat.layout.strip import StripError
 
 RAIL = {"nmos": "VSS", "pmos": "VDD"}
@@ -40,32 +41,6 @@ FINGERS = [
     ("gc_wref",   "nmos", "MH",   ("WBLR VSS",),                False),
 ]
 SLICES = {"gc_wslice": slices.write_slice, "gc_wref": slices.reference_write_slice}
-
-
-def outlines(part, name):
-    """Boundary boxes of the placed instances of one cell, in the part's frame."""
-    drawing = part.drawing
-    boundary = drawing.index("boundary")
-    return [instance.cell.bbox_per_layer(boundary).transformed(instance.trans)
-            for instance in drawing.cell.each_inst() if instance.cell.name == name]
-
-
-def merged(part, role):
-    drawing = part.drawing
-    return db.Region(drawing.cell.begin_shapes_rec(drawing.index(role))).merged()
-
-
-def covers(region, left, bottom, right, top):
-    """Whether region holds the whole box, given in um."""
-    box = db.Region(db.Box(nm(left), nm(bottom), nm(right), nm(top)))
-    return (box - region).is_empty()
-
-
-def centres(part, role):
-    """(x, y) in um of the centres of the part's own shapes on one layer."""
-    drawing = part.drawing
-    return [(box.center().x * DBU, box.center().y * DBU)
-            for box in (shape.bbox() for shape in drawing.cell.shapes(drawing.index(role)).each())]
 
 
 def under(part, port):
@@ -141,14 +116,6 @@ def write_stack(kit):
     return tiler.write_stack(kit)
 
 
-def test_write_stack_is_as_many_pitches_as_the_slice(kit, write_stack):
-    piece = slices.write_slice(kit)
-    assert write_stack.name == "gc_wstack"
-    assert write_stack.pitches == piece.pitches == slices.PITCHES
-    assert write_stack.width == pytest.approx(2 * tap.width(kit) + piece.pitches * slices.pitch(kit))
-    assert write_stack.height == pytest.approx(piece.pitches * piece.height)
-
-
 def test_write_stack_terminals_run_column_by_column(write_stack):
     expected, lines = [], {}
     for column in range(slices.PITCHES):
@@ -196,27 +163,6 @@ def test_write_data_pins_reach_the_top_edge_from_their_bars(kit, write_stack):
         # down to its own bar
         y_tier = column * piece.height
         assert nm(y_tier) <= line.bottom <= nm(y_tier + piece.port("D").y), port.name
-
-
-def test_write_stack_supply_lines_land_on_rails_of_their_net(kit, write_stack):
-    piece = slices.write_slice(kit)
-    pitch = slices.pitch(kit)
-    stack = tiler.Stack(kit, pitch)
-    rails = {net: sorted(tier * piece.height + port.y for tier in range(piece.pitches)
-                         for port in piece.ports if port.name == net) for net in RAIL.values()}
-    cuts = centres(write_stack, stack.cut)
-    passing = merged(write_stack, stack.passing)
-    size = stack.cut_size
-
-    nets = []
-    for column in range(slices.PITCHES):
-        x_line = tap.width(kit) + column * pitch + stack.slots[2]
-        landed = sorted(y for x, y in cuts if abs(x - x_line) < kit.grid / 2)
-        net, = [net for net, heights in rails.items() if landed == pytest.approx(heights, abs=kit.grid / 2)]
-        nets.append(net)
-        for y in landed:
-            assert covers(passing, x_line - size / 2, y - size / 2, x_line + size / 2, y + size / 2), (column, y)
-    assert nets == ["VSS", "VDD"] * (slices.PITCHES // 2)
 
 
 # ------------------------------------------------------------------
