@@ -447,13 +447,33 @@ def test_sky130_divides_vdd_by_a_string_of_nine(built):
     assert string[-1][1] == "VSS"
     assert all(upper[1] == lower[0] for upper, lower in zip(string, string[1:]))
 
-    # pass from VDD driven by PG, PG pulled down when VREF rises over VWR
+    # pass from VDD driven by PG, the pair's output A falling with VWR
     found = devices(kit, part)
     assert set(joining(found, "pmos", "VDD", "VWR")) == {"PG"}
-    assert ("nmos", "LT", "PG") in gated(found, "VREF")
+    assert ("nmos", "A", "LT") in gated(found, "VREF")
     assert ("nmos", "LM", "LT") in gated(found, "VWR")
     assert set(switched(joining(found, "pmos", "LM", "VDD"))) == {"LM"}
-    assert set(switched(joining(found, "pmos", "PG", "VDD"))) == {"LM"}
+    assert set(switched(joining(found, "pmos", "A", "VDD"))) == {"LM"}
+
+
+def test_sky130_pulls_pg_down_through_a_drive_stage(built):
+    kit = kits.load("sky130")
+    found = devices(kit, built("sky130", periphery.bias))
+
+    # A drives SINK, whose mirror pulls PG down against the pass's own diode
+    assert set(switched(joining(found, "pmos", "SINK", "VDD"))) == {"A"}
+    assert set(joining(found, "nmos", "SINK", "VSS")) == {"SINK"}
+    assert set(joining(found, "nmos", "PG", "VSS")) == {"SINK"}
+    assert set(joining(found, "pmos", "PG", "VDD")) == {"PG"}
+    sink_fingers = len(joining(found, "nmos", "SINK", "VSS"))
+    diode_fingers = len(joining(found, "pmos", "PG", "VDD"))
+    assert len(joining(found, "nmos", "PG", "VSS")) == periphery.SINK_RATIO * sink_fingers
+    assert len(joining(found, "pmos", "VDD", "VWR")) == periphery.PASS_RATIO * diode_fingers
+
+    # the loop's tail and bleed hang from its own bias, and not from VBN
+    assert set(joining(found, "pmos", "VBL", "VDD")) == {"VSS"}
+    assert {("nmos", "LT", "VSS"), ("nmos", "VSS", "VWR"), ("nmos", "VBL", "VSS")} <= gated(found, "VBL")
+    assert not {end for device in gated(found, "VBN") for end in device[1:]} & {"LT", "VWR", "SINK"}
 
 
 def test_sg13g2_pass_is_always_on_and_draws_no_string(built):

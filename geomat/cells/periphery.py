@@ -20,13 +20,18 @@ PRECHARGE_FINGERS, SAE_FINGERS = 8, 16
 SWITCH_FINGERS, TAIL_FINGERS, RESET_FINGERS, DUMMY_FINGERS = 8, 16, 2, 8
 SUPPLIES = (Terminal("VDD", "inout", UP, "power"), Terminal("VSS", "inout", UP, "ground"))
 LONGEST_STRING, LEVEL_ERROR, DECAP_ROWS = 12, 0.001, 2
+MIRRORED = (("VBL", 2), ("LT", 8), ("VWR", 8))
+
+# The pass is drawn wider than square, so that it stands no taller than
+# the decoupling beside it.
+SINK_RATIO, PASS_RATIO, PASS_ASPECT = 4, 6, 1.5
 
 
 # ------------------------------------------------------------------
 # blocks
 # ------------------------------------------------------------------
 
-def block(kit, cell, name, sizing, nets, layout):
+def block(kit, cell, name, sizing, nets, layout, aspect=ASPECT):
     """One primitive of a cell, its fingers chosen in the aspect-ratio window.
 
     A block of logic fingers takes nets as the net of its bulk alone, and
@@ -37,7 +42,7 @@ def block(kit, cell, name, sizing, nets, layout):
     part_name = f"{cell}_{name}"
     arrangements = primitives.arrangements(kit, sizing)
     if len(arrangements) > 1:
-        chosen = pick(part_name, primitives.shapes(kit, sizing, part_name, SPREAD), ASPECT, ERROR).arrangement
+        chosen = pick(part_name, primitives.shapes(kit, sizing, part_name, SPREAD), aspect, ERROR).arrangement
     else:
         chosen = arrangements[0]
     part = primitives.part(kit, sizing, chosen, part_name, layout, SPREAD)
@@ -113,29 +118,29 @@ def write_level(kit):
     return fraction
 
 
-def decap_rows(kit, key):
-    """Rows of decoupling fingers from VWR to VSS, of the total width of key in DECAP_ROWS rows."""
+def paired(kit, width):
+    """The width rounded up to an even number of grid steps, so that a contact centred on it stays on the grid."""
+    return 2 * kit.snap(width / 2)
+
+
+def decap_rows(kit, key, net="VWR"):
+    """Rows of decoupling fingers from net to VSS, of the total width of key in DECAP_ROWS rows."""
     width, length = size(kit, key)
     fingers = math.ceil(width / (primitives.WIDEST_FINGER * DECAP_ROWS))
-    finger = kit.snap(width / (fingers * DECAP_ROWS))
-    return Rows("nmos", finger, length, ((("VWR",) * fingers, ("VSS",) * (fingers + 1)),) * DECAP_ROWS)
+    finger = paired(kit, width / (fingers * DECAP_ROWS))
+    return Rows("nmos", finger, length, (((net,) * fingers, ("VSS",) * (fingers + 1)),) * DECAP_ROWS)
 
 
 def _level_source(kit, name, layout):
-    """VWR through a PMOS pass from VDD, its gate driven by a pair against a string where VWR lies below VDD."""
+    """VWR through a PMOS pass from VDD, its gate driven by two stages against a string where VWR lies below VDD."""
     level = write_level(kit)
-    output = [
-        # pass, held on where the level is VDD
-        block(kit, name, "level_pass", Mos("pmos", *size(kit, "level_pass")),
-              {"D": "VWR", "G": "VSS" if level == 1 else "PG", "S": "VDD", "B": "VDD"}, layout),
-
-        # Below VDD the loop is far slower than a write, so the decoupling
-        # alone carries the charge of sixteen bit lines written to 1 at
-        # once. It also sets the dominant pole of the loop.
-        block(kit, name, "level_decap", decap_rows(kit, "level_decap"), "VSS", layout),
-    ]
     if level == 1:
-        return output
+        # pass held on, the level being VDD
+        return [
+            block(kit, name, "level_pass", Mos("pmos", *size(kit, "level_pass")),
+                  {"D": "VWR", "G": "VSS", "S": "VDD", "B": "VDD"}, layout),
+            block(kit, name, "level_decap", decap_rows(kit, "level_decap"), "VSS", layout),
+        ]
 
     # The string of equal diodes runs from VDD to VSS, each well on its
     # own source, with VREF at the level. It carries well under a
@@ -147,27 +152,53 @@ def _level_source(kit, name, layout):
                     {"D": nodes[index + 1], "G": nodes[index + 1], "S": nodes[index], "B": nodes[index]}, layout)
               for index in reversed(range(length))]
 
-    # The blocks that share PG stand side by side, since wiring on PG
-    # slows the pair and costs phase margin.
+    # The loop has its own bias, since VBN sags for some nanoseconds
+    # while the write tails switch on, just as VWR takes its load. One
+    # row holds its diode and every finger mirrored from it.
+    diffusions = ["VSS"]
+    for net, fingers in MIRRORED:
+        diffusions += [net, "VSS"] * (fingers // 2)
+    diffusions += ["OFFSET", "SINK"]
+    mirrored = Rows("nmos", *size(kit, "level_tail"), ((("VBL",) * (len(diffusions) - 1), tuple(diffusions)),))
+
+    sink_width, sink_length = size(kit, "level_sink")
+    pass_width, pass_length = size(kit, "level_pass")
     return string + [
         # VREF decoupling
         block(kit, name, "level_filter", Mos("nmos", *size(kit, "level_filter")),
               {"D": "VSS", "G": "VREF", "S": "VSS", "B": "VSS"}, layout),
 
-        # one finger of bleed from VWR and two of tail, mirrored from VBN
-        block(kit, name, "level_tail", Rows("nmos", *size(kit, "level_tail"), (
-            (("VBN", "VBN", "VBN"), ("VWR", "VSS", "LT", "VSS")),
-        )), "VSS", layout),
+        # loop bias, tail, bleed and SINK offset
+        block(kit, name, "level_source", Mos("pmos", *size(kit, "bias_source")),
+              {"D": "VBL", "G": "VSS", "S": "VDD", "B": "VDD"}, layout),
+        block(kit, name, "level_tail", mirrored, "VSS", layout),
 
-        # VWR on the mirror's input side, so that a rise of VWR lifts PG.
-        # The pair sits at the level of VWR, and only a mirror of the
+        # VWR on the mirror's input side, so that A falls with VWR. The
+        # pair sits at the level of VWR, and only a mirror of the
         # shortest length, whose threshold is low, leaves it out of the
         # linear region.
         block(kit, name, "level_pair", Pair("nmos", *size(kit, "level_pair"), style="interdigitated"),
-              {"GA": "VWR", "GB": "VREF", "DA": "LM", "DB": "PG", "S": "LT", "B": "VSS"}, layout),
+              {"GA": "VWR", "GB": "VREF", "DA": "LM", "DB": "A", "S": "LT", "B": "VSS"}, layout),
         block(kit, name, "level_mirror", Mirror("pmos", *size(kit, "level_mirror"), 1),
-              {"IN": "LM", "OUT": "PG", "S": "VDD", "B": "VDD"}, layout),
-    ] + output
+              {"IN": "LM", "OUT": "A", "S": "VDD", "B": "VDD"}, layout),
+
+        # At rest the two series fingers on SINK take most of the drive
+        # current, so that A sits near LM and VWR within a few millivolts
+        # of VREF, while the sink and the pass carry little. All that the
+        # drive gains as A falls then pulls PG down.
+        block(kit, name, "level_drive", Mos("pmos", *size(kit, "level_drive")),
+              {"D": "SINK", "G": "A", "S": "VDD", "B": "VDD"}, layout),
+        block(kit, name, "level_sink", Mirror("nmos", paired(kit, sink_width / SINK_RATIO), sink_length, SINK_RATIO),
+              {"IN": "SINK", "OUT": "PG", "S": "VSS", "B": "VSS"}, layout),
+
+        # pass mirrored from its diode on PG
+        block(kit, name, "level_pass", Mirror("pmos", paired(kit, pass_width / PASS_RATIO), pass_length, PASS_RATIO),
+              {"IN": "PG", "OUT": "VWR", "S": "VDD", "B": "VDD"}, layout, PASS_ASPECT),
+
+        # The decoupling alone carries a word of 1s for the half
+        # nanosecond before the pass turns on, and so sets the droop.
+        block(kit, name, "level_decap", decap_rows(kit, "level_decap"), "VSS", layout),
+    ]
 
 
 def bias(kit, layout=None):
@@ -181,13 +212,12 @@ def bias(kit, layout=None):
         block(kit, name, "diode", Mos("nmos", *size(kit, "bias_diode")),
               {"D": "VBN", "G": "VBN", "S": "VSS", "B": "VSS"}, layout),
 
-        # VBN held up while the tail gates of the drivers switch onto it
-        block(kit, name, "decap", Mos("nmos", *size(kit, "bias_decap")),
-              {"D": "VSS", "G": "VBN", "S": "VSS", "B": "VSS"}, layout),
+        # VBN held while the seventeen write tails turn on at once
+        block(kit, name, "decap", decap_rows(kit, "bias_decap", "VBN"), "VSS", layout),
 
         # VMID held while the reference driver's pair switches on, so that
         # the reference cell is written at VMID and not at a sagged level
-        block(kit, name, "middle_decap", Mos("nmos", *size(kit, "bias_decap")),
+        block(kit, name, "middle_decap", Mos("nmos", *size(kit, "middle_decap")),
               {"D": "VSS", "G": "VMID", "S": "VSS", "B": "VSS"}, layout),
 
         # three equal diodes from VWR to the replica of a stalled 0, VMID one

@@ -53,9 +53,9 @@ LEVEL_KEYS = ("write_one", "bitline_idle")
 PERIPHERY_KEYS = ("sa_input", "sa_keeper", "sa_cross_p", "logic_n", "logic_p", "precharge",
                   "write_pair", "write_mirror", "write_tail", "write_out_n", "write_out_p",
                   "reference_pair", "reference_mirror", "reference_tail",
-                  "bias_source", "bias_decap", "bias_diode", "middle_diode", "bias_replica",
-                  "level_diode", "level_filter", "level_pair", "level_mirror", "level_tail", "level_pass",
-                  "level_decap",
+                  "bias_source", "bias_decap", "bias_diode", "middle_diode", "middle_decap", "bias_replica",
+                  "level_diode", "level_filter", "level_pair", "level_mirror", "level_tail", "level_drive",
+                  "level_sink", "level_pass", "level_decap",
                   "row_logic_n", "row_logic_p", "row_delay", "row_pull_n", "row_pull_p", "row_read_n", "row_read_p")
 STAGE_KEYS = ("timing_stages",)
 BOOT_KEYS = ("width", "fixed_um2", "cell_um2")
