@@ -594,8 +594,9 @@ of the read bench on its extracted cells where a row says so.
      - The write drivers of eight columns on one VBN took 6.5 ns to settle
        WBL, past the end of the write.
      - Writes fail in a bench of a whole group.
-     - Not fixed in gc_wdrv or gc_bias. The bench drives the bit lines of
-       columns 1 to 6 from one source with the inverse data.
+     - gc_wslice, which replaces gc_wdrv, keeps its tail gates on VBN
+       (row 46). The read bench drives the bit lines of columns 1 to 6 from
+       one write slice with the inverse data.
      - The reads of the read bench, which need the writes.
    * - 43
      - An RBLR precharge finger in every slice coupled the rise of
@@ -613,3 +614,83 @@ of the read bench on its extracted cells where a row says so.
        SKY130 and 51 to 59 mV on SG13G2 at tt.
      - The reference table of Column read path of the gain-cell macro,
        section 9, and reference_level on the pending list.
+
+
+8. Findings of the pitch-matched write side
+===========================================
+
+The following table gives finding 19 of Design review of the architecture,
+section 4, and what the work on the write slices found. The runs named are
+``signoff sim`` of the write bench on its extracted cells at SKY130 tt,
+unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - Finding 19. A 1 on SKY130 is written at VWR, and sixteen write
+       slices writing 1 at once draw their charge from VWR, which an ideal
+       source made in every bench.
+     - A write figure too kind, and a gc_bias that droops in the macro.
+     - gc_bias makes VWR from VDD with a regulator and its own decoupling
+       (VDD through an always-on pass on SG13G2). The write bench carries
+       the write slices of a 16-column macro and writes sixteen 1s at
+       once, and no read or write bench has an ideal VWR. A word of sixteen 1s droops VWR by 118 mV on SKY130 at tt, against a hand calculation of 128 mV, and the deepest WBL settles 1.44 ns before the WWL edge at ss.
+     - write_settle_ns and its mismatch row on that bench, and the droop of
+       VWR in Write path of the gain-cell macro, section 7.
+   * - 46
+     - Sixteen write slices switching the gates of their tails onto VBN at
+       once shared its charge from 0.87 V down to 0.34 V, and no WBL rose.
+       A write of 1 left SN at 0.44 V.
+     - Breaks every write of a word.
+     - The tail gates stay on VBN, and a foot switch under each tail turns
+       it on.
+     - write_settle_ns in the write of sixteen 1s.
+   * - 47
+     - In the strip of the write slice DN ran beside D, and WED beside WEB.
+       The edges of D and WEB lifted DN to 1.947 V and WED to 1.915 V, and
+       in the reference slice the edge of WE lifted M to 1.935 V.
+     - A PMOS drain forward-biased 0.13 to 0.15 V into its well, past the
+       0.1 V of the kit.
+     - The rows order their tracks so that no held node runs beside a line
+       whose edge would push it past its rail, with a supply track between
+       the pairs that cannot be parted.
+     - device_excess_write_mv.
+   * - 48
+     - The foot switch opening on WE at the end of a write pushed the tail
+       and O down to -0.157 V while WED stood at 1.82 V, 1.968 V across the
+       hold of O.
+     - A device out of range.
+     - The foot switch follows WED, so that it opens only as the hold
+       pulls O back up.
+     - device_excess_write_mv.
+   * - 49
+     - The write slice is 169 um2 on SKY130, so the write stack is 166 um
+       tall and each WBL carries about 43 fF of wire over the tiers, 57 fF
+       in all against the 20 fF of finding 19.
+     - VWR droops more and WBL settles later in the write of a word.
+     - Not reduced in this change. The decoupling of VWR is doubled to
+       11.4 pF so that the droop stays near 0.1 V and WBL settles within
+       the lead of WE, and gc_bias misses its own area row on SKY130.
+     - wslice_area_um2 and bias_area_um2 on the pending list, and we_wbl_ns
+       of the write bench.
+   * - 50
+     - With the default step control of ngspice the write bench of seven
+       writes put a single point of 1.945 V on MH of gc_wref, between
+       1.197 V and 1.748 V, in a step of 0.35 ns 1.7 ns after the fall of
+       WE. A run with a seventh of the truncation tolerance (trtol=1)
+       showed no such point, but found peaks up to 24 mV higher in the row
+       driver.
+     - The device check can fail on a point that no circuit makes, and can
+       pass by less than its printed margin.
+     - Not fixed. The bench keeps the default steps, which cost 44 s a run
+       against 65 s with the finer tolerance, and the deck of six writes
+       does not show the false point.
+     - device_excess_write_mv, whose margins Write path of the gain-cell
+       macro, section 11, gives beside the finer run.

@@ -601,8 +601,9 @@ A lower 1 costs little signal. A 1 above VDD leaks through the forward biased
 junction and through PW until it nears VDD, so after the 10 us hold the 1 on
 SKY130 stands at 1.790, 1.811 and 1.742 V at tt, ss and ff, against 1.815,
 1.880 and 1.748 V when written from VDD (section 5 and the run of section
-7.2). The write driver gc_wdrv must drive WBL to 1.6 V for a 1 on SKY130,
-and the settled level of a written 1 for write_settle_ns is then 1.6 V.
+7.2). The write slice gc_wslice drives WBL to VWR, 1.6 V for a 1 on SKY130,
+which gc_bias makes from VDD (Write path of the gain-cell macro, section 7),
+and the settled level of a written 1 for write_settle_ns is then near 1.6 V.
 
 7.4 Deepest underdrive
 ~~~~~~~~~~~~~~~~~~~~~~

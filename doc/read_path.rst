@@ -303,17 +303,18 @@ bit line.
 -------------
 
 ``benches/read.sp`` is typed out by ``benches/read_deck.py``. It instantiates
-the extracted ``gc_group``, ``gc_refcol``, ``gc_timing``, ``gc_bias``,
-``gc_rowdrv`` for row 15, ``gc_wdrv`` for columns 0 and 7, ``gc_rdrv`` for
-WBLR, and a second extracted ``gc_rstack`` for the other eight columns of a
-16-column macro, whose bit lines are held at VDD while the measured columns
-read a 1 and at half of VDD while they read a 0. Column 0 (the shallowest
-tier) and column 7 (the deepest) are measured, each for a 1 and a 0. Columns
-1 to 6 take the inverse of the data from one bench source on their write bit
-lines, so that with the second stack fourteen slices resolve the other way
-to the two measured. Every tier's control lines join the outputs of
-``gc_timing``. VWR is an ideal source at the kit's write level, since no
-block makes it yet (write_level_source on ``signoff/pending``).
+the extracted ``gc_group``, ``gc_refcol`` with its reference write slice
+``gc_wref``, ``gc_timing``, ``gc_bias``, ``gc_rowdrv`` for row 15, a
+``gc_wslice`` for each of columns 0 and 7, and a second extracted
+``gc_rstack`` for the other eight columns of a 16-column macro, whose bit
+lines are held at VDD while the measured columns read a 1 and at half of VDD
+while they read a 0. Column 0 (the shallowest tier) and column 7 (the
+deepest) are measured, each for a 1 and a 0. Columns 1 to 6 take the inverse
+of the data from one more ``gc_wslice``, which drives their six write bit
+lines together, so that with the second stack fourteen slices resolve the
+other way to the two measured. Every tier's control lines join the outputs
+of ``gc_timing``. VWR comes from ``gc_bias`` (Write path of the gain-cell
+macro, section 7).
 
 The cycles are those of the earlier bench: a write of 1 into every row, a
 read of row 15 (case a, a fresh 1 beside 15 cells holding 1), a write of 0
@@ -629,6 +630,5 @@ those of Geomat architecture, section 13.
 The following items of the read side stand on ``signoff/pending``: the area
 of the slice (rslice_area_um2), the device check on SKY130
 (device_excess_read_mv), the cost of a read run (read_run_cost), the
-reference level (reference_level), VWR from an ideal source
-(write_level_source), the RBLR load of the smaller macros
+reference level (reference_level), the RBLR load of the smaller macros
 (rblr_load_per_size) and the state of the reference cells (reference_state).
