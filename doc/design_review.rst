@@ -620,9 +620,10 @@ of the read bench on its extracted cells where a row says so.
 ===========================================
 
 The following table gives finding 19 of Design review of the architecture,
-section 4, and what the work on the write slices found. The runs named are
-``signoff sim`` of the write bench on its extracted cells at SKY130 tt,
-unless a row says otherwise.
+section 4, and what the work on the write slices found. The figures of rows
+45 and 49 come from the clean-clone run of ``.ci/run`` on commit 3614c9e,
+and those of the other rows from ``signoff sim`` of the write bench on its
+extracted cells at SKY130 tt while the slices were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -641,7 +642,10 @@ unless a row says otherwise.
      - gc_bias makes VWR from VDD with a regulator and its own decoupling
        (VDD through an always-on pass on SG13G2). The write bench carries
        the write slices of a 16-column macro and writes sixteen 1s at
-       once, and no read or write bench has an ideal VWR. A word of sixteen 1s droops VWR by 118 mV on SKY130 at tt, against a hand calculation of 128 mV, and the deepest WBL settles 1.44 ns before the WWL edge at ss.
+       once, and no read or write bench has an ideal VWR. A word of
+       sixteen 1s droops VWR by 119 mV on SKY130 at tt, against a hand
+       calculation of 128 mV, and the deepest WBL settles 1.44 ns before
+       the WWL edge at ss.
      - write_settle_ns and its mismatch row on that bench, and the droop of
        VWR in Write path of the gain-cell macro, section 7.
    * - 46
@@ -654,9 +658,9 @@ unless a row says otherwise.
      - write_settle_ns in the write of sixteen 1s.
    * - 47
      - In the strip of the write slice DN ran beside D, and WED beside WEB.
-       The edges of D and WEB lifted DN to 1.947 V and WED to 1.915 V, and
+       The edges of D and WEB lifted DN to 1.926 V and WED to 1.915 V, and
        in the reference slice the edge of WE lifted M to 1.935 V.
-     - A PMOS drain forward-biased 0.13 to 0.15 V into its well, past the
+     - A PMOS drain forward-biased 0.115 to 0.135 V into its well, past the
        0.1 V of the kit.
      - The rows order their tracks so that no held node runs beside a line
        whose edge would push it past its rail, with a supply track between

@@ -330,13 +330,12 @@ RBL for a read of 1 and RBL less RBLR for a read of 0.
 9. Results
 ----------
 
-Every figure of this section comes from ``signoff sim
-signoff/geomat_<kit>.toml read --samples 40`` on commit a9fafda, which
-simulates the read bench on the extracted cells at tt, ss and ff and over 40
-mismatch samples at tt on each kit, and whose read rows the clean-clone run
-of section 10 repeats. The next table gives the figures of each corner, with
-the margins in mV of the shallow and the deep column and the largest device
-excess of the run.
+Every figure of this section comes from the clean-clone run of ``.ci/run``
+on commit 3614c9e, which simulates the read bench on the extracted cells at
+tt, ss and ff and over 40 mismatch samples at tt on each kit, with the write
+slices and VWR of Write path of the gain-cell macro, sections 5 to 7. The
+next table gives the figures of each corner, with the margins in mV of the
+shallow and the deep column and the largest device excess of the run.
 
 .. list-table::
    :header-rows: 1
@@ -353,51 +352,51 @@ excess of the run.
    * - SKY130 tt
      - 0.134
      - 4.82
-     - 742, 742
-     - 255, 262
-     - 1083, 1078
+     - 747, 745
+     - 247, 254
+     - 1084, 1079
      - 1
-     - 130.8
+     - 133.7
    * - SKY130 ss
-     - 0.171
+     - 0.169
      - 6.27
-     - 806, 802
-     - 243, 248
-     - 1098, 1094
+     - 783, 783
+     - 244, 249
+     - 1074, 1070
      - 1
      - 143.7
    * - SKY130 ff
-     - 0.106
+     - 0.105
      - 3.76
-     - 668, 665
-     - 273, 282
-     - 1024, 1018
+     - 677, 674
+     - 262, 270
+     - 1029, 1023
      - 1
-     - 130.3
+     - 132.8
    * - SG13G2 tt
-     - 0.257
+     - 0.255
      - 3.50
-     - 401, 387
+     - 391, 376
      - 140, 146
-     - 438, 419
+     - 427, 408
      - 1
-     - -230.9
+     - -231.3
    * - SG13G2 ss
-     - 0.326
+     - 0.322
      - 4.40
-     - 404, 387
-     - 138, 144
-     - 427, 409
+     - 393, 376
+     - 136, 143
+     - 417, 399
      - 1
-     - -204.8
+     - -204.4
    * - SG13G2 ff
-     - 0.207
+     - 0.206
      - 2.75
-     - 380, 367
-     - 140, 147
-     - 425, 406
+     - 369, 356
+     - 143, 150
+     - 413, 395
      - 1
-     - -248.0
+     - -250.5
 
 The 40 mismatch samples at tt are summed up in the next table, with the worst
 sample of each figure.
@@ -416,19 +415,19 @@ sample of each figure.
      - Samples read right
    * - SKY130
      - 40
-     - 0.182
-     - 561
-     - 227
-     - 607
-     - 4.63 to 5.09
+     - 0.178
+     - 635
+     - 228
+     - 702
+     - 4.57 to 5.03
      - 40
    * - SG13G2
      - 40
-     - 0.282
-     - 351
-     - 133
-     - 376
-     - 3.41 to 3.58
+     - 0.278
+     - 333
+     - 134
+     - 359
+     - 3.43 to 3.55
      - 40
 
 At SKY130 ss the sense enables come 6.3 ns after the CLK edge, after the
@@ -447,17 +446,18 @@ With switches of two fingers and charge dummies of one, RBLR peaked at
 spaces apart, the excess was 116 mV, at the same chain node (2.02 V), 99 mV
 at the off finger between OUTA and Q of a slice and 96 mV in ``gc_rdrv``.
 In the design as committed, with the RBLR finger of each slice held off, the
-excess is 130.3 to 143.7 mV: the input switch of a slice whose input rises to
-about 2.03 V when the latches reset at the end of a read of 0 (tt and ff),
-and the chain node s1 of ``gc_timing`` at 2.04 V (ss). Before this issue the
-excess was 113.6 to 125.7 mV with RBLR itself at 2.00 to 2.04 V; RBLR now
-stays below 1.95 V.
+excess is 132.8 to 143.7 mV. It is set by the input switch of a slice whose
+input rises to about 2.03 V when the latches reset at the end of a read of 0
+(tt and ff), and by the chain node s1 of ``gc_timing`` at 2.04 V (ss). Before
+the read slices the excess was 113.6 to 125.7 mV with RBLR itself at 2.00 to
+2.04 V, and RBLR now stays below 1.95 V.
 
 The next table compares the level of the reference cell of row 15 with those
 of the data cell of row 15 after the kick of their writes, read from the node
-voltages of the runs at tt, ss and ff, 0.5 ns before the next read. A
-decoupling capacitor on VMID, 64 um2 of gate in ``gc_bias``, holds VMID while
-the reference driver's pair switches on.
+voltages of the runs at tt, ss and ff of commit 3614c9e, 0.5 ns before the
+next read. gc_wref writes the reference cell through WBLR, and a decoupling
+capacitor on VMID, 64 um2 of gate in ``gc_bias``, holds VMID while its pair
+switches on.
 
 .. list-table::
    :header-rows: 1
@@ -470,55 +470,64 @@ the reference driver's pair switches on.
      - Reference cell after a write of 1 and of 0 (V)
      - VMID idle and in a write (V)
    * - SKY130 tt
-     - 1.814
-     - 0.727
-     - 1.270
-     - 1.225, 1.230
-     - 1.253, 1.235
+     - 1.812
+     - 0.763
+     - 1.288
+     - 1.224, 1.208
+     - 1.252, 1.250
    * - SKY130 ss
-     - 1.811
-     - 0.776
-     - 1.294
-     - 1.182, 1.203
-     - 1.255, 1.237
+     - 1.814
+     - 0.821
+     - 1.317
+     - 1.235, 1.212
+     - 1.253, 1.251
    * - SKY130 ff
-     - 1.816
-     - 0.670
-     - 1.243
-     - 1.229, 1.230
-     - 1.248, 1.230
+     - 1.814
+     - 0.699
+     - 1.257
+     - 1.218, 1.204
+     - 1.247, 1.244
    * - SG13G2 tt
      - 1.334
-     - 0.498
-     - 0.916
-     - 0.857, 0.865
-     - 0.928, 0.915
+     - 0.503
+     - 0.919
+     - 0.886, 0.879
+     - 0.928, 0.928
    * - SG13G2 ss
      - 1.337
-     - 0.553
-     - 0.945
-     - 0.887, 0.895
-     - 0.928, 0.914
+     - 0.558
+     - 0.948
+     - 0.911, 0.905
+     - 0.928, 0.927
    * - SG13G2 ff
      - 1.327
-     - 0.431
-     - 0.879
-     - 0.830, 0.837
-     - 0.928, 0.916
+     - 0.435
+     - 0.881
+     - 0.865, 0.858
+     - 0.928, 0.928
 
 The reference level of Geomat architecture, section 4.1, is the middle of a
 kicked 1 and a kicked 0.
 
-At tt the reference cell sits 40 to 45 mV below the middle on SKY130, within
-the 50 mV asked for, and 51 to 59 mV below it on SG13G2, just outside. The
-row reference_level stays on ``signoff/pending`` for SG13G2 and for SKY130 ss,
-where the reference driver does not finish its write (91 to 112 mV below),
-with three attempts. The decoupling of VMID took the tt gap from 80 to
-103 mV (SKY130) and 56 to 65 mV (SG13G2) to the figures above. A PMOS diode of
-four times the width at the top of the string of ``gc_bias``, tried at SKY130
-tt, left VMID and the read figures where they were. Writing the reference
-cell from VWR through ``gc_rdrv``, tried at both kits' tt, stopped at 1.07 V,
-where the follower runs out of headroom, and gave no more read margin.
+On SG13G2 the reference cell sits 33 to 40 mV below the middle at tt, 37 to
+43 mV at ss and 16 to 23 mV at ff, within the 50 mV asked for. On SKY130 it
+sits 64 to 80 mV below at tt, 82 to 105 mV at ss and 39 to 53 mV at ff, since
+the follower of gc_wref stops short of VMID. Its mirror, 1.68 um wide and
+1 um long on each side, cannot carry half of the tail current in
+saturation, so M falls to about 0.21 V, the pair leaves saturation, and WBLR
+settles near 1.03 V against a VMID of 1.25 V. Before the write slices,
+gc_rdrv wrote the reference 40 to 45 mV below the middle at SKY130 tt. The
+row reference_level stays on ``signoff/pending`` with its attempts. A
+decoupling of VMID in ``gc_bias`` took the tt gap of gc_rdrv from 80 to
+103 mV (SKY130) and 56 to 65 mV (SG13G2) to 40 to 45 and 51 to 59 mV. A PMOS
+diode of four times the width at the top of the string of ``gc_bias``,
+tried at SKY130 tt, left VMID and the read figures where they were. Writing
+the reference cell from VWR through gc_rdrv, tried at both kits' tt, stopped
+at 1.07 V, where the follower runs out of headroom. On gc_wref at SKY130 tt,
+once outside CI on commit 888ba94, a tail of a quarter of the width left
+WBLR at 0.33 V 4.9 ns into the write, a mirror twice as wide put the
+reference 58 to 73 mV above the middle, and a tail of half the width put it
+30 to 35 mV above, with WBLR still rising when WWL rose.
 
 The bench was run once outside CI at ss with VDD 10 % below nominal on both
 kits (``signoff sim signoff/geomat_<kit>.toml read --corner ss --at
@@ -568,24 +577,23 @@ part of the project.
 10. Cost
 --------
 
-One read run at tt, timed alone with ``/usr/bin/time`` around ``signoff sim
-signoff/geomat_<kit>.toml read --corner tt --samples 0`` on commit a9fafda,
-took 83.1 s of wall time and 80.6 s of one core on SKY130 (with the
-extraction of its cells and the device check) and 74.1 s and 72.7 s on
-SG13G2. The bench of ``gc_sa`` took 66 s and 71 s (Geomat architecture,
-section 13), so the run is not halved. The slice has 57 devices against 88,
-but the bench now carries a group of 128 cells, two stacks with the wiring
-of sixteen tiers and all the lines that pass over them, and the row
-read_run_cost stays on ``signoff/pending`` with its attempts (a largest step
-of 100 ps against 50 ps took 52 s in a loaded run, but read_swing_ns moved by
-10 %). The 43 read runs of a kit come to about 57 core-minutes.
+One read run at tt, timed with ``/usr/bin/time`` around ``signoff sim
+signoff/geomat_<kit>.toml read --corner tt --samples 0`` beside one other
+run on an idle machine, took 69.0 s of one core on SKY130 and 69.9 s on
+SG13G2 with the cells of commit 3614c9e, which solve with KLU. On commit
+a9fafda, before KLU, a run took 80.6 s and 72.7 s. The bench of ``gc_sa``
+took 66 s and 71 s (Geomat architecture, section 13), so the run is not
+halved. The slice has 57 devices against 88, but the bench now carries a
+group of 128 cells, two stacks with the wiring of sixteen tiers and all the
+lines that pass over them, three write slices and the source of VWR, and the
+row read_run_cost stays on ``signoff/pending`` with its attempts (a largest
+step of 100 ps against 50 ps took 52 s in a loaded run, but read_swing_ns
+moved by 10 %). The 43 read runs of a kit come to about 50 core-minutes.
 
-The clean-clone run of ``.ci/run`` on commit 0708d2d, whose cells, benches
-and configurations the final commit of this change keeps, took 20 min 52 s
-of wall time and 148.5 core-minutes (8735 s of user and 177 s of system
-time) on 8 cores, within the 60 minutes and 200 core-minutes of Geomat
-architecture, section 13. Its spec groups took 1129 s (SKY130) and 1017 s
-(SG13G2) side by side. The read rows in it gave the figures of section 9.
+The clean-clone run of ``.ci/run`` on commit 3614c9e took 23 min 24 s of
+wall time and 163.1 core-minutes (9543 s of user and 243 s of system time)
+on 8 cores, within the 60 minutes and 200 core-minutes of Geomat
+architecture, section 13, and its read rows gave the figures of section 9.
 
 11. Retired cells
 -----------------

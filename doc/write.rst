@@ -4,15 +4,19 @@ Write path of the gain-cell macro
 1. Scope
 --------
 
-This datasheet describes the row driver gc_rowdrv and the write of a cell
-through it and through the write driver gc_wdrv, on SKY130 and SG13G2. It
-gives the circuit, ports and sizes of the driver, the underdrive of WWL for
-rows of 3, 9 and 17 cells, the figures of the write bench on a full extracted
-row, the largest device voltages, and the read bench rerun with its word
-lines from the driver. Every figure comes from ``signoff run`` or
-``signoff sim`` on the extracted cells, as each table states, at 27 C and
-nominal supply, with one ngspice thread and a gmin of 1e-15 S. Extraction
-gives capacitance alone, without wire resistance.
+This datasheet describes the write path of the macro on SKY130 and SG13G2:
+the row driver gc_rowdrv, the write slice gc_wslice, the reference write
+slice gc_wref, the write stack gc_wstack, the write side of the reference
+column gc_refcol, and the source of the write level VWR in gc_bias. It gives
+their circuits, ports, sizes and areas, the underdrive of WWL for rows of 3,
+9 and 17 cells, the droop of VWR when a word of sixteen 1s is written, the
+figures of the write bench on a full extracted row and the write slices of
+a 16-column macro, the timing that WE must keep, the largest device
+voltages, a run at low supply, and the cost of the benches. Every figure
+comes from ``signoff run`` or ``signoff sim`` on the extracted cells, as
+each table states, at 27 C and nominal supply unless it says otherwise, with
+one ngspice thread and a gmin of 1e-15 S. Extraction gives capacitance
+alone, without wire resistance.
 
 2. Row driver
 -------------
@@ -345,103 +349,476 @@ inside the driver couple into WWL. Nearly half of the charge comes from the
 wiring between PLATE and WWL, which runs beside WWL in the channel, so a
 change of the track order would change the depth.
 
-5. Write bench
+5. Write slice
 --------------
 
-``benches/write.sp`` is typed out by ``benches/write_deck.py``. The extracted
-gc_rowdrv drives the extracted row gc_row_17, 17 cells between tap cells, as
-a row of gc_macro_16x16 with its reference cell. SN is measured in the last
-cell of the row, farthest from the driver. Its WBL comes from the extracted
-gc_wdrv and carries the extracted column gc_column_15, the other 15 cells of
-a 16-row column. The WBL of the other 16 cells of the row is a source that
-writes the other data to the measured cell's, which is the heaviest load on
-WWL in a write of 0 and the deepest underdrive in a write of 1. gc_bias gives
-VBN, and VWR is an ideal source at the kit's write level, since no block
-makes it yet. The amplifier and the read word line are idle.
+One gc_wslice drives the write bit line WBL of one column from above the
+array. It is a strip of eight column pitches, and eight slices stand in eight
+tiers in the write stack (section 6). D steers an NMOS pair against its
+complement DN, and the PMOS mirror load of the pair sets the current that
+pulls the output O. O drives an output inverter whose pull-up takes its
+source from VWR, the write level of gc_bias, so that WBL rises to VWR for a
+1 and falls to 0 V for a 0.
 
-The bench writes, in order, a 0 over SN held at VDD, a 1 over that 0, a 0
-over the kicked 1, a 1, and a 0 over that 1 after it has been held 10 us with
-WBL at its idle level, the three starts of the second review, case 4. Each
-time is measured as the specification defines write_settle_ns, from the 50 %
-edge of WWL to 90 % of the swing towards the level that SN holds 20 ns after
-that edge, with WWL still low. ``benches/write.py`` takes the slowest of the
-four writes as write_settle_ns and the slowest of the three writes of a 0 as
-the project row write_zero_worst_ns. The sources have 100 ps edges.
+While WE is low a PMOS hold keeps O at VDD, so that WBL idles at 0 V. The
+tail mirrors VBN, and its gate stays on VBN at all times. A foot switch
+between the tail and VSS turns the tail on. The hold lets go and the foot
+switch closes on WED, which follows WE through two inverter stages, so that
+the hold still holds O while a D edge of the same clock couples into it
+through the pair, and so that the foot switch opens at the end of a write
+only while the hold pulls O back up. The foot switch has the tail's length
+and stands at both ends of the tail row.
 
-WE rises 2.5 ns before WRITE and falls 3 ns after it, because gc_wdrv takes
-up to 2 ns after WE to settle WBL, and WBL must hold while WWL is low and
-until it has risen again (Geomat design review table, section 6, finding
-31). WRITE is held 22.5 ns, and WWL falls about 0.9 ns after WRITE rises. This
-is a rule of the control. gc_ctrl must raise WE at least 2.5 ns before the
-WRITE of gc_rowdrv and hold it 3 ns after, and WWL must stay low for the write
-time of section 6 after its edge.
+The tail gates stay on VBN because the first slice switched the gate of its
+tail between VBN and VSS, and sixteen tail gates switched onto VBN at once
+shared its charge from 0.87 V down to 0.34 V. No WBL then rose, and a write
+of 1 left SN at 0.44 V on SKY130 at tt (Geomat design review table, section
+8).
 
-6. Write figures
-----------------
-
-The next table gives the times of the four writes at each corner, from the
-clean-clone run of ``.ci/run`` on commit 5c49cd3. The depth is that of WWL in
-the write of a 0 over the kicked 1, with the other 16 cells writing 1. The
-slowest write of each row is the write of a 0, over the kicked 1 on SKY130 at
-tt and ss and from VDD or after the hold elsewhere.
+The slice has seven rows of fingers between five tie rails. The next table
+gives them from the bottom rail up.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 8 10 82
+
+   * - Row
+     - Kind
+     - Fingers
+   * - 0
+     - PMOS
+     - mirror load, two fingers of M as a diode and two to O, a dummy at
+       each end
+   * - 1
+     - NMOS
+     - pair, two fingers of DN into M and two of D into O, a dummy at each
+       end
+   * - 2
+     - NMOS
+     - tail, four fingers on VBN between the two fingers of the foot
+       switch on WED
+   * - 3
+     - NMOS
+     - pull-down of the output inverter, gate O
+   * - 4
+     - NMOS
+     - inverters of D and WE and the stage from WEB to WED
+   * - 5
+     - PMOS
+     - the same in PMOS
+   * - 6
+     - PMOS
+     - hold of O on WED and the pull-up of the output inverter from VWR
+
+Each row orders its tracks so that a node that a PMOS holds at VDD never
+runs beside a line whose edge would push it above VDD, which would forward
+bias the drain of that PMOS into its well. D and DN stand either side of a
+VSS track in the pair row, WEB and WED either side of a supply track in the
+logic rows, and the gate bands of rows 4 and 5 face each other on WE. With
+the tracks in order of first use, DN rose to 1.926 V, WED to 1.915 V and M
+of the reference slice to 1.935 V on SKY130 at tt, up to 35 mV past the
+0.1 V that the kit allows a PMOS drain above its well.
+
+The ports of gc_wslice are given in the next table. WBL and D are bars inside
+the strip, where the bit line and the data line of the stack land. WE, VBN
+and VWR run across the strip, so that the slices of one tier join.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Port
+     - Direction
+     - Function
+   * - WBL
+     - output
+     - write bit line, 0 V while WE is low
+   * - D
+     - input
+     - data to be written
+   * - WE
+     - input
+     - write enable of the macro
+   * - VBN
+     - input
+     - gate bias of the tail, from gc_bias
+   * - VWR
+     - inout
+     - write level, from gc_bias
+   * - VDD, VSS
+     - inout
+     - supply, on the tie rails
+
+The sizes are the kit's ``[periphery]`` sizes of the write driver, given in
+the next table as the total width and the length of each device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Device
+     - SKY130 W / L (um)
+     - SG13G2 W / L (um)
+   * - pair, each side
+     - 0.84 / 0.15
+     - 0.60 / 0.13
+   * - mirror, each side
+     - 0.84 / 0.50
+     - 0.60 / 0.50
+   * - tail
+     - 6.72 / 0.50
+     - 4.80 / 0.50
+   * - foot switch
+     - 3.36 / 0.50
+     - 2.40 / 0.50
+   * - output inverter, each device
+     - 1.68 / 0.15
+     - 1.20 / 0.13
+   * - logic fingers
+     - 0.42 / 0.15
+     - 0.60 / 0.13
+
+gc_wslice is 8.16 x 20.73 um = 169.1 um2 with 39 devices on SKY130 and
+10.00 x 21.85 um = 218.5 um2 with 35 devices on SG13G2, against the 75 um2 of
+the project row wslice_area_um2 (clean-clone run of ``.ci/run`` on commit
+3614c9e). It misses the row on both kits. A strip track holds one net, and
+the connectors stand beside the longest row they pass, so a slice of about
+35 devices needs seven rows. The write stack of the 16x16 macro is this area
+over one pitch, 166 um tall on SKY130 against the 75 um of Geomat
+architecture, section 3.2, and its wire is most of the load of each WBL
+(section 7).
+
+6. Reference write slice and the write stack
+--------------------------------------------
+
+gc_wref drives WBLR, the write bit line of the reference column, to VMID
+while WE is high and to 0 V while it is low, so that every write of a row
+writes its reference cell half way between a 0 and a 1. It is the follower
+of the first periphery, gc_rdrv, redrawn as a strip of eight column pitches
+with the tail and foot switch of gc_wslice. An NMOS pair compares VMID with
+WBLR, and its PMOS mirror drives WBLR. WBLR is held at 0 V by WEB, and by a
+second hold that lets go only once M has fallen through an inverter's
+threshold, because the fall of M couples WBLR below ground through the
+mirror while nothing else holds it. M itself is held at VDD until WED rises,
+so that the edge of WE cannot lift it above VDD. The mirror of 1 um length
+does not fit eight pitches in one row, and stands in two rows. gc_wref is
+8.16 x 21.46 um = 175.1 um2 with 35 devices on SKY130 and 10.00 x 21.75 um =
+217.5 um2 with 35 devices on SG13G2.
+
+gc_wstack stands eight write slices in eight tiers above the array, the
+slice of column c in tier c counted from the bottom up, and is built by the
+same tiler as the read stack. Each WBL runs the whole height of the stack on
+the passing layer (metal2 on SKY130, metal3 on SG13G2), lands on the WBL bar
+of its own tier, and passes over the shallower tiers beside a supply line
+that joins the rails of every tier. D comes down from the top edge on the
+output layer (metal3, metal4) over the deeper tiers to the D bar of its tier.
+WE, VBN and VWR of each tier keep their own ports at both side edges, which
+the macro joins. gc_wstack is 9.42 x 165.80 um on SKY130 and 11.96 x 174.80
+um on SG13G2.
+
+gc_refcol now carries both slices of the reference column. Above its 16
+cells stands a write stack as tall as gc_wstack, with WBLR jogging from the
+array into its slot and running the whole height of that stack, as every
+WBL does, onto the bar of gc_wref in the shallowest tier, with a VDD line
+beside it. gc_wref is as wide as a write slice, so the column is 8.16 um wide
+on SKY130 and 10.00 um on SG13G2 over its write stack, against the 2.28 um
+and 3.21 um of its cells. WE, VBN and VMID of gc_wref are ports at the left
+edge of gc_refcol. gc_refcol is 8.16 x 464.40 um on SKY130 and 10.00 x 488.46
+um on SG13G2.
+
+The write slices, gc_wstack and gc_refcol pass drc, lvs, pex and lef on both
+kits, and the project's latch-up script finds no fault in them (clean-clone
+run of ``.ci/run`` on commit 3614c9e).
+
+7. Write level VWR
+------------------
+
+gc_bias makes VWR, the level of a written 1, from VDD. Its level is the
+kit's ``[levels] write_one`` as a fraction of the supply, 8/9 of 1.8 V on
+SKY130 and the whole of 1.2 V on SG13G2. A 1 written at VDD on SKY130 is
+kicked to about 2.04 V when WWL rises, past the range of the PMOS, while a 1
+written at 1.6 V stays inside it. On SG13G2 a 1 at VDD stays in range, so
+VWR is VDD through a PMOS pass whose gate is held at VSS, with 1.0 pF of
+decoupling.
+
+On SKY130 a string of nine equal PMOS diodes from VDD to VSS, each well on
+its own source, gives VREF one diode below VDD, so that the division holds
+at every corner. The string carries well under a nanoampere and loads
+nothing but a gate and its decoupling. A loop holds VWR at VREF through a
+pass from VDD. Its first stage is an NMOS pair with a PMOS mirror load of the
+shortest length, whose low threshold keeps the pair in saturation at a
+common mode of 1.6 V. A drive stage and an NMOS mirror of ratio four pull the
+gate of the pass down, and the pass is a PMOS mirror of ratio six from a
+diode on that gate, which pulls the gate back up once VWR recovers. The loop
+has its own bias from a grounded-gate source, since VBN sags while the write
+tails turn on, just as VWR takes its load. The decoupling of VWR carries a
+word of 1s alone for the half nanosecond before the pass turns on, and sets
+the droop.
+
+The next table gives the devices of the SKY130 source of VWR.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Device
+     - Kit key
+     - W / L (um)
+   * - string, nine PMOS diodes
+     - level_diode
+     - 5.00 / 0.15 each
+   * - decoupling of VREF
+     - level_filter
+     - 4.00 / 4.00
+   * - pair, each side
+     - level_pair
+     - 12.00 / 0.50
+   * - mirror load
+     - level_mirror
+     - 16.00 / 0.15
+   * - drive stage
+     - level_drive
+     - 2.00 / 0.15
+   * - sink mirror, output
+     - level_sink
+     - 3.36 / 0.15
+   * - pass mirror, output
+     - level_pass
+     - 96.00 / 0.15
+   * - loop bias row, fingers
+     - level_tail
+     - 0.42 / 0.50
+   * - decoupling of VWR
+     - level_decap
+     - 180 / 8.00
+   * - decoupling of VBN
+     - bias_decap
+     - 32 / 8.00
+
+gc_bias is 360.0 x 28.45 um = 10242 um2 on SKY130 and 73.63 x 18.49 um =
+1361 um2 on SG13G2, against 1500 um2 in the project row bias_area_um2. The
+limit is half of the upper left corner of the SKY130 box of Geomat
+architecture, section 3.2, beside the write tiers, 40 x 75 um, the other
+half being left to the registers of D. SG13G2 meets it. SKY130 misses it by
+a factor of 6.8, and the decoupling of VWR alone is 1440 um2 of gate. At rest
+gc_bias draws 143 uA at SKY130 tt, of which the loop of VWR takes about 130
+uA, and 10 uA on SG13G2.
+
+7.1 Droop with sixteen columns writing 1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the write of one_all of the write bench (section 8) every column writes
+a 1 at once, and each WBL rises from 0 V to VWR within about 1.5 ns. The next
+table gives the droop of VWR and VBN from their level at the rise of WE to
+their least before WE falls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Kit, corner
+     - VWR at rest (V)
+     - Droop of VWR (mV)
+     - Droop of VBN (mV)
+   * - SKY130 tt
+     - 1.598
+     - 119.1
+     - 50.7
+   * - SKY130 ss
+     - 1.597
+     - 118.8
+     - 48.4
+   * - SKY130 ff
+     - 1.599
+     - 119.6
+     - 53.4
+   * - SG13G2 tt
+     - 1.200
+     - 107.5
+     - 74.8
+   * - SG13G2 ss
+     - 1.200
+     - 105.1
+     - 69.6
+   * - SG13G2 ff
+     - 1.200
+     - 109.8
+     - 80.4
+
+Over the 40 samples the droop of VWR is 115.9 to 121.1 mV on SKY130 and
+103.3 to 111.9 mV on SG13G2 (clean-clone run of ``.ci/run`` on commit
+3614c9e, as every figure of this table). On SG13G2 the droop is the drop
+across the always-on pass, about 50 ohms, while it carries the charge of the
+bit lines.
+
+The droop follows from the load. Each WBL carries 42.3 fF of wire over the
+write tiers (the mean of the eight bit lines of the extracted gc_wstack on
+SKY130, 38.2 to 45.5 fF), 11.3 fF of its 15 other cells in gc_column_15,
+0.8 fF in the row, and about 2.5 fF of drain junction of the output inverter
+and of the 16 cells, 56.9 fF in all. Sixteen bit lines at 1.6 V take
+16 x 56.9 fF x 1.6 V = 1.46 pC. The decoupling is 1440 um2 of NMOS gate at
+about 7.9 fF/um2 at 1.6 V, 11.4 pF, so the droop with the decoupling alone
+is 1.46 pC / 11.4 pF = 128 mV, against the 119 mV of the bench at tt. The
+pass supplies the rest, about 7 % of the charge, within the rise. With the
+first loop and 5.6 pF the bench gave 229 mV against a hand calculation of
+263 mV.
+
+The loop was also run in a bench of its own, with sixteen schematic write
+slices on ideal 60 fF bit lines (``build/vwr2/run_benches.sh``, not part of
+CI). VWR rests 2 to 3 mV below 1.6 V at tt, ss and ff and below 1.44 V at
+VDD 10 % low, overshoots by at most 3.6 mV after a word of 1s, and is back
+within 10 mV 5.3 to 7.3 ns after WE at 1.8 V and 7.6 to 11.3 ns at 1.62 V. A
+step of 50 uA dips VWR by 12 to 17 mV with no more than 0.9 mV of bounce, and
+a word of 0s moves it by less than 0.2 mV.
+
+8. Write bench
+--------------
+
+``benches/write.sp`` is typed out by ``benches/write_deck.py``. The
+extracted gc_rowdrv drives the extracted row gc_row_17, 16 data cells and
+the reference cell between tap cells, as a row of gc_macro_16x16. Two
+extracted gc_wstack drive the sixteen write bit lines, each through the bit
+line drawn over its tiers, and each WBL carries the extracted column
+gc_column_15, the other 15 cells of a 16-row column, held with WWL and RWL
+at VDD. The extracted gc_wref drives WBLR, which carries its own
+gc_column_15. gc_bias gives VWR, VMID and VBN, and no bench source stands on
+any of them. SN is measured in column 15, whose slice sits in the deepest
+tier and which is the data cell farthest from the driver.
+
+The bench writes six words, given in the next table. The other 15 columns
+write the other data to the measured cell's, the heaviest load on WWL in a
+write of 0 and the deepest underdrive in a write of 1, except in one_all,
+where every column writes 1 and the measured cell holds the 1 it has just
+taken. The write of a 0 over a 1 held 10 us follows a hold with WE low, so
+that every WBL idles at 0 V through it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 22 38
+
+   * - Write
+     - Measured cell
+     - Other columns
+     - Measured
+   * - zero_vdd
+     - 0 over SN at VDD
+     - 1
+     - time of the measured cell
+   * - one
+     - 1 over that 0
+     - 0
+     - time, and WE to WBL of column 15
+   * - one_all
+     - holds its 1
+     - 1 over 0
+     - times of the other 15 cells, WE to WBL, droop of VWR and VBN
+   * - zero_kicked
+     - 0 over the kicked 1
+     - 1
+     - time of the measured cell
+   * - one_aged
+     - 1
+     - 0
+     - none, the 1 that is then held
+   * - zero_aged
+     - 0 over the 1 held 10 us
+     - 1
+     - time of the measured cell
+
+Each time is measured as the specification defines write_settle_ns, from
+the 50 % edge of WWL to 90 % of the swing towards the level that SN holds 20
+ns after that edge, with WWL still low. ``benches/write.py`` takes the
+slowest of every time as write_settle_ns, the slowest of the three writes of
+a 0 as the project row write_zero_worst_ns, and prints the slowest cell of
+the row in one_all, the slower time from WE to WBL of column 15 and the
+least lead of WBL on the WWL edge. The sources have 100 ps edges. WE rises
+2.5 ns before WRITE and falls 3 ns after it, and WRITE is held 22.5 ns.
+
+The bench integrates with ngspice's default trapezoidal rule and step
+control. A run of the first three writes with steps of at most 5 ps, made
+once outside CI at SKY130 tt on commit 888ba94 (224 s of one core), gave
+1.147 ns for the 0 from VDD and 0.133 ns for the 1 over it, against 1.271
+and 0.186 ns from the default steps of the same run folder. The times of the
+bench are therefore up to 0.12 ns slower than the finer ones, on the slow
+side of the limit.
+
+9. Write figures
+----------------
+
+Every figure of this section comes from the clean-clone run of ``.ci/run``
+on commit 3614c9e, which simulates the write bench on the extracted cells
+at tt, ss and ff and over 40 mismatch samples at tt on each kit. The next
+table gives the times of the writes of the measured cell, the slowest of
+the other 15 cells in one_all, and the depth of WWL in the write of a 0 over
+the kicked 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 14 10 12
 
    * - Kit, corner
      - 0 from VDD (ns)
      - 1 over 0 (ns)
      - 0 over kicked 1 (ns)
      - 0 after 10 us (ns)
+     - Slowest of the row in one_all (ns)
      - Kicked 1 (V)
      - Depth (V)
    * - SKY130 tt
-     - 1.369
-     - 0.182
-     - 1.484
-     - 1.48
-     - 1.729
-     - 0.182
-   * - SKY130 ss
-     - 1.529
-     - 0.201
-     - 1.744
-     - 1.74
-     - 1.723
-     - 0.178
-   * - SKY130 ff
-     - 1.129
-     - 0.171
-     - 1.171
-     - 1.22
-     - 1.779
+     - 1.271
      - 0.186
+     - 1.423
+     - 1.39
+     - 0.212
+     - 1.706
+     - 0.195
+   * - SKY130 ss
+     - 1.431
+     - 0.207
+     - 1.564
+     - 1.58
+     - 0.298
+     - 1.736
+     - 0.175
+   * - SKY130 ff
+     - 1.112
+     - 0.174
+     - 1.133
+     - 1.16
+     - 0.190
+     - 1.760
+     - 0.198
    * - SG13G2 tt
-     - 1.419
-     - 0.176
-     - 1.329
-     - 1.42
-     - 1.258
-     - 0.139
+     - 1.448
+     - 0.181
+     - 1.334
+     - 1.44
+     - 0.180
+     - 1.267
+     - 0.140
    * - SG13G2 ss
-     - 1.759
-     - 0.240
-     - 1.529
-     - 1.55
-     - 1.302
-     - 0.131
+     - 1.800
+     - 0.247
+     - 1.571
+     - 1.62
+     - 0.246
+     - 1.297
+     - 0.125
    * - SG13G2 ff
-     - 1.162
-     - 0.173
-     - 1.084
-     - 1.29
-     - 1.264
-     - 0.145
+     - 1.202
+     - 0.180
+     - 1.093
+     - 1.33
+     - 0.179
+     - 1.273
+     - 0.142
 
-The rows of the same run are given in the next table. write_settle_ns and
-write_zero_worst_ns hold at every corner with 0.26 ns of margin at SKY130 ss
-and 0.24 ns at SG13G2 ss, and the mismatch row holds in all 40 samples.
+The slowest cell of the row in one_all is column 14 at every corner, the
+next to the measured one, whose WWL edge comes last. The rows of the same
+run are given in the next table. write_settle_ns and write_zero_worst_ns
+hold at every corner, with 0.42 ns of margin at SKY130 ss and 0.20 ns at
+SG13G2 ss, where the write of a 0 over SN at VDD is the slowest, and the
+mismatch row holds in all 40 samples.
 
 .. list-table::
    :header-rows: 1
@@ -451,222 +828,242 @@ and 0.24 ns at SG13G2 ss, and the mismatch row holds in all 40 samples.
      - SKY130
      - SG13G2
    * - write_settle_ns, tt / ss / ff (ns)
-     - 1.484 / 1.744 / 1.22
-     - 1.42 / 1.759 / 1.29
+     - 1.423 / 1.580 / 1.160
+     - 1.448 / 1.800 / 1.330
    * - write_settle_ns_mismatch, worst of 40 (ns)
-     - 1.617 (sample 20)
-     - 1.475 (sample 31)
+     - 1.522 (sample 1)
+     - 1.495 (sample 19)
    * - write_zero_worst_ns, tt / ss / ff (ns)
-     - 1.484 / 1.744 / 1.22
-     - 1.42 / 1.759 / 1.29
+     - 1.423 / 1.580 / 1.160
+     - 1.448 / 1.800 / 1.330
 
-With WWL at 0 V and an ideal edge the same cell took 2.32 to 2.48 ns on
-SKY130 and up to 2.03 ns on SG13G2 (First numbers of the gc2t bitcell,
-section 5). The times of the write bench were read a second time from its
-waveform at SKY130 tt with a throwaway numpy script, which interpolates the
-WWL edge, the level before the write, the level 20 ns after the edge and the
-90 % crossing. It gives 1.3694, 0.1824 and 1.4844 ns against the printed
-1.36944, 0.18239 and 1.48442 ns. The script is not part of the project.
+Against the first write bench, which measured column 16 and drove the other
+16 bit lines of the row from a source and VWR from an ideal source (commit
+5c49cd3), the writes of a 0 on SKY130 are 0.02 to 0.18 ns faster and those
+on SG13G2 up to 0.07 ns slower, and the writes of a 1 are within 0.01 ns.
 
-7. Device voltages
-------------------
+10. Timing of WE
+----------------
 
-``benches/devices.py`` runs after every write and underdrive run. The next
-table gives the largest voltage of each kind over all devices and the three
-corners of the run of section 6, against the kit's range, where the gate
-takes the larger of its gate-source and gate-drain voltages (First numbers of
-the gc2t bitcell, section 7.1). SG13G2 documents the gate voltage alone.
+WBL must settle before WWL falls, so that the write time is set by PW and
+the WWL edge and not by the write slice. The bench measures WBL of column 15,
+in the deepest tier, from the 50 % rise of WE to 90 % of its level 20 ns
+after the WWL edge, in the write of one 1 and in one_all, and its lead on
+the WWL edge. The next table gives them from the run of section 9.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
-
-   * - Kind
-     - SKY130 write
-     - SKY130 underdrive
-     - SG13G2 write
-     - SG13G2 underdrive
-   * - NMOS gate (V)
-     - 1.927 / 1.95
-     - 1.892 / 1.95
-     - 1.355 / 1.65
-     - 1.307 / 1.65
-   * - PMOS gate (V)
-     - 1.900 / 1.95
-     - 1.925 / 1.95
-     - 1.361 / 1.65
-     - 1.338 / 1.65
-   * - NMOS drain-source (V)
-     - 1.927 / 1.95
-     - 1.923 / 1.95
-     - 1.355
-     - 1.307
-   * - PMOS drain-source (V)
-     - 1.913 / 1.95
-     - 1.925 / 1.95
-     - 1.313
-     - 1.313
-   * - NMOS forward junction (V)
-     - 0.251 / 0.30
-     - 0.221 / 0.30
-     - 0.160
-     - 0.162
-   * - PMOS forward junction (V)
-     - 0.088 / 0.10
-     - 0.092 / 0.10
-     - 0.225
-     - 0.135
-   * - Excess over the range (mV)
-     - -11.6 / -12.3 / -14.2
-     - -13.4 / -8.2 / -20.0
-     - -290 / -308 / -289
-     - -312 / -312 / -312
-
-The last line gives tt, ss and ff. On SKY130 the closest bounds are the
-forward bias of a PMOS drain, 8 mV inside its 0.1 V at ss in the underdrive
-bench, and the forward bias of the drains of N and the boot capacitor, which
-WWL takes 0.251 V below ground in a write of 1 at ff, 49 mV inside the 0.3 V
-of the kit. The gate of PW in that write sees the write level of 1.6 V plus
-the depth, 1.85 V. The write of 1 with the other 16 cells writing 0 is the
-deepest case of the bench.
-
-8. Read bench on the row driver
--------------------------------
-
-The read bench of Column read path of the gain-cell macro, section 6, now
-takes WWL and RWL of row 15 from the extracted gc_rowdrv, and its cycles were
-cut from nine to seven by writing rows 0 to 14 beside row 15 in the same
-cycles. RWL falls about 0.6 ns after READ, through the pass gate and three
-stages of the driver, so SG13G2 needs six stages from READ to SAE in
-gc_timing, where two had served with an ideal RWL (Geomat design review
-table, section 6, finding 32). The next table gives the figures of the
-clean-clone run of ``.ci/run`` on commit 5c49cd3, with the margins at SAE as
-defined in the read path datasheet, section 6.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 22 26 26 26
 
    * - Kit, corner
-     - read_swing_ns
-     - Margin a (mV)
-     - Margin b (mV)
-     - Margin c (mV)
-     - SAE after CLK (ns)
-     - Device excess (mV)
+     - WE to WBL, one 1 (ns)
+     - WE to WBL, sixteen 1s (ns)
+     - Least lead on WWL (ns)
    * - SKY130 tt
-     - 0.112
-     - 954
-     - 212
-     - 1027
-     - 3.50
-     - 113.6
+     - 1.613
+     - 1.754
+     - 1.633
    * - SKY130 ss
-     - 0.142
-     - 1005
-     - 193
-     - 1071
-     - 4.53
-     - 125.7
+     - 1.939
+     - 2.142
+     - 1.437
    * - SKY130 ff
-     - 0.090
-     - 883
-     - 229
-     - 969
-     - 2.74
-     - 117.9
+     - 1.341
+     - 1.453
+     - 1.777
    * - SG13G2 tt
-     - 0.197
-     - 366
-     - 154
-     - 431
-     - 2.75
-     - -283.8
+     - 1.271
+     - 1.449
+     - 2.019
    * - SG13G2 ss
-     - 0.250
-     - 365
-     - 150
-     - 421
-     - 3.45
-     - -270.4
+     - 1.532
+     - 1.760
+     - 2.001
    * - SG13G2 ff
-     - 0.159
-     - 359
-     - 157
-     - 424
-     - 2.17
-     - -299.7
+     - 1.086
+     - 1.233
+     - 2.023
 
-read_correct is 1 at every corner and in all 40 samples on both kits. Over
-the 40 samples the slowest read_swing_ns is 0.131 ns on SKY130 (sample 12)
-and 0.221 ns on SG13G2 (sample 6), and the least margins are 735, 195 and
-805 mV on SKY130 and 304, 152 and 368 mV on SG13G2 for cases a, b and c. The
-read swing is shorter than with the ideal RWL, since RWL from the driver
-falls with a sharper edge and the cell of a 1 already conducts before RWL
-crosses half of VDD. On SKY130, SAE comes 4.53 ns after CLK at ss, 0.47 ns
-before CLK falls and the precharge returns. The device check of the read
-bench still fails on SKY130 by the figure of the last column, as before the
-row driver, from the charge dummies of the sixteen amplifiers lifting RBLR
-(device_excess_read_mv on the pending list).
+Over the 40 samples WE to WBL is at most 1.838 ns on SKY130 and 1.520 ns on
+SG13G2, and the lead at least 1.543 and 1.945 ns. WWL falls about 0.9 ns
+after WRITE rises. gc_ctrl must therefore raise WE at least 2.5 ns before
+the WRITE of gc_rowdrv, which leaves 1.44 ns of lead at SKY130 ss with
+sixteen 1s, and hold it 3 ns after WRITE falls, so that WBL holds while WWL
+rises again. This is written into the pending row of gc_ctrl. The write of a
+word of 1s takes 0.2 ns longer from WE than that of one 1 on both kits, from
+the droop of VWR and VBN.
 
-9. Cost
--------
+11. Device voltages
+-------------------
 
-The next table gives the time of one run on an idle machine, with
-``signoff sim <config> <bench> --corner tt --samples 0``, user and system time
-together, and the runs that CI makes of each bench.
+``benches/devices.py`` runs after every write and underdrive run. The next
+table gives the largest voltage of each kind over all devices of the write
+bench and the three corners of the run of section 9, against the kit's
+range, where the gate takes the larger of its gate-source and gate-drain
+voltages. SG13G2 documents the gate voltage alone.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 40 30 30
+
+   * - Kind
+     - SKY130
+     - SG13G2
+   * - NMOS gate (V)
+     - 1.904 / 1.95
+     - 1.315 / 1.65
+   * - PMOS gate (V)
+     - 1.917 / 1.95
+     - 1.359 / 1.65
+   * - NMOS drain-source (V)
+     - 1.904 / 1.95
+     - 1.315
+   * - PMOS drain-source (V)
+     - 1.917 / 1.95
+     - 1.315
+   * - NMOS forward junction (V)
+     - 0.247 / 0.30
+     - 0.159
+   * - PMOS forward junction (V)
+     - 0.084 / 0.10
+     - 0.154
+   * - Excess over the range, tt / ss / ff (mV)
+     - -29.3 / -15.7 / -32.2
+     - -291.9 / -309.8 / -291.0
+   * - Excess, worst of 40 samples (mV)
+     - -8.6
+     - -284.9
+
+On SKY130 the closest bound is the forward bias of a PMOS drain, 16 mV inside
+its 0.1 V at ss, and over the samples 9 mV inside. The held nodes of the
+write slices stay below 1.90 V since their tracks stand apart from the edges
+that would push them (section 5). A run with a seventh of the default
+truncation tolerance (trtol=1), made once outside CI at SKY130 tt on the
+bench of commit e98e020 with the first loop of VWR, gave -5.0 mV against
+-29.3 mV from the default steps, with a PMOS drain of the row driver
+forward-biased by 0.095 V against 0.071 V. The margins of the device check
+at default steps are therefore less than they print by up to about 24 mV,
+and the SKY130 samples keep 9 mV (Geomat design review table, section 8,
+row 50).
+
+12. Low supply
+--------------
+
+The write bench was run once outside CI at ss with VDD 10 % below nominal on
+both kits, with VWR from gc_bias (``signoff sim signoff/geomat_<kit>.toml
+write --corner ss --at vdd=1.62`` and ``--at vdd=1.08``, ``--samples 0``, on
+commit 888ba94). The next table gives its figures. Both writes of a 1, the
+device check and the lead of WBL on the WWL edge hold, and the writes of a
+0 miss write_settle_ns on both kits, on the pending list as
+write_low_supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - SKY130, 1.62 V
+     - SG13G2, 1.08 V
+   * - 0 from VDD / 1 over 0 / 0 over kicked 1 / 0 after 10 us (ns)
+     - 1.862 / 0.240 / 2.079 / 2.05
+     - 2.316 / 0.281 / 2.188 / 2.16
+   * - slowest of the row in one_all (ns)
+     - 1.866 (column 9)
+     - 0.278 (column 14)
+   * - write_settle_ns (ns)
+     - 2.079
+     - 2.316
+   * - VWR at rest (V) and its droop (mV)
+     - 1.437, 107.5
+     - 1.080, 87.2
+   * - WE to WBL, one 1 and sixteen 1s (ns)
+     - 2.548, 2.853
+     - 1.912, 2.216
+   * - least lead of WBL on WWL (ns)
+     - 1.041
+     - 1.937
+   * - device excess (mV)
+     - -13.8
+     - -437.8
+
+VWR follows VDD on both kits, 8/9 of it on SKY130, so a 1 is written lower
+and the cells of one_all on SKY130 take up to 1.87 ns where they take 0.29 ns
+at nominal supply. The writes of a 0 are slower because the underdrive and
+the drive of PW shrink with VDD.
+
+13. Read bench
+--------------
+
+The read bench of Column read path of the gain-cell macro, section 8, now
+writes columns 0 and 7 through gc_wslice, columns 1 to 6 through one more
+gc_wslice that drives their six bit lines together, and the reference cell
+through the gc_wref of gc_refcol, all from VWR of gc_bias. read_correct is 1
+at every corner and in all 40 samples on both kits in the clean-clone run of
+commit 3614c9e, and the figures of that run are given in the read path
+datasheet, section 9. The reference cell is written 64 to 80 mV below the
+middle of a kicked 1 and a kicked 0 on SKY130 at tt, where gc_rdrv wrote it 40
+to 45 mV below, since the follower of gc_wref stops short of VMID
+(reference_level on the pending list).
+
+14. Cost
+--------
+
+The next table gives the user time of one run of each bench at tt, timed
+with ``/usr/bin/time`` around ``signoff sim <config> <bench> --corner tt
+--samples 0`` with two runs side by side on an otherwise idle machine, on
+the cells of commit 3614c9e, and the runs that CI makes of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
 
    * - Bench
      - SKY130 (s)
      - SG13G2 (s)
      - Runs in CI, each kit
-     - Core-minutes, both kits
-   * - write
-     - 6.2
-     - 6.6
+   * - write, six writes on sixteen write slices
+     - 38.3
+     - 33.3
      - 43
-     - 9.2
-   * - underdrive
-     - 9.2
-     - 11.9
-     - 3
-     - 1.1
-   * - read, seven cycles on gc_rowdrv
-     - 66.2
-     - 71.4
+   * - read, seven cycles
+     - 69.0
+     - 69.9
      - 43
-     - 98.6
 
-The read bench of nine cycles with an ideal RWL took about 97 s on SKY130 and
-86 s on SG13G2 a run, measured with one or two other runs beside it, so the
-shorter read bench gives back more than the write and underdrive benches
-take. In CI sixteen runs share eight cores and slow each other, so the
-idle times above add up to less than CI measures, and the figure held to the
-limit is that of CI.
+The benches solve with KLU since commit 888ba94. On the run folders of the
+clean-clone run of commit 9a268a7, ngspice alone gave the same figures to
+the printed digit with KLU and took 17 % off a read run at SKY130 tt (110.9 s
+against 91.5 s) and 12 % off a write run, with two or three runs side by
+side. A write run on gc_wdrv with one column took 6.2 s on SKY130. The write
+bench now carries the sixteen write slices, their 256 bit line cells and
+gc_bias, and the idle cells of the 16 columns take about half of a run (22.9
+s against 43.6 s without them, at SKY130 tt before KLU). The 40-sample row
+runs on the same deck, since each of its writes decides write_settle_ns.
 
-The clean-clone run of ``.ci/run`` on commit 5c49cd3 took 28 min 15 s and
-183.2 core-minutes (10754 s user and 239 s system), within the 60 minutes
-and 200 core-minutes of Geomat architecture, section 13, with 17
-core-minutes to spare. The last run before the row driver took 24 min 49 s
-and 174.4 core-minutes, and runs of the same design have differed by up to
-31 core-minutes, so the change that this issue brings is within the spread of
-the machine.
+The clean-clone run of ``.ci/run`` on commit 9a268a7, before KLU, took 32 min
+52 s and 240.7 core-minutes (14188 s of user and 256 s of system time), over
+the 200 core-minutes of Geomat architecture, section 13. The clean-clone run
+on commit 3614c9e, with KLU and the decoupling in longer fingers, took 23 min
+24 s of wall time and 163.1 core-minutes (9543 s of user and 243 s of system
+time) on 8 cores, within the 60 minutes and 200 core-minutes. Before the
+write slices, the clean-clone run on commit 70ca088 took 19 min 45 s and
+141.7 core-minutes.
 
-10. Open items
+15. Open items
 --------------
 
-The following items of this part stand on ``signoff/pending``. gc_rowdrv is
-far taller than the row pitch of the bitcell and does not abut the array
-(row_pitch). Rows of 3 cells writing 0s stay 10.6 to 12.4 % shallower than
-rows of 17 on SKY130 (underdrive_zero_rows). VWR is an ideal source in the
-write bench as in the read bench (write_level_source). gc_ctrl, which is to
-give SEL, WRITE and READ and to hold WE around WRITE as section 5 requires,
-is not built (gc_ctrl), and the device check of the read bench fails on
-SKY130 (device_excess_read_mv). The write bench has no wire resistance, so
-the far cell of the row differs from the near one by the load alone, and the
-loss of depth over a 20 ns write on SKY130 (section 4) is measured but not
-reduced.
+The following items of this part stand on ``signoff/pending``. gc_wslice
+misses its area row on both kits (wslice_area_um2), and gc_bias misses its
+own on SKY130 (bias_area_um2). The writes of a 0 miss write_settle_ns at ss
+with VDD 10 % low on both kits (write_low_supply). gc_rowdrv is far taller
+than the row pitch of the bitcell and does not abut the array (row_pitch).
+Rows of 3 cells writing 0s stay 10.6 to 12.4 % shallower than rows of 17 on
+SKY130 (underdrive_zero_rows). gc_ctrl, which is to give SEL, WRITE and READ
+and to hold WE around WRITE as section 10 requires, is not built (gc_ctrl).
+The underdrive bench and the bench of one bitcell still drive WBL from a
+source at the write level, since they are benches of the row driver and of
+the cell. The write bench has no wire resistance, so the far cell of the row
+differs from the near one by the load alone, and the loss of depth over a
+20 ns write on SKY130 (section 4) is measured but not reduced. The write
+stack stands above the array in gc_refcol alone, and the WBL of a data
+column enters its stack in the macro of a later issue.

@@ -43,7 +43,7 @@ The following table lists the packages of the project, all from PyPI, with none 
 | jinja2  | bench templates | not yet |
 | pytest  | unit tests | yes |
 
-The build machine also provides ngspice, Magic, Netgen and KLayout with the kits under `$PDK_ROOT`, which `signoff` runs.
+The build machine also provides ngspice, Magic, Netgen and KLayout with the kits under `$PDK_ROOT`, which `signoff` runs. Every bench runs on one ngspice thread and solves with KLU, which the sign-off configurations set in `[spice] options`.
 
 ## 4. Source tree
 
