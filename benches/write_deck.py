@@ -20,12 +20,13 @@ WINDOW       = 28.0
 GAP          = 4.0
 EDGE         = 0.1
 
-# writes: (name, data of the measured cell, start in ns, data of the
-# other columns); a 0 from VDD, a 1 over the 0, a 1 on every column with
-# the measured cell holding its 1, a 0 over the kicked 1, a 1, and a 0
-# over that 1 once it has been held HOLD ns from the fall of its WRITE
-STEP = WINDOW + GAP
-AGED = 2.0 + 4 * STEP + WINDOW - ENABLE_TRAIL + EDGE + HOLD - ENABLE_LEAD
+# writes as (name, data of the measured cell, start in ns, data of the
+# other columns), in order a 0 from VDD, a 1 over the 0, a 1 on every
+# column with the measured cell holding its 1, a 0 over the kicked 1, a 1,
+# and a 0 over that 1 once it has been held HOLD ns from the fall of its
+# WRITE
+STEP     = WINDOW + GAP
+AGED     = 2.0 + 4 * STEP + WINDOW - ENABLE_TRAIL + EDGE + HOLD - ENABLE_LEAD
 WRITES = (
     ("zero_vdd",    0, 2.0,             1),
     ("one",         1, 2.0 + STEP,      0),
@@ -34,7 +35,7 @@ WRITES = (
     ("one_aged",    1, 2.0 + 4 * STEP,  0),
     ("zero_aged",   0, AGED,            1),
 )
-TIMED = ("zero_vdd", "one", "one_all", "zero_kicked", "zero_aged")
+TIMED    = ("zero_vdd", "one", "one_all", "zero_kicked", "zero_aged")
 ALL_ONES = "one_all"
 
 
