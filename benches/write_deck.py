@@ -85,7 +85,7 @@ def column_line(name, bitline):
 
 
 def timed(put, name, data, start, cell):
-    """Measures of the write of one cell: its time from the WWL edge, levels and depth."""
+    """Measures of the write of one cell: its time from the WWL edge and its levels."""
     rises = window(start)[1]
     tag = name if cell == MEASURED else f"{name}_c{cell}"
     node = f"xrow.xr0c{cell}_sn"
@@ -95,8 +95,7 @@ def timed(put, name, data, start, cell):
     sense = "rise" if data else "fall"
     put(f"meas tran cross_{tag} when v({node})=$&target_{tag} {sense}=1 td={rises:g}n")
     put(f"let t_{tag}_ns = (cross_{tag} - edge_{name}) * 1e9")
-    figures = (f"t_{tag}_ns", f"start_{tag}", f"settled_{tag}")
-    for figure in figures:
+    for figure in (f"t_{tag}_ns", f"start_{tag}", f"settled_{tag}"):
         put(f'echo "{figure} = $&{figure}"')
 
 

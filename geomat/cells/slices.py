@@ -118,23 +118,16 @@ def write_slice(kit, layout=None):
     go and the foot switch closes two stages after WE rises, while a D
     edge of the same clock still couples into O through the pair.
     """
-    tail_width, tail_length = kit.periphery["write_tail"]
-    pair = kit.periphery["write_pair"]
-    mirror = kit.periphery["write_mirror"]
     out_n, out_p = kit.periphery["write_out_n"], kit.periphery["write_out_p"]
-    # each device of the pair and mirror in two fingers, the tail in four
-    pair_finger = (kit.snap(pair[0] / 2), pair[1])
-    mirror_finger = (kit.snap(mirror[0] / 2), mirror[1])
     rows = [
         # mirror load between dummies, facing the pair across the well edge
-        StripRow("pmos", *mirror_finger, ("VDD", "M", "M", "M", "M", "VDD"),
+        StripRow("pmos", *halved(kit, "write_mirror"), ("VDD", "M", "M", "M", "M", "VDD"),
                  ("VDD", "VDD", "M", "VDD", "O", "VDD", "VDD")),
 
-        # pair between dummies; DN pulls the mirror's input, D the output O
-        StripRow("nmos", *pair_finger, ("VSS", "DN", "DN", "D", "D", "VSS"),
-                 ("VSS", "TAIL", "M", "TAIL", "O", "TAIL", "VSS"), gate_order=("DN", "VSS", "D")),
+        # DN pulls the mirror's input, D the output O
+        steered(kit, "write_pair", "DN", "D", "O", gate_order=("DN", "VSS", "D")),
 
-        tail(kit, tail_width, tail_length),
+        tail(kit, *kit.periphery["write_tail"]),
 
         # output inverter's pull-down
         logic(kit, "nmos", *stage("O", "WBL", "VSS", _fingers(kit, out_n))),
@@ -162,6 +155,18 @@ def write_slice(kit, layout=None):
     return strip(kit, "gc_wslice", PITCHES, pitch(kit), rows, terminals, layout)
 
 
+def halved(kit, key):
+    """(finger width, length) of a device of the kit's size key drawn in two fingers."""
+    width, length = kit.periphery[key]
+    return kit.snap(width / 2), length
+
+
+def steered(kit, key, plus, minus, output, **order):
+    """A pair row between dummies, two fingers a side: plus drains into M, minus into output, both on TAIL."""
+    return StripRow("nmos", *halved(kit, key), ("VSS", plus, plus, minus, minus, "VSS"),
+                    ("VSS", "TAIL", "M", "TAIL", output, "TAIL", "VSS"), **order)
+
+
 def tail(kit, width, length):
     """A tail of four fingers whose gate stays on VBN, between the two fingers of its foot switch.
 
@@ -185,9 +190,6 @@ def _fingers(kit, size):
 # reference write slice
 # ------------------------------------------------------------------
 
-REFERENCE_PITCHES = PITCHES
-
-
 def reference_write_slice(kit, layout=None):
     """gc_wref: a follower that drives WBLR to VMID while WE is high, and to 0 V otherwise.
 
@@ -197,17 +199,12 @@ def reference_write_slice(kit, layout=None):
     until two stages after WE rises, once the tail draws current through
     the mirror, so that the edge of WE cannot lift M above VDD.
     """
-    tail_width, tail_length = kit.periphery["reference_tail"]
-    pair = kit.periphery["reference_pair"]
-    mirror = kit.periphery["reference_mirror"]
-    pair_finger = (kit.snap(pair[0] / 2), pair[1])
-    mirror_finger = (kit.snap(mirror[0] / 2), mirror[1])
+    mirror_finger = halved(kit, "reference_mirror")
     rows = [
-        tail(kit, tail_width, tail_length),
+        tail(kit, *kit.periphery["reference_tail"]),
 
-        # follower pair between dummies, VMID against WBLR
-        StripRow("nmos", *pair_finger, ("VSS", "VMID", "VMID", "WBLR", "WBLR", "VSS"),
-                 ("VSS", "TAIL", "M", "TAIL", "WBLR", "TAIL", "VSS")),
+        # follower pair, VMID against WBLR
+        steered(kit, "reference_pair", "VMID", "WBLR", "WBLR"),
 
         # WE inverter, the holds of WBLR and M, and the stage that delays WE;
         # the tracks stand as in gc_wslice, a held node away from an edge
@@ -231,4 +228,4 @@ def reference_write_slice(kit, layout=None):
     ]
     terminals = [StripTerminal("WBLR", "output", BAR), StripTerminal("VMID", "input"),
                  StripTerminal("WE", "input"), StripTerminal("VBN", "input")]
-    return strip(kit, "gc_wref", REFERENCE_PITCHES, pitch(kit), rows, terminals, layout)
+    return strip(kit, "gc_wref", PITCHES, pitch(kit), rows, terminals, layout)
