@@ -1,17 +1,20 @@
 * operating points of gc_rowdrv and its row, before and after the boost
 *-------------------------------------------------------------------
 * the capacitances of the hand calculation of the underdrive: WWL is
-* held by a source at 0 V with WRITE low and PLATE high, then at
-* -0.2 V with WRITE high and PLATE low
+* held by a source at 0 V with the pull-up on and PLATE high, then at
+* -0.2 V with the pull-up off and PLATE low; the timing lines are
+* sources at the levels gc_rowtime gives
 *-------------------------------------------------------------------
-xdrv17  vdd write vss wwl rwl vdd vss gc_rowdrv
+xdrv17  vdd wwl rwl keepb liftb boot vdd vdd vss gc_rowdrv
 xrow17  wwl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl
 +       rwl vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 +       vdd vss gc_row_17
 vvdd    vdd    0  {vdd}
 vvss    vss    0  0
 vwbl    wbl    0  0
-vwrite  write  0  0
+vkeepb  keepb  0  {vdd}
+vliftb  liftb  0  {vdd}
+vboot   boot   0  0
 vwwl    wwl    0  0
 
 .control
@@ -24,7 +27,8 @@ show all
 
 * after the boost, WWL 0.2 V below ground
 let high = v(vdd)
-alter vwrite dc = $&high
+alter vliftb dc = 0
+alter vboot dc = $&high
 alter vwwl dc = -0.2
 op
 echo "state = after"

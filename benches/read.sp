@@ -14,7 +14,8 @@ xwrite7 wbl7 d we vbn vwr vdd vss gc_wslice
 xwrite_other wbl_other d_other we vbn vwr vdd vss gc_wslice
 xbias   vbn vmid vwr vdd vss gc_bias
 xtiming clk we precharge_b read sae saes dummy saed vdd vss gc_timing
-xrowdrv select write read wwl15 rwl15 vdd vss gc_rowdrv
+xrowtime write read keepb liftb boot readb vdd vss gc_rowtime
+xrowpair vss wwl_idle rwl_idle select wwl15 rwl15 keepb liftb boot readb vdd vss gc_rowpair
 
 * the read stack of the other 8 columns of a 16-column macro; with
 * columns 1 to 6 of the group they resolve the other way to the two measured
@@ -39,11 +40,11 @@ vvss  vss  0  0
 * columns 1 to 6 take the inverse of D from one write slice that drives
 * the six together, since they take the same data
 * WE and D change 50 ps after each edge, as registers would, and
-* WRITE of gc_rowdrv is high from 1 to 4 ns after the edge of a
+* WRITE of gc_rowtime is high from 1 to 4 ns after the edge of a
 * write, and row 15 is selected in every cycle
 * each Q is sampled before the next read edge, so it must hold through
 * the write cycles between
-* the word lines of rows 0 to 14 have edges of 400 ps, as gc_rowdrv gives
+* the word lines of rows 0 to 14 have edges of 400 ps, as gc_rowpair gives
 * the bit lines stay precharged in a write, and the word lines of rows
 * 0 to 14 are released 200 ps apart, as fifteen single-row writes
 * would, so that their kicks do not add on RBL or WBL

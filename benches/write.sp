@@ -1,17 +1,28 @@
-* write through gc_rowdrv and the write slices of a 16-column macro
+* write through the row drivers and the write slices of a 16-column macro
 *-------------------------------------------------------------------
 * typed out by benches/write_deck.py; edit the script, not this deck
 *-------------------------------------------------------------------
 
 *-------------------------------------------------------------------
-* row driver and its full row of 17 cells; the measured cell is column
+* gc_rowtime and a pair of row drivers; the measured row is in the outer
+* tier, whose word line crosses the inner driver, and the inner row idles
+* with its select low. The measured row has its full 17 cells; the cell is column
 * 15, in the deepest write tier and farthest of the data cells from the
 * driver. Every WBL comes from its write slice through the bit line
 * drawn over the tiers, and carries the other 15 cells of its column;
 * WBLR comes from the reference write slice, and VWR, VMID and VBN
 * from gc_bias
 *-------------------------------------------------------------------
-xdrv     vdd write vss wwl rwl vdd vss gc_rowdrv
+xtime    write vss keepb liftb boot readb vdd vss gc_rowtime
+xpair    vdd wwl rwl vss wwl_idle rwl_idle keepb liftb boot readb vdd vss gc_rowpair
+* 7 idle pairs load the timing lines as the other rows of a block do
+xidle0   vss iw0o ir0o vss iw0i ir0i keepb liftb boot readb vdd vss gc_rowpair
+xidle1   vss iw1o ir1o vss iw1i ir1i keepb liftb boot readb vdd vss gc_rowpair
+xidle2   vss iw2o ir2o vss iw2i ir2i keepb liftb boot readb vdd vss gc_rowpair
+xidle3   vss iw3o ir3o vss iw3i ir3i keepb liftb boot readb vdd vss gc_rowpair
+xidle4   vss iw4o ir4o vss iw4i ir4i keepb liftb boot readb vdd vss gc_rowpair
+xidle5   vss iw5o ir5o vss iw5i ir5i keepb liftb boot readb vdd vss gc_rowpair
+xidle6   vss iw6o ir6o vss iw6i ir6i keepb liftb boot readb vdd vss gc_rowpair
 xrow     wwl wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblr rwl vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss gc_row_17
 xwrite0 wbl0 d_other we vbn vwr vdd vss wbl1 d_other we vbn vwr wbl2 d_other we vbn vwr wbl3 d_other we vbn vwr wbl4 d_other we vbn vwr wbl5 d_other we vbn vwr wbl6 d_other we vbn vwr wbl7 d_other we vbn vwr gc_wstack
 xwrite1 wbl8 d_other we vbn vwr vdd vss wbl9 d_other we vbn vwr wbl10 d_other we vbn vwr wbl11 d_other we vbn vwr wbl12 d_other we vbn vwr wbl13 d_other we vbn vwr wbl14 d_other we vbn vwr wbl15 d we vbn vwr gc_wstack

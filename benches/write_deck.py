@@ -19,6 +19,7 @@ ENABLE_TRAIL = 3.0
 WINDOW       = 28.0
 GAP          = 4.0
 EDGE         = 0.1
+IDLE_PAIRS   = 7
 
 # writes as (name, data of the measured cell, start in ns, data of the
 # other columns), in order a 0 from VDD, a 1 over the 0, a 1 on every
@@ -104,20 +105,26 @@ def deck():
     bitlines = " ".join([f"wbl{column}" for column in range(COLUMNS)] + ["wblr"])
     out = []
     put = out.append
-    put("* write through gc_rowdrv and the write slices of a 16-column macro")
+    put("* write through the row drivers and the write slices of a 16-column macro")
     put("*-------------------------------------------------------------------")
     put("* typed out by benches/write_deck.py; edit the script, not this deck")
     put("*-------------------------------------------------------------------")
     put("")
     put("*-------------------------------------------------------------------")
-    put(f"* row driver and its full row of {CELLS} cells; the measured cell is column")
+    put("* gc_rowtime and a pair of row drivers; the measured row is in the outer")
+    put("* tier, whose word line crosses the inner driver, and the inner row idles")
+    put(f"* with its select low. The measured row has its full {CELLS} cells; the cell is column")
     put(f"* {MEASURED}, in the deepest write tier and farthest of the data cells from the")
     put("* driver. Every WBL comes from its write slice through the bit line")
     put(f"* drawn over the tiers, and carries the other {ROWS - 1} cells of its column;")
     put("* WBLR comes from the reference write slice, and VWR, VMID and VBN")
     put("* from gc_bias")
     put("*-------------------------------------------------------------------")
-    put("xdrv     vdd write vss wwl rwl vdd vss gc_rowdrv")
+    put("xtime    write vss keepb liftb boot readb vdd vss gc_rowtime")
+    put("xpair    vdd wwl rwl vss wwl_idle rwl_idle keepb liftb boot readb vdd vss gc_rowpair")
+    put(f"* {IDLE_PAIRS} idle pairs load the timing lines as the other rows of a block do")
+    for index in range(IDLE_PAIRS):
+        put(f"xidle{index}   vss iw{index}o ir{index}o vss iw{index}i ir{index}i keepb liftb boot readb vdd vss gc_rowpair")
     put(f"xrow     wwl {bitlines} rwl {' '.join(['vdd'] * CELLS)} vdd vss gc_row_{CELLS}")
     for index in range(COLUMNS // TIERS):
         put(stack_line(index))

@@ -698,3 +698,23 @@ extracted cells at SKY130 tt while the slices were drawn.
        does not show the false point.
      - device_excess_write_mv, whose margins Write path of the gain-cell
        macro, section 11, gives beside the finer run.
+   * - 51
+     - Finding 18. A row writing 0s over kicked 1s boots deepest, and the
+       outer tier of drivers carries its word line over the inner one.
+     - A device out of range in the pattern test, and a shallower depth on
+       half of the rows.
+     - The underdrive bench writes 0 over a kicked 1 on every cell of rows
+       of 3, 9 and 17 cells in both tiers, with the device check, and the
+       boot capacitor grows by line_um2 for each um of word line over the
+       inner tier. At the end of a write WWL returns to 0 V and to VDD
+       before PLATE rises.
+     - underdrive_spread_pct, device_excess_underdrive_mv and
+       underdrive_end_pct (Write path of the gain-cell macro, section 16).
+   * - 52
+     - Finding 20. The row driver must fit a column about 40 um wide on
+       SKY130, 100 um2 for a 17-cell driver.
+     - The macro area row cannot be met by drivers beside the array.
+     - gc_rowdrv is a turned strip two row pitches tall, in two tiers of
+       gc_rowblock, at 129.6 um2 (SKY130) and 133.7 um2 (SG13G2), which
+       miss the 100 um2 and stand on the pending list.
+     - rowdrv_area_um2 in both configurations.

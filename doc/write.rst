@@ -1067,3 +1067,87 @@ differs from the near one by the load alone, and the loss of depth over a
 20 ns write on SKY130 (section 4) is measured but not reduced. The write
 stack stands above the array in gc_refcol alone, and the WBL of a data
 column enters its stack in the macro of a later issue.
+
+16. Row driver at the row pitch
+-------------------------------
+
+gc_rowdrv is now a strip turned to run along the row, two row pitches tall
+(5.17 um on SKY130, 4.94 um on SG13G2), with its rows of fingers standing
+side by side along the word line. The timing that only times the boot moved
+into gc_rowtime, one chain shared by every row, which makes KEEPB, LIFTB,
+BOOT and READB from WRITE and READ. Each driver keeps its SEL inverter, the
+NORs of the pull-down gate NG and the pull-up gate PG, the NAND of PLATE,
+the read NOR and RWL stage, the pull-down of one finger, the two-PMOS
+pull-up with the cascode in a well of its own on MID, and the boot
+capacitor. The cascode fills its own well, six fingers on SKY130 and four
+on SG13G2, since its junctions are a fixed load of WWL that keeps a short
+row from booting deeper than a long one.
+
+At the end of a write the pull-down takes WWL back to 0 V, the pull-up
+lifts it to VDD, and PLATE rises only then, softly, so that neither PLATE
+nor WWL is lifted above VDD and the boot capacitor never sees more than
+VDD. BOOT of gc_rowtime falls through one finger for that reason.
+
+gc_rowpair holds the drivers of an even and an odd row in two tiers. The
+inner driver is mirrored, and the word lines of the outer driver pass over
+it on the passing layer, about 43 um on SKY130 and 47 um on SG13G2 more
+than the inner ones. The boot capacitor of the outer driver grows by
+line_um2 of gate for each um of that wire, so the boot is sized per row
+width and per tier. gc_rowblock stacks eight pairs at the pitch of a
+16-row array. The selects enter on the left edge and the word lines leave
+on the right edge, six lines a pair spread evenly over it, and the macro
+jogs each word line onto its row beside the array. The tiler refuses a
+driver whose height is not its declared number of row pitches.
+
+The sizes of the parts are given in the next table, from the build of the
+final design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Part
+     - SKY130 (um)
+     - SG13G2 (um)
+   * - gc_rowdrv
+     - 25.08 x 5.17 = 129.6 um2
+     - 27.06 x 4.94 = 133.7 um2
+   * - gc_rowpair
+     - 50.15 x 5.17
+     - 54.11 x 4.94
+   * - gc_rowblock
+     - 50.15 x 41.36
+     - 54.11 x 39.52
+
+The driver misses the 100 um2 of the project row rowdrv_area_um2 on both
+kits, which stands on the pending list with its attempts.
+
+The depths of the underdrive bench, writing 1s, are given in the next table
+from signoff sim runs of the final boot data before the clean-clone run.
+The bench drives a pair of each width and five idle pairs from one
+gc_rowtime, sixteen drivers as in a block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Kit, corner
+     - Inner 17 cells (V)
+     - Deepest row (V)
+     - Spread (%)
+   * - SKY130 ff
+     - 0.197
+     - 0.215 (3 cells, inner)
+     - 8.9
+   * - SG13G2 tt
+     - 0.207
+     - 0.224
+     - 4.6
+
+The depth at the end of a 20 ns write is printed as underdrive_end_pct. The
+17-cell rows keep 66 to 84 % of their depth at SKY130 ff, and the 3-cell
+rows on SKY130 keep 28 %, since the subthreshold current of the pull-down,
+whose gate is at 0 V while its drain is below ground, discharges their
+small load. That row misses its limit of 50 % and stands on the pending
+list. The hand calculation of section 4.1 was made on the driver before
+this change and was not rerun on the new layout.

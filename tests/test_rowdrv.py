@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_rowdrv.py   row widths and the boot capacitor of gc_rowdrv
+# test_rowdrv.py   row widths, boot capacitor and tiers of the drivers
 # ------------------------------------------------------------------
 
 import dataclasses
@@ -9,9 +9,12 @@ import pytest
 
 from geomat import kits
 from geomat.cells import rowdrv
+from geomat.compiler import tiler
+from geomat.layout.part import Part
 
 KIT_NAMES = ("sky130", "sg13g2")
-TERMINALS = ("SEL", "WRITE", "READ", "WWL", "RWL", "VDD", "VSS")
+TERMINALS = ("SEL", "WWL", "RWL", "KEEPB", "LIFTB", "BOOT", "READB", "VDD", "VSS")
+TIMING    = ("KEEPB", "LIFTB", "BOOT", "READB")
 
 
 def lines_of(part):
@@ -22,25 +25,27 @@ def lines_of(part):
 # row widths
 # ------------------------------------------------------------------
 
-@pytest.mark.parametrize("cells", [True, 3.0, "3", None, 1, 18, 0, -3])
+@pytest.mark.parametrize("cells", [True, 3.0, "3", None, 2, 18, 0, -3])
 def test_width_outside_the_range_is_refused(cells):
     with pytest.raises(ValueError):
         rowdrv.check_width(cells)
 
 
-@pytest.mark.parametrize("cells", range(2, 18))
+@pytest.mark.parametrize("cells", range(3, 18))
 def test_every_width_in_the_range_is_taken(cells):
     rowdrv.check_width(cells)
 
 
-@pytest.mark.parametrize("cells, name", [(17, "gc_rowdrv"), (2, "gc_rowdrv_2"), (3, "gc_rowdrv_3"),
+@pytest.mark.parametrize("cells, name", [(17, "gc_rowdrv"), (4, "gc_rowdrv_4"), (3, "gc_rowdrv_3"),
                                          (16, "gc_rowdrv_16")])
 def test_name_carries_the_width_but_the_central(cells, name):
     assert rowdrv.name_of(cells) == name
+    assert rowdrv.name_of(cells, outer=True) == name + "_outer"
+    assert rowdrv.name_of(cells, "gc_rowpair") == name.replace("gc_rowdrv", "gc_rowpair")
 
 
 @pytest.mark.parametrize("name", KIT_NAMES)
-@pytest.mark.parametrize("cells", [1, 18])
+@pytest.mark.parametrize("cells", [2, 18])
 def test_driver_outside_the_range_is_refused(name, cells):
     kit = kits.load(name)
     with pytest.raises(ValueError):
@@ -52,13 +57,14 @@ def test_driver_outside_the_range_is_refused(name, cells):
 
 
 @pytest.mark.parametrize("name", KIT_NAMES)
-@pytest.mark.parametrize("cells", [2, 17])
+@pytest.mark.parametrize("cells", [3, 17])
 def test_smallest_and_largest_drivers(name, cells):
     kit = kits.load(name)
     part = rowdrv.row_driver(kit, cells)
     assert part.name == rowdrv.name_of(cells)
     assert part.terminals == TERMINALS
     assert f".subckt {part.name} {' '.join(TERMINALS)}" in lines_of(part)
+    assert tiler.check_rows(kit, part, rowdrv.row_pitch(kit)) == rowdrv.ROW_PITCHES
 
 
 # ------------------------------------------------------------------
@@ -66,7 +72,7 @@ def test_smallest_and_largest_drivers(name, cells):
 # ------------------------------------------------------------------
 
 @pytest.mark.parametrize("name", KIT_NAMES)
-@pytest.mark.parametrize("narrow, wide", [(2, 17), (17, 2), (9, 10), (10, 9), (3, 9), (9, 3)])
+@pytest.mark.parametrize("narrow, wide", [(3, 17), (17, 3), (9, 10), (10, 9), (3, 9), (9, 3)])
 def test_length_grows_with_the_width(name, narrow, wide):
     kit = kits.load(name)
     shorter = rowdrv.boot_length(kit, narrow) < rowdrv.boot_length(kit, wide)
@@ -77,7 +83,7 @@ def test_length_grows_with_the_width(name, narrow, wide):
 def test_length_is_whole_double_grid_steps(name):
     kit = kits.load(name)
     step = 2 * kit.grid
-    for cells in range(2, 18):
+    for cells in range(3, 18):
         steps = rowdrv.boot_length(kit, cells) / step
         assert steps == pytest.approx(round(steps), abs=1e-9), cells
 
@@ -86,9 +92,11 @@ def test_length_is_whole_double_grid_steps(name):
 def test_length_follows_the_boot_area(name):
     kit = kits.load(name)
     boot = kit.boot
-    for cells in (2, 17):
+    for cells in (3, 17):
         area = boot["fixed_um2"] + cells * boot["cell_um2"]
         assert rowdrv.boot_length(kit, cells) == pytest.approx(area / boot["width"], abs=kit.grid)
+        area += 40.0 * boot["line_um2"]
+        assert rowdrv.boot_length(kit, cells, 40.0) == pytest.approx(area / boot["width"], abs=kit.grid)
 
 
 @pytest.mark.parametrize("name", KIT_NAMES)
@@ -96,8 +104,9 @@ def test_length_at_the_minimum_is_taken(name):
     kit = kits.load(name)
     shortest = kit.devices["nmos"].min_length.value
     width = kit.boot["width"]
-    small = dataclasses.replace(kit, boot={"width": width, "fixed_um2": shortest * width, "cell_um2": 0.0})
-    assert rowdrv.boot_length(small, 2) == pytest.approx(shortest)
+    small = dataclasses.replace(kit, boot={"width": width, "fixed_um2": shortest * width, "cell_um2": 0.0,
+                                           "line_um2": 0.0})
+    assert rowdrv.boot_length(small, 3) == pytest.approx(shortest)
 
 
 @pytest.mark.parametrize("name", KIT_NAMES)
@@ -106,11 +115,11 @@ def test_length_under_the_minimum_is_refused(name):
     shortest = kit.devices["nmos"].min_length.value
     width = kit.boot["width"]
     under = (shortest - 2 * kit.grid) * width
-    small = dataclasses.replace(kit, boot={"width": width, "fixed_um2": under, "cell_um2": 0.0})
+    small = dataclasses.replace(kit, boot={"width": width, "fixed_um2": under, "cell_um2": 0.0, "line_um2": 0.0})
     with pytest.raises(ValueError, match="below"):
-        rowdrv.boot_length(small, 2)
+        rowdrv.boot_length(small, 3)
     with pytest.raises(ValueError, match="below"):
-        rowdrv.row_driver(small, 2)
+        rowdrv.row_driver(small, 3)
 
 
 # ------------------------------------------------------------------
@@ -124,12 +133,11 @@ def test_widths_differ_in_the_boot_length_alone(name):
     wide = lines_of(rowdrv.row_driver(kit, 17))
     assert len(narrow) == len(wide)
 
-    # the one line apart is the device of the boot block
+    # the one line apart is the boot capacitor, with its gate on PLATE
     apart = [index for index, (one, other) in enumerate(zip(narrow, wide)) if one != other]
     assert len(apart) == 1
     index, = apart
-    heads = [line for line in wide[:index] if line.startswith(".subckt ")]
-    assert heads[-1].split()[1] == "gc_rowdrv_boot"
+    assert wide[index].split()[1:4] == ["WWL", "PLATE", "WWL"]
 
     length = rf"\b{kit.netlist['length']}=([\d.]+){kit.netlist['unit']}(?=\s|$)"
     found = [re.search(length, line) for line in (narrow[index], wide[index])]
@@ -137,3 +145,72 @@ def test_widths_differ_in_the_boot_length_alone(name):
     assert float(found[0].group(1)) == pytest.approx(rowdrv.boot_length(kit, 3))
     assert float(found[1].group(1)) == pytest.approx(rowdrv.boot_length(kit, 17))
     assert re.sub(length, "", narrow[index]) == re.sub(length, "", wide[index])
+
+
+# ------------------------------------------------------------------
+# tiers, pairs and the block
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", KIT_NAMES)
+def test_outer_boot_carries_the_wire_over_the_inner_tier(name):
+    kit = kits.load(name)
+    pair = rowdrv.row_pair(kit, 9)
+    calls = [line.split() for line in lines_of(pair) if line.startswith(("Xouter", "Xinner"))]
+    assert [call[-1] for call in calls] == ["gc_rowdrv_9_outer", "gc_rowdrv_9"]
+    inner = rowdrv.row_driver(kit, 9)
+    bars = rowdrv.bars(inner, "WWL")
+    wire = kit.snap(2 * inner.width - min(bars) - max(bars))
+    assert wire > inner.width
+    outer = rowdrv.row_driver(kit, 9, wire=wire)
+    assert rowdrv.boot_length(kit, 9, wire) > rowdrv.boot_length(kit, 9)
+    assert outer.width == pytest.approx(inner.width)
+
+
+@pytest.mark.parametrize("name", KIT_NAMES)
+def test_pair_and_block_stand_at_the_row_pitch(name):
+    kit = kits.load(name)
+    pitch = rowdrv.row_pitch(kit)
+    pair = rowdrv.row_pair(kit)
+    assert pair.terminals == ("SEL0", "WWL0", "RWL0", "SEL1", "WWL1", "RWL1") + TIMING + ("VDD", "VSS")
+    assert tiler.check_rows(kit, pair, pitch) == 2
+    block = rowdrv.row_block(kit)
+    assert block.height == pytest.approx(rowdrv.BLOCK_ROWS * pitch, abs=kit.grid)
+    rows = [f"{net}{row}" for row in range(rowdrv.BLOCK_ROWS) for net in ("SEL", "WWL", "RWL")]
+    assert block.terminals == tuple(rows) + TIMING + ("VDD", "VSS")
+
+
+@pytest.mark.parametrize("name", KIT_NAMES)
+def test_word_lines_leave_in_the_order_of_the_rows(name):
+    kit = kits.load(name)
+    heights = rowdrv.line_heights(kit, rowdrv.row_pitch(kit))
+    order = [heights[net] for net in ("WWL0", "SEL0", "RWL0", "RWL1", "SEL1", "WWL1")]
+    assert order == sorted(order)
+    space = kit.rule(f"{kit.stack['passing']}_space") + kit.rule(f"{kit.stack['passing']}_width")
+    assert min(high - low for low, high in zip(order, order[1:])) >= space
+
+
+@pytest.mark.parametrize("name", KIT_NAMES)
+@pytest.mark.parametrize("rows", [1, 3, 15])
+def test_block_of_odd_rows_is_refused(name, rows):
+    with pytest.raises(ValueError, match="whole row pairs"):
+        rowdrv.row_block(kits.load(name), rows=rows)
+
+
+@pytest.mark.parametrize("name", KIT_NAMES)
+@pytest.mark.parametrize("shift", [-1, 1])
+def test_tiler_refuses_a_driver_off_the_row_pitch(name, shift):
+    kit = kits.load(name)
+    pitch = rowdrv.row_pitch(kit)
+    off = Part("off", None, (), (), 10.0, 2 * pitch + shift * kit.grid, pitches=2)
+    with pytest.raises(tiler.PitchError, match="row pitches"):
+        tiler.check_rows(kit, off, pitch)
+    at = Part("at", None, (), (), 10.0, 2 * pitch, pitches=2)
+    assert tiler.check_rows(kit, at, pitch) == 2
+    with pytest.raises(tiler.PitchError, match="declares no height"):
+        tiler.check_rows(kit, Part("none", None, (), (), 10.0, 2 * pitch), pitch)
+
+
+@pytest.mark.parametrize("name", KIT_NAMES)
+def test_timing_shares_the_lines_of_the_drivers(name):
+    timing = rowdrv.row_time(kits.load(name))
+    assert timing.terminals == ("WRITE", "READ") + TIMING + ("VDD", "VSS")

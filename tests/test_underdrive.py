@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_underdrive.py   spread of the WWL underdrive over row widths
+# test_underdrive.py   spread of the WWL underdrive over widths and tiers
 # ------------------------------------------------------------------
 
 import subprocess
@@ -11,17 +11,25 @@ import pytest
 ROOT   = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "underdrive.py"
 
-# the one pattern held at a spread of 4 % while the other is varied
-STEADY = (0.25, 0.26, 0.25)
+WIDTHS   = (3, 9, 17)
+TIERS    = ("outer", "inner")
+PATTERNS = ("zero", "one", "kicked")
+
+# depths of the patterns held still while one is varied
+STEADY = {(width, tier): 0.25 for width in WIDTHS for tier in TIERS}
 
 
-def log(zero, one=STEADY):
-    """A run's output with depths (3, 9, 17 cells) of each pattern."""
+def log(varied=None, pattern="zero", ends=None):
+    """A run's output: every depth 0.25 V and every end 0.2 V, but for the varied pattern and the ends given."""
     lines = []
-    for pattern, depths in (("zero", zero), ("one", one)):
-        for width, depth in zip((3, 9, 17), depths):
-            lines.append(f"depth_{pattern}_{width}_v = {depth}")
-        lines.append(f"edge_{pattern}_ns = 1.2")
+    for name in PATTERNS:
+        depths = dict(STEADY)
+        if name == pattern and varied:
+            depths.update(varied)
+        for (width, tier), depth in depths.items():
+            lines.append(f"depth_{name}_{width}_{tier}_v = {depth}")
+            end = (ends or {}).get((name, width, tier), 0.2)
+            lines.append(f"end_{name}_{width}_{tier}_v = {end}")
     return "\n".join(lines) + "\nsupply_v = 1.8\n"
 
 
@@ -38,7 +46,7 @@ def printed(result):
     for line in result.stdout.splitlines():
         name, value = (part.strip() for part in line.split("="))
         found[name] = float(value)
-    assert set(found) == {"underdrive_spread_zero_pct", "underdrive_spread_one_pct"}
+    assert set(found) == {f"underdrive_spread_{name}_pct" for name in PATTERNS} | {"underdrive_end_pct"}
     return found
 
 
@@ -47,65 +55,86 @@ def printed(result):
 # ------------------------------------------------------------------
 
 def test_spread_by_hand(tmp_path):
-    # 0.30 / 0.32 departs 6.25 %, 0.33 / 0.32 departs 3.125 %
-    found = printed(run(tmp_path, log((0.30, 0.33, 0.32))))
+    # 0.25 / 0.32 departs 21.875 %, then 0.30 / 0.32 departs 6.25 % and 0.33 / 0.32 3.125 %
+    found = printed(run(tmp_path, log({(3, "outer"): 0.30, (9, "inner"): 0.33, (17, "inner"): 0.32})))
+    assert found["underdrive_spread_zero_pct"] == pytest.approx(21.875, rel=1e-3)
+    found = printed(run(tmp_path, log({(3, "outer"): 0.30, (9, "inner"): 0.33, (17, "inner"): 0.32,
+                                       (3, "inner"): 0.32, (9, "outer"): 0.32, (17, "outer"): 0.32})))
     assert found["underdrive_spread_zero_pct"] == pytest.approx(6.25)
-    assert found["underdrive_spread_one_pct"] == pytest.approx(4.0)
 
 
 def test_patterns_are_kept_apart(tmp_path):
-    found = printed(run(tmp_path, log((0.40, 0.40, 0.40), (0.50, 0.45, 0.40))))
+    found = printed(run(tmp_path, log({(17, "outer"): 0.30}, "kicked")))
     assert found["underdrive_spread_zero_pct"] == pytest.approx(0.0)
-    assert found["underdrive_spread_one_pct"] == pytest.approx(25.0)
+    assert found["underdrive_spread_one_pct"] == pytest.approx(0.0)
+    assert found["underdrive_spread_kicked_pct"] == pytest.approx(20.0)
 
 
-DEPARTURES = [
-    # 3 cells  9 cells  17 cells   spread (%)
-    ((0.44,    0.42,    0.40),     10.0),
-    ((0.42,    0.44,    0.40),     10.0),
-    ((0.34,    0.38,    0.40),     15.0),
-    ((0.38,    0.34,    0.40),     15.0),
-    ((0.46,    0.37,    0.40),     15.0),
-    ((0.37,    0.46,    0.40),     15.0),
-    ((0.32,    0.43,    0.40),     20.0),
-    ((0.43,    0.32,    0.40),     20.0),
-]
-
-
-@pytest.mark.parametrize("depths, spread", DEPARTURES)
-def test_largest_departure_in_every_order(tmp_path, depths, spread):
-    found = printed(run(tmp_path, log(depths)))
-    assert found["underdrive_spread_zero_pct"] == pytest.approx(spread)
-    found = printed(run(tmp_path, log(STEADY, depths)))
+@pytest.mark.parametrize("first, second, spread", [
+    ((3, "outer"), (9, "inner"), 20.0),
+    ((9, "inner"), (3, "outer"), 20.0),
+    ((17, "outer"), (3, "inner"), 20.0),
+    ((3, "inner"), (17, "outer"), 20.0),
+])
+def test_largest_departure_in_both_orders(tmp_path, first, second, spread):
+    found = printed(run(tmp_path, log({first: 0.30, second: 0.22}, "one")))
     assert found["underdrive_spread_one_pct"] == pytest.approx(spread)
 
 
-@pytest.mark.parametrize("depth, spread", [(0.4404, 10.1), (0.4396, 9.9), (0.3596, 10.1), (0.3604, 9.9)])
+@pytest.mark.parametrize("depth, spread", [(0.27525, 10.1), (0.27475, 9.9), (0.22475, 10.1), (0.22525, 9.9)])
 def test_just_past_and_just_under_ten(tmp_path, depth, spread):
-    found = printed(run(tmp_path, log((depth, 0.40, 0.40))))
-    assert found["underdrive_spread_zero_pct"] == pytest.approx(spread)
-    assert (found["underdrive_spread_zero_pct"] > 10) == (spread > 10)
+    found = printed(run(tmp_path, log({(9, "outer"): depth}, "one")))
+    assert found["underdrive_spread_one_pct"] == pytest.approx(spread)
+    assert (found["underdrive_spread_one_pct"] > 10) == (spread > 10)
+
+
+# ------------------------------------------------------------------
+# depth at the end of the pulse
+# ------------------------------------------------------------------
+
+def test_end_by_hand(tmp_path):
+    found = printed(run(tmp_path, log(ends={("one", 9, "outer"): 0.1})))
+    assert found["underdrive_end_pct"] == pytest.approx(40.0)
+
+
+@pytest.mark.parametrize("first, second", [(("zero", 3, "inner"), ("kicked", 17, "outer")),
+                                           (("kicked", 17, "outer"), ("zero", 3, "inner"))])
+def test_least_end_in_both_orders(tmp_path, first, second):
+    found = printed(run(tmp_path, log(ends={first: 0.13, second: 0.12})))
+    assert found["underdrive_end_pct"] == pytest.approx(48.0)
+
+
+@pytest.mark.parametrize("end, kept", [(0.12525, 50.1), (0.12475, 49.9)])
+def test_end_just_past_and_just_under_half(tmp_path, end, kept):
+    found = printed(run(tmp_path, log(ends={("one", 17, "inner"): end})))
+    assert found["underdrive_end_pct"] == pytest.approx(kept)
+
+
+def test_end_above_ground_is_a_figure(tmp_path):
+    found = printed(run(tmp_path, log(ends={("zero", 3, "outer"): -0.05})))
+    assert found["underdrive_end_pct"] == pytest.approx(-20.0)
 
 
 # ------------------------------------------------------------------
 # refusals
 # ------------------------------------------------------------------
 
+GOOD = log()
+
+
 @pytest.mark.parametrize("text", [
-    log((0.30, 0.33, 0.32)).replace("depth_zero_9_v = 0.33\n", ""),
-    log((0.30, 0.33, 0.32)).replace("depth_one_17_v = 0.25\n", ""),
-    log((0.30, 0.33, 0.32)) + "depth_zero_3_v = 0.30\n",
-    log((0.30, "", 0.32)),
-    log((0.30, 0.33, "0.32V")),
-    log((0.30, 0.33, 0.32), ("nan", 0.26, 0.25)),
-    log((0.30, 0.33, 0.32), (0.25, 0.26, "failed")),
-    log((0.30, 0.33, 0)),
-    log((0.30, 0.33, 0.32), (0.25, 0, 0.25)),
-    log((-0.30, 0.33, 0.32)),
-    log((0.30, 0.33, 0.32), (0.25, 0.26, -0.25)),
+    GOOD.replace("depth_zero_9_outer_v = 0.25\n", ""),
+    GOOD.replace("end_kicked_17_inner_v = 0.2\n", ""),
+    GOOD + "depth_one_3_inner_v = 0.25\n",
+    GOOD.replace("depth_one_9_inner_v = 0.25", "depth_one_9_inner_v = "),
+    GOOD.replace("depth_one_9_inner_v = 0.25", "depth_one_9_inner_v = 0.25V"),
+    GOOD.replace("end_zero_3_outer_v = 0.2", "end_zero_3_outer_v = nan"),
+    GOOD.replace("depth_kicked_3_inner_v = 0.25", "depth_kicked_3_inner_v = failed"),
+    GOOD.replace("depth_one_17_inner_v = 0.25", "depth_one_17_inner_v = 0"),
+    GOOD.replace("depth_zero_3_outer_v = 0.25", "depth_zero_3_outer_v = -0.25"),
     "",
-], ids=["zero_9_missing", "one_17_missing", "zero_3_twice", "empty", "with_unit", "nan", "word", "central_zero",
-        "one_9_zero", "zero_3_negative", "central_negative", "empty_log"])
+], ids=["depth_missing", "end_missing", "twice", "empty", "with_unit", "nan", "word", "central_zero", "negative",
+        "empty_log"])
 def test_missing_or_garbled_depth_fails(tmp_path, text):
     result = run(tmp_path, text)
     assert result.returncode != 0

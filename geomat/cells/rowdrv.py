@@ -1,17 +1,26 @@
 # ------------------------------------------------------------------
-# rowdrv.py   word-line drivers of one row, with the WWL bootstrap
+# rowdrv.py   word-line drivers at the row pitch, with their timing
 # ------------------------------------------------------------------
 
-from ..compiler import tiler
+import klayout.db as db
+
+from ..compiler import netlist, tiler
 from ..layout.assemble import UP, Terminal, assemble
+from ..layout.draw import Drawing, pad
+from ..layout.part import Part, Port, labelled, names
 from ..layout.primitives import Rows
+from ..layout.mos import Sizes
+from ..layout.strip import BAR, StripError, StripRow, StripTerminal, own_well, strip
+from . import bitcell
 from .periphery import SUPPLIES, block, chained, shared, size, stage
 
-SMALLEST, LARGEST = 2, 17
+SMALLEST, LARGEST = 3, 17
 CENTRAL = 17
-PULL_N_FINGERS, PULL_P_FINGERS, READ_FINGERS = 2, 4, 4
-DELAY_STAGES = 4
-SPACING = 3
+ROW_PITCHES = 2
+BLOCK_ROWS = 16
+CASCODE_FINGERS = 4
+RELEASE_STAGES, BOOT_STAGES = 4, 10
+TIMING = ("KEEPB", "LIFTB", "BOOT", "READB")
 
 
 # ------------------------------------------------------------------
@@ -26,18 +35,19 @@ def check_width(cells):
         raise ValueError(f"row width of {cells} cells lies outside {SMALLEST} to {LARGEST}")
 
 
-def boot_length(kit, cells):
+def boot_length(kit, cells, wire=0.0):
     """Gate length of the one-finger boot capacitor for a row of this many cells.
 
-    The WWL load is a fixed part, the driver and its wiring, and a part per
-    cell. The boot gate area follows the same line, so that the ratio of the
-    boot charge to the load, and with it the depth, is the same for every
-    width. The length is a whole number of double grid steps, so that the
-    centred gate contact stays on the grid.
+    The WWL load is a fixed part, the driver and its wiring, a part per
+    cell, and a part per um of word line that the outer tier runs over the
+    inner. The boot gate area follows the same line, so that the ratio of
+    the boot charge to the load, and with it the depth, is the same for
+    every width and tier. The length is a whole number of double grid
+    steps, so that the centred gate contact stays on the grid.
     """
     check_width(cells)
     boot = kit.boot
-    area = boot["fixed_um2"] + cells * boot["cell_um2"]
+    area = boot["fixed_um2"] + cells * boot["cell_um2"] + wire * boot["line_um2"]
     step = 2 * kit.grid
     length = round(round(area / boot["width"] / step) * step, 6)
     shortest = kit.devices["nmos"].min_length.value
@@ -46,104 +56,323 @@ def boot_length(kit, cells):
     return length
 
 
-def name_of(cells):
+def name_of(cells, kind="gc_rowdrv", outer=False):
     check_width(cells)
-    return "gc_rowdrv" if cells == CENTRAL else f"gc_rowdrv_{cells}"
+    return (kind if cells == CENTRAL else f"{kind}_{cells}") + ("_outer" if outer else "")
+
+
+def row_pitch(kit):
+    """The row pitch of the array, in um."""
+    shape, _ = bitcell.plan(kit, bitcell.Sizes.starting(kit))
+    return shape.height
 
 
 # ------------------------------------------------------------------
 # row driver
 # ------------------------------------------------------------------
 
-def row_driver(kit, cells=CENTRAL, layout=None):
-    """gc_rowdrv: WWL low and then below ground on SEL and WRITE, RWL low on SEL and READ.
+def row_driver(kit, cells=CENTRAL, layout=None, wire=None):
+    """gc_rowdrv: WWL low and then below ground while SEL and the write timing, RWL low on SEL and READB low.
 
-    W follows SEL while WRITE is high. The pull-down N holds WWL at 0 V
-    through the delay chain, then lets go, and three stages later PLATE
-    falls and the boot capacitor takes WWL below ground. At the end PLATE
-    rises first and the pull-up follows a stage later, so that WWL is never
-    lifted above VDD. The pull-up is two PMOS in series, the lower with its
-    gate at VSS and its well on its source MID, so that no device sees VDD
-    plus the underdrive. SEL passes to W and R through pass gates held low
-    by WRITE and READ, so that no stacked node floats.
+    The timing lines come from gc_rowtime, shared by every row. While
+    LIFTB is low the pull-up of a selected row is off, while KEEPB is low
+    its pull-down holds WWL at 0 V, and once the pull-down has let go BOOT
+    takes PLATE low, so that the boot capacitor takes WWL below ground. At
+    the end the pull-down takes WWL back to 0 V, the pull-up lifts it to
+    VDD, and only then PLATE rises, so that neither WWL nor PLATE is lifted
+    above VDD. The pull-up is two PMOS in series, the lower
+    with its gate at VSS and its well on its source MID, so that no device
+    sees VDD plus the underdrive. A row whose SEL is low holds WWL and RWL
+    at VDD. The read path inverts SEL once more beside it. A driver of the
+    outer tier is given the length of word line that it runs over the inner
+    tier as wire, and its boot capacitor grows by that load.
+    """
+    name = name_of(cells, outer=wire is not None)
+    pitch = row_pitch(kit)
+
+    # the passing lines join the bars of SEL, WWL and RWL, and the macro the
+    # lines of the timing
+    terminals = ([StripTerminal(net, direction, BAR, joined=True)
+                  for net, direction in (("SEL", "input"), ("WWL", "output"), ("RWL", "output"))]
+                 + [StripTerminal(net, "input", joined=True) for net in TIMING])
+
+    # the shortest arrangement whose connectors fit beside its rows
+    failures = []
+    for rows in arrangements(kit, cells, wire or 0.0):
+        try:
+            strip(kit, name, ROW_PITCHES, pitch, rows, terminals, db.Layout(), turned=True)
+        except StripError as error:
+            failures.append(str(error))
+            continue
+        return strip(kit, name, ROW_PITCHES, pitch, rows, terminals, layout, turned=True)
+    raise StripError(f"{name}: no arrangement fits: {'; '.join(failures)}")
+
+
+def arrangements(kit, cells, wire):
+    """Rows of the driver, from the shortest arrangement to the longest; every one holds the same devices."""
+    pull_n, pull_p = size(kit, "row_pull_n"), size(kit, "row_pull_p")
+    logic_n, logic_p = size(kit, "row_logic_n"), size(kit, "row_logic_p")
+    read_n, read_p = size(kit, "row_read_n"), size(kit, "row_read_p")
+    if not pull_n == logic_n == read_n or not pull_p == logic_p == read_p:
+        raise ValueError(f"{name_of(cells)}: rows that share fingers need row_pull_n, row_logic_n and row_read_n "
+                         f"alike, and row_pull_p, row_logic_p and row_read_p alike")
+    n = lambda gates, diffusions: StripRow("nmos", *pull_n, tuple(gates.split()), tuple(diffusions.split()))
+    p = lambda gates, diffusions: StripRow("pmos", *pull_p, tuple(gates.split()), tuple(diffusions.split()))
+
+    # cascode of the pull-up in a well of its own on MID, as many fingers as
+    # its well holds, since its junctions and gates are a fixed load of WWL
+    # that keeps a short row from booting deeper than a long one; and the
+    # boot capacitor, one finger with its source and drain on WWL
+    _, inset = own_well(kit)
+    room = ROW_PITCHES * row_pitch(kit) - 2 * inset
+    fingers = max([count for count in range(2, 2 * CASCODE_FINGERS + 1, 2)
+                   if Sizes(kit, "pmos", *pull_p).diffusion_length(count) <= room + 1e-9], default=0)
+    if fingers < CASCODE_FINGERS:
+        raise StripError(f"{name_of(cells)}: the well of the cascode holds {fingers} fingers, fewer than "
+                         f"{CASCODE_FINGERS}")
+    cascode = StripRow("pmos", *pull_p, ("VSS",) * fingers, ("MID", "WWL") * (fingers // 2) + ("MID",), body="MID")
+    boot = StripRow("nmos", kit.boot["width"], boot_length(kit, cells, wire), ("PLATE",), ("WWL", "WWL"))
+
+    # pull-down with the NMOS of the NOR of its gate NG, and of SEL inverted
+    pull_down = n("NG SB KEEPB", "WWL VSS NG VSS")
+    pull_down_inverter = n("NG SB KEEPB SEL", "WWL VSS NG VSS SB")
+
+    # upper device of the pull-up, alone and with the PMOS of SEL inverted
+    pull_up = p("PG PG PG PG", "VDD MID VDD MID VDD")
+    pull_up_inverter = p("PG PG PG PG SEL", "VDD MID VDD MID VDD SB")
+
+    # NORs of NG and of the pull-up gate PG, and NAND of PLATE. In each
+    # series pair the device on the row's own select stands at the supply,
+    # so that the node between them never floats in an unselected row,
+    # where an edge of a timing line would lift it above VDD
+    logic_n = n("SB LIFTB SEL BOOT", "VSS PG VSS PN PLATE")
+    logic_p = p("KEEPB SB BOOT SEL SB LIFTB", "NG P2 VDD PLATE VDD P1 PG")
+    inverter_n = n("SEL SEL BOOT", "SB VSS PN PLATE")
+    nor_n = n("SB LIFTB", "VSS PG VSS")
+    nor_p = p("KEEPB SB SEL", "NG P2 VDD SB")
+    nand_p = p("BOOT SEL SB LIFTB", "VDD PLATE VDD P1 PG")
+
+    # read path: SEL inverted to RB beside it, the NOR of X and the RWL stage
+    read_p = p("READB RB X X SEL", "X P3 VDD RWL VDD RB")
+    read_n = n("SEL RB READB X X X X", "RB VSS X VSS RWL VSS RWL VSS")
+    read_nor = n("SEL RB READB", "RB VSS X VSS")
+    read_stage = n("X X X X", "VSS RWL VSS RWL VSS")
+
+    # the longer arrangements keep the rows that the connectors pass short
+    compact = [cascode, pull_down_inverter, boot, pull_up_inverter, logic_p, logic_n, read_n, read_p]
+    spread = [cascode, pull_down, boot, inverter_n, nor_n, pull_up, nor_p, nand_p, read_p]
+    return [compact, spread + [read_n], spread + [read_nor, read_stage]]
+
+
+# ------------------------------------------------------------------
+# timing shared by the drivers
+# ------------------------------------------------------------------
+
+def row_time(kit, layout=None):
+    """gc_rowtime: the write timing of every row driver, from WRITE, and READ inverted.
+
+    KEEPB is low for four stages from the rise of WRITE, while the
+    pull-down of the selected row holds WWL at 0 V through the fast part of
+    the write, and again for four stages from its fall, while the pull-down
+    takes WWL back to 0 V. LIFTB is low from the rise of WRITE until that
+    second hold ends, and BOOT rises ten stages after WRITE and falls ten
+    stages after it. So at the end the pull-up lifts WWL to VDD while PLATE
+    is still low, and PLATE rises only then, so that the boot capacitor
+    never sees more than VDD and never lifts PLATE or WWL above it.
     """
     layout = shared(layout)
-    name = name_of(cells)
-    boot_width = kit.boot["width"]
-    logic = lambda supply, read_held, held: chained((
-        # READ inverted, SEL passed to R, R buffered for the RWL stage;
-        # these stand apart from the write path, whose edges they would
-        # otherwise take while they hold still
-        (("READ",), ("READB", supply)),
-        (("READ" if supply == "VSS" else "READB",), ("SEL", "R")),
-    ) + read_held + (
-        (("R",), ("RB", supply)),
-        stage("RB", "RS", supply, 2),
-
-        # WRITE inverted, SEL passed to W, W buffered, the late copies of
-        # the delay chain
-        (("WRITE",), ("WRITEB", supply)),
-        (("WRITE" if supply == "VSS" else "WRITEB",), ("SEL", "W")),
-        stage("W", "WB", supply, 2),
-        stage("WB", "WS", supply, 2),
-        stage(late, late_b, supply, 2),
-        stage(late_b, later, supply, 2),
-        stage(later, "PLATE", supply, 2),
-        (("PLATE",), ("PLATEB", supply)),
-
-        # gate of N: WS until the chain's end rises; gate of the pull-up:
-        # high from W until PLATE has risen again
-        ((late_b if supply == "VSS" else late,) * 2, ("WS", "NG", "WS")),
-        (("WB" if supply == "VSS" else "WS",), ("PLATEB", "PG")),
-    ) + held, supply)
-    chain = ["WS"] + [f"D{index}" for index in range(1, DELAY_STAGES + 1)]
-    delay = lambda supply: chained(tuple(
-        stage(chain[index], chain[index + 1], supply, 2) for index in range(DELAY_STAGES)), supply)
-    late, late_b, later = chain[-1], chain[-1] + "B", f"D{DELAY_STAGES + 2}"
+    name = "gc_rowtime"
+    chain = ["WS"] + [f"D{index}" for index in range(1, BOOT_STAGES + 1)]
+    release, later, boot = chain[RELEASE_STAGES], chain[RELEASE_STAGES + 1], chain[BOOT_STAGES]
+    inputs = lambda supply: (
+        # the first stages drive wide ones, so that a sharp edge of WRITE
+        # or READ lifts no node through the gate of the stage it drives
+        stage("WRITE", "W1", supply, 2),
+        stage("W1", "WS", supply, 4),
+        stage("READ", "R1", supply, 2),
+        stage("R1", "R2", supply, 4),
+    )
+    # the stage after D6 is wider, since the drain of D6 otherwise rose to
+    # the junction bound of the kit as D5 switched
+    delays = lambda supply: tuple(stage(chain[index], chain[index + 1], supply, 4 if index == 6 else 2)
+                                  for index in range(BOOT_STAGES))
+    drivers = lambda supply: (
+        stage("KN", "K1", supply, 2),
+        stage("K1", "KEEPB", supply, 4),
+        # BOOT rises hard and falls softly, so that PLATE rises slowly at
+        # the end and the pull-up holds WWL at VDD against the boot
+        stage(boot, "B1", supply, 2),
+        stage("B1", "BOOT", supply, 4 if supply == "VDD" else 1),
+        stage("LN", "L1", supply, 2),
+        stage("L1", "LIFTB", supply, 4),
+        stage("R2", "READB", supply, 4),
+    )
     children = [
-        # R, W and NG held low; PG held high while W is high
-        block(kit, name, "logic_n", Rows("nmos", *size(kit, "row_logic_n"), logic(
-            "VSS", ((("READB",), ("R", "VSS")),), ((("WRITEB", late), ("W", "VSS", "NG")),))), "VSS", layout),
-        block(kit, name, "logic_p", Rows("pmos", *size(kit, "row_logic_p"), logic(
-            "VDD", (), ((("WB",), ("VDD", "PG")),))), "VDD", layout),
-
-        # delay of the boost
-        block(kit, name, "delay_n", Rows("nmos", *size(kit, "row_delay"), delay("VSS")), "VSS", layout),
-        block(kit, name, "delay_p", Rows("pmos", *size(kit, "row_delay"), delay("VDD")), "VDD", layout),
-
-        # WWL pull-up, the lower device in a well of its own
-        block(kit, name, "pull_p", Rows("pmos", *size(kit, "row_pull_p"), (
-            stage("PG", "MID", "VDD", PULL_P_FINGERS),
-        )), "VDD", layout),
-        block(kit, name, "cascode", Rows("pmos", *size(kit, "row_pull_p"), (
-            stage("VSS", "WWL", "MID", PULL_P_FINGERS),
-        )), "MID", layout),
-
-        # WWL pull-down and the boot capacitor
-        block(kit, name, "pull_n", Rows("nmos", *size(kit, "row_pull_n"), (
-            stage("NG", "WWL", "VSS", PULL_N_FINGERS),
-        )), "VSS", layout),
-        block(kit, name, "boot", Rows("nmos", boot_width, boot_length(kit, cells), (
-            (("PLATE",), ("WWL", "WWL")),
-        )), "VSS", layout),
-
-        # RWL stage
-        block(kit, name, "read_n", Rows("nmos", *size(kit, "row_read_n"), (
-            stage("RS", "RWL", "VSS", READ_FINGERS),
-        )), "VSS", layout),
-        block(kit, name, "read_p", Rows("pmos", *size(kit, "row_read_p"), (
-            stage("RS", "RWL", "VDD", READ_FINGERS),
-        )), "VDD", layout),
+        # KN low while WS and the chain differ: the AND-OR-invert of WS with
+        # the stage after the release, and of W1 with the release. In each
+        # series pair the later input stands at the rail, so that the node
+        # between them is held whenever the earlier input turns off
+        block(kit, name, "logic_n", Rows("nmos", *size(kit, "row_delay"), chained(inputs("VSS") + delays("VSS") + (
+            ((later, "WS", "W1", release), ("VSS", "KX", "KN", "KY", "VSS")),
+            (("WS", release), ("LN", "VSS", "LN")),
+        ) + drivers("VSS"), "VSS")), "VSS", layout),
+        block(kit, name, "logic_p", Rows("pmos", *size(kit, "row_delay"), chained(inputs("VDD") + delays("VDD") + (
+            (("WS", later, "W1", release), ("KM", "VDD", "KM", "KN", "KM")),
+            (("WS", release), ("VDD", "LX", "LN")),
+        ) + drivers("VDD"), "VDD")), "VDD", layout),
     ]
-    terminals = [Terminal("SEL", "input", UP), Terminal("WRITE", "input", UP), Terminal("READ", "input", UP),
-                 Terminal("WWL", "output", UP), Terminal("RWL", "output", UP), *SUPPLIES]
+    terminals = [Terminal("WRITE", "input", UP), Terminal("READ", "input", UP)] + [
+        Terminal(net, "output", UP) for net in TIMING] + list(SUPPLIES)
 
-    # the read path keeps to its own tracks, in its order, away from the
-    # write path, and SEL runs beside a supply and READ; the tracks stand
-    # three spaces apart, so that a track that holds still takes less of
-    # its neighbours' edges
-    order = ("WWL", "VSS", "PLATE", "VDD", "SEL", "READ", "READB", "R", "RB", "RS", "RWL")
-    return assemble(kit, name, children, terminals, layout, first=order, spacing=SPACING)[0]
+    # the tracks stand three spaces apart, since the wide output stages
+    # would otherwise lift the chain nodes beside them above VDD
+    return assemble(kit, name, children, terminals, layout, spacing=3)[0]
+
+
+# ------------------------------------------------------------------
+# drivers of a row pair, in two tiers
+# ------------------------------------------------------------------
+
+class Lines:
+    """Word lines and selects on the passing layer, landing on the bars of the drivers."""
+
+    def __init__(self, kit):
+        self.kit = kit
+        self.passing = kit.stack["passing"]
+        conductors = kit.stack["conductors"]
+        self.bar = conductors[conductors.index(self.passing) - 1]
+        self.cut = kit.cut_below(self.passing)
+        self.width = kit.rule(f"{self.passing}_width")
+        self.upper = pad(kit, self.passing, [self.cut], long_axis="x", area=False)
+        self.lower = pad(kit, self.bar, [self.cut], long_axis="y", area=False)
+
+    def run(self, drawing, y, start, bars):
+        """A line from start to the farthest bar, landing on every bar it reaches."""
+        cut = self.kit.rule(f"{self.cut}_size")
+        far = max(bars, key=lambda x: abs(x - start))
+        left, right = sorted((start, far))
+        drawing.rect(self.passing, left, y - self.width / 2, right, y + self.width / 2)
+        for x in bars:
+            drawing.centred(self.cut, x, y, cut, cut)
+            drawing.centred(self.passing, x, y, *self.upper)
+            drawing.centred(self.bar, x, y, *self.lower)
+        return abs(far - start)
+
+
+ROWS = ("SEL", "WWL", "RWL")
+
+
+def line_heights(kit, pitch):
+    """Heights of the six lines of a row pair, in the order of the array's word lines.
+
+    The lines stand evenly over the pair, so that on every kit two lines
+    keep the space of the passing layer; the macro jogs each word line
+    onto its row in the gap beside the array.
+    """
+    step = 2 * pitch / 6
+    order = ("WWL0", "SEL0", "RWL0", "RWL1", "SEL1", "WWL1")
+    return {net: kit.snap((index + 0.5) * step) for index, net in enumerate(order)}
+
+
+def bars(driver, net):
+    """x of every bar of net in a driver as drawn."""
+    return [port.x for port in driver.ports if port.name == net and not port.edges]
+
+
+def row_pair(kit, cells=CENTRAL, layout=None):
+    """gc_rowpair: the drivers of an even and an odd row, in two tiers beside the array.
+
+    The driver of the odd row stands in the inner tier, mirrored, so that
+    its bars of WWL lie near the array, and the word lines of the even row
+    pass over it to the outer tier, whose boot capacitor grows by the load
+    of that wire. The selects come in from the left edge and the word lines
+    leave at the right edge; the timing lines and supplies run from bottom
+    to top, and the macro joins the lines of the two tiers.
+    """
+    name = name_of(cells, "gc_rowpair")
+    top = Drawing(kit, name, layout)
+    inner = row_driver(kit, cells, top.layout)
+    pitch = row_pitch(kit)
+    tiler.check_rows(kit, inner, pitch)
+    width = inner.width
+    wire = (2 * width - min(bars(inner, "WWL"))) - max(bars(inner, "WWL"))
+    outer = row_driver(kit, cells, top.layout, wire=kit.snap(wire))
+    tiler.check_rows(kit, outer, pitch)
+    if abs(outer.width - width) > kit.grid / 2:
+        raise ValueError(f"{name}: the drivers of the two tiers differ in width")
+    lines, heights = Lines(kit), line_heights(kit, pitch)
+
+    # outer driver as drawn, inner mirrored beside it
+    top.place(outer.drawing.cell, 0, 0)
+    top.place(inner.drawing.cell, 2 * width, 0, mirror_x=True)
+    placed = {0: lambda x: x, 1: lambda x: 2 * width - x}
+    drivers = {0: outer, 1: inner}
+
+    ports = []
+    for tier in (0, 1):
+        moved = placed[tier]
+        for net in ROWS:
+            line = f"{net}{tier}"
+            start = 0.0 if net == "SEL" else 2 * width
+            lines.run(top, heights[line], start, [moved(x) for x in bars(drivers[tier], net)])
+            direction, edge = ("input", "left") if net == "SEL" else ("output", "right")
+            ports.append(Port(line, direction, lines.passing, start, heights[line], (edge,)))
+    for tier in (0, 1):
+        for port in drivers[tier].ports:
+            if port.edges:
+                ports.append(Port(port.name, port.direction, port.layer, placed[tier](port.x), port.y,
+                                  port.edges, port.use))
+
+    top.rect("boundary", 0, 0, 2 * width, inner.height)
+    terminals = labelled(top, _ordered(ports))
+    calls = [f"X{tier} {' '.join(_tier_nets(drivers[index], index))} {drivers[index].name}"
+             for index, tier in enumerate(("outer", "inner"))]
+    subcircuit = netlist.subcircuit(name, names(terminals), calls)
+    return Part(name, top, terminals, inner.netlist + outer.netlist + (subcircuit,), 2 * width, inner.height,
+                lef=True, pitches=ROW_PITCHES)
+
+
+def _tier_nets(driver, tier):
+    return [f"{net}{tier}" if net in ROWS else net for net in driver.terminals]
+
+
+def _ordered(ports):
+    """Ports with the rows first, then the timing lines, then the supplies."""
+    rank = lambda port: (port.use != "signal", port.name in TIMING)
+    return sorted(ports, key=rank)
+
+
+# ------------------------------------------------------------------
+# block of drivers at the pitch of a 16-row array
+# ------------------------------------------------------------------
+
+def row_block(kit, cells=CENTRAL, rows=BLOCK_ROWS, layout=None):
+    """gc_rowblock: row pairs stacked at the array's pitch, row r driven by SEL r."""
+    if rows % 2:
+        raise ValueError(f"a block of row drivers holds whole row pairs, not {rows} rows")
+    name = name_of(cells, "gc_rowblock")
+    top = Drawing(kit, name, layout)
+    pair = row_pair(kit, cells, top.layout)
+    pitch = row_pitch(kit)
+    tiler.check_rows(kit, pair, pitch)
+
+    ports, calls = [], []
+    for index in range(rows // 2):
+        y = index * pair.height
+        top.place(pair.drawing.cell, 0, y)
+        renamed = {f"{net}{tier}": f"{net}{2 * index + tier}" for net in ROWS for tier in (0, 1)}
+        for port in pair.ports:
+            if port.name in renamed:
+                ports.append(port.moved(renamed[port.name], port.x, port.y + y))
+            elif index == 0:
+                ports.append(port)
+        calls.append(f"Xpair{index} {' '.join(renamed.get(net, net) for net in pair.terminals)} {pair.name}")
+
+    top.rect("boundary", 0, 0, pair.width, rows // 2 * pair.height)
+    terminals = labelled(top, _ordered(ports))
+    subcircuit = netlist.subcircuit(name, names(terminals), calls)
+    return Part(name, top, terminals, pair.netlist + (subcircuit,), pair.width, rows // 2 * pair.height, lef=True,
+                pitches=rows)
 
 
 # ------------------------------------------------------------------
@@ -160,6 +389,7 @@ def row(kit, cells, layout=None):
 
 
 def parts(kit):
-    """The drivers and rows of every width, and the column that loads WBL in the write bench."""
-    return ([row_driver(kit, cells) for cells in WIDTHS] + [row(kit, cells) for cells in WIDTHS]
+    """The drivers, their pairs, the block and the timing, the rows of every width, and the WBL column load."""
+    return ([row_driver(kit, cells) for cells in WIDTHS] + [row_pair(kit, cells) for cells in WIDTHS]
+            + [row_block(kit), row_time(kit)] + [row(kit, cells) for cells in WIDTHS]
             + [tiler.column(kit, COLUMN_LOAD)])

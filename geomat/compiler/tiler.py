@@ -172,7 +172,7 @@ GROUP_ROWS = 16
 
 
 class PitchError(ValueError):
-    """A strip part whose width is no whole number of column pitches."""
+    """A strip part whose boundary is no whole number of column or row pitches."""
 
 
 def check_pitch(kit, part, pitch):
@@ -181,6 +181,16 @@ def check_pitch(kit, part, pitch):
         raise PitchError(f"{part.name} declares no width in column pitches")
     if abs(part.width - part.pitches * pitch) > kit.grid / 2:
         raise PitchError(f"{part.name} is {part.width:.3f} um wide, not {part.pitches} column pitches of "
+                         f"{pitch:.3f} um")
+    return part.pitches
+
+
+def check_rows(kit, part, pitch):
+    """Refuse a driver whose boundary is not its declared number of row pitches."""
+    if part.pitches is None:
+        raise PitchError(f"{part.name} declares no height in row pitches")
+    if abs(part.height - part.pitches * pitch) > kit.grid / 2:
+        raise PitchError(f"{part.name} is {part.height:.3f} um tall, not {part.pitches} row pitches of "
                          f"{pitch:.3f} um")
     return part.pitches
 

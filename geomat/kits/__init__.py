@@ -37,7 +37,7 @@ RULE_KEYS = (
     "via2_size", "via2_space", "metal2_via2_enclosure", "metal2_via2_enclosure_end",
     "metal3_via2_enclosure", "metal3_via2_enclosure_end",
     "metal3_width", "metal3_space", "metal3_area",
-    "nwell_width", "nwell_space", "nwell_pdiff_enclosure", "nwell_ndiff_space",
+    "nwell_width", "nwell_space", "nwell_space_other", "nwell_pdiff_enclosure", "nwell_ndiff_space",
     "nwell_ntap_enclosure", "nwell_ptap_space",
     "implant_width", "implant_space", "implant_diff_enclosure", "implant_ndiff_space", "implant_area",
     "implant_tap_space",
@@ -58,7 +58,7 @@ PERIPHERY_KEYS = ("sa_input", "sa_keeper", "sa_cross_p", "logic_n", "logic_p", "
                   "level_sink", "level_pass", "level_decap",
                   "row_logic_n", "row_logic_p", "row_delay", "row_pull_n", "row_pull_p", "row_read_n", "row_read_p")
 STAGE_KEYS = ("timing_stages",)
-BOOT_KEYS = ("width", "fixed_um2", "cell_um2")
+BOOT_KEYS = ("width", "fixed_um2", "cell_um2", "line_um2")
 CORNERS = ("tt", "ss", "ff")
 
 

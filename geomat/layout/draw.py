@@ -10,11 +10,13 @@ DBU = 0.001
 class Drawing:
     """One cell of a layout, drawn in um on the kit's layers."""
 
-    def __init__(self, kit, name, layout=None):
+    def __init__(self, kit, name, layout=None, swapped=False):
         self.kit = kit
         self.layout = layout or db.Layout()
         self.layout.dbu = DBU
         self.cell = self.layout.create_cell(name)
+        # x and y exchanged on every shape, for a strip turned to run along a row
+        self.swapped = swapped
 
     def index(self, role, labels=False):
         layer, datatype = (self.kit.labels if labels else self.kit.layers)[role]
@@ -23,6 +25,8 @@ class Drawing:
     def rect(self, role, left, bottom, right, top):
         if right <= left or top <= bottom:
             raise ValueError(f"{self.cell.name}: empty {role} box ({left}, {bottom}, {right}, {top})")
+        if self.swapped:
+            left, bottom, right, top = bottom, left, top, right
         box = db.Box(nm(left), nm(bottom), nm(right), nm(top))
         self.cell.shapes(self.index(role)).insert(box)
         return box
@@ -31,6 +35,8 @@ class Drawing:
         return self.rect(role, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
     def label(self, role, text, x, y):
+        if self.swapped:
+            x, y = y, x
         self.cell.shapes(self.index(role, labels=True)).insert(db.Text(text, db.Trans(nm(x), nm(y))))
 
     def place(self, child, x, y, mirror_x=False, mirror_y=False):

@@ -13,6 +13,7 @@ from .part import Part, Port, labelled
 GROUND, POWER = "VSS", "VDD"
 ACROSS, BAR = "across", "bar"
 WAYS = (ACROSS, BAR)
+TURNED = {"left": "bottom", "right": "top", "bottom": "left", "top": "right"}
 
 
 class StripError(ValueError):
@@ -34,24 +35,36 @@ class StripRow:
     diffusions: tuple
     diffusion_order: tuple = ()
     gate_order: tuple = ()
+    body: str = None
 
     def __post_init__(self):
         if self.kind not in ("nmos", "pmos"):
             raise StripError(f"a strip row of kind {self.kind!r} is neither nmos nor pmos")
         if len(self.diffusions) != len(self.gates) + 1:
             raise StripError(f"a row of {len(self.gates)} fingers needs {len(self.gates) + 1} diffusion nets")
+        if self.body is not None and (self.kind != "pmos" or self.body in (GROUND, POWER)):
+            raise StripError(f"a well of its own on net {self.body!r} is drawn only for a pmos row off the supplies")
 
     @property
     def supply(self):
+        """The net of the row's tie rail: its own well's net, or the supply of its kind."""
+        if self.body is not None:
+            return self.body
         return GROUND if self.kind == "nmos" else POWER
 
 
 @dataclasses.dataclass(frozen=True)
 class StripTerminal:
-    """A port of a strip: a line across the whole width, or a bar held inside it."""
+    """A port of a strip: a line across the whole width, or a bar held inside it.
+
+    The tracks of a net in several bands are joined by a connector, or,
+    for a joined terminal, each is a line or bar of its own with its own
+    port, which the level above joins, as it joins the rails.
+    """
     name: str
     direction: str
     way: str = ACROSS
+    joined: bool = False
 
     def __post_init__(self):
         if self.way not in WAYS:
@@ -111,6 +124,12 @@ class Metrics:
                                             rule("diff_space") / 2, self.space / 2, self.implant))
 
 
+def own_well(kit):
+    """(edge of a well of its own, start of its row) from each end of a strip, in um."""
+    apart = kit.snap(kit.rule("nwell_space_other") / 2)
+    return apart, kit.snap(apart + kit.rule("nwell_pdiff_enclosure"))
+
+
 # ------------------------------------------------------------------
 # order of rows and rails
 # ------------------------------------------------------------------
@@ -124,12 +143,23 @@ def stacking(name, rows):
     """
     if not rows:
         raise StripError(f"{name}: a strip needs at least one row")
-    rails = [rows[0].kind]
+    rails = [(rows[0].kind, rows[0].supply)]
     for index, row in enumerate(rows):
-        if index % 2 == 0 and row.kind != rails[-1]:
-            raise StripError(f"{name}: row {index} ({row.kind}) would share a tie rail with a {rails[-1]} row")
+        if index % 2 == 0 and (row.kind, row.supply) != rails[-1]:
+            raise StripError(f"{name}: row {index} ({row.kind} on {row.supply}) would share a tie rail with a "
+                             f"{rails[-1][0]} row on {rails[-1][1]}")
         if index % 2 == 1 or index == len(rows) - 1:
-            rails.append(row.kind)
+            rails.append((row.kind, row.supply))
+    # a well of its own lies at an end of the strip, its rail its own, and
+    # faces an nmos row across the gate tracks
+    for index, row in enumerate(rows):
+        if row.body is None:
+            continue
+        partner = index + 1 if index % 2 == 0 else index - 1
+        alone = index == 0 or (index == len(rows) - 1 and index % 2 == 1)
+        if not alone or (partner < len(rows) and rows[partner].kind != "nmos"):
+            raise StripError(f"{name}: row {index} on its own well {row.body} must stand at an end rail of the "
+                             f"strip beside an nmos row")
     return rails
 
 
@@ -191,7 +221,7 @@ class Frame:
 # strip
 # ------------------------------------------------------------------
 
-def strip(kit, name, pitches, pitch, rows, terminals, layout=None):
+def strip(kit, name, pitches, pitch, rows, terminals, layout=None, turned=False):
     """A strip of pitches column pitches: rows of fingers between shared tie rails.
 
     Nets run on horizontal tracks of the upper strip conductor and on
@@ -199,9 +229,12 @@ def strip(kit, name, pitches, pitch, rows, terminals, layout=None):
     of the rows it passes, and nothing is drawn on the passing layer.
     An across terminal runs the whole width, so that strips side by side
     join; a bar stays inside the strip, for a line passing above to land on.
+    A turned strip is drawn with x and y exchanged, pitches of a row tall,
+    its rows standing side by side along the row.
     """
     if isinstance(pitches, bool) or not isinstance(pitches, int) or pitches < 1:
-        raise StripError(f"{name}: a strip is a whole number of column pitches wide, not {pitches!r}")
+        raise StripError(f"{name}: a strip is a whole number of column pitches wide, or of row pitches tall when "
+                         f"turned, not {pitches!r}")
     metrics = Metrics(kit)
     snap = kit.snap
     width = round(pitches * pitch, 6)
@@ -218,11 +251,15 @@ def strip(kit, name, pitches, pitch, rows, terminals, layout=None):
     # rows from the left edge
     margin = snap(max(metrics.vertical_space / 2, kit.rule("diff_space") / 2, kit.rule("nwell_pdiff_enclosure"),
                       metrics.implant, kit.rule("pimplant_pgate_enclosure")))
-    rights = [margin + size.diffusion_length(len(row.gates)) for size, row in zip(sizes, rows)]
+    # a row in a well of its own keeps clear of the wells of the strips
+    # beside it, which lie on other nets
+    apart, inset = own_well(kit)
+    starts = [inset if row.body else margin for row in rows]
+    rights = [start + size.diffusion_length(len(row.gates)) for start, size, row in zip(starts, sizes, rows)]
     rows_right = max(rights)
-    if rows_right + margin > width + 1e-9:
-        raise StripError(f"{name}: the longest row needs {rows_right + margin:.3f} um, more than the strip's "
-                         f"{width:.3f} um")
+    need = max(right + start for start, right in zip(starts, rights))
+    if need > width + 1e-9:
+        raise StripError(f"{name}: the longest row needs {need:.3f} um, more than the strip's {width:.3f} um")
 
     # rails and rows bottom up; rows of a pair meet at their gate tracks
     gap = max(metrics.space, metrics.vertical_space, kit.rule("poly_space"),
@@ -247,32 +284,37 @@ def strip(kit, name, pitches, pitch, rows, terminals, layout=None):
     height = snap(rail_y[-1] + metrics.edge)
 
     # fingers and their stubs; each row blocks the connectors over its span
-    top = Drawing(kit, name, layout)
+    top = Drawing(kit, name, layout, swapped=turned)
     vias, fingers, blocked = {}, [], []
     for index, (row, size, frame, origin) in enumerate(zip(rows, sizes, frames, origins)):
-        fingers += draw_row(top, metrics, size, row, frame, origin, margin, vias, index)
+        fingers += draw_row(top, metrics, size, row, frame, origin, starts[index], vias, index)
         low, high = sorted((origin[0], origin[0] + origin[1] * frame.outer))
         blocked.append((low, high, rights[index]))
 
     # tie rails, wells and implants
-    rail_nets = [GROUND if kind == "nmos" else POWER for kind in rails]
-    for position, (y_rail, kind) in enumerate(zip(rail_y, rails)):
-        beside = [rights[index] for index, (y_row, _) in enumerate(origins) if abs(y_row - y_rail) < 1e-6]
-        right = max(beside) if beside else rows_right
-        draw_rail(top, metrics, kind, y_rail, width, margin, right, position, len(rails), height)
+    rail_nets = [net for _, net in rails]
+    for position, (y_rail, (kind, net)) in enumerate(zip(rail_y, rails)):
+        beside = [index for index, (y_row, _) in enumerate(origins) if abs(y_row - y_rail) < 1e-6]
+        right = max([rights[index] for index in beside], default=rows_right)
+        left = starts[beside[0]] if net not in (GROUND, POWER) else margin
+        draw_rail(top, metrics, (kind, net), y_rail, (left, right), width, position, len(rails), height)
         blocked.append((y_rail - metrics.tap / 2, y_rail + metrics.tap / 2, right))
-    draw_wells(top, metrics, rows, rail_y, wells, width)
+    draw_wells(top, metrics, rows, rail_y, wells, width, apart)
 
     # tracks, connectors and ports
-    ports = route(top, metrics, name, vias, by_name, width, blocked, list(zip(rail_y, rail_nets)))
+    ports = route(top, metrics, name, vias, by_name, width, blocked, list(zip(rail_y, rail_nets)), apart)
     top.rect("boundary", 0, 0, width, height)
 
     order = ([terminal.name for terminal in terminals if terminal.name not in (POWER, GROUND)]
              + [net for net in (POWER, GROUND) if net in rail_nets])
     ports = sorted(ports, key=lambda port: order.index(port.name))
     labelled(top, ports)
-    lines = [netlist.mos(kit, f"M{index}", kind, left, gate, right, GROUND if kind == "nmos" else POWER, w, l)
-             for index, (kind, left, gate, right, w, l) in enumerate(fingers)]
+    if turned:
+        ports = [dataclasses.replace(port, x=port.y, y=port.x, edges=tuple(TURNED[edge] for edge in port.edges))
+                 for port in ports]
+        width, height = height, width
+    lines = [netlist.mos(kit, f"M{index}", kind, left, gate, right, body, w, l)
+             for index, (kind, left, gate, right, body, w, l) in enumerate(fingers)]
     subcircuit = netlist.subcircuit(name, order, lines)
     return Part(name, top, tuple(ports), (subcircuit,), width, height, lef=True, pitches=pitches)
 
@@ -345,6 +387,9 @@ def draw_row(top, metrics, size, row, frame, origin, x0, vias, index):
         low, high = base + size.strip[0], base + size.strip[1]
         if net == row.supply:
             low = 0.0
+        elif net not in frame.below:
+            # the node between two gates in series grows towards the rail to its least area
+            low = min(low, high - kit.snap(rule("local_area") / size.local + kit.grid))
         elif net in frame.below:
             low = min(low, frame.below[net] + metrics.landing[1] / 2 - metrics.gate_landing)
             # grown towards the rail, so that a one-contact strip reaches the least area
@@ -356,17 +401,24 @@ def draw_row(top, metrics, size, row, frame, origin, x0, vias, index):
         local = frame.below[net] if band == "diffusion" else frame.above[net]
         vias.setdefault(((band, index), net), (at(local), []))
 
-    return [(row.kind, row.diffusions[position], gate, row.diffusions[position + 1], row.width, row.length)
-            for position, gate in enumerate(row.gates)]
+    return [(row.kind, row.diffusions[position], gate, row.diffusions[position + 1], row.supply, row.width,
+             row.length) for position, gate in enumerate(row.gates)]
 
 
 # ------------------------------------------------------------------
 # rails, wells and implants
 # ------------------------------------------------------------------
 
-def draw_rail(top, metrics, kind, y, width, margin, rows_right, position, count, height):
-    """A tie rail: tap, contacts and the lower conductor beside the rows, the track conductor across."""
+def draw_rail(top, metrics, rail, y, span, width, position, count, height):
+    """A tie rail: tap, contacts and the lower conductor beside the rows, the track conductor across.
+
+    The rail of a well of its own stops short of the strip's ends, with
+    its well, so that it meets no rail or well of the strips beside it.
+    """
     kit, rule = top.kit, top.kit.rule
+    kind, net = rail
+    margin, rows_right = span
+    own = net not in (GROUND, POWER)
     half = metrics.tap / 2
     top.rect("tap", margin, y - half, rows_right, y + half)
     contact = rule("contact_size")
@@ -378,7 +430,9 @@ def draw_rail(top, metrics, kind, y, width, margin, rows_right, position, count,
         top.centred("contact", x, y, contact, contact)
         top.centred(metrics.cut, x, y, metrics.cut_size, metrics.cut_size)
     top.rect(kit.first, margin, y - max(half, metrics.landing[0] / 2), rows_right, y + max(half, metrics.landing[0] / 2))
-    top.rect(metrics.horizontal, 0, y - metrics.rail / 2, width, y + metrics.rail / 2)
+    edge = margin - rule("nwell_pdiff_enclosure")
+    across = (edge, width - edge) if own else (0.0, width)
+    top.rect(metrics.horizontal, across[0], y - metrics.rail / 2, across[1], y + metrics.rail / 2)
 
     # implant of the tie; at the strip's edge it reaches the boundary, so
     # that strips stacked above one another leave no implant gap
@@ -390,11 +444,13 @@ def draw_rail(top, metrics, kind, y, width, margin, rows_right, position, count,
         top.rect(implant, 0, low, width, high)
     if kind == "pmos":
         grow = half + max(metrics.implant, rule("nwell_ntap_enclosure"))
-        top.rect("nwell", 0, 0.0 if position == 0 else y - grow, width, height if position == count - 1 else y + grow)
+        edge = edge if own else 0.0
+        top.rect("nwell", edge, 0.0 if position == 0 else y - grow, width - edge,
+                 height if position == count - 1 else y + grow)
 
 
-def draw_wells(top, metrics, rows, rail_y, wells, width):
-    """Implant of each row and the n-well of the PMOS rows, across the strip."""
+def draw_wells(top, metrics, rows, rail_y, wells, width, apart):
+    """Implant of each row and the n-well of the PMOS rows, across the strip or short of its ends."""
     kit = top.kit
     reach = metrics.tap / 2 + metrics.implant
     for index, row in enumerate(rows):
@@ -408,15 +464,19 @@ def draw_wells(top, metrics, rows, rail_y, wells, width):
         if implant:
             top.rect(implant, 0, low, width, high)
         if row.kind == "pmos":
-            top.rect("nwell", 0, low, width, high)
+            edge = apart if row.body else 0.0
+            top.rect("nwell", edge, low, width - edge, high)
 
 
 # ------------------------------------------------------------------
 # tracks and connectors
 # ------------------------------------------------------------------
 
-def route(top, metrics, name, vias, by_name, width, blocked, rails):
-    """Tracks on the upper conductor, connectors beside the rows, and the ports."""
+def route(top, metrics, name, vias, by_name, width, blocked, rails, apart):
+    """Tracks on the upper conductor, connectors beside the rows, and the ports.
+
+    The rail of a well of its own ends apart short of each end of the strip.
+    """
     kit = top.kit
     horizontal, vertical, cut = metrics.horizontal, metrics.vertical, metrics.cut
     bands = {}
@@ -434,7 +494,7 @@ def route(top, metrics, name, vias, by_name, width, blocked, rails):
             for y, _ in found:
                 nearest = min(rail_of[net], key=lambda y_rail: abs(y_rail - y))
                 joined[(net, y)] = (min(y, nearest), max(y, nearest), [y, nearest])
-        elif len(found) > 1:
+        elif len(found) > 1 and not (net in by_name and by_name[net].joined):
             points = [y for y, _ in found]
             joined[(net, None)] = (min(points), max(points), points)
 
@@ -469,6 +529,10 @@ def route(top, metrics, name, vias, by_name, width, blocked, rails):
     needed = max(x_of.values(), default=0.0) + metrics.stub / 2 + clear / 2
     if needed > width + 1e-9:
         raise StripError(f"{name}: the connectors need {needed:.3f} um, more than the strip's {width:.3f} um")
+    for (net, _), x in x_of.items():
+        if net in rail_of and net not in (GROUND, POWER) and x + metrics.track_end > width - apart + 1e-9:
+            raise StripError(f"{name}: the connector of {net} at {x:.3f} um misses the rail of its own well, "
+                             f"which ends at {width - apart:.3f} um")
     for key, (low, high, points) in joined.items():
         x = x_of[key]
         top.rect(vertical, x - metrics.stub / 2, low - reach, x + metrics.stub / 2, high + reach)
@@ -492,12 +556,13 @@ def route(top, metrics, name, vias, by_name, width, blocked, rails):
                 left, right = left - grow, right + grow
             top.rect(horizontal, left, y - metrics.track / 2, right, y + metrics.track / 2)
         if terminal is not None:
-            y = found[0][0]
             edges = ("left", "right") if terminal.way == ACROSS else ()
-            ports.append(Port(net, terminal.direction, horizontal, width / 2, y, edges))
+            for y, _ in found if terminal.joined else found[:1]:
+                ports.append(Port(net, terminal.direction, horizontal, width / 2, y, edges))
     for y, net in rails:
-        ports.append(Port(net, "inout", horizontal, width / 2, y, ("left", "right"),
-                          "ground" if net == GROUND else "power"))
+        if net in (GROUND, POWER):
+            ports.append(Port(net, "inout", horizontal, width / 2, y, ("left", "right"),
+                              "ground" if net == GROUND else "power"))
     return ports
 
 
