@@ -73,6 +73,10 @@ vd       d        0  pwl(0.000n 0 32.000n 0 32.100n {vdd} 64.000n {vdd} 64.100n 
 vother   d_other  0  pwl(0.000n {vdd} 32.000n {vdd} 32.100n 0 64.000n 0 64.100n {vdd} 96.000n {vdd} 96.100n {vdd} 128.000n {vdd} 128.100n 0 10150.600n 0 10150.700n {vdd})
 .ic v(xrow.xr0c15_sn)={vdd}
 
+* the default truncation tolerance let the small nodes of the timing chain
+* ring between steps, past the device range that no finer step reaches
+.option trtol=1
+
 .control
 set num_threads=1
 tran 10p 10184.6n 0 100n

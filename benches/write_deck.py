@@ -154,6 +154,10 @@ def deck():
     put(f"vother   d_other  0  {level_line(other_levels)}")
     put(f".ic v({SN})={{vdd}}")
     put("")
+    put("* the default truncation tolerance let the small nodes of the timing chain")
+    put("* ring between steps, past the device range that no finer step reaches")
+    put(".option trtol=1")
+    put("")
     put(".control")
     put("set num_threads=1")
     # a long largest step lets the hold pass in few steps; the breakpoints

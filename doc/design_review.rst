@@ -693,9 +693,9 @@ extracted cells at SKY130 tt while the slices were drawn.
        driver.
      - The device check can fail on a point that no circuit makes, and can
        pass by less than its printed margin.
-     - Not fixed. The bench keeps the default steps, which cost 44 s a run
-       against 65 s with the finer tolerance, and the deck of six writes
-       does not show the false point.
+     - The write deck now sets trtol=1, since with the row drivers at the
+       pitch the default steps let the timing chain ring past the device
+       range, and the finer run costs no more time than the default one.
      - device_excess_write_mv, whose margins Write path of the gain-cell
        macro, section 11, gives beside the finer run.
    * - 51
@@ -704,12 +704,12 @@ extracted cells at SKY130 tt while the slices were drawn.
      - A device out of range in the pattern test, and a shallower depth on
        half of the rows.
      - The underdrive bench writes 0 over a kicked 1 on every cell of rows
-       of 3, 9 and 17 cells in both tiers, with the device check, and the
-       boot capacitor grows by line_um2 for each um of word line over the
-       inner tier. At the end of a write WWL returns to 0 V and to VDD
-       before PLATE rises.
-     - underdrive_spread_pct, device_excess_underdrive_mv and
-       underdrive_end_pct (Write path of the gain-cell macro, section 16).
+       of 3, 9 and 17 cells in both tiers, with the device check. The boot
+       of the outer tier grows by line_um2 for each um of word line over the
+       inner tier, and short rows on SKY130 carry a trim on WWL. At the end
+       of a write WWL returns to 0 V and to VDD before PLATE rises.
+     - underdrive_spread_pct and device_excess_underdrive_mv at every
+       corner (Write path of the gain-cell macro, section 16.3).
    * - 52
      - Finding 20. The row driver must fit a column about 40 um wide on
        SKY130, 100 um2 for a 17-cell driver.
@@ -718,3 +718,13 @@ extracted cells at SKY130 tt while the slices were drawn.
        gc_rowblock, at 129.6 um2 (SKY130) and 133.7 um2 (SG13G2), which
        miss the 100 um2 and stand on the pending list.
      - rowdrv_area_um2 in both configurations.
+   * - 53
+     - WWL rose back over a 20 ns write on SKY130, the 3-cell rows keeping
+       about a third of their depth, through the leakage of the upper
+       pull-up device into MID and the cascode.
+     - The written 0 ends higher on short rows, and underdrive_end_pct
+       misses 50 % on SKY130.
+     - Not fixed. A pull-down of MID kept 88 to 90 % but slowed the write
+       of a 0 past 2 ns, since SN follows the held depth through the 20 ns
+       at which its settled level is read.
+     - underdrive_end_pct (Write path of the gain-cell macro, section 16.4).

@@ -1071,33 +1071,50 @@ column enters its stack in the macro of a later issue.
 16. Row driver at the row pitch
 -------------------------------
 
-gc_rowdrv is now a strip turned to run along the row, two row pitches tall
-(5.17 um on SKY130, 4.94 um on SG13G2), with its rows of fingers standing
-side by side along the word line. The timing that only times the boot moved
-into gc_rowtime, one chain shared by every row, which makes KEEPB, LIFTB,
-BOOT and READB from WRITE and READ. Each driver keeps its SEL inverter, the
-NORs of the pull-down gate NG and the pull-up gate PG, the NAND of PLATE,
-the read NOR and RWL stage, the pull-down of one finger, the two-PMOS
-pull-up with the cascode in a well of its own on MID, and the boot
-capacitor. The cascode fills its own well, six fingers on SKY130 and four
-on SG13G2, since its junctions are a fixed load of WWL that keeps a short
-row from booting deeper than a long one.
+This section describes the row driver that replaces the one of sections 3
+and 4. gc_rowdrv is a strip turned to run along the row, two row pitches tall
+(5.17 um on SKY130 and 4.94 um on SG13G2), whose rows of fingers stand side by
+side along the word line. The timing that only times the boot moved into
+gc_rowtime, one chain shared by every row, which makes KEEPB, LIFTB, BOOT and
+READB from WRITE and READ. Each driver keeps the inverter of SEL, the NORs
+that drive the gate NG of the pull-down and the gate PG of the pull-up, the
+NAND that drives PLATE, the read NOR and the RWL stage, a pull-down of one
+finger, the two-PMOS pull-up with the lower device in a well of its own on
+MID, and the boot capacitor. The cascode is as long as its well and the
+connectors beside it allow, six fingers on SKY130 and four on SG13G2, since its
+junctions and gates are a fixed load of WWL that keeps a short row from
+booting deeper than a long one. In each series pair of the logic, the device
+on the row's own select stands at the supply, so that the node between them
+never floats in an unselected row.
 
-At the end of a write the pull-down takes WWL back to 0 V, the pull-up
-lifts it to VDD, and PLATE rises only then, softly, so that neither PLATE
-nor WWL is lifted above VDD and the boot capacitor never sees more than
-VDD. BOOT of gc_rowtime falls through one finger for that reason.
+A write runs as follows. KEEPB and LIFTB fall together, so that the pull-up
+of the selected row lets go as the pull-down takes WWL to 0 V. KEEPB rises
+after the release stage of the chain, through four buffer stages, and BOOT
+after the boot stage, through two. On SKY130 at tt the two edges reach the
+drivers together, so that the gate of the pull-down falls with PLATE and adds
+its own charge to the boot (section 16.7). At the end of the write KEEPB
+falls again and the pull-down takes WWL back to 0 V, LIFTB and KEEPB then rise
+together and the pull-up lifts WWL to VDD, and BOOT falls last through one
+finger, so that PLATE rises slowly while WWL is already at VDD. The stage
+counts of the chain are kit data (row_release_stages and row_boot_stages, 6
+and 14 on SKY130, 6 and 12 on SG13G2), and so is the load that each chain node
+drives beside its next stage (row_chain_load, three fingers a side on SKY130
+and none on SG13G2). Without that load the edge of a stage lifted the node
+before it past the junction bound of SKY130 through the gate of the stage.
 
 gc_rowpair holds the drivers of an even and an odd row in two tiers. The
-inner driver is mirrored, and the word lines of the outer driver pass over
-it on the passing layer, about 43 um on SKY130 and 47 um on SG13G2 more
-than the inner ones. The boot capacitor of the outer driver grows by
-line_um2 of gate for each um of that wire, so the boot is sized per row
-width and per tier. gc_rowblock stacks eight pairs at the pitch of a
-16-row array. The selects enter on the left edge and the word lines leave
-on the right edge, six lines a pair spread evenly over it, and the macro
-jogs each word line onto its row beside the array. The tiler refuses a
-driver whose height is not its declared number of row pitches.
+inner driver is mirrored, and the word lines of the outer driver pass over it
+on the passing layer, 43.3 um on SKY130 and 47.3 um on SG13G2 longer than the
+inner ones. The boot of the outer driver grows by line_um2 of gate for each
+um of that wire, so the boot is sized per row width and per tier.
+gc_rowblock stacks eight pairs at the pitch of a 16-row array. The selects
+enter on the left edge and the word lines leave on the right edge, six lines
+a pair spread evenly over it, and the macro jogs each word line onto its row
+beside the array. The tiler refuses a driver whose height is not its
+declared number of row pitches.
+
+16.1 Sizes
+~~~~~~~~~~
 
 The sizes of the parts are given in the next table, from the build of the
 final design.
@@ -1107,47 +1124,280 @@ final design.
    :widths: 30 35 35
 
    * - Part
-     - SKY130 (um)
-     - SG13G2 (um)
-   * - gc_rowdrv
-     - 25.08 x 5.17 = 129.6 um2
-     - 27.06 x 4.94 = 133.7 um2
+     - SKY130
+     - SG13G2
+   * - gc_rowdrv, 17 cells
+     - 25.08 x 5.17 um = 129.6 um2, 38 devices
+     - 27.06 x 4.94 um = 133.7 um2, 36 devices
+   * - gc_rowdrv_9 and gc_rowdrv_3
+     - 27.50 x 5.17 um = 142.2 um2, with the trim
+     - 27.06 x 4.94 um = 133.7 um2
    * - gc_rowpair
-     - 50.15 x 5.17
-     - 54.11 x 4.94
-   * - gc_rowblock
-     - 50.15 x 41.36
-     - 54.11 x 39.52
+     - 50.15 x 5.17 um
+     - 54.11 x 4.94 um
+   * - gc_rowblock, 16 rows
+     - 50.15 x 41.36 um = 2074 um2
+     - 54.11 x 39.52 um = 2138 um2
+   * - gc_rowtime
+     - 76.75 x 10.34 um = 794 um2
+     - 67.14 x 9.88 um = 663 um2
 
 The driver misses the 100 um2 of the project row rowdrv_area_um2 on both
-kits, which stands on the pending list with its attempts.
+kits, which stands on the pending list with its attempts. The driver column
+of a 16x16 macro is 50.2 um wide on SKY130 against the 40 um of Geomat
+architecture, section 3.2.
 
-The depths of the underdrive bench, writing 1s, are given in the next table
-from signoff sim runs of the final boot data before the clean-clone run.
-The bench drives a pair of each width and five idle pairs from one
-gc_rowtime, sixteen drivers as in a block.
+16.2 Boot per row width and tier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The boot is one NMOS finger of the kit's boot width, whose gate area is
+fixed_um2 plus cell_um2 for each cell of the row, at least the shortest
+finger, plus line_um2 for each um of word line of the outer tier. On SKY130
+the least boot still takes a 3- or 9-cell row deeper than a 17-cell row, so a
+row of fewer than trim_cells cells carries a trim, an NMOS with its gate on
+WWL, of trim_um2 of gate for each cell it lacks. The kit data are given in
+the next table, fitted to the underdrive bench at tt.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 40 30 30
+
+   * - Key
+     - SKY130
+     - SG13G2
+   * - width (um)
+     - 0.42
+     - 0.30
+   * - fixed_um2
+     - 0.109
+     - 0.0
+   * - cell_um2
+     - 0.00595
+     - 0.0152
+   * - line_um2
+     - 0.0015
+     - 0.0017
+   * - trim_width (um), trim_um2, trim_cells
+     - 0.84, 0.235, 9.5
+     - 0.60, 0.0, 0.0
+
+16.3 Depths and spread
+~~~~~~~~~~~~~~~~~~~~~~
+
+The underdrive bench drives a pair of each width and five idle pairs from
+one extracted gc_rowtime, sixteen drivers as in a block, each driver loaded
+with its row of cells, through a write of 0 that sets every cell, a write of
+0 over 0, a write of 1 over 0 and a write of 0 over the kicked 1, each 20 ns
+long. The next table gives the range of depths over the three widths and both
+tiers, and their spread from the inner 17-cell row, from signoff sim runs of
+the final design before the clean-clone run. The gated row
+underdrive_spread_pct judges the writes of 1s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
 
    * - Kit, corner
-     - Inner 17 cells (V)
-     - Deepest row (V)
-     - Spread (%)
+     - 1s over 0s (V), spread
+     - 0s over 0s (V), spread
+     - 0s over kicked 1s (V), spread
+   * - SKY130 tt
+     - 0.148 to 0.155, 2.7 %
+     - 0.157 to 0.209, 24.9 %
+     - 0.158 to 0.220, 28.3 %
+   * - SKY130 ss
+     - 0.157 to 0.164, 3.2 %
+     - 0.169 to 0.223, 24.4 %
+     - 0.169 to 0.237, 28.7 %
    * - SKY130 ff
-     - 0.197
-     - 0.215 (3 cells, inner)
-     - 8.9
+     - 0.162 to 0.176, 4.6 %
+     - 0.185 to 0.237, 21.9 %
+     - 0.185 to 0.247, 25.1 %
    * - SG13G2 tt
-     - 0.207
-     - 0.224
-     - 4.6
+     - 0.218 to 0.224, 2.8 %
+     - 0.229 to 0.286, 19.9 %
+     - 0.236 to 0.316, 25.2 %
+   * - SG13G2 ss
+     - 0.222 to 0.247, 7.7 %
+     - 0.243 to 0.294, 17.5 %
+     - 0.250 to 0.326, 23.1 %
+   * - SG13G2 ff
+     - 0.228 to 0.244, 3.5 %
+     - 0.245 to 0.303, 19.3 %
+     - 0.248 to 0.326, 23.9 %
 
-The depth at the end of a 20 ns write is printed as underdrive_end_pct. The
-17-cell rows keep 66 to 84 % of their depth at SKY130 ff, and the 3-cell
-rows on SKY130 keep 28 %, since the subthreshold current of the pull-down,
-whose gate is at 0 V while its drain is below ground, discharges their
-small load. That row misses its limit of 50 % and stands on the pending
-list. The hand calculation of section 4.1 was made on the driver before
-this change and was not rerun on the new layout.
+Rows of 0s over kicked 1s boot deepest, as finding 18 of the design review
+expected, and stay inside the device range: device_excess_underdrive_mv is
+-2.4, -17.2 and -17.1 mV at SKY130 tt, ss and ff, where the drain of the
+pull-down on WWL comes nearest its junction bound, and -202 to -226 mV on
+SG13G2.
+
+16.4 Depth at the end of the pulse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+underdrive_end_pct prints the least depth at the end of a 20 ns write, the
+longest pulse the control is to give, against the deepest point of the same
+write, with a limit of 50 %. SG13G2 keeps 86.8, 94.7 and 68.8 % at tt, ss and
+ff. SKY130 keeps 37.6, 48.2 and 40.1 %, the 3-cell rows least and the 17-cell
+rows 55 to 87 %. The loss comes from the upper device of the pull-up, off with
+its gate at VDD, whose leakage lifts MID, which reaches WWL through the
+cascode. A pull-down of MID while the pull-up is off stopped it, and every
+row kept 88 to 90 %, but SN then followed the held depth through the whole
+20 ns, and a write of 0 completed 90 % of its swing to the level at 20 ns only
+after 2.17 to 2.23 ns at SKY130 tt. That pull-down is therefore not drawn, and
+the row stands on the pending list for SKY130. The writes of the write bench
+hold WWL for more than 20 ns, so write_settle_ns includes the loss.
+
+16.5 Write figures
+~~~~~~~~~~~~~~~~~~
+
+The write bench drives its measured row from the outer tier of a gc_rowpair,
+with seven idle pairs on the same gc_rowtime. The next table gives its
+figures from signoff sim runs of the final design before the clean-clone run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Kit, corner
+     - write_settle_ns
+     - Depth, 0 from VDD (V)
+     - WE to settled WBL (ns)
+     - device_excess_write_mv
+   * - SKY130 tt
+     - 1.454
+     - 0.149
+     - 1.740
+     - -10.4
+   * - SKY130 ss
+     - 1.598
+     - 0.147
+     - 2.136
+     - -9.1
+   * - SKY130 ff
+     - 1.350
+     - 0.150
+     - 1.447
+     - -7.5
+   * - SG13G2 tt
+     - 1.686
+     - 0.222
+     - 1.449
+     - -166
+   * - SG13G2 ss
+     - 1.896
+     - 0.215
+     - 1.718
+     - -164
+   * - SG13G2 ff
+     - 1.500
+     - 0.227
+     - 1.204
+     - -162
+
+The write deck sets a truncation tolerance of 1. With the default of 7 the
+small nodes of the timing chain rang between steps of about 0.15 ns and put
+device voltages 57 mV past the bound at SKY130 tt, which a run with the finer
+tolerance and one with Gear integration both showed absent, and the run took
+about as long (116 s against 128 s of one core at SKY130 tt). The finer run
+also moved write_settle_ns from 1.80 to 1.45 ns on the same design, so the
+figures of this section and those of sections 9 to 12 come from different
+step control.
+
+16.6 Low supply
+~~~~~~~~~~~~~~~
+
+The write and underdrive benches were run once outside CI at ss with VDD
+10 % below nominal (``signoff sim ... --corner ss --at vdd=1.62`` and
+``--at vdd=1.08``) on the final design before the clean-clone run. The next
+table gives their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - SKY130, 1.62 V
+     - SG13G2, 1.08 V
+   * - write_settle_ns
+     - 2.185
+     - 2.563
+   * - device_excess_write_mv
+     - +0.09
+     - -314
+   * - underdrive_spread_pct
+     - 4.1
+     - 9.9
+   * - underdrive_end_pct
+     - 46.4
+     - 94.1
+
+The writes miss 2 ns on both kits, and the miss stands on the pending list
+as write_low_supply. The underdrive bench puts the cells of SKY130 95 mV past
+their junction bound, because its WBL source stays at the 1.6 V of a written
+1 while VDD falls to 1.62 V, where gc_bias lowers VWR with VDD in the write
+bench.
+
+16.7 Hand calculation of the depth
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The depth of the inner 17-cell row writing 0s over 0s on SKY130 at tt was
+calculated again on the new layout, with the splitting of section 4.1, from
+``signoff sim signoff/geomat_sky130.toml boot_op --corner tt --samples 0`` on
+the extracted gc_rowdrv (boot W 0.42 um, L 0.50 um) and gc_row_17. The printed
+cgg of the BSIM4 models holds only the intrinsic gate capacitance, so the
+overlaps are added to it here, where section 4.1 subtracted them from it and
+left out the overlaps of PW. The charge that reaches WWL as PLATE falls from
+1.8 V to 0 V is given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Part
+     - Value
+     - Charge (fC)
+   * - Boot channel, intrinsic gate capacitance times VDD less VT of 0.564 V
+     - 1.579 fF, 1.236 V
+     - 1.952
+   * - Boot overlap over the whole swing
+     - 0.207 fF, 1.8 V
+     - 0.372
+   * - Wiring between PLATE and WWL in gc_rowdrv
+     - 0.304 fF, 1.8 V
+     - 0.548
+   * - Total
+     -
+     - 2.872
+
+The load of WWL after the boost is given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Part
+     - Capacitance (fF)
+   * - Wiring of WWL in gc_rowdrv, PLATE included
+     - 3.245
+   * - Wiring of WWL in gc_row_17
+     - 5.585
+   * - Gates of the 17 PW, off, with their overlaps
+     - 3.446
+   * - Junctions and overlaps of the pull-down, the six cascode fingers and
+       the boot capacitor
+     - 4.026
+   * - Total
+     - 16.30
+
+The depth is 2.872 fC over 16.30 fF, 0.176 V. A small-signal run of WWL in
+the same bias gave 16.05 fF, 1.5 % below the table. The underdrive bench gives
+0.209 V for the same row, 15.6 % deeper. Scratch transients that replay the
+bench's timing lines split the difference. The fall of PLATE alone moves WWL
+by 0.173 V, within 1.6 % of the hand figure. The gate of the pull-down, which
+falls with PLATE, adds about 0.07 V, the stored 0 of the cells near 0.6 V
+takes 0.008 V back, and the inner tier of gc_rowpair, whose WWL carries
+4.19 fF of wiring against 3.25 fF in gc_rowdrv alone, about 0.017 V more. The
+bench also reads 4.8 % shallow with its largest step of 50 ps, since the same
+deck with 10 ps gives 0.219 V. The wiring of WWL inside the driver fell from
+17.07 fF in the first driver to 3.25 fF.

@@ -71,7 +71,16 @@ def test_garbled_boot_value_is_named(kit_copy, name, key, line):
 def test_boot_table_loads_as_numbers(name):
     kit = kits.load(name)
     assert set(kit.boot) == set(kits.BOOT_KEYS)
-    assert all(isinstance(value, float) and value > 0 for value in kit.boot.values())
+    assert all(isinstance(value, float) and value >= 0 for value in kit.boot.values())
+
+
+@pytest.mark.parametrize("name", KIT_NAMES)
+@pytest.mark.parametrize("key", kits.BOOT_KEYS)
+def test_negative_boot_value_is_refused(kit_copy, name, key):
+    path = kit_copy(name, "boot", key, f"{key} = -0.01")
+    with pytest.raises(kits.KitError) as error:
+        kits.load(name, path)
+    assert names_key(error, key), str(error.value)
 
 
 @pytest.mark.parametrize("name", KIT_NAMES)

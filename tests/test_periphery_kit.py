@@ -9,7 +9,7 @@ import pytest
 from geomat import kits
 
 KIT_NAMES = ("sky130", "sg13g2")
-KEYS      = kits.PERIPHERY_KEYS + kits.STAGE_KEYS
+KEYS      = kits.PERIPHERY_KEYS + kits.STAGE_KEYS + kits.COUNT_KEYS
 
 
 def names_key(error, key):
@@ -105,8 +105,21 @@ def test_shipped_kit_has_every_size(kit):
 
 
 def test_shipped_stage_count_is_even(kit):
-    stages = kit.periphery["timing_stages"]
-    assert isinstance(stages, int) and stages >= 2 and stages % 2 == 0
+    for key in kits.STAGE_KEYS:
+        stages = kit.periphery[key]
+        assert isinstance(stages, int) and stages >= 2 and stages % 2 == 0, key
+
+
+def test_boot_comes_after_the_release(kit):
+    assert kit.periphery["row_boot_stages"] > kit.periphery["row_release_stages"] + 1
+
+
+@pytest.mark.parametrize("value", [-1, 1.5, True, "3"])
+def test_garbled_chain_load_is_refused(kit_copy, kit, value):
+    text = repr(value).lower() if not isinstance(value, str) else f'"{value}"'
+    path = kit_copy(kit.name, "periphery", "row_chain_load", f"row_chain_load = {text}")
+    with pytest.raises(kits.KitError, match="row_chain_load"):
+        kits.load(kit.name, path)
 
 
 def test_shipped_lengths_are_no_shorter_than_the_kit_allows(kit):

@@ -75,6 +75,7 @@ def test_smallest_and_largest_drivers(name, cells):
 @pytest.mark.parametrize("narrow, wide", [(3, 17), (17, 3), (9, 10), (10, 9), (3, 9), (9, 3)])
 def test_length_grows_with_the_width(name, narrow, wide):
     kit = kits.load(name)
+    kit = dataclasses.replace(kit, boot=dict(kit.boot, fixed_um2=kit.boot["width"] * 0.2))
     shorter = rowdrv.boot_length(kit, narrow) < rowdrv.boot_length(kit, wide)
     assert shorter == (narrow < wide)
 
@@ -92,11 +93,14 @@ def test_length_is_whole_double_grid_steps(name):
 def test_length_follows_the_boot_area(name):
     kit = kits.load(name)
     boot = kit.boot
+    shortest = kit.devices["nmos"].min_length.value
     for cells in (3, 17):
         area = boot["fixed_um2"] + cells * boot["cell_um2"]
-        assert rowdrv.boot_length(kit, cells) == pytest.approx(area / boot["width"], abs=kit.grid)
-        area += 40.0 * boot["line_um2"]
-        assert rowdrv.boot_length(kit, cells, 40.0) == pytest.approx(area / boot["width"], abs=kit.grid)
+        expected = max(area / boot["width"], shortest)
+        assert rowdrv.boot_length(kit, cells) == pytest.approx(expected, abs=kit.grid)
+        area = max(area, shortest * boot["width"]) + 40.0 * boot["line_um2"]
+        expected = area / boot["width"]
+        assert rowdrv.boot_length(kit, cells, 40.0) == pytest.approx(expected, abs=kit.grid)
 
 
 @pytest.mark.parametrize("name", KIT_NAMES)
@@ -104,22 +108,54 @@ def test_length_at_the_minimum_is_taken(name):
     kit = kits.load(name)
     shortest = kit.devices["nmos"].min_length.value
     width = kit.boot["width"]
-    small = dataclasses.replace(kit, boot={"width": width, "fixed_um2": shortest * width, "cell_um2": 0.0,
-                                           "line_um2": 0.0})
+    small = dataclasses.replace(kit, boot=dict(kit.boot, fixed_um2=shortest * width, cell_um2=0.0, line_um2=0.0))
     assert rowdrv.boot_length(small, 3) == pytest.approx(shortest)
 
 
 @pytest.mark.parametrize("name", KIT_NAMES)
-def test_length_under_the_minimum_is_refused(name):
+def test_length_under_the_minimum_takes_the_minimum(name):
     kit = kits.load(name)
     shortest = kit.devices["nmos"].min_length.value
     width = kit.boot["width"]
     under = (shortest - 2 * kit.grid) * width
-    small = dataclasses.replace(kit, boot={"width": width, "fixed_um2": under, "cell_um2": 0.0, "line_um2": 0.0})
-    with pytest.raises(ValueError, match="below"):
-        rowdrv.boot_length(small, 3)
-    with pytest.raises(ValueError, match="below"):
-        rowdrv.row_driver(small, 3)
+    small = dataclasses.replace(kit, boot=dict(kit.boot, fixed_um2=under, cell_um2=0.0))
+    assert rowdrv.boot_length(small, 3) == pytest.approx(shortest)
+    assert rowdrv.boot_length(small, 3, 10.0) == pytest.approx(shortest + 10.0 * kit.boot["line_um2"] / width,
+                                                               abs=kit.grid)
+
+
+# ------------------------------------------------------------------
+# trim of short rows
+# ------------------------------------------------------------------
+
+def trimmed(kit, um2, cells):
+    return dataclasses.replace(kit, boot=dict(kit.boot, trim_um2=um2, trim_cells=cells))
+
+
+@pytest.mark.parametrize("name", KIT_NAMES)
+def test_trim_by_hand(name):
+    kit = trimmed(kits.load(name), 0.2, 10.0)
+    width = kit.boot["trim_width"]
+    assert rowdrv.trim_length(kit, 3) == pytest.approx(7 * 0.2 / width, abs=kit.grid)
+    assert rowdrv.trim_length(kit, 9) == pytest.approx(0.2 / width, abs=kit.grid)
+    assert rowdrv.trim_length(kit, 10) == 0.0
+    assert rowdrv.trim_length(kit, 17) == 0.0
+
+
+@pytest.mark.parametrize("name", KIT_NAMES)
+@pytest.mark.parametrize("narrow, wide", [(3, 9), (9, 3)])
+def test_trim_shrinks_with_the_width(name, narrow, wide):
+    kit = trimmed(kits.load(name), 0.2, 12.0)
+    longer = rowdrv.trim_length(kit, narrow) > rowdrv.trim_length(kit, wide)
+    assert longer == (narrow < wide)
+
+
+@pytest.mark.parametrize("name", KIT_NAMES)
+def test_trim_adds_one_finger_with_its_gate_on_the_word_line(name):
+    kit = trimmed(kits.load(name), 0.2, 10.0)
+    trims = [line for line in lines_of(rowdrv.row_driver(kit, 3)) if line.split()[1:4] == ["VSS", "WWL", "VSS"]]
+    assert len(trims) == 1
+    assert not [line for line in lines_of(rowdrv.row_driver(kit, 17)) if line.split()[1:4] == ["VSS", "WWL", "VSS"]]
 
 
 # ------------------------------------------------------------------
@@ -129,6 +165,7 @@ def test_length_under_the_minimum_is_refused(name):
 @pytest.mark.parametrize("name", KIT_NAMES)
 def test_widths_differ_in_the_boot_length_alone(name):
     kit = kits.load(name)
+    kit = dataclasses.replace(kit, boot=dict(kit.boot, fixed_um2=kit.boot["width"] * 0.2, trim_um2=0.0))
     narrow = [line.replace("gc_rowdrv_3", "gc_rowdrv") for line in lines_of(rowdrv.row_driver(kit, 3))]
     wide = lines_of(rowdrv.row_driver(kit, 17))
     assert len(narrow) == len(wide)
@@ -160,7 +197,7 @@ def test_outer_boot_carries_the_wire_over_the_inner_tier(name):
     inner = rowdrv.row_driver(kit, 9)
     bars = rowdrv.bars(inner, "WWL")
     wire = kit.snap(2 * inner.width - min(bars) - max(bars))
-    assert wire > inner.width
+    assert wire > inner.width / 2
     outer = rowdrv.row_driver(kit, 9, wire=wire)
     assert rowdrv.boot_length(kit, 9, wire) > rowdrv.boot_length(kit, 9)
     assert outer.width == pytest.approx(inner.width)

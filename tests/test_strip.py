@@ -333,3 +333,61 @@ def test_garbled_order_is_refused(kit, band, order):
     with pytest.raises(StripError, match=rf"probe: the {band} order .* of row 0 is not its nets "
                                          rf"{re.escape(nets)} with at most its supply VSS as a shield"):
         strip(kit, "probe", slices.PITCHES, slices.pitch(kit), [row], terminals("A", "B", "X", "Y"))
+
+
+# ------------------------------------------------------------------
+# turned strips, wells of their own and joined terminals
+# ------------------------------------------------------------------
+
+def test_turned_strip_exchanges_its_sides(kit):
+    pitch = slices.pitch(kit)
+    flat = strip(kit, "probe", 2, pitch, inverter(kit), terminals("A", "Y"))
+    turned = strip(kit, "probe", 2, pitch, inverter(kit), terminals("A", "Y"), turned=True)
+    assert (turned.width, turned.height) == pytest.approx((flat.height, flat.width))
+    for one, other in zip(flat.ports, turned.ports):
+        assert (other.x, other.y) == pytest.approx((one.y, one.x))
+    assert {port.edges for port in turned.ports if port.name == "A"} == {("bottom", "top")}
+    assert flat.netlist == turned.netlist
+
+
+def own_well(kit, **change):
+    width, length = kit.periphery["logic_p"]
+    row = StripRow("pmos", width, length, ("VSS",), ("MID", "Y"), body="MID")
+    return dataclasses.replace(row, **change)
+
+
+def test_row_on_a_well_of_its_own_builds_at_the_first_rail(kit):
+    part = strip(kit, "probe", 8, slices.pitch(kit), [own_well(kit), finger(kit, "nmos", "A", "Y")],
+                 terminals("A", "Y"))
+    assert [line[4] for line in device_lines(part)] == ["MID", "VSS"]
+    assert "MID" not in part.terminals
+
+
+@pytest.mark.parametrize("rows", ["middle", "beside_pmos"])
+def test_row_on_a_well_of_its_own_away_from_an_end_is_refused(kit, rows):
+    first = finger(kit, "nmos", "A", "Y")
+    if rows == "middle":
+        chosen = [first, finger(kit, "nmos", "A", "Y"), own_well(kit), finger(kit, "nmos", "A", "Y")]
+    else:
+        chosen = [own_well(kit), finger(kit, "pmos", "A", "Y")]
+    with pytest.raises(StripError, match="own well|would share a tie rail"):
+        strip(kit, "probe", 8, slices.pitch(kit), chosen, terminals("A", "Y"))
+
+
+@pytest.mark.parametrize("kind, body", [("nmos", "MID"), ("pmos", "VDD"), ("pmos", "VSS")])
+def test_well_of_its_own_off_a_pmos_row_or_on_a_supply_is_refused(kind, body):
+    with pytest.raises(StripError, match="well of its own"):
+        StripRow(kind, 0.42, 0.15, ("A",), ("Y", "Z"), body=body)
+
+
+def test_joined_terminal_takes_a_port_a_band_and_no_connector(kit):
+    pitch = slices.pitch(kit)
+    rows = inverter(kit)
+    joined = [StripTerminal("A", "input", joined=True), StripTerminal("Y", "output")]
+    part = strip(kit, "probe", 8, pitch, rows, joined)
+    plain = strip(kit, "probe", 8, pitch, rows, [StripTerminal("A", "input"), StripTerminal("Y", "output")])
+    assert len([port for port in part.ports if port.name == "A"]) == 2
+    assert len([port for port in plain.ports if port.name == "A"]) == 1
+    layer = kit.layers[layers(kit)[0]]
+    count = lambda built: sum(1 for _ in built.drawing.cell.shapes(built.drawing.layout.layer(*layer)).each())
+    assert count(part) < count(plain)

@@ -5,21 +5,18 @@
 import klayout.db as db
 
 from ..compiler import netlist, tiler
-from ..layout.assemble import UP, Terminal, assemble
 from ..layout.draw import Drawing, pad
 from ..layout.part import Part, Port, labelled, names
-from ..layout.primitives import Rows
-from ..layout.mos import Sizes
-from ..layout.strip import BAR, StripError, StripRow, StripTerminal, own_well, strip
+from ..layout.strip import BAR, StripError, StripRow, StripTerminal, strip
 from . import bitcell
-from .periphery import SUPPLIES, block, chained, shared, size, stage
+from .periphery import chained, size, stage
 
 SMALLEST, LARGEST = 3, 17
 CENTRAL = 17
 ROW_PITCHES = 2
 BLOCK_ROWS = 16
 CASCODE_FINGERS = 4
-RELEASE_STAGES, BOOT_STAGES = 4, 10
+TIME_PITCHES, TIME_FINGERS = 4, 16
 TIMING = ("KEEPB", "LIFTB", "BOOT", "READB")
 
 
@@ -38,22 +35,39 @@ def check_width(cells):
 def boot_length(kit, cells, wire=0.0):
     """Gate length of the one-finger boot capacitor for a row of this many cells.
 
-    The WWL load is a fixed part, the driver and its wiring, a part per
-    cell, and a part per um of word line that the outer tier runs over the
-    inner. The boot gate area follows the same line, so that the ratio of
-    the boot charge to the load, and with it the depth, is the same for
-    every width and tier. The length is a whole number of double grid
-    steps, so that the centred gate contact stays on the grid.
+    The WWL load is a fixed part, the driver and its wiring, and a part per
+    cell, and the boot gate area of a row of the inner tier follows the
+    same line, so that the depth is the same for every width, down to the
+    shortest length of the kit, below which trim_length adds load instead.
+    A row of the outer tier takes the boot of its inner row and a part per
+    um of word line that it runs over the inner tier. The length is a whole
+    number of double grid steps, so that the centred gate contact stays on
+    the grid.
     """
     check_width(cells)
     boot = kit.boot
-    area = boot["fixed_um2"] + cells * boot["cell_um2"] + wire * boot["line_um2"]
-    step = 2 * kit.grid
-    length = round(round(area / boot["width"] / step) * step, 6)
     shortest = kit.devices["nmos"].min_length.value
-    if length < shortest:
-        raise ValueError(f"boot capacitor of {cells} cells: length {length} um is below {shortest} um")
-    return length
+    area = max(boot["fixed_um2"] + cells * boot["cell_um2"], shortest * boot["width"]) + wire * boot["line_um2"]
+    step = 2 * kit.grid
+    return max(round(round(area / boot["width"] / step) * step, 6), shortest)
+
+
+def trim_length(kit, cells):
+    """Gate length of the WWL trim of a row of this many cells, or 0 where it has none.
+
+    A short row loads WWL so little that the fixed charge of the driver and
+    the least boot capacitor of the kit would take it deeper than a long
+    row. The trim, an NMOS with its gate on WWL and its source and drain on
+    VSS, adds trim_um2 of gate for each cell that the row has fewer than
+    trim_cells.
+    """
+    check_width(cells)
+    boot = kit.boot
+    area = (boot["trim_cells"] - cells) * boot["trim_um2"]
+    if area <= 0:
+        return 0.0
+    step = 2 * kit.grid
+    return max(kit.devices["nmos"].min_length.value, round(round(area / boot["trim_width"] / step) * step, 6))
 
 
 def name_of(cells, kind="gc_rowdrv", outer=False):
@@ -80,9 +94,9 @@ def row_driver(kit, cells=CENTRAL, layout=None, wire=None):
     takes PLATE low, so that the boot capacitor takes WWL below ground. At
     the end the pull-down takes WWL back to 0 V, the pull-up lifts it to
     VDD, and only then PLATE rises, so that neither WWL nor PLATE is lifted
-    above VDD. The pull-up is two PMOS in series, the lower
-    with its gate at VSS and its well on its source MID, so that no device
-    sees VDD plus the underdrive. A row whose SEL is low holds WWL and RWL
+    above VDD. The pull-up is two PMOS in series, the lower with its gate
+    at VSS and its well on its source MID, so that no device sees VDD plus
+    the underdrive. A row whose SEL is low holds WWL and RWL
     at VDD. The read path inverts SEL once more beside it. A driver of the
     outer tier is given the length of word line that it runs over the inner
     tier as wire, and its boot capacitor grows by that load.
@@ -96,7 +110,7 @@ def row_driver(kit, cells=CENTRAL, layout=None, wire=None):
                   for net, direction in (("SEL", "input"), ("WWL", "output"), ("RWL", "output"))]
                  + [StripTerminal(net, "input", joined=True) for net in TIMING])
 
-    # the shortest arrangement whose connectors fit beside its rows
+    # the first arrangement whose connectors fit beside its rows
     failures = []
     for rows in arrangements(kit, cells, wire or 0.0):
         try:
@@ -109,7 +123,7 @@ def row_driver(kit, cells=CENTRAL, layout=None, wire=None):
 
 
 def arrangements(kit, cells, wire):
-    """Rows of the driver, from the shortest arrangement to the longest; every one holds the same devices."""
+    """Rows of the driver, from the longest cascode to the shortest; every one holds the same other devices."""
     pull_n, pull_p = size(kit, "row_pull_n"), size(kit, "row_pull_p")
     logic_n, logic_p = size(kit, "row_logic_n"), size(kit, "row_logic_p")
     read_n, read_p = size(kit, "row_read_n"), size(kit, "row_read_p")
@@ -119,34 +133,23 @@ def arrangements(kit, cells, wire):
     n = lambda gates, diffusions: StripRow("nmos", *pull_n, tuple(gates.split()), tuple(diffusions.split()))
     p = lambda gates, diffusions: StripRow("pmos", *pull_p, tuple(gates.split()), tuple(diffusions.split()))
 
-    # cascode of the pull-up in a well of its own on MID, as many fingers as
-    # its well holds, since its junctions and gates are a fixed load of WWL
-    # that keeps a short row from booting deeper than a long one; and the
-    # boot capacitor, one finger with its source and drain on WWL
-    _, inset = own_well(kit)
-    room = ROW_PITCHES * row_pitch(kit) - 2 * inset
-    fingers = max([count for count in range(2, 2 * CASCODE_FINGERS + 1, 2)
-                   if Sizes(kit, "pmos", *pull_p).diffusion_length(count) <= room + 1e-9], default=0)
-    if fingers < CASCODE_FINGERS:
-        raise StripError(f"{name_of(cells)}: the well of the cascode holds {fingers} fingers, fewer than "
-                         f"{CASCODE_FINGERS}")
-    cascode = StripRow("pmos", *pull_p, ("VSS",) * fingers, ("MID", "WWL") * (fingers // 2) + ("MID",), body="MID")
+    # boot capacitor, one finger with its source and drain on WWL, and the
+    # trim of a short row, one finger with its gate on WWL
     boot = StripRow("nmos", kit.boot["width"], boot_length(kit, cells, wire), ("PLATE",), ("WWL", "WWL"))
+    length = trim_length(kit, cells)
+    trim = [StripRow("nmos", kit.boot["trim_width"], length, ("WWL",), ("VSS", "VSS"))] if length else []
 
-    # pull-down with the NMOS of the NOR of its gate NG, and of SEL inverted
+    # pull-down with the NMOS of the NOR of its gate NG
     pull_down = n("NG SB KEEPB", "WWL VSS NG VSS")
-    pull_down_inverter = n("NG SB KEEPB SEL", "WWL VSS NG VSS SB")
 
-    # upper device of the pull-up, alone and with the PMOS of SEL inverted
+    # upper device of the pull-up
     pull_up = p("PG PG PG PG", "VDD MID VDD MID VDD")
-    pull_up_inverter = p("PG PG PG PG SEL", "VDD MID VDD MID VDD SB")
 
-    # NORs of NG and of the pull-up gate PG, and NAND of PLATE. In each
-    # series pair the device on the row's own select stands at the supply,
-    # so that the node between them never floats in an unselected row,
-    # where an edge of a timing line would lift it above VDD
-    logic_n = n("SB LIFTB SEL BOOT", "VSS PG VSS PN PLATE")
-    logic_p = p("KEEPB SB BOOT SEL SB LIFTB", "NG P2 VDD PLATE VDD P1 PG")
+    # SEL inverted, the NORs of NG and of the pull-up gate PG, and the NAND
+    # of PLATE. In each series pair the device on the row's own select
+    # stands at the supply, so that the node between them never floats in
+    # an unselected row, where an edge of a timing line would lift it above
+    # VDD
     inverter_n = n("SEL SEL BOOT", "SB VSS PN PLATE")
     nor_n = n("SB LIFTB", "VSS PG VSS")
     nor_p = p("KEEPB SB SEL", "NG P2 VDD SB")
@@ -158,10 +161,17 @@ def arrangements(kit, cells, wire):
     read_nor = n("SEL RB READB", "RB VSS X VSS")
     read_stage = n("X X X X", "VSS RWL VSS RWL VSS")
 
-    # the longer arrangements keep the rows that the connectors pass short
-    compact = [cascode, pull_down_inverter, boot, pull_up_inverter, logic_p, logic_n, read_n, read_p]
-    spread = [cascode, pull_down, boot, inverter_n, nor_n, pull_up, nor_p, nand_p, read_p]
-    return [compact, spread + [read_n], spread + [read_nor, read_stage]]
+    # cascode of the pull-up in a well of its own on MID, the longest that
+    # its well and the connectors beside it hold, since its junctions and
+    # gates are a fixed load of WWL that keeps a short row from booting
+    # deeper than a long one; the read path in one row or two
+    found = []
+    for fingers in range(CASCODE_FINGERS + 2, CASCODE_FINGERS - 1, -1):
+        cascode = StripRow("pmos", *pull_p, ("VSS",) * fingers,
+                           tuple("WWL" if index % 2 else "MID" for index in range(fingers + 1)), body="MID")
+        rows = [cascode, pull_down, boot, inverter_n, nor_n, pull_up, nor_p, nand_p, read_p]
+        found += [rows + [read_n] + trim, rows + [read_nor, read_stage] + trim]
+    return found
 
 
 # ------------------------------------------------------------------
@@ -171,62 +181,108 @@ def arrangements(kit, cells, wire):
 def row_time(kit, layout=None):
     """gc_rowtime: the write timing of every row driver, from WRITE, and READ inverted.
 
-    KEEPB is low for four stages from the rise of WRITE, while the
-    pull-down of the selected row holds WWL at 0 V through the fast part of
-    the write, and again for four stages from its fall, while the pull-down
-    takes WWL back to 0 V. LIFTB is low from the rise of WRITE until that
-    second hold ends, and BOOT rises ten stages after WRITE and falls ten
-    stages after it. So at the end the pull-up lifts WWL to VDD while PLATE
-    is still low, and PLATE rises only then, so that the boot capacitor
-    never sees more than VDD and never lifts PLATE or WWL above it.
+    KEEPB is low for the kit's row_release_stages from the rise of WRITE,
+    while the pull-down of the selected row holds WWL at 0 V through the
+    fast part of the write, and again for as many from its fall, while the
+    pull-down takes WWL back to 0 V. BOOT comes row_boot_stages after WRITE. LIFTB is low from the rise of WRITE until that
+    second hold ends, and BOOT rises a few stages after the first hold ends
+    and falls as many stages after the second. So at the end the pull-up
+    lifts WWL to VDD while PLATE is still low, and PLATE rises only then,
+    so that the boot capacitor never sees more than VDD and never lifts
+    PLATE or WWL above it. The stages stand in pairs of rows, NMOS facing
+    PMOS, as a turned strip four row pitches tall.
     """
-    layout = shared(layout)
     name = "gc_rowtime"
-    chain = ["WS"] + [f"D{index}" for index in range(1, BOOT_STAGES + 1)]
-    release, later, boot = chain[RELEASE_STAGES], chain[RELEASE_STAGES + 1], chain[BOOT_STAGES]
-    inputs = lambda supply: (
+    release_stages, boot_stages = kit.periphery["row_release_stages"], kit.periphery["row_boot_stages"]
+    chain = ["WS"] + [f"D{index}" for index in range(1, boot_stages + 1)]
+    release, later, boot = chain[release_stages], chain[release_stages + 1], chain[boot_stages]
+    both = lambda gate, output, fingers: (stage(gate, output, "VSS", fingers), stage(gate, output, "VDD", fingers))
+    load = kit.periphery["row_chain_load"]
+    loaded = lambda gate, output, fingers: (_loaded(gate, output, "VSS", fingers, load),
+                                            _loaded(gate, output, "VDD", fingers, load))
+    gates = [
         # the first stages drive wide ones, so that a sharp edge of WRITE
         # or READ lifts no node through the gate of the stage it drives
-        stage("WRITE", "W1", supply, 2),
-        stage("W1", "WS", supply, 4),
-        stage("READ", "R1", supply, 2),
-        stage("R1", "R2", supply, 4),
-    )
-    # the stage after D6 is wider, since the drain of D6 otherwise rose to
-    # the junction bound of the kit as D5 switched
-    delays = lambda supply: tuple(stage(chain[index], chain[index + 1], supply, 4 if index == 6 else 2)
-                                  for index in range(BOOT_STAGES))
-    drivers = lambda supply: (
-        stage("KN", "K1", supply, 2),
-        stage("K1", "KEEPB", supply, 4),
-        # BOOT rises hard and falls softly, so that PLATE rises slowly at
-        # the end and the pull-up holds WWL at VDD against the boot
-        stage(boot, "B1", supply, 2),
-        stage("B1", "BOOT", supply, 4 if supply == "VDD" else 1),
-        stage("LN", "L1", supply, 2),
-        stage("L1", "LIFTB", supply, 4),
-        stage("R2", "READB", supply, 4),
-    )
-    children = [
+        both("WRITE", "W1", 2),
+        loaded("W1", "WS", 4),
+    ] + [loaded(chain[index], chain[index + 1], 2) for index in range(release_stages + 1)] + [
         # KN low while WS and the chain differ: the AND-OR-invert of WS with
         # the stage after the release, and of W1 with the release. In each
         # series pair the later input stands at the rail, so that the node
         # between them is held whenever the earlier input turns off
-        block(kit, name, "logic_n", Rows("nmos", *size(kit, "row_delay"), chained(inputs("VSS") + delays("VSS") + (
-            ((later, "WS", "W1", release), ("VSS", "KX", "KN", "KY", "VSS")),
-            (("WS", release), ("LN", "VSS", "LN")),
-        ) + drivers("VSS"), "VSS")), "VSS", layout),
-        block(kit, name, "logic_p", Rows("pmos", *size(kit, "row_delay"), chained(inputs("VDD") + delays("VDD") + (
-            (("WS", later, "W1", release), ("KM", "VDD", "KM", "KN", "KM")),
-            (("WS", release), ("VDD", "LX", "LN")),
-        ) + drivers("VDD"), "VDD")), "VDD", layout),
-    ]
-    terminals = [Terminal("WRITE", "input", UP), Terminal("READ", "input", UP)] + [
-        Terminal(net, "output", UP) for net in TIMING] + list(SUPPLIES)
+        (((later, "WS", "W1", release), ("VSS", "KX", "KN", "KY", "VSS")),
+         (("WS", later, "W1", release), ("KM", "VDD", "KM", "KN", "KM"))),
+        # LIFTB low while WS or the release is high: the NAND of D1 and the
+        # stage after the release, through as many stages as KEEPB, so that
+        # the pull-up lets go as the pull-down takes WWL. D1 turns off first
+        # and stands at the rail, so that the middle node floats at the level
+        # of LN and not at ground
+        (((later, "D1"), ("LN", "LY", "VSS")), ((later, "D1"), ("LN", "VDD", "LN"))),
+        loaded("LN", "L1", 1),
+        loaded("L1", "L2", 2),
+        both("L2", "LIFTB", 4),
 
-    # the tracks stand three spaces apart, since the wide output stages
-    # would otherwise lift the chain nodes beside them above VDD
-    return assemble(kit, name, children, terminals, layout, spacing=3)[0]
+        # KEEPB swings the gates of every row's pull-down and is wide, so
+        # that the pull-down lets go at once; the stages before it double,
+        # so that no node of them is lifted past a rail through the gate of
+        # the stage it drives
+        loaded("KN", "K1", 1),
+        loaded("K1", "K2", 2),
+        both("K2", "K3", 4),
+        both("K3", "KEEPB", 8),
+    ] + [loaded(chain[index], chain[index + 1], 2) for index in range(release_stages + 1, boot_stages)] + [
+        loaded(boot, "B1", 2),
+
+        # BOOT rises hard and falls softly, so that PLATE rises slowly at
+        # the end and the pull-up holds WWL at VDD against the boot
+        (stage("B1", "BOOT", "VSS", 1), stage("B1", "BOOT", "VDD", 4)),
+        both("READ", "R1", 2),
+        loaded("R1", "R2", 4),
+        both("R2", "READB", 4),
+    ]
+    width, length = size(kit, "row_delay")
+    terminals = [StripTerminal(net, "input") for net in ("WRITE", "READ")] + [
+        StripTerminal(net, "output") for net in TIMING]
+
+    # the longest rows whose connectors fit beside them
+    failures = []
+    for most in range(TIME_FINGERS, 3, -1):
+        rows = []
+        for index, (nmos, pmos) in enumerate(_packed(gates, most)):
+            pair = [StripRow("nmos", width, length, *nmos), StripRow("pmos", width, length, *pmos)]
+            rows += pair if index % 2 == 0 else pair[::-1]
+        try:
+            strip(kit, name, TIME_PITCHES, row_pitch(kit), rows, terminals, db.Layout(), turned=True)
+        except StripError as error:
+            failures.append(str(error))
+            continue
+        return strip(kit, name, TIME_PITCHES, row_pitch(kit), rows, terminals, layout, turned=True)
+    raise StripError(f"{name}: no packing fits: {'; '.join(failures)}")
+
+
+def _loaded(gate, output, supply, fingers, load):
+    """An inverter stage whose output also drives the gates of load fingers held at the supply.
+
+    A node of the chain drives little more than the next stage, so that
+    the edge of its input would lift it past a rail through the gate of its
+    own stage; the load holds it.
+    """
+    gates = (output,) * load + (gate,) * fingers
+    diffusions = (supply,) * load + tuple(supply if index % 2 == 0 else output for index in range(fingers + 1))
+    return gates, diffusions
+
+
+def _packed(gates, most):
+    """[(NMOS row, PMOS row)] of the gates in order, at most most fingers a row, each row chained."""
+    groups, current = [], []
+    for gate in gates:
+        if current and sum(len(nmos[0]) for nmos, _ in current + [gate]) > most:
+            groups.append(current)
+            current = []
+        current.append(gate)
+    groups.append(current)
+    return [(chained(tuple(nmos for nmos, _ in group), "VSS")[0], chained(tuple(pmos for _, pmos in group), "VDD")[0])
+            for group in groups]
 
 
 # ------------------------------------------------------------------

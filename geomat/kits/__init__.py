@@ -57,8 +57,9 @@ PERIPHERY_KEYS = ("sa_input", "sa_keeper", "sa_cross_p", "logic_n", "logic_p", "
                   "level_diode", "level_filter", "level_pair", "level_mirror", "level_tail", "level_drive",
                   "level_sink", "level_pass", "level_decap",
                   "row_logic_n", "row_logic_p", "row_delay", "row_pull_n", "row_pull_p", "row_read_n", "row_read_p")
-STAGE_KEYS = ("timing_stages",)
-BOOT_KEYS = ("width", "fixed_um2", "cell_um2", "line_um2")
+STAGE_KEYS = ("timing_stages", "row_release_stages", "row_boot_stages")
+COUNT_KEYS = ("row_chain_load",)
+BOOT_KEYS = ("width", "fixed_um2", "cell_um2", "line_um2", "trim_width", "trim_um2", "trim_cells")
 CORNERS = ("tt", "ss", "ff")
 
 
@@ -211,6 +212,12 @@ def _stages(value, key, where):
     return value
 
 
+def _count(value, key, where):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise KitError(f"{where}: key '{key}' holds {value!r}, not a count of zero or more")
+    return value
+
+
 def _string(value, key, where):
     if not isinstance(value, str) or not value:
         raise KitError(f"{where}: key '{key}' holds {value!r}, not a name")
@@ -280,7 +287,7 @@ def load(name, path=None):
     levels = _table(data, "levels", where)
     _require(levels, LEVEL_KEYS, f"{where} [levels]")
     periphery = _table(data, "periphery", where)
-    _require(periphery, PERIPHERY_KEYS + STAGE_KEYS, f"{where} [periphery]")
+    _require(periphery, PERIPHERY_KEYS + STAGE_KEYS + COUNT_KEYS, f"{where} [periphery]")
     boot = _table(data, "boot", where)
     _require(boot, BOOT_KEYS, f"{where} [boot]")
     models = _table(data, "models", where)
@@ -346,7 +353,8 @@ def load(name, path=None):
         bitcell={key: _positive(bitcell[key], key, f"{where} [bitcell]") for key in BITCELL_KEYS},
         levels={key: _positive(levels[key], key, f"{where} [levels]") for key in LEVEL_KEYS},
         periphery=({key: _size(periphery[key], key, f"{where} [periphery]") for key in PERIPHERY_KEYS}
-                   | {key: _stages(periphery[key], key, f"{where} [periphery]") for key in STAGE_KEYS}),
+                   | {key: _stages(periphery[key], key, f"{where} [periphery]") for key in STAGE_KEYS}
+                   | {key: _count(periphery[key], key, f"{where} [periphery]") for key in COUNT_KEYS}),
         boot={key: _positive(boot[key], key, f"{where} [boot]") for key in BOOT_KEYS},
         model_library=_string(models["library"], "library", f"{where} [models]"),
         corners={key: _string(corners[key], key, f"{where} [models.corners]") for key in CORNERS},

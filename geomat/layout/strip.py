@@ -490,7 +490,12 @@ def route(top, metrics, name, vias, by_name, width, blocked, rails, apart):
     # the nearest rail of its net, and the rails join outside the strip
     joined = {}
     for net, found in bands.items():
-        if net in rail_of:
+        if net in rail_of and net not in (GROUND, POWER):
+            # the net of a well of its own has one rail, and one connector
+            # joins all its tracks to it
+            points = [y for y, _ in found] + rail_of[net][:1]
+            joined[(net, None)] = (min(points), max(points), points)
+        elif net in rail_of:
             for y, _ in found:
                 nearest = min(rail_of[net], key=lambda y_rail: abs(y_rail - y))
                 joined[(net, y)] = (min(y, nearest), max(y, nearest), [y, nearest])
