@@ -1401,3 +1401,16 @@ takes 0.008 V back, and the inner tier of gc_rowpair, whose WWL carries
 bench also reads 4.8 % shallow with its largest step of 50 ps, since the same
 deck with 10 ps gives 0.219 V. The wiring of WWL inside the driver fell from
 17.07 fF in the first driver to 3.25 fF.
+
+16.8 Cost
+~~~~~~~~~
+
+The clean-clone run of ``.ci/run`` on commit 6bd36f8 took 36 min 27 s of
+wall time and 272.5 core-minutes (16028 s of user and 324 s of system time)
+on 8 cores. That is within the 60 minutes of Geomat architecture, section 13,
+and 72.5 core-minutes over its 200. The spec groups took 2018 s on SKY130 and
+1894 s on SG13G2, side by side. A write run now takes about 2 minutes of one
+core at SKY130 tt (116 s at trtol=1), against 38 s before this change, since
+the bench carries gc_rowtime and eight pairs of extracted drivers, so the 43
+write runs of a kit cost about 80 core-minutes. The write row with 40 samples
+reached 1.626 ns on SKY130 and 1.741 ns on SG13G2 in the same run.

@@ -23,6 +23,12 @@ class Deck:
         assert len(found) == 1, name
         return found[0]
 
+    def nodes(self, name, part):
+        """{terminal: node} of an instance of part."""
+        found = self.element(name).split()
+        assert found[-1] == part.name, name
+        return dict(zip(part.terminals, found[1:-1]))
+
     def pwl(self, name):
         """[(time in ns, level)] of a source's pwl."""
         body = re.search(r"pwl\(([^)]*)\)", self.element(name))

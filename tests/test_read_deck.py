@@ -235,14 +235,11 @@ def test_read_swing_is_the_larger_of_the_two(shallow, deep, larger):
 def test_row_fifteen_is_driven_by_the_row_driver():
     kit = kits.load("sky130")
     pair, row_timing = rowdrv.row_pair(kit), rowdrv.row_time(kit)
-    nodes = element("xrowpair").split()
-    assert nodes[-1] == pair.name
-    assert dict(zip(pair.terminals, nodes[1:-1])) == {
+    assert READING.nodes("xrowpair", pair) == {
         "SEL0": "vss", "WWL0": "wwl_idle", "RWL0": "rwl_idle", "SEL1": "select", "WWL1": "wwl15", "RWL1": "rwl15",
         "KEEPB": "keepb", "LIFTB": "liftb", "BOOT": "boot", "READB": "readb", "VDD": "vdd", "VSS": "vss"}
-    nodes = element("xrowtime").split()
-    assert dict(zip(row_timing.terminals, nodes[1:-1]))["READ"] == "read"
-    assert dict(zip(row_timing.terminals, nodes[1:-1]))["WRITE"] == "write"
+    nodes = READING.nodes("xrowtime", row_timing)
+    assert (nodes["READ"], nodes["WRITE"]) == ("read", "write")
     timing = periphery.timing(kit)
     assert element("xtiming").split()[1:-1][timing.terminals.index("READ")] == "read"
     assert not [line for line in LINES if line.split() and line.split()[0] in ("vwwl15", "vrwl15", "brwl15")]

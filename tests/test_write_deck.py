@@ -75,14 +75,10 @@ def test_generator_writes_to_the_named_file(tmp_path, monkeypatch):
 def test_row_driver_follows_its_terminals():
     kit = kits.load("sky130")
     pair, timing = rowdrv.row_pair(kit), rowdrv.row_time(kit)
-    nodes = element("xpair").split()
-    assert nodes[-1] == pair.name
-    assert dict(zip(pair.terminals, nodes[1:-1])) == {
+    assert READING.nodes("xpair", pair) == {
         "SEL0": "vdd", "WWL0": "wwl", "RWL0": "rwl", "SEL1": "vss", "WWL1": "wwl_idle", "RWL1": "rwl_idle",
         "KEEPB": "keepb", "LIFTB": "liftb", "BOOT": "boot", "READB": "readb", "VDD": "vdd", "VSS": "vss"}
-    nodes = element("xtime").split()
-    assert nodes[-1] == timing.name
-    assert dict(zip(timing.terminals, nodes[1:-1])) == {
+    assert READING.nodes("xtime", timing) == {
         "WRITE": "write", "READ": "vss", "KEEPB": "keepb", "LIFTB": "liftb", "BOOT": "boot", "READB": "readb",
         "VDD": "vdd", "VSS": "vss"}
 

@@ -177,20 +177,20 @@ class PitchError(ValueError):
 
 def check_pitch(kit, part, pitch):
     """Refuse a strip part whose boundary is not its declared number of column pitches."""
-    if part.pitches is None:
-        raise PitchError(f"{part.name} declares no width in column pitches")
-    if abs(part.width - part.pitches * pitch) > kit.grid / 2:
-        raise PitchError(f"{part.name} is {part.width:.3f} um wide, not {part.pitches} column pitches of "
-                         f"{pitch:.3f} um")
-    return part.pitches
+    return _check_side(kit, part, part.width, pitch, ("width", "wide", "column"))
 
 
 def check_rows(kit, part, pitch):
     """Refuse a driver whose boundary is not its declared number of row pitches."""
+    return _check_side(kit, part, part.height, pitch, ("height", "tall", "row"))
+
+
+def _check_side(kit, part, side, pitch, words):
+    extent, adjective, kind = words
     if part.pitches is None:
-        raise PitchError(f"{part.name} declares no height in row pitches")
-    if abs(part.height - part.pitches * pitch) > kit.grid / 2:
-        raise PitchError(f"{part.name} is {part.height:.3f} um tall, not {part.pitches} row pitches of "
+        raise PitchError(f"{part.name} declares no {extent} in {kind} pitches")
+    if abs(side - part.pitches * pitch) > kit.grid / 2:
+        raise PitchError(f"{part.name} is {side:.3f} um {adjective}, not {part.pitches} {kind} pitches of "
                          f"{pitch:.3f} um")
     return part.pitches
 
