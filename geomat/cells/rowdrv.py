@@ -184,13 +184,12 @@ def row_time(kit, layout=None):
     KEEPB is low for the kit's row_release_stages from the rise of WRITE,
     while the pull-down of the selected row holds WWL at 0 V through the
     fast part of the write, and again for as many from its fall, while the
-    pull-down takes WWL back to 0 V. BOOT comes row_boot_stages after WRITE. LIFTB is low from the rise of WRITE until that
-    second hold ends, and BOOT rises a few stages after the first hold ends
-    and falls as many stages after the second. So at the end the pull-up
-    lifts WWL to VDD while PLATE is still low, and PLATE rises only then,
-    so that the boot capacitor never sees more than VDD and never lifts
-    PLATE or WWL above it. The stages stand in pairs of rows, NMOS facing
-    PMOS, as a turned strip four row pitches tall.
+    pull-down takes WWL back to 0 V. LIFTB is low from the rise of WRITE
+    until that second hold ends. BOOT rises and falls row_boot_stages after
+    WRITE, so that at the end the pull-up lifts WWL to VDD while PLATE is
+    still low, and PLATE rises only then; the boot capacitor never sees
+    more than VDD and never lifts PLATE or WWL above it. The stages stand in
+    pairs of rows, NMOS facing PMOS, as a turned strip four row pitches tall.
     """
     name = "gc_rowtime"
     release_stages, boot_stages = kit.periphery["row_release_stages"], kit.periphery["row_boot_stages"]
