@@ -2,7 +2,7 @@
 *-------------------------------------------------------------------
 * the capacitances of the hand calculation of the underdrive: WWL is
 * held by a source at 0 V with the pull-up on and PLATE high, then at
-* -0.2 V with the pull-up off and PLATE low; the timing lines are
+* -0.2 V with the pull-up off and PLATE low. The timing lines are
 * sources at the levels gc_rowtime gives
 *-------------------------------------------------------------------
 xdrv17  vdd wwl rwl keepb liftb boot vdd vdd vss gc_rowdrv

@@ -15,7 +15,7 @@ PATTERNS = ("zero", "one", "kicked")
 def read(text):
     """({(pattern, width, tier): depth}, {same: depth at the end of the pulse}), in V.
 
-    Refuses a missing, garbled or non-positive depth; the depth at the end
+    Refuses a missing, garbled or non-positive depth. The depth at the end
     of the pulse may have any sign.
     """
     depths, ends = {}, {}

@@ -123,7 +123,7 @@ def row_driver(kit, cells=CENTRAL, layout=None, wire=None):
 
 
 def arrangements(kit, cells, wire):
-    """Rows of the driver, from the longest cascode to the shortest; every one holds the same other devices."""
+    """Rows of the driver, from the longest cascode to the shortest, all with the same other devices."""
     pull_n, pull_p = size(kit, "row_pull_n"), size(kit, "row_pull_p")
     logic_n, logic_p = size(kit, "row_logic_n"), size(kit, "row_logic_p")
     read_n, read_p = size(kit, "row_read_n"), size(kit, "row_read_p")
@@ -164,7 +164,7 @@ def arrangements(kit, cells, wire):
     # cascode of the pull-up in a well of its own on MID, the longest that
     # its well and the connectors beside it hold, since its junctions and
     # gates are a fixed load of WWL that keeps a short row from booting
-    # deeper than a long one; the read path in one row or two
+    # deeper than a long one, and the read path in one row or two
     found = []
     for fingers in range(CASCODE_FINGERS + 2, CASCODE_FINGERS - 1, -1):
         cascode = StripRow("pmos", *pull_p, ("VSS",) * fingers,
@@ -187,7 +187,7 @@ def row_time(kit, layout=None):
     pull-down takes WWL back to 0 V. LIFTB is low from the rise of WRITE
     until that second hold ends. BOOT rises and falls row_boot_stages after
     WRITE, so that at the end the pull-up lifts WWL to VDD while PLATE is
-    still low, and PLATE rises only then; the boot capacitor never sees
+    still low, and PLATE rises only then. The boot capacitor never sees
     more than VDD and never lifts PLATE or WWL above it. The stages stand in
     pairs of rows, NMOS facing PMOS, as a turned strip four row pitches tall.
     """
@@ -222,7 +222,7 @@ def row_time(kit, layout=None):
         both("L2", "LIFTB", 4),
 
         # KEEPB swings the gates of every row's pull-down and is wide, so
-        # that the pull-down lets go at once; the stages before it double,
+        # that the pull-down lets go at once. The stages before it double,
         # so that no node of them is lifted past a rail through the gate of
         # the stage it drives
         loaded("KN", "K1", 1),
@@ -264,7 +264,7 @@ def _loaded(gate, output, supply, fingers, load):
 
     A node of the chain drives little more than the next stage, so that
     the edge of its input would lift it past a rail through the gate of its
-    own stage; the load holds it.
+    own stage. The load holds it.
     """
     gates = (output,) * load + (gate,) * fingers
     diffusions = (supply,) * load + tuple(supply if index % 2 == 0 else output for index in range(fingers + 1))
@@ -321,7 +321,7 @@ def line_heights(kit, pitch):
     """Heights of the six lines of a row pair, in the order of the array's word lines.
 
     The lines stand evenly over the pair, so that on every kit two lines
-    keep the space of the passing layer; the macro jogs each word line
+    keep the space of the passing layer, and the macro jogs each word line
     onto its row in the gap beside the array.
     """
     step = 2 * pitch / 6
@@ -341,7 +341,7 @@ def row_pair(kit, cells=CENTRAL, layout=None):
     its bars of WWL lie near the array, and the word lines of the even row
     pass over it to the outer tier, whose boot capacitor grows by the load
     of that wire. The selects come in from the left edge and the word lines
-    leave at the right edge; the timing lines and supplies run from bottom
+    leave at the right edge. The timing lines and supplies run from bottom
     to top, and the macro joins the lines of the two tiers.
     """
     name = name_of(cells, "gc_rowpair")

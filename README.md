@@ -1,6 +1,6 @@
 # Geomat
 
-Geomat is a gain-cell eDRAM layout library and array compiler for one design on two open process kits, SKY130 (sky130A, 1.8 V) and SG13G2 (ihp-sg13g2, 1.2 V). It draws its own devices and a 2T bitcell, `gc2t`, with a PMOS write device and an NMOS read device, and tiles it into arrays of 8x8 to 16x16 bits. Five layout primitives, a multi-finger MOS, a current mirror, a differential pair, a common-centroid array and a guard ring, choose their finger arrangement from a shape function and an aspect-ratio window, and a block of logic fingers in rows serves the gates of the periphery. The bias `gc_bias`, which makes VBN, VMID and the write level VWR from VDD, and the sense timing `gc_timing` are built from them. The read and write sides stand at the column pitch: a strip placement stacks rows of fingers across a strip a whole number of column pitches wide, the read slice `gc_rslice` and the write slice `gc_wslice` of one column are eight pitches wide each, eight slices stand in eight tiers in the read stack `gc_rstack` below the array and in the write stack `gc_wstack` above it, the column group `gc_group` puts eight columns of 16 cells over the read stack, and the reference column `gc_refcol` carries RBLR the height of the read stack with its precharge `gc_rref` and WBLR the height of the write stack with its reference write slice `gc_wref`. The row driver `gc_rowdrv` is a strip turned to run along the row, two row pitches tall; it pulls the write word line below ground with a boot capacitor of its own, sized for the row width and for its tier, and drives the read word line, while `gc_rowtime`, one chain shared by every row, times the boot. The pair `gc_rowpair` holds the drivers of two rows in two tiers, and the block `gc_rowblock` stacks eight pairs at the pitch of a 16-row array. Geomat writes SPICE, GDS and LEF views of every cell and array from one Python code base.
+Geomat is a gain-cell eDRAM layout library and array compiler for one design on two open process kits, SKY130 (sky130A, 1.8 V) and SG13G2 (ihp-sg13g2, 1.2 V). It draws its own devices and a 2T bitcell, `gc2t`, with a PMOS write device and an NMOS read device, and tiles it into arrays of 8x8 to 16x16 bits. Five layout primitives, a multi-finger MOS, a current mirror, a differential pair, a common-centroid array and a guard ring, choose their finger arrangement from a shape function and an aspect-ratio window, and a block of logic fingers in rows serves the gates of the periphery. The bias `gc_bias`, which makes VBN, VMID and the write level VWR from VDD, and the sense timing `gc_timing` are built from them. The read and write sides stand at the column pitch: a strip placement stacks rows of fingers across a strip a whole number of column pitches wide, the read slice `gc_rslice` and the write slice `gc_wslice` of one column are eight pitches wide each, eight slices stand in eight tiers in the read stack `gc_rstack` below the array and in the write stack `gc_wstack` above it, the column group `gc_group` puts eight columns of 16 cells over the read stack, and the reference column `gc_refcol` carries RBLR the height of the read stack with its precharge `gc_rref` and WBLR the height of the write stack with its reference write slice `gc_wref`. The row driver `gc_rowdrv` is a strip turned to run along the row, two row pitches tall. It pulls the write word line below ground with a boot capacitor of its own, sized for the row width and for its tier, and drives the read word line, while `gc_rowtime`, one chain shared by every row, times the boot. The pair `gc_rowpair` holds the drivers of two rows in two tiers, and the block `gc_rowblock` stacks eight pairs at the pitch of a 16-row array. Geomat writes SPICE, GDS and LEF views of every cell and array from one Python code base.
 
 ## 1. Set-up and use
 
