@@ -8,8 +8,8 @@ VENV      = build/venv
 PYTHON    = $(VENV)/bin/python
 INSTALLED = $(VENV)/.installed
 PERIPHERY = gc_bias gc_timing gc_rslice gc_rref gc_rstack gc_group gc_wslice gc_wref gc_wstack gc_refcol \
-            gc_rowdrv gc_rowdrv_9 gc_rowdrv_3 gc_rowpair gc_rowpair_9 gc_rowpair_3 \
-            gc_rowblock gc_rowtime gc_row_17 gc_row_9 gc_row_3 gc_column_15
+            gc_rowdrv gc_rowdrv_11 gc_rowdrv_5 gc_rowpair gc_rowpair_11 gc_rowpair_5 \
+            gc_rowblock gc_rowtime gc_row_19 gc_row_11 gc_row_5 gc_column_15
 
 .PHONY: all views test signoff sweep clean $(KITS)
 

@@ -5,10 +5,10 @@
 * -0.2 V with the pull-up off and PLATE low. The timing lines are
 * sources at the levels gc_rowtime gives
 *-------------------------------------------------------------------
-xdrv17  vdd wwl rwl keepb liftb boot vdd vdd vss gc_rowdrv
-xrow17  wwl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl
-+       rwl vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+       vdd vss gc_row_17
+xdrv19  vdd wwl rwl keepb liftb boot vdd vdd vss gc_rowdrv
+xrow19  wwl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl
++       rwl vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++       vdd vss gc_row_19
 vvdd    vdd    0  {vdd}
 vvss    vss    0  0
 vwbl    wbl    0  0

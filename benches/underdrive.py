@@ -5,10 +5,10 @@
 import sys
 
 from printed import judged, value
+from underdrive_deck import WIDTHS
 
-WIDTHS   = (3, 9, 17)
 TIERS    = ("outer", "inner")
-CENTRAL  = (17, "inner")
+CENTRAL  = (max(WIDTHS), "inner")
 PATTERNS = ("zero", "one", "kicked")
 
 
@@ -32,7 +32,7 @@ def read(text):
 
 
 def spread(depths, pattern):
-    """Largest departure of a row's depth from that of the inner 17-cell row, in % of the latter."""
+    """Largest departure of a row's depth from that of the inner row of the widest macro, in % of the latter."""
     central = depths[(pattern,) + CENTRAL]
     return max(abs(depths[pattern, width, tier] / central - 1) for width in WIDTHS for tier in TIERS) * 100
 

@@ -6,15 +6,17 @@ import sys
 
 from read_deck import typed_out
 
-WIDTHS  = (17, 9, 3)
-TIERS   = ("outer", "inner")
-IDLE    = 5
-PULSE   = 20.0
-STEP    = 30.0
-FIRST   = 5.0
-EDGE    = 0.1
-TAIL    = 2.0
-WBL_LEAD = 2.0
+COLUMNS         = (16, 8, 2)
+REFERENCE_CELLS = 3
+WIDTHS          = tuple(columns + REFERENCE_CELLS for columns in COLUMNS)
+TIERS           = ("outer", "inner")
+IDLE            = 5
+PULSE           = 20.0
+STEP            = 30.0
+FIRST           = 5.0
+EDGE            = 0.1
+TAIL            = 2.0
+WBL_LEAD        = 2.0
 
 # writes as (pattern, level of WBL), every cell of every row alike: a 0
 # that sets every cell, a 0 over the 0, a 1 over the 0, and a 0 over the
@@ -47,7 +49,7 @@ def deck():
     put("*" + "-" * 67)
     put("xtime   write vss keepb liftb boot readb vdd vss gc_rowtime")
     for width in WIDTHS:
-        pair = "gc_rowpair" if width == 17 else f"gc_rowpair_{width}"
+        pair = "gc_rowpair" if width == WIDTHS[0] else f"gc_rowpair_{width}"
         outer, inner = node(width, "outer"), node(width, "inner")
         put(f"xpair{width:<3}sel wwl{outer} rwl{outer} sel wwl{inner} rwl{inner} keepb liftb boot readb vdd vss {pair}")
         for tier in TIERS:

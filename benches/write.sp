@@ -6,7 +6,7 @@
 *-------------------------------------------------------------------
 * gc_rowtime and a pair of row drivers; the measured row is in the outer
 * tier, whose word line crosses the inner driver, and the inner row idles
-* with its select low. The measured row has its full 17 cells; the cell is column
+* with its select low. The measured row has its full 19 cells; the cell is column
 * 15, in the deepest write tier and farthest of the data cells from the
 * driver. Every WBL comes from its write slice through the bit line
 * drawn over the tiers, and carries the other 15 cells of its column;
@@ -23,7 +23,7 @@ xidle3   vss iw3o ir3o vss iw3i ir3i keepb liftb boot readb vdd vss gc_rowpair
 xidle4   vss iw4o ir4o vss iw4i ir4i keepb liftb boot readb vdd vss gc_rowpair
 xidle5   vss iw5o ir5o vss iw5i ir5i keepb liftb boot readb vdd vss gc_rowpair
 xidle6   vss iw6o ir6o vss iw6i ir6i keepb liftb boot readb vdd vss gc_rowpair
-xrow     wwl wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblr rwl vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss gc_row_17
+xrow     wwl wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblr wblr wblr rwl vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss gc_row_19
 xwrite0 wbl0 d_other we vbn vwr vdd vss wbl1 d_other we vbn vwr wbl2 d_other we vbn vwr wbl3 d_other we vbn vwr wbl4 d_other we vbn vwr wbl5 d_other we vbn vwr wbl6 d_other we vbn vwr wbl7 d_other we vbn vwr gc_wstack
 xwrite1 wbl8 d_other we vbn vwr vdd vss wbl9 d_other we vbn vwr wbl10 d_other we vbn vwr wbl11 d_other we vbn vwr wbl12 d_other we vbn vwr wbl13 d_other we vbn vwr wbl14 d_other we vbn vwr wbl15 d we vbn vwr gc_wstack
 xwref    wblr vmid we vbn vdd vss gc_wref
@@ -43,7 +43,9 @@ xcolumn12 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd wbl12 vdd 
 xcolumn13 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd wbl13 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss gc_column_15
 xcolumn14 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd wbl14 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss gc_column_15
 xcolumn15 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd wbl15 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss gc_column_15
-xcolumnr  vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd wblr vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss gc_column_15
+xcolumnr0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd wblr vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss gc_column_15
+xcolumnr1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd wblr vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss gc_column_15
+xcolumnr2 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd wblr vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss gc_column_15
 xbias    vbn vmid vwr vdd vss gc_bias
 
 *-------------------------------------------------------------------

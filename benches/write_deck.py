@@ -6,20 +6,21 @@ import sys
 
 from read_deck import SUPPLIES, typed_out
 
-ROWS         = 16
-COLUMNS      = 16
-TIERS        = 8
-CELLS        = COLUMNS + 1
-MEASURED     = COLUMNS - 1
-SN           = f"xrow.xr0c{MEASURED}_sn"
-HOLD         = 10000.0
-SETTLE       = 20.0
-ENABLE_LEAD  = 2.5
-ENABLE_TRAIL = 3.0
-WINDOW       = 28.0
-GAP          = 4.0
-EDGE         = 0.1
-IDLE_PAIRS   = 7
+ROWS            = 16
+COLUMNS         = 16
+TIERS           = 8
+REFERENCE_CELLS = 3
+CELLS           = COLUMNS + REFERENCE_CELLS
+MEASURED        = COLUMNS - 1
+SN              = f"xrow.xr0c{MEASURED}_sn"
+HOLD            = 10000.0
+SETTLE          = 20.0
+ENABLE_LEAD     = 2.5
+ENABLE_TRAIL    = 3.0
+WINDOW          = 28.0
+GAP             = 4.0
+EDGE            = 0.1
+IDLE_PAIRS      = 7
 
 # writes as (name, data of the measured cell, start in ns, data of the
 # other columns), in order a 0 from VDD, a 1 over the 0, a 1 on every
@@ -102,7 +103,7 @@ def timed(put, name, data, start, cell):
 
 def deck():
     stop = WRITES[-1][2] + WINDOW + GAP
-    bitlines = " ".join([f"wbl{column}" for column in range(COLUMNS)] + ["wblr"])
+    bitlines = " ".join([f"wbl{column}" for column in range(COLUMNS)] + ["wblr"] * REFERENCE_CELLS)
     out = []
     put = out.append
     put("* write through the row drivers and the write slices of a 16-column macro")
@@ -131,7 +132,8 @@ def deck():
     put("xwref    wblr vmid we vbn vdd vss gc_wref")
     for column in range(COLUMNS):
         put(column_line(f"xcolumn{column}", f"wbl{column}"))
-    put(column_line("xcolumnr", "wblr"))
+    for index in range(REFERENCE_CELLS):
+        put(column_line(f"xcolumnr{index}", "wblr"))
     put("xbias    vbn vmid vwr vdd vss gc_bias")
     put("")
     out += SUPPLIES

@@ -5,7 +5,7 @@
 import klayout.db as db
 import pytest
 
-from geomat.cells import slices
+from geomat.cells import bitcell, slices
 from geomat.compiler import tiler
 from geomat.layout.draw import DBU
 
@@ -200,6 +200,45 @@ def test_reference_column_places_its_cells_and_precharge(reference):
     # write side
     assert list(placed) == ["Xwrite"]
     assert placed["Xwrite"][-1] == "gc_wref"
+
+
+def test_reference_rows_hold_the_kit_number_of_cells_on_one_pair_of_bit_lines(kit, reference):
+    cells = kit.periphery["reference_cells"]
+    array = calls(reference)["Xcells"]
+    inner = [text for text in reference.netlist if text.startswith(".subckt gc_refcol_cells ")]
+    assert len(inner) == 1
+    terminals = inner[0].splitlines()[0].split()[2:]
+    nets = dict(zip(terminals, array[:-1]))
+    for column in range(cells):
+        assert nets[f"RBL{column}"] == "RBLR" and nets[f"WBL{column}"] == "WBLR", column
+    assert f"RBL{cells}" not in nets
+    assert sum(line.startswith("X") for line in inner[0].splitlines()) == ROWS * cells
+
+
+def test_reference_bit_lines_meet_in_the_gaps_beside_the_array(kit, reference):
+    cells = kit.periphery["reference_cells"]
+    box = outline(reference, "gc_refcol_cells")
+    region = db.Region(reference.drawing.cell.begin_shapes_rec(reference.drawing.index(kit.stack["column"])))
+    pitch = slices.pitch(kit)
+    left = box.left * DBU + (box.width() * DBU - cells * pitch) / 2
+    plan = bitcell.plan(kit, bitcell.Sizes.starting(kit))[0]
+    gaps = {"RBL": (box.bottom * DBU - 1.0, box.bottom * DBU, plan.read_bitline[0]),
+            "WBL": (box.top * DBU, box.top * DBU + 1.0, plan.write_bitline[0])}
+    for line, (low, high, x_line) in gaps.items():
+        band = region & db.Region(db.Box(round(box.left), round(low / DBU), round(box.right), round(high / DBU)))
+        pieces = list(band.merged().each())
+        assert len(pieces) == 1, line
+        span = pieces[0].bbox()
+        for column in range(cells):
+            x = left + column * pitch + (x_line if column % 2 == 0 else pitch - x_line)
+            assert span.left * DBU < x < span.right * DBU, (line, column)
+
+
+def test_reference_precharge_has_two_fingers_for_each_reference_cell(kit):
+    precharge = slices.reference_slice(kit)
+    devices = [line.split() for line in precharge.netlist[-1].splitlines() if line.startswith(("M", "X"))]
+    assert len(devices) == 2 * kit.periphery["reference_cells"]
+    assert all(fields[2] == "PRECHARGE_B" and "RBLR" in (fields[1], fields[3]) for fields in devices)
 
 
 def test_reference_column_stands_beside_the_group(group, reference):

@@ -87,5 +87,5 @@ def test_negative_boot_value_is_refused(kit_copy, name, key):
 def test_boot_width_of_zero_is_refused(kit_copy, name):
     path = kit_copy(name, "boot", "width", "width = 0.0")
     with pytest.raises(kits.KitError) as error:
-        rowdrv.boot_length(kits.load(name, path), rowdrv.CENTRAL)
+        rowdrv.boot_length(kits.load(name, path), rowdrv.widths(kits.load(name))[0])
     assert names_key(error, "width"), str(error.value)

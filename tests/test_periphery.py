@@ -188,6 +188,20 @@ def inverted(found, net):
     return down.pop()
 
 
+def nanded(found, net):
+    """The inputs of the NAND driving net, from its two pull-downs in series and its two pull-ups."""
+    up = set(switched(joining(found, "pmos", net, "VDD")))
+    top = [(gate, source if drain == net else drain) for kind, drain, gate, source in found
+           if kind == "nmos" and net in (drain, source) and "VSS" not in (drain, source) and gate not in SUPPLIES]
+    assert len(top) == 1, (net, top)
+    gate, middle = top[0]
+    bottom = set(switched(joining(found, "nmos", middle, "VSS")))
+    assert len(bottom) == 1, (net, middle, bottom)
+    down = {gate} | bottom
+    assert len(up) == 2 and down == up, (net, down, up)
+    return up
+
+
 def gated(found, net):
     """{(kind, end, end)} of every device whose gate is net, ends sorted."""
     return {(kind, *sorted((drain, source))) for kind, drain, gate, source in found if gate == net}
@@ -227,20 +241,32 @@ def test_timing_orders_precharge_read_and_enable(built, kit_name):
     assert inverted(found, "C1") == "PRECHARGE_B"
     assert inverted(found, "READ") == "C1"
 
-    # SAE from READ through an even chain
-    net, stages = "SAE", 0
-    while net != "READ" and stages <= kit.periphery["timing_stages"]:
+    assert chain_of(found, kit.periphery["timing_stages"]) == kit.periphery["timing_stages"]
+
+
+def chain_of(found, longest):
+    """Stages from READ to SAE: an inverter, the NAND of READ with the chain, and the chain of inverters."""
+    last = inverted(found, "SAE")
+    inputs = nanded(found, last)
+    assert "READ" in inputs, inputs
+    net, = inputs - {"READ"}
+    stages = 2
+    while net != "READ" and stages <= longest:
         net, stages = inverted(found, net), stages + 1
-    assert (net, stages) == ("READ", kit.periphery["timing_stages"])
+    assert net == "READ"
+    return stages
 
 
-def test_longer_timing_chain_keeps_its_polarity(kit_copy):
-    kit = kits.load("sky130", kit_copy("sky130", "periphery", "timing_stages", "timing_stages = 4"))
+@pytest.mark.parametrize("stages", [4, 8])
+def test_longer_timing_chain_keeps_its_polarity(kit_copy, stages):
+    kit = kits.load("sky130", kit_copy("sky130", "periphery", "timing_stages", f"timing_stages = {stages}"))
     found = devices(kit, periphery.timing(kit))
-    net, stages = "SAE", 0
-    while net != "READ" and stages <= 4:
-        net, stages = inverted(found, net), stages + 1
-    assert (net, stages) == ("READ", 4)
+    assert chain_of(found, stages) == stages
+
+
+def test_sense_enables_fall_two_stages_after_read(built):
+    found = devices(kits.load("sky130"), built("sky130", periphery.timing))
+    assert "READ" in nanded(found, inverted(found, "SAE"))
 
 
 # ------------------------------------------------------------------

@@ -122,6 +122,19 @@ def test_garbled_chain_load_is_refused(kit_copy, kit, value):
         kits.load(kit.name, path)
 
 
+@pytest.mark.parametrize("value", [0, -1, 2.5, "3"])
+def test_reference_cells_must_be_a_count_of_one_or_more(kit_copy, kit, value):
+    text = repr(value) if not isinstance(value, str) else f'"{value}"'
+    path = kit_copy(kit.name, "periphery", "reference_cells", f"reference_cells = {text}")
+    with pytest.raises(kits.KitError, match="reference_cells"):
+        kits.load(kit.name, path)
+
+
+def test_one_reference_cell_is_a_kit(kit_copy, kit):
+    path = kit_copy(kit.name, "periphery", "reference_cells", "reference_cells = 1")
+    assert kits.load(kit.name, path).periphery["reference_cells"] == 1
+
+
 def test_shipped_lengths_are_no_shorter_than_the_kit_allows(kit):
     for key in kits.PERIPHERY_KEYS:
         _, length = kit.periphery[key]

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_read.py   read bench judge against its data
+# test_read.py   read bench judge against its words
 # ------------------------------------------------------------------
 
 import re
@@ -17,7 +17,7 @@ import read_deck  # noqa: E402
 GOOD   = (Path(__file__).parent / "cases" / "read_good.txt").read_text()
 SUPPLY = 1.8
 STEP   = 0.001
-CASES  = {case: data for kind, case, data in read_deck.CYCLES if kind == "read"}
+PLAN   = read.plan()
 
 
 # ------------------------------------------------------------------
@@ -25,7 +25,7 @@ CASES  = {case: data for kind, case, data in read_deck.CYCLES if kind == "read"}
 # ------------------------------------------------------------------
 
 def line_of(name):
-    return re.compile(rf"^{name} = .*$", re.M)
+    return re.compile(rf"^{re.escape(name)}\s*=.*$", re.M)
 
 
 def edited(name, value, text=GOOD):
@@ -47,161 +47,198 @@ def repeated(name, text=GOOD):
     return text + found.group(0) + "\n"
 
 
+def first(case=None, data=None):
+    """Name of the first sample of a case or of a data value."""
+    return next(name for name, expected, found in PLAN
+                if (case is None or found == case) and (data is None or expected == data))
+
+
+def wrong_of(text):
+    samples, *_ = read.judge(text)
+    return [sample for sample in samples if sample[2] != sample[3]]
+
+
+# ------------------------------------------------------------------
+# plan of the samples
+# ------------------------------------------------------------------
+
+def test_plan_judges_every_column_at_every_edge_of_every_read():
+    names = [name for name, _, _ in PLAN]
+    assert len(names) == len(set(names))
+    expected = sum(len(read_deck.sampled(index)) for index, _ in read_deck.reads()) * read_deck.COLUMNS
+    assert len(names) == expected
+
+
+def test_every_judged_q_is_echoed_once_by_the_deck():
+    deck = (ROOT / "benches" / "read.sp").read_text()
+    for name, _, _ in PLAN:
+        assert len(re.findall(rf'^echo "{name} = \$&{name[:-2]}"$', deck, re.M)) == 1, name
+
+
+def test_cases_follow_the_data_and_the_other_rows():
+    for index, word in read_deck.reads():
+        others = read_deck.held(index)[1]
+        for column in range(read_deck.COLUMNS):
+            case = read.CASES[read_deck.bit(word, column), read_deck.bit(others, column)]
+            for cycle in read_deck.sampled(index):
+                assert (f"q_{index}_{column}_{cycle}_v", read_deck.bit(word, column), case) in PLAN
+
+
+def test_plan_holds_every_case():
+    assert {case for _, _, case in PLAN} == set(read.CASES.values())
+
+
 # ------------------------------------------------------------------
 # judged reads
 # ------------------------------------------------------------------
 
 def test_good_log_has_no_error():
-    errors, reads = read.judge(GOOD)
-    assert errors == 0
-    assert [(name, got, expected) for name, _, got, expected in reads] == [
-        ("q_shallow_a_v", 1, 1), ("q_shallow_b_v", 0, 0), ("q_shallow_c_v", 1, 1),
-        ("q_deep_a_v", 1, 1), ("q_deep_b_v", 0, 0), ("q_deep_c_v", 1, 1)]
-    assert [volts for _, volts, _, _ in reads] == [1.7962, 0.0031, 1.7958, 1.7955, 0.0036, 1.7951]
+    samples, zero, one, (seconds, points) = read.judge(GOOD)
+    assert len(samples) == len(PLAN)
+    assert not [sample for sample in samples if sample[2] != sample[3]]
+    assert zero[0] > 0 and one[0] > zero[0]
+    assert seconds > 0 and points > 0
 
 
-def test_every_measured_column_reads_every_case():
-    assert set(read.EXPECTED) == {f"q_{where}_{case}_v" for where in read_deck.MEASURED for case in CASES}
-    for where in read_deck.MEASURED:
-        for case, data in CASES.items():
-            assert read.EXPECTED[f"q_{where}_{case}_v"] == data, (where, case)
+@pytest.mark.parametrize("data", [0, 1])
+def test_one_wrong_q_is_one_error(data):
+    name = first(data=data)
+    wrong = wrong_of(edited(name, f"{(1 - data) * SUPPLY:.4f}"))
+    assert [sample[0] for sample in wrong] == [name]
 
 
-def test_every_judged_figure_is_echoed_once_by_the_deck():
-    deck = (ROOT / "benches" / "read.sp").read_text()
-    for name in read.EXPECTED:
-        assert len(re.findall(rf'^echo "{name} = \$&{name[:-2]}"$', deck, re.M)) == 1, name
+def test_a_wrong_read_of_a_new_case_leaves_the_classic_cases_right(tmp_path, monkeypatch, capsys):
+    name = first(case="d")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "run.log").write_text(edited(name, f"{SUPPLY:.4f}"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert read.main() == 0
+    printed = capsys.readouterr().out
+    assert "read_word_correct = 0" in printed.splitlines()
+    assert "read_correct = 1" in printed.splitlines()
+    assert "read_errors = 1" in printed.splitlines()
 
 
-@pytest.mark.parametrize("name, value", [
-    ("q_shallow_a_v", 0.01), ("q_shallow_b_v", 1.79), ("q_shallow_c_v", 0.0),
-    ("q_deep_a_v",    0.01), ("q_deep_b_v",    1.79), ("q_deep_c_v",    0.0),
-])
-def test_one_wrong_q_is_one_error(name, value):
-    errors, reads = read.judge(edited(name, value))
-    assert errors == 1
-    wrong, = [read_q for read_q in reads if read_q[2] != read_q[3]]
-    assert wrong[0] == name
+def test_a_wrong_read_of_a_classic_case_fails_both_rows(tmp_path, monkeypatch, capsys):
+    name = first(case="b")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "run.log").write_text(edited(name, f"{SUPPLY:.4f}"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert read.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "read_word_correct = 0" in lines and "read_correct = 0" in lines
 
 
-@pytest.mark.parametrize("case, value", [("a", 0.01), ("b", 1.79), ("c", 0.0)])
-def test_one_case_wrong_in_both_columns_is_two_errors(case, value):
-    errors, reads = read.judge(edited(f"q_deep_{case}_v", value, edited(f"q_shallow_{case}_v", value)))
-    assert errors == 2
-    assert sorted(name for name, _, got, expected in reads if got != expected) == [
-        f"q_deep_{case}_v", f"q_shallow_{case}_v"]
+def test_good_log_prints_every_figure(tmp_path, monkeypatch, capsys):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "run.log").write_text(GOOD)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert read.main() == 0
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines() if not line.startswith("#")]
+    assert names == ["read_samples", "read_errors", "read_word_correct", "read_correct", "read_margin_zero_mv",
+                     "read_margin_one_mv", "read_run_s", "read_run_points"]
 
 
 @pytest.mark.parametrize("fraction", [0.21, 0.5, 0.79])
-@pytest.mark.parametrize("name", list(read.EXPECTED))
-def test_q_between_the_thresholds_is_undecided(name, fraction):
-    errors, reads = read.judge(edited(name, f"{fraction * SUPPLY:.4f}"))
-    assert errors == 1
-    assert dict((case, got) for case, _, got, _ in reads)[name] is None
+def test_q_between_the_thresholds_is_undecided(fraction):
+    name = first(data=1)
+    wrong = wrong_of(edited(name, f"{fraction * SUPPLY:.4f}"))
+    assert [(sample[0], sample[2]) for sample in wrong] == [(name, None)]
 
 
 THRESHOLDS = [
-    # case            level                  step   read  errors
-    ("q_shallow_a_v", read.HIGH * SUPPLY,    STEP,  1,    0),
-    ("q_shallow_a_v", read.HIGH * SUPPLY,   -STEP,  None, 1),
-    ("q_shallow_b_v", read.LOW * SUPPLY,    -STEP,  0,    0),
-    ("q_shallow_b_v", read.LOW * SUPPLY,     STEP,  None, 1),
-    ("q_deep_c_v",    read.HIGH * SUPPLY,    STEP,  1,    0),
-    ("q_deep_c_v",    read.HIGH * SUPPLY,   -STEP,  None, 1),
-    ("q_deep_b_v",    read.LOW * SUPPLY,    -STEP,  0,    0),
-    ("q_deep_b_v",    read.LOW * SUPPLY,     STEP,  None, 1),
+    # data  level                 step   read  errors
+    (1,     read.HIGH * SUPPLY,   STEP,  1,    0),
+    (1,     read.HIGH * SUPPLY,  -STEP,  None, 1),
+    (0,     read.LOW * SUPPLY,   -STEP,  0,    0),
+    (0,     read.LOW * SUPPLY,    STEP,  None, 1),
 ]
 
 
-@pytest.mark.parametrize("name, level, step, got, count", THRESHOLDS)
-def test_levels_just_past_each_threshold(name, level, step, got, count):
-    errors, reads = read.judge(edited(name, f"{level + step:.4f}"))
-    assert errors == count
-    assert dict((case, value) for case, _, value, _ in reads)[name] == got
-
-
-@pytest.mark.parametrize("level, step, got", [
-    (read.HIGH, STEP, 1), (read.HIGH, -STEP, None), (read.LOW, STEP, None), (read.LOW, -STEP, 0)])
-def test_level_of_one_value(level, step, got):
-    assert read.level(level * SUPPLY + step, SUPPLY) == got
+@pytest.mark.parametrize("data, level, step, got, count", THRESHOLDS)
+def test_levels_just_past_each_threshold(data, level, step, got, count):
+    name = first(data=data)
+    samples, *_ = read.judge(edited(name, f"{level + step:.4f}"))
+    assert len([sample for sample in samples if sample[2] != sample[3]]) == count
+    assert {sample[0]: sample[2] for sample in samples}[name] == got
 
 
 # ------------------------------------------------------------------
-# unreadable logs
+# least margins
 # ------------------------------------------------------------------
 
-# the log of the bench before it measured two columns
-ONE_COLUMN = "q_a_v = 1.7962\nq_b_v = 0.0031\nq_c_v = 1.7958\nsupply_v = 1.8\n"
-
-UNREADABLE = [
-    ("missing_q",         dropped("q_shallow_b_v")),
-    ("missing_deep_q",    dropped("q_deep_c_v")),
-    ("one_column_log",    ONE_COLUMN),
-    ("repeated_q",        repeated("q_shallow_c_v")),
-    ("repeated_same",     GOOD + "q_deep_a_v = 1.7955\n"),
-    ("garbled_q",         edited("q_shallow_a_v", "1.79V")),
-    ("two_points",        edited("q_deep_a_v", "1.7.9")),
-    ("empty_q",           edited("q_shallow_b_v", "")),
-    ("words_q",           edited("q_deep_c_v", "high")),
-    ("nan_q",             edited("q_shallow_a_v", "nan")),
-    ("nan_upper_q",       edited("q_deep_b_v", "NaN")),
-    ("infinite_q",        edited("q_shallow_c_v", "inf")),
-    ("missing_supply",    dropped("supply_v")),
-    ("zero_supply",       edited("supply_v", "0")),
-    ("negative_supply",   edited("supply_v", "-1.8")),
-    ("nan_supply",        edited("supply_v", "nan")),
-    ("empty_log",         ""),
-]
+def margin_names(data):
+    return [f"margin_{index}_{column}_mv" for index, word in read_deck.reads()
+            for column in range(read_deck.COLUMNS) if read_deck.bit(word, column) == data]
 
 
-@pytest.mark.parametrize("text", [text for _, text in UNREADABLE], ids=[name for name, _ in UNREADABLE])
-def test_unreadable_log_is_refused(text):
+@pytest.mark.parametrize("data", [0, 1])
+@pytest.mark.parametrize("order", ["first_less", "last_less"])
+def test_least_margin_is_the_least_of_its_data(data, order):
+    names = margin_names(data)
+    one, two = names[0], names[-1]
+    low, high = (-3.5, -2.5) if order == "first_less" else (-2.5, -3.5)
+    text = edited(two, high, edited(one, low))
+    margin, index, column = read.least(text, data)
+    assert margin == -3.5
+    expected = one if order == "first_less" else two
+    assert expected == f"margin_{index}_{column}_mv"
+
+
+def test_least_margin_of_a_zero_ignores_the_ones():
+    text = edited(margin_names(1)[0], -500.0)
+    assert read.least(text, 0)[0] > 0
+    assert read.least(text, 1)[0] == -500.0
+
+
+@pytest.mark.parametrize("change", [dropped, repeated, lambda name: edited(name, "nan"),
+                                    lambda name: edited(name, "garbled")],
+                         ids=["missing", "repeated", "not_finite", "garbled"])
+def test_a_bad_margin_line_fails(change):
+    with pytest.raises(ValueError, match=margin_names(0)[3]):
+        read.judge(change(margin_names(0)[3]))
+
+
+# ------------------------------------------------------------------
+# inputs that must fail
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("change", [dropped, repeated, lambda name: edited(name, "x")],
+                         ids=["missing", "repeated", "garbled"])
+def test_a_bad_q_line_fails(change):
+    name = first(case="c")
+    with pytest.raises(ValueError, match=name):
+        read.judge(change(name))
+
+
+@pytest.mark.parametrize("supply", ["0", "-1.8"])
+def test_no_supply_fails(supply):
+    with pytest.raises(ValueError, match="supply"):
+        read.judge(edited("supply_v", supply))
+
+
+@pytest.mark.parametrize("line", ["Transient analysis time", "Accepted timepoints"])
+def test_missing_usage_fails(line):
+    with pytest.raises(ValueError, match=line):
+        read.judge(dropped(line))
+
+
+@pytest.mark.parametrize("line, value", [("Transient analysis time", "fast"), ("Accepted timepoints", "0"),
+                                         ("Transient analysis time", "0")])
+def test_garbled_usage_fails(line, value):
     with pytest.raises(ValueError):
-        read.judge(text)
+        read.judge(edited(line, value))
 
 
-# ------------------------------------------------------------------
-# command line
-# ------------------------------------------------------------------
-
-def test_no_folder_is_a_usage_error(monkeypatch, capsys):
+def test_missing_run_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert read.main() == 2
-    out, err = capsys.readouterr()
-    assert out == "" and "SIGNOFF_DIR" in err
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
-def test_missing_log_fails(tmp_path, monkeypatch, capsys):
+def test_missing_log_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert read.main() == 1
-    out, err = capsys.readouterr()
-    assert out == "" and "run.log" in err
-
-
-def test_garbled_log_fails_with_no_figure(tmp_path, monkeypatch, capsys):
-    (tmp_path / "run.log").write_text(edited("q_deep_a_v", "nan"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert read.main() == 1
-    out, err = capsys.readouterr()
-    assert out == "" and err.startswith("read.py: q_deep_a_v")
-
-
-def test_good_log_reads_correct(tmp_path, monkeypatch, capsys):
-    (tmp_path / "run.log").write_text(GOOD)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert read.main() == 0
-    out, err = capsys.readouterr()
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", out, re.M))
-    assert figures == {"read_errors": "0", "read_correct": "1"}
-    assert err == ""
-
-
-def test_wrong_read_is_counted(tmp_path, monkeypatch, capsys):
-    (tmp_path / "run.log").write_text(edited("q_shallow_b_v", "0.9"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert read.main() == 0
-    out, _ = capsys.readouterr()
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", out, re.M))
-    assert figures == {"read_errors": "1", "read_correct": "0"}
-    assert "# q_shallow_b: Q at 0.900 V reads undecided, expected 0" in out
-    assert "# q_deep_b: Q at 0.004 V reads 0, expected 0" in out

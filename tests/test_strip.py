@@ -220,14 +220,15 @@ each_slice = pytest.mark.parametrize("build", [slices.read_slice, slices.referen
 
 BUILDERS = [
     # builder                pitches
-    (slices.read_slice,      slices.PITCHES),
-    (slices.reference_slice, 2),
+    (slices.read_slice,      lambda kit: slices.PITCHES),
+    (slices.reference_slice, lambda kit: kit.periphery["reference_cells"] + 1),
 ]
 
 
-@pytest.mark.parametrize("build, pitches", BUILDERS, ids=["gc_rslice", "gc_rref"])
-def test_slice_is_its_pitches_wide(kit, build, pitches):
+@pytest.mark.parametrize("build, pitches_of", BUILDERS, ids=["gc_rslice", "gc_rref"])
+def test_slice_is_its_pitches_wide(kit, build, pitches_of):
     part = build(kit)
+    pitches = pitches_of(kit)
     assert part.pitches == pitches
     assert part.width == pytest.approx(pitches * slices.pitch(kit))
     assert tiler.check_pitch(kit, part, slices.pitch(kit)) == pitches

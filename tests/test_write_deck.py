@@ -139,9 +139,10 @@ def test_measures_name_the_row_the_measured_bit_line_and_the_supplies():
 def test_node_is_in_the_last_data_cell_of_the_row():
     row = element("xrow").split()
     assert write_deck.SN == f"{row[0]}.xr0c{write_deck.MEASURED}_sn"
-    assert write_deck.MEASURED == write_deck.COLUMNS - 1 == write_deck.CELLS - 2
+    assert write_deck.MEASURED == write_deck.COLUMNS - 1 == write_deck.CELLS - write_deck.REFERENCE_CELLS - 1
     assert row[-1] == f"gc_row_{write_deck.CELLS}"
-    assert row[1 + write_deck.CELLS] == "wblr"
+    bitlines = row[2:2 + write_deck.CELLS]
+    assert bitlines[write_deck.COLUMNS:] == ["wblr"] * write_deck.REFERENCE_CELLS
 
 
 def test_measured_column_sits_in_the_deepest_tier():
@@ -156,7 +157,7 @@ def test_measured_column_sits_in_the_deepest_tier():
 def test_every_bit_line_has_its_column_and_its_slice():
     columns = [line.split() for line in LINES if line.startswith("xcolumn")]
     assert sorted(nodes[write_deck.ROWS] for nodes in columns) == \
-        sorted([f"wbl{column}" for column in range(write_deck.COLUMNS)] + ["wblr"])
+        sorted([f"wbl{column}" for column in range(write_deck.COLUMNS)] + ["wblr"] * write_deck.REFERENCE_CELLS)
     stacks = element("xwrite0").split() + element("xwrite1").split()
     assert sorted(node for node in stacks if node.startswith("wbl")) == \
         sorted(f"wbl{column}" for column in range(write_deck.COLUMNS))
@@ -241,3 +242,12 @@ def test_aged_zero_follows_the_hold_of_a_one():
     time, before, data = write_before("zero_aged")
     assert data == 1.0
     assert time - before[3] >= write_deck.HOLD
+
+
+def test_benches_load_the_reference_cells_of_both_kits():
+    import underdrive_deck
+
+    for name in ("sky130", "sg13g2"):
+        kit = kits.load(name)
+        assert write_deck.REFERENCE_CELLS == underdrive_deck.REFERENCE_CELLS == kit.periphery["reference_cells"]
+        assert underdrive_deck.WIDTHS == rowdrv.widths(kit)

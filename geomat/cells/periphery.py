@@ -263,7 +263,16 @@ def timing(kit, layout=None):
     name = "gc_timing"
     stages = kit.periphery["timing_stages"]
     chain = ["READ"] + [f"S{index}" for index in range(1, stages)]
-    pairs = [("WE", "WEB"), ("RT", "RB"), ("PRECHARGE_B", "C1"), ("C1", "READ")] + list(zip(chain[:-1], chain[1:]))
+    pairs = ([("WE", "WEB"), ("RT", "RB"), ("PRECHARGE_B", "C1"), ("C1", "READ")]
+             + list(zip(chain[:-2], chain[1:-1])))
+
+    # The last stage of the chain is a NAND with READ, so that the sense
+    # enables rise a chain after READ but fall two stages after it, and
+    # the latches reset early in the precharge, clear of the next read.
+    delayed, last = chain[-2], chain[-1]
+    ends = lambda supply: (
+        ((delayed, "READ"), (last, "XR", "VSS")) if supply == "VSS" else ((delayed, "READ"), (last, "VDD", last)),
+    )
     drivers = lambda supply: (
         # wide output stages for the precharge devices and the sixteen slices
         stage("RB", "PRECHARGE_B", supply, PRECHARGE_FINGERS),
@@ -280,7 +289,7 @@ def timing(kit, layout=None):
         # the NOR of SAE and SAES; a pass gate leaves no stacked node to float
         block(kit, name, "logic_n", Rows("nmos", *size(kit, "logic_n"), chained(supplied(inverters(pairs), "VSS") + (
             (("WEB", "WE"), ("CLK", "RT", "VSS")),
-        ) + drivers("VSS") + (
+        ) + ends("VSS") + drivers("VSS") + (
             (("SAE", "SAES", "SAES", "SAE"), ("DUMMYR", "VSS", "DUMMYR", "VSS", "DUMMYR")),
             # the gates that drive the tail and switch stages, four branches wide
             (("SAE", "SAES", "SAES", "SAE"), ("SAEDB", "VSS", "SAEDB", "VSS", "SAEDB")),
@@ -290,7 +299,7 @@ def timing(kit, layout=None):
         ), "VSS")), "VSS", layout),
         block(kit, name, "logic_p", Rows("pmos", *size(kit, "logic_p"), chained(supplied(inverters(pairs), "VDD") + (
             (("WE",), ("CLK", "RT")),
-        ) + drivers("VDD") + (
+        ) + ends("VDD") + drivers("VDD") + (
             (("SAE", "SAES", "SAES", "SAE"), ("VDD", "XD", "DUMMYR", "XD", "VDD")),
             (("SAE", "SAES", "SAES", "SAE"), ("VDD", "XE", "SAEDB", "XE", "VDD")),
             (("SAE", "SAES", "SAES", "SAE"), ("VDD", "XE", "SAEDB", "XE", "VDD")),
@@ -302,8 +311,10 @@ def timing(kit, layout=None):
                  Terminal("DUMMY", "output", UP), Terminal("SAED", "output", UP), *SUPPLIES]
 
     # the tracks stand apart, since the wide output stages would otherwise
-    # lift the chain nodes beside them above VDD
-    return assemble(kit, name, children, terminals, layout, spacing=2)[0]
+    # lift the chain nodes beside them above VDD; CLK and WE take the
+    # lowest tracks between the supplies, since the edge of CLK lifted the
+    # chain node on the track beside it 0.5 V above VDD
+    return assemble(kit, name, children, terminals, layout, first=("CLK", "VSS", "WE", "VDD"), spacing=2)[0]
 
 
 PARTS = (bias, timing)

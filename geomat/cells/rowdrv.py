@@ -11,8 +11,7 @@ from ..layout.strip import BAR, StripError, StripRow, StripTerminal, strip
 from . import bitcell
 from .periphery import chained, size, stage
 
-SMALLEST, LARGEST = 3, 17
-CENTRAL = 17
+MACRO_COLUMNS = (16, 8, 2)
 ROW_PITCHES = 2
 BLOCK_ROWS = 16
 CASCODE_FINGERS = 4
@@ -24,12 +23,18 @@ TIMING = ("KEEPB", "LIFTB", "BOOT", "READB")
 # boot capacitor
 # ------------------------------------------------------------------
 
-def check_width(cells):
+def widths(kit):
+    """Cells of a row of each macro width, its data columns and the reference cells, the widest first."""
+    return tuple(columns + kit.periphery["reference_cells"] for columns in MACRO_COLUMNS)
+
+
+def check_width(kit, cells):
     """Refuse a row width that no compiled macro has."""
+    narrowest, widest = min(widths(kit)), max(widths(kit))
     if isinstance(cells, bool) or not isinstance(cells, int):
-        raise ValueError(f"row width must be a whole number of cells from {SMALLEST} to {LARGEST}, not {cells!r}")
-    if not SMALLEST <= cells <= LARGEST:
-        raise ValueError(f"row width of {cells} cells lies outside {SMALLEST} to {LARGEST}")
+        raise ValueError(f"row width must be a whole number of cells from {narrowest} to {widest}, not {cells!r}")
+    if not narrowest <= cells <= widest:
+        raise ValueError(f"row width of {cells} cells lies outside {narrowest} to {widest}")
 
 
 def boot_length(kit, cells, wire=0.0):
@@ -44,7 +49,7 @@ def boot_length(kit, cells, wire=0.0):
     number of double grid steps, so that the centred gate contact stays on
     the grid.
     """
-    check_width(cells)
+    check_width(kit, cells)
     boot = kit.boot
     shortest = kit.devices["nmos"].min_length.value
     area = max(boot["fixed_um2"] + cells * boot["cell_um2"], shortest * boot["width"]) + wire * boot["line_um2"]
@@ -61,7 +66,7 @@ def trim_length(kit, cells):
     VSS, adds trim_um2 of gate for each cell that the row has fewer than
     trim_cells.
     """
-    check_width(cells)
+    check_width(kit, cells)
     boot = kit.boot
     area = (boot["trim_cells"] - cells) * boot["trim_um2"]
     if area <= 0:
@@ -70,9 +75,10 @@ def trim_length(kit, cells):
     return max(kit.devices["nmos"].min_length.value, round(round(area / boot["trim_width"] / step) * step, 6))
 
 
-def name_of(cells, kind="gc_rowdrv", outer=False):
-    check_width(cells)
-    return (kind if cells == CENTRAL else f"{kind}_{cells}") + ("_outer" if outer else "")
+def name_of(kit, cells, kind="gc_rowdrv", outer=False):
+    """The name of a part for a row width, the widest row taking the bare name."""
+    check_width(kit, cells)
+    return (kind if cells == widths(kit)[0] else f"{kind}_{cells}") + ("_outer" if outer else "")
 
 
 def row_pitch(kit):
@@ -85,7 +91,7 @@ def row_pitch(kit):
 # row driver
 # ------------------------------------------------------------------
 
-def row_driver(kit, cells=CENTRAL, layout=None, wire=None):
+def row_driver(kit, cells=None, layout=None, wire=None):
     """gc_rowdrv: WWL low and then below ground while SEL and the write timing, RWL low on SEL and READB low.
 
     The timing lines come from gc_rowtime, shared by every row. While
@@ -101,7 +107,8 @@ def row_driver(kit, cells=CENTRAL, layout=None, wire=None):
     outer tier is given the length of word line that it runs over the inner
     tier as wire, and its boot capacitor grows by that load.
     """
-    name = name_of(cells, outer=wire is not None)
+    cells = cells or widths(kit)[0]
+    name = name_of(kit, cells, outer=wire is not None)
     pitch = row_pitch(kit)
 
     # the passing lines join the bars of SEL, WWL and RWL, and the macro the
@@ -128,7 +135,7 @@ def arrangements(kit, cells, wire):
     logic_n, logic_p = size(kit, "row_logic_n"), size(kit, "row_logic_p")
     read_n, read_p = size(kit, "row_read_n"), size(kit, "row_read_p")
     if not pull_n == logic_n == read_n or not pull_p == logic_p == read_p:
-        raise ValueError(f"{name_of(cells)}: rows that share fingers need row_pull_n, row_logic_n and row_read_n "
+        raise ValueError(f"{name_of(kit, cells)}: rows that share fingers need row_pull_n, row_logic_n and row_read_n "
                          f"alike, and row_pull_p, row_logic_p and row_read_p alike")
     n = lambda gates, diffusions: StripRow("nmos", *pull_n, tuple(gates.split()), tuple(diffusions.split()))
     p = lambda gates, diffusions: StripRow("pmos", *pull_p, tuple(gates.split()), tuple(diffusions.split()))
@@ -334,7 +341,7 @@ def bars(driver, net):
     return [port.x for port in driver.ports if port.name == net and not port.edges]
 
 
-def row_pair(kit, cells=CENTRAL, layout=None):
+def row_pair(kit, cells=None, layout=None):
     """gc_rowpair: the drivers of an even and an odd row, in two tiers beside the array.
 
     The driver of the odd row stands in the inner tier, mirrored, so that
@@ -344,7 +351,8 @@ def row_pair(kit, cells=CENTRAL, layout=None):
     leave at the right edge. The timing lines and supplies run from bottom
     to top, and the macro joins the lines of the two tiers.
     """
-    name = name_of(cells, "gc_rowpair")
+    cells = cells or widths(kit)[0]
+    name = name_of(kit, cells, "gc_rowpair")
     top = Drawing(kit, name, layout)
     inner = row_driver(kit, cells, top.layout)
     pitch = row_pitch(kit)
@@ -401,11 +409,12 @@ def _ordered(ports):
 # block of drivers at the pitch of a 16-row array
 # ------------------------------------------------------------------
 
-def row_block(kit, cells=CENTRAL, rows=BLOCK_ROWS, layout=None):
+def row_block(kit, cells=None, rows=BLOCK_ROWS, layout=None):
     """gc_rowblock: row pairs stacked at the array's pitch, row r driven by SEL r."""
     if rows % 2:
         raise ValueError(f"a block of row drivers holds whole row pairs, not {rows} rows")
-    name = name_of(cells, "gc_rowblock")
+    cells = cells or widths(kit)[0]
+    name = name_of(kit, cells, "gc_rowblock")
     top = Drawing(kit, name, layout)
     pair = row_pair(kit, cells, top.layout)
     pitch = row_pitch(kit)
@@ -434,7 +443,6 @@ def row_block(kit, cells=CENTRAL, rows=BLOCK_ROWS, layout=None):
 # rows and a column of cells that load the drivers in the benches
 # ------------------------------------------------------------------
 
-WIDTHS = (17, 9, 3)
 COLUMN_LOAD = 15
 
 
@@ -445,6 +453,6 @@ def row(kit, cells, layout=None):
 
 def parts(kit):
     """The drivers, their pairs, the block and the timing, the rows of every width, and the WBL column load."""
-    return ([row_driver(kit, cells) for cells in WIDTHS] + [row_pair(kit, cells) for cells in WIDTHS]
-            + [row_block(kit), row_time(kit)] + [row(kit, cells) for cells in WIDTHS]
+    return ([row_driver(kit, cells) for cells in widths(kit)] + [row_pair(kit, cells) for cells in widths(kit)]
+            + [row_block(kit), row_time(kit)] + [row(kit, cells) for cells in widths(kit)]
             + [tiler.column(kit, COLUMN_LOAD)])

@@ -99,10 +99,20 @@ def read_slice(kit, layout=None):
 # ------------------------------------------------------------------
 
 def reference_slice(kit, layout=None):
-    """gc_rref: the RBLR precharge, two pitches wide under the reference column."""
-    rows = [logic(kit, "pmos", ("PRECHARGE_B", "PRECHARGE_B"), ("VDD", "RBLR", "VDD"))]
+    """gc_rref: the RBLR precharge under the reference cells, a pitch wider than they stand.
+
+    RBLR carries about as many times the load of a bit line as there are
+    reference cells in a row, so the precharge has two fingers for each,
+    as a read slice has for its bit line. The rise of PRECHARGE_B then
+    lifts RBLR as far as it lifts RBL, and the reset of sixteen latches
+    at the end of a read drains from RBLR before the next read.
+    """
+    cells = kit.periphery["reference_cells"]
+    fingers = 2 * cells
+    rows = [logic(kit, "pmos", ("PRECHARGE_B",) * fingers,
+                  tuple("VDD" if index % 2 == 0 else "RBLR" for index in range(fingers + 1)))]
     terminals = [StripTerminal("RBLR", "inout", BAR), StripTerminal("PRECHARGE_B", "input", BAR)]
-    return strip(kit, "gc_rref", 2, pitch(kit), rows, terminals, layout)
+    return strip(kit, "gc_rref", cells + 1, pitch(kit), rows, terminals, layout)
 
 
 # ------------------------------------------------------------------

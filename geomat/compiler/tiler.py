@@ -245,6 +245,23 @@ class Stack:
         drawing.centred(self.passing, x, y, *(upper or self.upper))
         drawing.centred(self.horizontal, x, y, *self.lower)
 
+    def jog(self, y_array, sense):
+        """(height, half width) of the jog of a bit line in the gap beside the array."""
+        kit, column = self.kit, self.column
+        y_jog = kit.snap(y_array + sense * (self.upper[1] / 2 + kit.rule(f"{column}_space")))
+        # the jog is as tall as the landing of the cut, so that no notch opens beside it
+        landing = pad(kit, column, [self.cut], area=False)
+        return y_jog, kit.rule(f"{column}_width") / 2 if column == self.passing else landing[1] / 2
+
+    def join(self, drawing, xs, y_array, sense=-1):
+        """Bit lines of several columns joined onto the jog of the first, in the gap beside the array."""
+        width = self.kit.rule(f"{self.column}_width")
+        y_jog, half = self.jog(y_array, sense)
+        for x in xs:
+            low, high = sorted((y_array, y_jog + sense * half))
+            drawing.rect(self.column, x - width / 2, low, x + width / 2, high)
+        drawing.rect(self.column, min(xs) - width / 2, y_jog - half, max(xs) + width / 2, y_jog + half)
+
     def enter(self, drawing, x_array, x_slot, y_array, y_end, sense=-1):
         """A bit line from the array edge into its slot, jogging in the gap.
 
@@ -253,10 +270,8 @@ class Stack:
         """
         kit, column = self.kit, self.column
         width = kit.rule(f"{column}_width")
-        y_jog = kit.snap(y_array + sense * (self.upper[1] / 2 + kit.rule(f"{column}_space")))
+        y_jog, half = self.jog(y_array, sense)
         landing = pad(kit, column, [self.cut], area=False)
-        # the jog is as tall as the landing of the cut, so that no notch opens beside it
-        half = width / 2 if column == self.passing else landing[1] / 2
         low, high = sorted((y_array, y_jog + sense * half))
         drawing.rect(column, x_array - width / 2, low, x_array + width / 2, high)
         drawing.rect(column, min(x_array, x_slot) - width / 2, y_jog - half, max(x_array, x_slot) + width / 2,
@@ -417,14 +432,17 @@ def group(kit, layout=None):
 
 
 def reference_column(kit, layout=None):
-    """gc_refcol: the reference column between stacks as tall as the group's, with both its slices.
+    """gc_refcol: the reference cells between stacks as tall as the group's, with both its slices.
 
-    RBLR runs the whole height of the read stack, as every RBL does, and
-    meets the RBLR line of each tier of the group at the left edge. The
-    precharge sits in the shallowest read tier and takes PRECHARGE_B of
-    that tier. WBLR runs the whole height of the write stack above, and
-    the reference write slice sits in its shallowest tier, as wide as a
-    write slice, so the column is as wide there.
+    Each row holds the kit's number of reference cells side by side, whose
+    read bit lines join RBLR and whose write bit lines join WBLR in the
+    gaps beside the array. RBLR runs the whole height of the read stack,
+    as every RBL does, and meets the RBLR line of each tier of the group
+    at the left edge. The precharge sits in the shallowest read tier and
+    takes PRECHARGE_B of that tier. WBLR runs the whole height of the
+    write stack above, and the reference write slice sits in its
+    shallowest tier, as wide as a write slice, so the column is as wide
+    there.
     """
     from ..cells import slices
 
@@ -439,8 +457,9 @@ def reference_column(kit, layout=None):
     check_pitch(kit, precharge, pitch)
     check_pitch(kit, writer, pitch)
     tiers = piece.pitches
-    array = grid(kit, f"{name}_cells", GROUP_ROWS, 1, sizes, top.layout)
-    tap_width = (array.width - pitch) / 2
+    cells = kit.periphery["reference_cells"]
+    array = grid(kit, f"{name}_cells", GROUP_ROWS, cells, sizes, top.layout)
+    tap_width = (array.width - cells * pitch) / 2
     stack = Stack(kit, pitch)
     height = piece.height
     y_array = kit.snap(tiers * height + stack.gap)
@@ -450,12 +469,23 @@ def reference_column(kit, layout=None):
     x_jumper, x_rblr, x_shield = (tap_width + slot for slot in stack.slots)
 
     top.place(array.drawing.cell, 0, y_array)
-    renamed = {"WBL0": "WBLR", "RBL0": "RBLR"}
-    ports = [port.moved(renamed.get(port.name, port.name), port.x, port.y + y_array) for port in array.ports]
+    renamed = {f"{line}{column}": f"{line}R" for line in ("WBL", "RBL") for column in range(cells)}
+    joined = {f"{line}{column}" for line in ("WBL", "RBL") for column in range(1, cells)}
+    ports = [port.moved(renamed.get(port.name, port.name), port.x, port.y + y_array) for port in array.ports
+             if port.name not in joined]
 
     # WBLR is driven inside the column, by its own write slice
     ports = [dataclasses.replace(port, direction="inout") if port.name == "WBLR" else port for port in ports]
     stack.enter(top, tap_width + rbl_x, x_rblr, y_array, 0.0)
+
+    # the bit lines of the other reference cells join those of the first
+    def across(x_line):
+        return [tap_width + column * pitch + (x_line if column % 2 == 0 else pitch - x_line)
+                for column in range(cells)]
+
+    if cells > 1:
+        stack.join(top, across(rbl_x), y_array)
+        stack.join(top, across(wbl_x), y_array + array.height, sense=1)
 
     # RBLR of every tier, and PRECHARGE_B of the shallowest, from the left edge
     stubs = []

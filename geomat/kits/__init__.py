@@ -58,7 +58,7 @@ PERIPHERY_KEYS = ("sa_input", "sa_keeper", "sa_cross_p", "logic_n", "logic_p", "
                   "level_sink", "level_pass", "level_decap",
                   "row_logic_n", "row_logic_p", "row_delay", "row_pull_n", "row_pull_p", "row_read_n", "row_read_p")
 STAGE_KEYS = ("timing_stages", "row_release_stages", "row_boot_stages")
-COUNT_KEYS = ("row_chain_load",)
+COUNT_KEYS = ("row_chain_load", "reference_cells")
 BOOT_KEYS = ("width", "fixed_um2", "cell_um2", "line_um2", "trim_width", "trim_um2", "trim_cells")
 CORNERS = ("tt", "ss", "ff")
 
@@ -361,6 +361,8 @@ def load(name, path=None):
     )
     if kit.grid <= 0:
         raise KitError(f"{where} [kit]: key 'grid' must be above zero")
+    if kit.periphery["reference_cells"] < 1:
+        raise KitError(f"{where} [periphery]: key 'reference_cells' must be 1 or more")
     if kit.boot["width"] <= 0:
         raise KitError(f"{where} [boot]: key 'width' must be above zero")
     for key, value in kit.levels.items():
