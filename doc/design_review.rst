@@ -728,3 +728,9 @@ extracted cells at SKY130 tt while the slices were drawn.
        of a 0 past 2 ns, since SN follows the held depth through the 20 ns
        at which its settled level is read.
      - underdrive_end_pct (Write path of the gain-cell macro, section 16.4).
+   * - 54
+     - A 0 beside columns reading 1 reached the decision 12 to 30 mV above
+       RBLR and misread under mismatch.
+     - Breaks read_word_correct and pattern_errors.
+     - Three reference cells a row, and later sense enables that fall early.
+     - read_word_correct and its mismatch row.

@@ -7,13 +7,16 @@ Column read path of the gain-cell macro
 This datasheet describes the read side of the periphery at the column pitch
 on SKY130 and SG13G2: the read slice ``gc_rslice``, the read stack
 ``gc_rstack`` of one column group, the group ``gc_group`` of eight columns over
-its stack, the reference column ``gc_refcol`` with its precharge ``gc_rref``,
-and the sense timing of ``gc_timing``. It gives their floorplan, ports, device
-counts and areas, the load of the bit lines against a hand calculation, and
-the figures of the read bench on the extracted cells at tt, ss and ff and over
-40 mismatch samples at tt, with 27 C, one ngspice thread and a gmin of
-1e-15 S. Section 11 keeps the last figures of the cells that this issue
-retired.
+its stack, the reference column ``gc_refcol`` with its three reference cells a
+row and its precharge ``gc_rref``, and the sense timing of ``gc_timing``. It
+gives their floorplan, ports, device counts and areas, the load of the bit
+lines against a hand calculation, and the figures of the read bench on the
+extracted cells at tt, ss and ff and over 40 mismatch samples at tt, with
+27 C, one ngspice thread and a gmin of 1e-15 S. The bench reads words over
+two groups, sixteen columns each on its own cells, bit line and read slice,
+at the cycle of 20 ns with CLK high for 10 ns that the pattern tests are to
+use. Section 11 keeps the last figures of the retired cells ``gc_sa`` and
+``gc_col``.
 
 2. Floorplan of a group
 -----------------------
@@ -45,7 +48,11 @@ across the slices on the lower metal of the strips and over the tap gaps to
 both edges, so that the groups of a macro join tier by tier. The group labels
 them per tier, and the macro joins the tiers. The reference column stands to
 the right of the last group, as tall as the group, and meets the RBLR line of
-every tier at its left edge.
+every tier at its left edge. Each of its rows holds three reference cells side
+by side (reference_cells in the kit data), whose read bit lines join RBLR in
+the gap under the array and whose write bit lines join WBLR in the gap above
+it. A row of the 16x16 macro therefore carries 19 cells, and the row drivers
+are sized for it (Write path of the gain-cell macro, section 16).
 
 3. Strip placement
 ------------------
@@ -89,13 +96,17 @@ The following table lists the cells of the read side.
      - Eight columns of sixteen ``gc2t`` between two tap columns over
        ``gc_rstack``.
    * - ``gc_refcol``
-     - One column of sixteen ``gc2t`` over a stack as tall as the group's,
-       with RBLR the whole height and ``gc_rref`` in the shallowest tier.
+     - Three columns of sixteen ``gc2t``, the reference cells, over a stack
+       as tall as the group's, their read bit lines joined into RBLR, which
+       runs the whole height with ``gc_rref`` in the shallowest tier, and
+       their write bit lines into WBLR, driven by ``gc_wref`` above.
    * - ``gc_rref``
-     - The RBLR precharge of the reference column, two pitches wide.
+     - The RBLR precharge, two fingers for each reference cell, four pitches
+       wide.
    * - ``gc_timing``
-     - Sense timing. It makes SAED, SAES and DUMMY for every slice, which
-       ``gc_sa`` made for itself.
+     - Sense timing. It makes PRECHARGE_B, READ, SAED, SAES and DUMMY for
+       every slice, the sense enables after a chain of eight stages from READ
+       on SKY130 and fourteen on SG13G2.
    * - ``gc_bias``
      - Bias, as before, with a decoupling capacitor of 64 um2 of gate on
        VMID, which holds VMID while the reference driver's pair switches on.
@@ -118,13 +129,50 @@ precharge finger, sixteen of them coupled the rise of PRECHARGE_B into RBLR
 and started every read with RBLR 31 mV above RBL on SKY130, which took most
 of the signal of a read of 0.
 
-The kick of the tails on the lines depends on the number of slices on RBLR,
-which is sixteen in the bench. It also gives most of the margin of a read of
-0: in a run at tt of the committed circuits, made before the commit of
-section 9, RBL stood 74 to 86 mV above RBLR when SAED rose on SKY130 (about
-100 mV on SG13G2), against 255 to 262 mV at the rise of SAES. A macro with
-fewer data columns moves RBLR less, and the row rblr_load_per_size of
-``signoff/pending`` keeps this open.
+The latch decides as SAED fires the tails, on the difference of RBL and
+RBLR at that moment. The kick of the tails that follows lands on the lines
+before SAES opens the switches, and moves RBLR, which carries sixteen
+slices, further than a bit line, but it comes after the decision, so the
+bench judges the margin at the rise of SAED.
+
+4.1 Reference and decision
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A read of 0 is decided by how far RBLR has fallen when SAED rises, less the
+fall of the bit line of the 0. RBLR carries 2.6 times the load of a bit
+line on SKY130 and 2.7 times on SG13G2 with one cell a row (section 7), so one
+reference cell at VMID drew it down at the rate that a cell well below VMID
+gives a bit line. The balance of the read then lay below the middle of a
+kicked 1 and a kicked 0, RBLR fell about 55 mV a ns at SKY130 tt, and a 0
+whose paired column read 1 lost about 50 mV to the 3.9 fF between the two bit
+lines, which face each other in the mirrored columns of the array. A 0 beside
+a 1 then reached the decision 26 mV above RBLR at SKY130 tt and 6 mV above it
+on SG13G2, without mismatch, in the read bench of section 8.
+
+Each row therefore holds three reference cells, about as many as the ratio of
+the loads, so that RBLR falls as a bit line would under one cell at VMID and
+the balance returns to about the middle. The chain from READ to the sense
+enables is longer, eight stages on SKY130 and fourteen on SG13G2, so that
+RBLR moves further from the bit line of a 0 before the decision. Its last
+stage is a NAND of the chain with READ, so the enables fall two stages after
+READ at the fall of CLK, and the latches reset, lifting RBLR, early in the
+precharge and not as the next read begins. gc_rref has two fingers for each
+reference cell, as a slice has for its bit line, so that the rise of
+PRECHARGE_B lifts RBLR as far as it lifts a bit line and the kick of the
+reset drains from RBLR well before the next read. CLK and WE run on the
+lowest tracks of ``gc_timing`` between the supplies, since beside a chain
+node the edge of CLK lifted it 0.5 V above VDD.
+
+The latch itself was measured apart, on the extracted ``gc_rslice`` with its
+lines held by sources and then left floating on 75 fF and 190 fF through the
+decision, with ideal sense enables. It reads a 0 until RBL falls
+54 mV below RBLR on SKY130 and 78 mV below on SG13G2 at tt,
+and the schematic gives 6 and 8 mV the other way, so
+the systematic part comes from the layout, chiefly SAED coupling 2.0 fF to
+OUTB against 0.84 fF to OUTA on SKY130. Over 40 mismatch samples at tt the
+offset has a mean of -42 mV and a standard deviation of 51 mV on SKY130,
+and -71 and 18 mV on SG13G2. The least margin of a 0 at the decision (section 9) against these
+figures is given there.
 
 5. Ports
 --------
@@ -201,8 +249,8 @@ The next table gives the ports of ``gc_group`` and ``gc_refcol``.
 ----------------------------------
 
 The next table gives the devices of the extracted netlists of ``signoff run``
-and the areas of the cell boundaries that it reports, from the clean-clone
-run of section 10.
+and the areas of the cell boundaries that it reports, from the run of
+section 9.
 
 .. list-table::
    :header-rows: 1
@@ -226,12 +274,18 @@ run of section 10.
    * - gc_group, width x height (um)
      - 9.42 x 297.54
      - 11.96 x 312.45
-   * - gc_refcol, width x height (um)
-     - 2.28 x 297.54
-     - 3.21 x 312.45
-   * - gc_timing area (um2)
-     - 3021.8
-     - 3708.5
+   * - gc_refcol with both its stacks, width x height (um)
+     - 8.16 x 464.40
+     - 10.00 x 488.46
+   * - Devices of gc_refcol, the 48 reference cells among them
+     - 137
+     - 137
+   * - gc_rref, width x height (um)
+     - 4.08 x 2.66
+     - 5.00 x 3.28
+   * - gc_timing area (um2), devices
+     - 3858.4, 193
+     - 5585.4, 211
 
 The slice misses its area row by a factor of about 1.7 on SKY130 and 2.3 on
 SG13G2. A track of the strip is one net of one band, so a row of ten
@@ -281,12 +335,21 @@ slices.
    * - Extracted, RBL7 (fF)
      - 64.6
      - 96.8
-   * - Extracted, RBLR in gc_refcol (fF)
-     - 51.6
-     - 86.0
+   * - Extracted, RBLR in gc_refcol with its three reference cells (fF)
+     - 70.0
+     - 103.6
    * - Extracted, the RBLR line of one tier in the group (fF)
      - 3.2
      - 5.5
+   * - Whole load of a bit line at the decision, from a current step (fF)
+     - 77.5
+     - 110.2
+   * - Whole load of RBLR, one reference cell a row (fF)
+     - 201.6
+     - 302.2
+   * - Whole load of RBLR, three reference cells a row (fF)
+     - 220.6
+     - 312.6
 
 RBL0 and RBL7 carry the same wire within 1.3 % on SKY130 and 4.2 % on
 SG13G2, which covers finding 21 of Design review of the architecture,
@@ -296,304 +359,398 @@ the eight tiers, some sixty a tier, and the lines of the array beside the bit
 line, which is why it falls short, but it is within a factor of two. RBLR
 carries its own stack wire, the tier lines of both stacks of a 16-column
 macro (sixteen times 3.2 fF or 5.5 fF) and sixteen switch and dummy drains
-with the input pairs behind the switches, about 2.5 times the load of a data
-bit line.
+with the input pairs behind the switches.
+
+The whole loads were measured on the extracted gc_group, a second gc_group
+and gc_refcol of the read bench, with the precharge off, the switches
+closed, every cell holding 0 and every word line at VDD, by a 10 uA step
+into RBL0 and into RBLR and the fall of each over 1 ns at tt, in a scratch
+ngspice run outside the project. With one reference cell a row RBLR
+carries 2.60 times the load of a bit line on SKY130 and 2.74 times on
+SG13G2, which sets the three reference cells of section 4.1. The two extra
+columns of cells add 19.0 fF and 10.4 fF, so with them RBLR carries 2.85
+and 2.84 times the load of a bit line. The extracted wiring accounts for
+65.4 of the 77.5 fF of RBL0 on SKY130, the rest being the drains of its
+sixteen cells and the inputs of its slice, and for 121.4 of the 220.6 fF of
+RBLR, the rest being sixteen slices at about 6 fF each and the drains of the
+reference cells.
 
 8. Read bench
 -------------
 
 ``benches/read.sp`` is typed out by ``benches/read_deck.py``. It instantiates
-the extracted ``gc_group``, ``gc_refcol`` with its reference write slice
-``gc_wref``, ``gc_timing``, ``gc_bias``, ``gc_rowdrv`` for row 15, a
-``gc_wslice`` for each of columns 0 and 7, and a second extracted
-``gc_rstack`` for the other eight columns of a 16-column macro, whose bit
-lines are held at VDD while the measured columns read a 1 and at half of VDD
-while they read a 0. Column 0 (the shallowest tier) and column 7 (the
-deepest) are measured, each for a 1 and a 0. Columns 1 to 6 take the inverse
-of the data from one more ``gc_wslice``, which drives their six write bit
-lines together, so that with the second stack fourteen slices resolve the
-other way to the two measured. Every tier's control lines join the outputs
-of ``gc_timing``. VWR comes from ``gc_bias`` (Write path of the gain-cell
-macro, section 7).
+two extracted ``gc_group``, the sixteen columns of a 16-column macro each on
+its own cells, bit line and read slice, the extracted ``gc_refcol`` with its
+reference write slice, the two write stacks ``gc_wstack`` of the groups,
+``gc_timing``, ``gc_bias``, and ``gc_rowpair`` with ``gc_rowtime`` for row
+15. Every tier's control lines of both groups join the outputs of
+``gc_timing``, and RBLR joins every tier of both groups and the reference
+column. Each column has its own D and write slice, and VWR comes from
+``gc_bias`` (Write path of the gain-cell macro, section 7). The word lines
+of rows 0 to 14 come from sources, with the edges that ``gc_rowpair`` gives,
+and are written only in writes of every row.
 
-The cycles are those of the earlier bench: a write of 1 into every row, a
-read of row 15 (case a, a fresh 1 beside 15 cells holding 1), a write of 0
-into every row, a read (case b, a fresh 0 beside 15 holding 0), a write of 1
-into row 15, a read (case c, a fresh 1 beside 15 holding 0) and a write of 0
-into row 15. CLK has a period of 10 ns. Each Q is sampled 0.1 ns before the
-next read edge, so it must hold through a write cycle. Every cycle decides
-read_correct, so the 40-sample rows run the same seven cycles as the plain
-rows. The bench prints read_swing_ns as the larger of the two columns, and
-for each case and column the margin at the rise of SAES, which is RBLR less
-RBL for a read of 1 and RBL less RBLR for a read of 0.
+The cycle is 20 ns with CLK high for 10 ns, the cycle that the pattern tests
+are to use. In a write WE rises 50 ps after the edge, as a register would
+set it, WRITE of ``gc_rowtime`` rises 2.5 ns later and stays high 5 ns, and
+WE falls 3 ns after it. The next table gives the cycles, each read being of
+row 15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Cycle
+     - Operation
+   * - 0
+     - Write of 0xAAAA into every row
+   * - 1
+     - Read of 0xAAAA, every row holding 0xAAAA
+   * - 2
+     - Write of 0x5555 into every row
+   * - 3
+     - Read of 0x5555, every row holding 0x5555
+   * - 4
+     - Write of 0x00A0 into row 15, a 0 in column 6 between the 1s of
+       columns 5 and 7 and the rest of the word 0
+   * - 5
+     - Read of 0x00A0, rows 0 to 14 holding 0x5555
+   * - 6
+     - Read of 0x00A0 again, the second of two reads in a row
+
+The checkerboards read a 1 beside fifteen cells holding 1 in every column of
+one parity, and a 0 beside fifteen holding 0 in the other. The word 0x00A0
+reads a 1 beside cells holding 0 in columns 5 and 7 and a 0 beside cells
+holding 1 in the even columns. Column 6 reads the 0 whose paired column, 7,
+reads a 1 and whose bit line faces that of column 7 in the array, with the
+fewest columns pulling RBLR down. Each Q is taken at the next rising CLK
+edge, and where writes follow a read, again at the edge of the next read.
+
+The post step ``benches/read.py`` judges every Q, 96 samples in a run, as 1
+above 80 % of VDD and 0 below 20 %. read_word_correct is 1 when every one is
+right, and read_correct when every one of a fresh 1 beside cells holding 1,
+a fresh 0 beside cells holding 0 and a fresh 1 beside cells holding 0 is
+right. It prints the least margin of a 0 and of a 1 over every read and
+column at the rise of SAED, RBL less RBLR for a 0 and RBLR less RBL for a 1,
+and the seconds of one core and the time points of the transient.
+read_swing_ns is the larger of column 0 in the read of cycle 3 and column 7
+in that of cycle 1, the shallowest and the deepest tier, each reading a fresh
+1 beside fifteen cells holding 1.
+
+The error control sets the steps, at a truncation tolerance of 1 and a
+largest step of 1 ns. The deck was compared with the same deck run with a
+largest step of 5 ps everywhere and with a largest step of 50 ps at the
+default tolerance, scratch runs outside ``signoff`` on its extracted
+netlists. The next table gives how far each figure of the chosen steps and
+of the 50 ps steps lay from the 5 ps run, at SKY130 tt on the cells with a
+chain of six stages, before the NAND of section 4.1, and at SKY130 ss on the
+cells of commit 395b123.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - Chosen, tt
+     - 50 ps, tt
+     - Chosen, ss
+     - 50 ps, ss
+   * - Margins of a 0 (mV)
+     - +1.1 to +3.5
+     - -2.5 to +2.4
+     - -0.4 to +4.3
+     - -15.0 to -12.5
+   * - Margins of a 1 (mV)
+     - -6.9 to -2.4
+     - -16.0 to -3.4
+     - -6.0 to -0.4
+     - +11.8 to +16.4
+   * - read_swing_ns and SAED times (%)
+     - +0.19 to +0.29
+     - +0.10 to +0.16
+     - +0.18 to +1.28
+     - -0.66 to +0.03
+   * - Device excess (mV)
+     - -16.9
+     - -1.2
+     - -12.7
+     - -1.0
+
+The 50 ps deck costs 1.5 times as much. The chosen steps read the device
+peak 13 to 17 mV low, since it falls between steps, and the row it decides
+fails on SKY130 by some 220 mV either way. At SKY130 ff and on SG13G2 the
+chosen steps moved the margins of a 0 by up to 12.5 mV from the 50 ps deck,
+whose 5 ps counterpart was not run.
 
 9. Results
 ----------
 
-Every figure of this section comes from the clean-clone run of ``.ci/run``
-on commit 3614c9e, which simulates the read bench on the extracted cells at
-tt, ss and ff and over 40 mismatch samples at tt on each kit, with the write
-slices and VWR of Write path of the gain-cell macro, sections 5 to 7. The
-next table gives the figures of each corner, with the margins in mV of the
-shallow and the deep column and the largest device excess of the run.
+Every figure of this section comes from ``signoff run -j 4`` of both
+configurations on commit 395b123, which simulates the read bench on the
+extracted cells at tt, ss and ff and over 40 mismatch samples at tt on each
+kit, unless a paragraph names another run. Commit f71d765 refitted the trim
+of the short SKY130 rows alone, which leaves the read bench, whose row 15
+stands on a 19-cell pair without a trim, unchanged.
+The next table gives the figures of each corner. The margins are the least
+over every read and column, in mV, with the read and column that give them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 12 14 14 14 10 12
+   :widths: 14 12 12 22 20 10 10
 
    * - Kit, corner
      - read_swing_ns
-     - SAES after CLK (ns)
-     - Margin a, shallow and deep
-     - Margin b, shallow and deep
-     - Margin c, shallow and deep
-     - read_correct
+     - SAED after CLK (ns)
+     - Least margin of a 0 (read, column)
+     - Least margin of a 1 (read, column)
+     - read_word_correct
      - Device excess (mV)
    * - SKY130 tt
-     - 0.134
-     - 4.82
-     - 747, 745
-     - 247, 254
-     - 1084, 1079
+     - 0.170
+     - 6.12
+     - 253.8 (cycle 3, 15)
+     - 772.6 (cycle 1, 1)
      - 1
-     - 133.7
+     - 225.5
    * - SKY130 ss
-     - 0.169
-     - 6.27
-     - 783, 783
-     - 244, 249
-     - 1074, 1070
+     - 0.215
+     - 8.04
+     - 215.7 (cycle 3, 15)
+     - 861.0 (cycle 1, 9)
      - 1
-     - 143.7
+     - 233.8
    * - SKY130 ff
-     - 0.105
-     - 3.76
-     - 677, 674
-     - 262, 270
-     - 1029, 1023
+     - 0.137
+     - 4.73
+     - 319.4 (cycle 3, 15)
+     - 658.4 (cycle 1, 1)
      - 1
-     - 132.8
+     - 219.8
    * - SG13G2 tt
-     - 0.255
-     - 3.50
-     - 391, 376
-     - 140, 146
-     - 427, 408
+     - 0.305
+     - 5.86
+     - 137.4 (cycle 3, 11)
+     - 471.5 (cycle 1, 13)
      - 1
-     - -231.3
+     - -230.1
    * - SG13G2 ss
-     - 0.322
-     - 4.40
-     - 393, 376
-     - 136, 143
-     - 417, 399
+     - 0.384
+     - 7.43
+     - 111.9 (cycle 5, 6)
+     - 521.0 (cycle 1, 13)
      - 1
-     - -204.4
+     - -209.6
    * - SG13G2 ff
-     - 0.206
-     - 2.75
-     - 369, 356
-     - 143, 150
-     - 413, 395
+     - 0.258
+     - 4.56
+     - 160.0 (cycle 3, 11)
+     - 412.0 (cycle 1, 13)
      - 1
-     - -250.5
+     - -211.4
 
-The 40 mismatch samples at tt are summed up in the next table, with the worst
-sample of each figure.
+read_correct is 1 at every corner on both kits. The 40 mismatch samples at
+tt are summed up in the next table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 10 14 14 14 14 14 10
+   :widths: 12 12 20 16 14 14 12
 
    * - Kit
-     - Samples
-     - Worst read_swing_ns
-     - Least margin a
-     - Least margin b
-     - Least margin c
-     - SAES after CLK (ns)
      - Samples read right
+     - Margin of a 0, least, mean and deviation (mV)
+     - Least margin of a 1 (mV)
+     - Worst read_swing_ns
+     - SAED after CLK (ns)
+     - Worst device excess (mV)
    * - SKY130
-     - 40
-     - 0.178
-     - 635
-     - 228
-     - 702
-     - 4.57 to 5.03
-     - 40
+     - 40 of 40
+     - 163.1, 266.8, 54.8
+     - 566.7
+     - 0.242
+     - 5.85 to 6.44
+     - 240.0
    * - SG13G2
-     - 40
-     - 0.278
-     - 333
-     - 134
-     - 359
-     - 3.43 to 3.55
-     - 40
+     - 40 of 40
+     - 110.3, 140.3, 16.4
+     - 413.1
+     - 0.341
+     - 5.79 to 5.93
+     - -207.0
 
-At SKY130 ss the sense enables come 6.3 ns after the CLK edge, after the
-fall of CLK at 5 ns in the bench. The reads are still right, and the control
-of a later issue must hold its read phase past SAES (gc_ctrl on
-``signoff/pending``).
-
-On SG13G2 the device check passes with margin. On SKY130 it does not, and the
-row device_excess_read_mv stays on ``signoff/pending`` with three recorded
-attempts, each made on the extracted bench at tt. With the tails firing
-before the switches open and one RBLR precharge finger in every slice, the
-reset of the latches lifted the inputs to 2.05 V and the excess was 155 mV.
-With switches of two fingers and charge dummies of one, RBLR peaked at
-1.93 V and the excess was 144 mV, now at a node of the chain of
-``gc_timing``. With SAED falling softly and the tracks of ``gc_timing`` two
-spaces apart, the excess was 116 mV, at the same chain node (2.02 V), 99 mV
-at the off finger between OUTA and Q of a slice and 96 mV in ``gc_rdrv``.
-In the design as committed, with the RBLR finger of each slice held off, the
-excess is 132.8 to 143.7 mV. It is set by the input switch of a slice whose
-input rises to about 2.03 V when the latches reset at the end of a read of 0
-(tt and ff), and by the chain node s1 of ``gc_timing`` at 2.04 V (ss). Before
-the read slices the excess was 113.6 to 125.7 mV with RBLR itself at 2.00 to
-2.04 V, and RBLR now stays below 1.95 V.
-
-The next table compares the level of the reference cell of row 15 with those
-of the data cell of row 15 after the kick of their writes, read from the node
-voltages of the runs at tt, ss and ff of commit 3614c9e, 0.5 ns before the
-next read. gc_wref writes the reference cell through WBLR, and a decoupling
-capacitor on VMID, 64 um2 of gate in ``gc_bias``, holds VMID while its pair
-switches on.
+The latch reads a 0 until RBL falls below RBLR by its offset, whose mean and
+deviation over 40 samples are -42 and 51 mV on SKY130 and -71 and 18 mV on
+SG13G2 (section 4.1). A 0 with margin m is misread only where the offset of
+its latch lies above m, so the least margin of a 0 stands (m + 42) / 51
+deviations from the mean offset on SKY130 and (m + 71) / 18 on SG13G2. The
+next table gives that distance, and the same for a 1, which is misread only
+where the offset lies below -m.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 22 20
+   :widths: 40 30 30
+
+   * - Least margin, in deviations of the latch offset
+     - SKY130
+     - SG13G2
+   * - A 0, tt, ss and ff without mismatch
+     - 5.8, 5.1, 7.1
+     - 11.6, 10.2, 12.8
+   * - A 0, least of the 40 samples
+     - 4.0
+     - 10.1
+   * - A 1, least of the 40 samples
+     - 10.3
+     - 19.0
+
+Before the change of section 4.1 the same bench, on the cells of commit
+65dec5d, gave a least margin of a 0 of 18.4 mV at SKY130 tt, in column 6 of
+the second read of 0x00A0, and about 6 mV on SG13G2, without mismatch, and
+the reads were still right (scratch runs of the deck on the extracted
+cells).
+
+The sense enables now come 8.0 ns after the CLK edge at SKY130 ss and 7.4 ns
+at SG13G2 ss, so the read phase, CLK high, must last at least that and the
+latching of Q after it, and they fall two stages after the fall of READ. The
+margin of a 0 in the second of two reads in a row is within 1.2 mV of the
+first at every corner on both kits. On the cells of commit 65dec5d it fell
+by 34.9 mV at SKY130 ss, to -27.2 mV in column 6, since the latches reset
+through the whole chain after the fall of CLK and lifted RBLR as the next
+read began.
+
+The margins were read a second time from the node voltages of the tt runs by
+a numpy script that finds the rise of SAED and takes RBL and RBLR there
+itself. Over the 64 margins of each run it agreed with the printed ones
+within 3.5 mV on SKY130 and 1.3 mV on SG13G2, the print step of 50 ps set
+against the solver's own points. The script is not part of the project.
+
+On SG13G2 the device check passes with margin. On SKY130 it does not, and
+the row device_excess_read_mv stays on ``signoff/pending``. The words of the
+bench switch the outputs of neighbouring columns in opposite ways: as Q0
+and Q2 rise while Q1 falls, Q1 is lifted to 2.13 V at tt under the deeper
+tiers, where the Q lines pass side by side, and the drain of the off PMOS
+beside it is 0.33 V forward-biased into its well. The same bench on the
+cells of commit 65dec5d gave 227.2 mV at tt from the same node, so the
+excess comes with the words and not with the change of section 4.1. The
+node S5 of the sense chain of ``gc_timing`` reaches 2.10 V at the edge of WE
+in a write, 204 mV past the junction bound, which the earlier bench did not
+show either. RBLR itself reaches 1.953 to 1.967 V at the reset of the latches,
+just above the 1.95 V of pfet_01v8.
+
+The next table compares the levels of the three reference cells of row 15
+with those of the data cells of row 15 after the kick of their writes, read
+from the node voltages of the runs at tt, ss and ff, 0.5 ns before the reads
+of cycles 3 and 5. The data cells are those of columns 0 and 1 for cycle 3
+and 5 and 4 for cycle 5. The reference cells carry no names in the extracted
+netlist, since three alike cells on the same nets cannot be told apart by
+the match, and are found by the positions that name their nets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 22 14
 
    * - Kit, corner
      - Kicked 1 (V)
      - Kicked 0 (V)
      - Middle (V)
-     - Reference cell after a write of 1 and of 0 (V)
-     - VMID idle and in a write (V)
+     - Reference cells, cycle 3 and cycle 5 (V)
+     - VMID (V)
    * - SKY130 tt
-     - 1.812
-     - 0.763
-     - 1.288
-     - 1.224, 1.208
-     - 1.252, 1.250
+     - 1.803, 1.801
+     - 0.754, 0.739
+     - 1.279, 1.270
+     - 1.259 to 1.265, 1.226 to 1.232
+     - 1.251
    * - SKY130 ss
-     - 1.814
-     - 0.821
-     - 1.317
-     - 1.235, 1.212
-     - 1.253, 1.251
+     - 1.800, 1.799
+     - 0.809, 0.796
+     - 1.305, 1.298
+     - 1.265 to 1.271, 1.231 to 1.236
+     - 1.252
    * - SKY130 ff
-     - 1.814
-     - 0.699
-     - 1.257
-     - 1.218, 1.204
-     - 1.247, 1.244
+     - 1.798, 1.804
+     - 0.684, 0.669
+     - 1.241, 1.236
+     - 1.260 to 1.266, 1.228 to 1.234
+     - 1.246
    * - SG13G2 tt
-     - 1.334
-     - 0.503
-     - 0.919
-     - 0.886, 0.879
-     - 0.928, 0.928
+     - 1.343, 1.342
+     - 0.438, 0.432
+     - 0.890, 0.887
+     - 0.933 to 0.941, 0.913 to 0.922
+     - 0.928
    * - SG13G2 ss
-     - 1.337
-     - 0.558
-     - 0.948
-     - 0.911, 0.905
-     - 0.928, 0.927
+     - 1.338, 1.341
+     - 0.512, 0.505
+     - 0.925, 0.923
+     - 0.947 to 0.955, 0.928 to 0.936
+     - 0.927
    * - SG13G2 ff
-     - 1.327
-     - 0.435
-     - 0.881
-     - 0.865, 0.858
-     - 0.928, 0.928
+     - 1.318, 1.319
+     - 0.353, 0.344
+     - 0.836, 0.832
+     - 0.927 to 0.936, 0.906 to 0.915
+     - 0.928
 
 The reference level of Geomat architecture, section 4.1, is the middle of a
-kicked 1 and a kicked 0.
-
-On SG13G2 the reference cell sits 33 to 40 mV below the middle at tt, 37 to
-43 mV at ss and 16 to 23 mV at ff, within the 50 mV asked for. On SKY130 it
-sits 64 to 80 mV below at tt, 82 to 105 mV at ss and 39 to 53 mV at ff, since
-the follower of gc_wref stops short of VMID. Its mirror, 1.68 um wide and
-1 um long on each side, cannot carry half of the tail current in
-saturation, so M falls to about 0.21 V, the pair leaves saturation, and WBLR
-settles near 1.03 V against a VMID of 1.25 V. Before the write slices,
-gc_rdrv wrote the reference 40 to 45 mV below the middle at SKY130 tt. The
-row reference_level stays on ``signoff/pending`` with its attempts. A
-decoupling of VMID in ``gc_bias`` took the tt gap of gc_rdrv from 80 to
-103 mV (SKY130) and 56 to 65 mV (SG13G2) to 40 to 45 and 51 to 59 mV. A PMOS
-diode of four times the width at the top of the string of ``gc_bias``,
-tried at SKY130 tt, left VMID and the read figures where they were. Writing
-the reference cell from VWR through gc_rdrv, tried at both kits' tt, stopped
-at 1.07 V, where the follower runs out of headroom. On gc_wref at SKY130 tt,
-once outside CI on commit 888ba94, a tail of a quarter of the width left
-WBLR at 0.33 V 4.9 ns into the write, a mirror twice as wide put the
-reference 58 to 73 mV above the middle, and a tail of half the width put it
-30 to 35 mV above, with WBLR still rising when WWL rose.
+kicked 1 and a kicked 0. On SKY130 the reference cells sit up to 67 mV below
+it (ss, cycle 5) and up to 25 mV above it (ff), and on SG13G2 5 to 100 mV
+above it, most at ff, where the kicked 0 is lowest. The row reference_level
+stays on ``signoff/pending`` with its attempts. With the longer write of this
+bench WBLR settles closer to VMID than in the 10 ns cycles of the earlier
+bench, where the cell sat 39 to 105 mV below the middle on SKY130.
 
 The bench was run once outside CI at ss with VDD 10 % below nominal on both
-kits (``signoff sim signoff/geomat_<kit>.toml read --corner ss --at
-vdd=1.62`` and ``--at vdd=1.08``, ``--samples 0``, on commit a9fafda), with
-VWR still at its nominal level from the bench source. The next table gives
-its figures. Both kits read right. The sense enables then come 8.1 ns
-(SKY130) and 5.8 ns (SG13G2) after the edge, long after the fall of CLK, and
-the device excess of SKY130 is on the pending list already.
+kits (``signoff sim signoff/geomat_<kit>.toml read --corner ss --samples 0
+--at vdd=1.62`` and ``--at vdd=1.08`` on the cells of commit f71d765,
+whose read bench is that of commit 395b123). The next table gives its figures. Both kits read every word
+right, but the sense enables rise 10.2 ns (SKY130) and 9.9 ns (SG13G2) after
+the CLK edge, as CLK falls and READ with it, so the enables of these reads
+were cut short by the fall of READ two stages later, and a read phase of
+10 ns leaves no margin at low supply.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 14 14 18 18 18 10 12
+   :widths: 18 14 14 20 20 10 12
 
    * - Kit, VDD
      - read_swing_ns
-     - SAES after CLK (ns)
-     - Margin a, shallow and deep
-     - Margin b, shallow and deep
-     - Margin c, shallow and deep
-     - read_correct
+     - SAED after CLK (ns)
+     - Least margin of a 0 (mV)
+     - Least margin of a 1 (mV)
+     - read_word_correct
      - Device excess (mV)
    * - SKY130 ss, 1.62 V
-     - 0.184
-     - 8.07
-     - 471, 397
-     - 156, 163
-     - 443, 435
+     - 0.302
+     - 10.21
+     - 96.9
+     - 931.4
      - 1
-     - 118.8
+     - 237.7
    * - SG13G2 ss, 1.08 V
-     - 0.367
-     - 5.77
-     - 407, 402
-     - 118, 123
-     - 508, 489
+     - 0.571
+     - 9.88
+     - 65.4
+     - 518.0
      - 1
-     - -310.8
-
-read_swing_ns and the margins of the SKY130 tt run were read a second time
-from its node voltages by a numpy script that finds the RWL and SAES
-crossings and the bit line levels itself. It gave read_swing_ns of 0.135 ns for both
-columns against the printed 0.134 and 0.133 ns, and margins within 0.3 mV of
-the printed ones in all six cases (742.0 against 741.7 mV for case a of the
-shallow column, 255.0 against 255.1 mV for case b). The script is not
-part of the project.
+     - -333.9
 
 10. Cost
 --------
 
-One read run at tt, timed with ``/usr/bin/time`` around ``signoff sim
-signoff/geomat_<kit>.toml read --corner tt --samples 0`` beside one other
-run on an idle machine, took 69.0 s of one core on SKY130 and 69.9 s on
-SG13G2 with the cells of commit 3614c9e, which solve with KLU. On commit
-a9fafda, before KLU, a run took 80.6 s and 72.7 s. The bench of ``gc_sa``
-took 66 s and 71 s (Geomat architecture, section 13), so the run is not
-halved. The slice has 57 devices against 88, but the bench now carries a
-group of 128 cells, two stacks with the wiring of sixteen tiers and all the
-lines that pass over them, three write slices and the source of VWR, and the
-row read_run_cost stays on ``signoff/pending`` with its attempts (a largest
-step of 100 ps against 50 ps took 52 s in a loaded run, but read_swing_ns
-moved by 10 %). The 43 read runs of a kit come to about 50 core-minutes.
+The bench prints the seconds of one core and the accepted time points of its
+transient, from the run's own usage lines. In the run of section 9 a read
+took 131.4 s over 1716 points at SKY130 tt and 149.3 s over 1787 points at
+SG13G2 tt, for 2961 extracted devices over 145 ns, and the 40 samples took
+136.5 and 146.7 s on average. The bench of the earlier 10 ns cycles took
+69.0 and 69.9 s for 2116 devices over 75 ns, and the same deck with a
+largest step of 50 ps at the default tolerance took 195 s at SKY130 tt
+(section 8). The 43 read runs of a kit come to about 98 core-minutes on
+SKY130 and 105 on SG13G2, and the row read_run_cost stays on
+``signoff/pending``. A SKY130 run holds about 3.3 GB of memory, against
+2.1 GB for the earlier bench, so CI runs the two configurations side by side
+with four cores each.
 
-The clean-clone run of ``.ci/run`` on commit 3614c9e took 23 min 24 s of
-wall time and 163.1 core-minutes (9543 s of user and 243 s of system time)
-on 8 cores, within the 60 minutes and 200 core-minutes of Geomat
-architecture, section 13, and its read rows gave the figures of section 9.
+{CI}
 
 11. Retired cells
 -----------------
@@ -638,5 +795,8 @@ those of Geomat architecture, section 13.
 The following items of the read side stand on ``signoff/pending``: the area
 of the slice (rslice_area_um2), the device check on SKY130
 (device_excess_read_mv), the cost of a read run (read_run_cost), the
-reference level (reference_level), the RBLR load of the smaller macros
-(rblr_load_per_size) and the state of the reference cells (reference_state).
+reference level (reference_level), the number of reference cells and the
+RBLR load of the smaller macros (rblr_load_per_size) and the state of the
+reference cells (reference_state). The control must hold the read phase
+past the sense enables, 8.0 ns after the CLK edge at SKY130 ss and about
+10 ns at low supply (gc_ctrl).

@@ -8,8 +8,9 @@ This datasheet describes the write path of the macro on SKY130 and SG13G2:
 the row driver gc_rowdrv, the write slice gc_wslice, the reference write
 slice gc_wref, the write stack gc_wstack, the write side of the reference
 column gc_refcol, and the source of the write level VWR in gc_bias. It gives
-their circuits, ports, sizes and areas, the underdrive of WWL for rows of 3,
-9 and 17 cells, the droop of VWR when a word of sixteen 1s is written, the
+their circuits, ports, sizes and areas, the underdrive of WWL for rows of 5,
+11 and 19 cells (sections 2 to 4 keep the first driver, on rows of 3, 9 and
+17 cells), the droop of VWR when a word of sixteen 1s is written, the
 figures of the write bench on a full extracted row and the write slices of
 a 16-column macro, the timing that WE must keep, the largest device
 voltages, a run at low supply, and the cost of the benches. Every figure
@@ -994,16 +995,12 @@ the drive of PW shrink with VDD.
 13. Read bench
 --------------
 
-The read bench of Column read path of the gain-cell macro, section 8, now
-writes columns 0 and 7 through gc_wslice, columns 1 to 6 through one more
-gc_wslice that drives their six bit lines together, and the reference cell
-through the gc_wref of gc_refcol, all from VWR of gc_bias. read_correct is 1
-at every corner and in all 40 samples on both kits in the clean-clone run of
-commit 3614c9e, and the figures of that run are given in the read path
-datasheet, section 9. The reference cell is written 64 to 80 mV below the
-middle of a kicked 1 and a kicked 0 on SKY130 at tt, where gc_rdrv wrote it 40
-to 45 mV below, since the follower of gc_wref stops short of VMID
-(reference_level on the pending list).
+The read bench of Column read path of the gain-cell macro, section 8, writes
+every column of a 16-column macro through the two write stacks gc_wstack,
+and the three reference cells of each row through the gc_wref of gc_refcol,
+all from VWR of gc_bias, in writes of 20 ns cycles. Its figures, and the
+levels at which gc_wref writes the reference cells, are given in that
+datasheet, section 9.
 
 14. Cost
 --------
@@ -1102,6 +1099,12 @@ drives beside its next stage (row_chain_load, three fingers a side on SKY130
 and none on SG13G2). Without that load the edge of a stage lifted the node
 before it past the junction bound of SKY130 through the gate of the stage.
 
+A row of the 16x16 macro carries 19 cells, its 16 data cells and the three
+reference cells of gc_refcol (Column read path of the gain-cell macro,
+section 4.1), so the drivers are built for rows of 19, 11 and 5 cells, those
+of macros of 16, 8 and 2 data columns. gc_rowdrv serves the 19-cell row,
+gc_rowdrv_11 and gc_rowdrv_5 the others.
+
 gc_rowpair holds the drivers of an even and an odd row in two tiers. The
 inner driver is mirrored, and the word lines of the outer driver pass over it
 on the passing layer, 43.3 um on SKY130 and 47.3 um on SG13G2 longer than the
@@ -1116,8 +1119,8 @@ declared number of row pitches.
 16.1 Sizes
 ~~~~~~~~~~
 
-The sizes of the parts are given in the next table, from the build of the
-final design.
+The sizes of the parts are given in the next table, from the build of
+commit f71d765.
 
 .. list-table::
    :header-rows: 1
@@ -1126,12 +1129,12 @@ final design.
    * - Part
      - SKY130
      - SG13G2
-   * - gc_rowdrv, 17 cells
-     - 25.08 x 5.17 um = 129.6 um2, 38 devices
-     - 27.06 x 4.94 um = 133.7 um2, 36 devices
-   * - gc_rowdrv_9 and gc_rowdrv_3
+   * - gc_rowdrv, 19 cells
+     - 25.07 x 5.17 um = 129.6 um2, 38 devices
+     - 27.05 x 4.94 um = 133.7 um2, 36 devices
+   * - gc_rowdrv_11 and gc_rowdrv_5
      - 27.50 x 5.17 um = 142.2 um2, with the trim
-     - 27.06 x 4.94 um = 133.7 um2
+     - 27.05 x 4.94 um = 133.7 um2
    * - gc_rowpair
      - 50.15 x 5.17 um
      - 54.11 x 4.94 um
@@ -1153,10 +1156,13 @@ architecture, section 3.2.
 The boot is one NMOS finger of the kit's boot width, whose gate area is
 fixed_um2 plus cell_um2 for each cell of the row, at least the shortest
 finger, plus line_um2 for each um of word line of the outer tier. On SKY130
-the least boot still takes a 3- or 9-cell row deeper than a 17-cell row, so a
+the least boot still takes a 5- or 11-cell row deeper than a 19-cell row, so a
 row of fewer than trim_cells cells carries a trim, an NMOS with its gate on
 WWL, of trim_um2 of gate for each cell it lacks. The kit data are given in
-the next table, fitted to the underdrive bench at tt.
+the next table, fitted to the underdrive bench at tt. The trim of SKY130 was
+refitted for the rows with three reference cells, since with the trim of the
+17-cell rows (0.235 um2 a cell below 9.5 cells) the 11-cell rows carried none
+and booted 20 % deeper than the 19-cell rows.
 
 .. list-table::
    :header-rows: 1
@@ -1178,7 +1184,7 @@ the next table, fitted to the underdrive bench at tt.
      - 0.0015
      - 0.0017
    * - trim_width (um), trim_um2, trim_cells
-     - 0.84, 0.235, 9.5
+     - 0.84, 0.180, 12.0
      - 0.60, 0.0, 0.0
 
 16.3 Depths and spread
@@ -1189,9 +1195,11 @@ one extracted gc_rowtime, sixteen drivers as in a block, each driver loaded
 with its row of cells, through a write of 0 that sets every cell, a write of
 0 over 0, a write of 1 over 0 and a write of 0 over the kicked 1, each 20 ns
 long. The next table gives the range of depths over the three widths and both
-tiers, and their spread from the inner 17-cell row, from signoff sim runs of
-the final design before the clean-clone run. The gated row
-underdrive_spread_pct judges the writes of 1s.
+tiers, and their spread from the inner 19-cell row, from ``signoff sim`` of
+the underdrive bench on the cells of commit f71d765 for SKY130 and from the
+run of ``signoff run`` on commit 395b123 for SG13G2, whose rows that commit
+left as they are. The gated row underdrive_spread_pct judges the writes of
+1s.
 
 .. list-table::
    :header-rows: 1
@@ -1202,34 +1210,34 @@ underdrive_spread_pct judges the writes of 1s.
      - 0s over 0s (V), spread
      - 0s over kicked 1s (V), spread
    * - SKY130 tt
-     - 0.148 to 0.155, 2.7 %
-     - 0.157 to 0.209, 24.9 %
-     - 0.158 to 0.220, 28.3 %
+     - 0.143 to 0.152, 4.2 %
+     - 0.161 to 0.205, 21.6 %
+     - 0.162 to 0.218, 25.8 %
    * - SKY130 ss
-     - 0.157 to 0.164, 3.2 %
-     - 0.169 to 0.223, 24.4 %
-     - 0.169 to 0.237, 28.7 %
+     - 0.152 to 0.161, 5.3 %
+     - 0.172 to 0.218, 21.1 %
+     - 0.173 to 0.235, 26.3 %
    * - SKY130 ff
-     - 0.162 to 0.176, 4.6 %
-     - 0.185 to 0.237, 21.9 %
-     - 0.185 to 0.247, 25.1 %
+     - 0.156 to 0.171, 6.8 %
+     - 0.188 to 0.230, 18.4 %
+     - 0.188 to 0.243, 22.5 %
    * - SG13G2 tt
-     - 0.218 to 0.224, 2.8 %
-     - 0.229 to 0.286, 19.9 %
-     - 0.236 to 0.316, 25.2 %
+     - 0.219 to 0.225, 2.5 %
+     - 0.236 to 0.290, 18.5 %
+     - 0.246 to 0.321, 23.3 %
    * - SG13G2 ss
-     - 0.222 to 0.247, 7.7 %
-     - 0.243 to 0.294, 17.5 %
-     - 0.250 to 0.326, 23.1 %
+     - 0.221 to 0.242, 5.8 %
+     - 0.249 to 0.296, 16.0 %
+     - 0.261 to 0.330, 21.0 %
    * - SG13G2 ff
-     - 0.228 to 0.244, 3.5 %
-     - 0.245 to 0.303, 19.3 %
-     - 0.248 to 0.326, 23.9 %
+     - 0.227 to 0.242, 3.6 %
+     - 0.252 to 0.306, 17.8 %
+     - 0.259 to 0.330, 21.6 %
 
 Rows of 0s over kicked 1s boot deepest, as finding 18 of the design review
 expected, and stay inside the device range: device_excess_underdrive_mv is
 -2.4, -17.2 and -17.1 mV at SKY130 tt, ss and ff, where the drain of the
-pull-down on WWL comes nearest its junction bound, and -202 to -226 mV on
+pull-down on WWL comes nearest its junction bound, and -207.6 to -225.5 mV on
 SG13G2.
 
 16.4 Depth at the end of the pulse
@@ -1237,9 +1245,8 @@ SG13G2.
 
 underdrive_end_pct prints the least depth at the end of a 20 ns write, the
 longest pulse the control is to give, against the deepest point of the same
-write, with a limit of 50 %. SG13G2 keeps 86.8, 94.7 and 68.8 % at tt, ss and
-ff. SKY130 keeps 37.6, 48.2 and 40.1 %, the 3-cell rows least and the 17-cell
-rows 55 to 87 %. The loss comes from the upper device of the pull-up, off with
+write, with a limit of 50 %. SG13G2 keeps 86.3, 95.1 and 68.6 % at tt, ss and
+ff. SKY130 keeps 40.7, 50.5 and 42.5 %, the short rows least. The loss comes from the upper device of the pull-up, off with
 its gate at VDD, whose leakage lifts MID, which reaches WWL through the
 cascode. A pull-down of MID while the pull-up is off stopped it, and every
 row kept 88 to 90 %, but SN then followed the held depth through the whole
@@ -1252,8 +1259,9 @@ hold WWL for more than 20 ns, so write_settle_ns includes the loss.
 ~~~~~~~~~~~~~~~~~~
 
 The write bench drives its measured row from the outer tier of a gc_rowpair,
-with seven idle pairs on the same gc_rowtime. The next table gives its
-figures from signoff sim runs of the final design before the clean-clone run.
+with seven idle pairs on the same gc_rowtime, its row of 19 cells written as
+a word. The next table gives its figures from the run of ``signoff run`` on
+commit 395b123, whose 19-cell pair commit f71d765 left as it is.
 
 .. list-table::
    :header-rows: 1
@@ -1265,35 +1273,40 @@ figures from signoff sim runs of the final design before the clean-clone run.
      - WE to settled WBL (ns)
      - device_excess_write_mv
    * - SKY130 tt
-     - 1.454
-     - 0.149
-     - 1.740
+     - 1.501
+     - 0.143
+     - 1.741
      - -10.4
    * - SKY130 ss
-     - 1.598
-     - 0.147
-     - 2.136
+     - 1.651
+     - 0.142
+     - 2.138
      - -9.1
    * - SKY130 ff
-     - 1.350
-     - 0.150
-     - 1.447
+     - 1.400
+     - 0.146
+     - 1.458
      - -7.5
    * - SG13G2 tt
-     - 1.686
-     - 0.222
-     - 1.449
-     - -166
+     - 1.689
+     - 0.219
+     - 1.450
+     - -171
    * - SG13G2 ss
-     - 1.896
-     - 0.215
-     - 1.718
-     - -164
+     - 1.863
+     - 0.211
+     - 1.720
+     - -170
    * - SG13G2 ff
-     - 1.500
-     - 0.227
+     - 1.520
+     - 0.224
      - 1.204
-     - -162
+     - -166
+
+Over the 40 samples at tt write_settle_ns reached 1.651 ns on SKY130 and
+1.740 ns on SG13G2, and the largest device excess was -6.1 and -164.6 mV. The
+droop of VWR in the write of sixteen 1s is 118.6 to 119.5 mV on SKY130 and
+105.3 to 109.4 mV on SG13G2.
 
 The write deck sets a truncation tolerance of 1. With the default of 7 the
 small nodes of the timing chain rang between steps of about 0.15 ns and put
@@ -1309,8 +1322,8 @@ step control.
 
 The write and underdrive benches were run once outside CI at ss with VDD
 10 % below nominal (``signoff sim ... --corner ss --at vdd=1.62`` and
-``--at vdd=1.08``) on the final design before the clean-clone run. The next
-table gives their figures.
+``--at vdd=1.08``) on the cells of commit f71d765. The next table gives
+their figures.
 
 .. list-table::
    :header-rows: 1
@@ -1320,20 +1333,21 @@ table gives their figures.
      - SKY130, 1.62 V
      - SG13G2, 1.08 V
    * - write_settle_ns
-     - 2.185
-     - 2.563
+     - 2.173
+     - 2.460
    * - device_excess_write_mv
-     - +0.09
-     - -314
+     - +8.2
+     - -322
    * - underdrive_spread_pct
-     - 4.1
-     - 9.9
+     - 6.3
+     - 7.1
    * - underdrive_end_pct
-     - 46.4
-     - 94.1
+     - 48.7
+     - 94.6
 
 The writes miss 2 ns on both kits, and the miss stands on the pending list
-as write_low_supply. The underdrive bench puts the cells of SKY130 95 mV past
+as write_low_supply. The write bench puts a device of SKY130 8.2 mV past its
+range, and the underdrive bench puts the cells of SKY130 84 mV past
 their junction bound, because its WBL source stays at the 1.6 V of a written
 1 while VDD falls to 1.62 V, where gc_bias lowers VWR with VDD in the write
 bench.
@@ -1341,8 +1355,10 @@ bench.
 16.7 Hand calculation of the depth
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The depth of the inner 17-cell row writing 0s over 0s on SKY130 at tt was
-calculated again on the new layout, with the splitting of section 4.1, from
+This calculation was made on the inner 17-cell row, before each row carried
+three reference cells, and is kept as it was. The depth of the inner 17-cell
+row writing 0s over 0s on SKY130 at tt was calculated again on the new
+layout, with the splitting of section 4.1, from
 ``signoff sim signoff/geomat_sky130.toml boot_op --corner tt --samples 0`` on
 the extracted gc_rowdrv (boot W 0.42 um, L 0.50 um) and gc_row_17. The printed
 cgg of the BSIM4 models holds only the intrinsic gate capacitance, so the

@@ -107,37 +107,33 @@ def test_one_wrong_q_is_one_error(data):
     assert [sample[0] for sample in wrong] == [name]
 
 
-def test_a_wrong_read_of_a_new_case_leaves_the_classic_cases_right(tmp_path, monkeypatch, capsys):
-    name = first(case="d")
-    folder = tmp_path / "run"
-    folder.mkdir()
-    (folder / "run.log").write_text(edited(name, f"{SUPPLY:.4f}"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    assert read.main() == 0
-    printed = capsys.readouterr().out
-    assert "read_word_correct = 0" in printed.splitlines()
-    assert "read_correct = 1" in printed.splitlines()
-    assert "read_errors = 1" in printed.splitlines()
+@pytest.fixture
+def printed(tmp_path, monkeypatch, capsys):
+    """The lines that read.py prints for a run's log."""
+
+    def run(text):
+        folder = tmp_path / "run"
+        folder.mkdir(exist_ok=True)
+        (folder / "run.log").write_text(text)
+        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+        assert read.main() == 0
+        return capsys.readouterr().out.splitlines()
+
+    return run
 
 
-def test_a_wrong_read_of_a_classic_case_fails_both_rows(tmp_path, monkeypatch, capsys):
-    name = first(case="b")
-    folder = tmp_path / "run"
-    folder.mkdir()
-    (folder / "run.log").write_text(edited(name, f"{SUPPLY:.4f}"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    assert read.main() == 0
-    lines = capsys.readouterr().out.splitlines()
-    assert "read_word_correct = 0" in lines and "read_correct = 0" in lines
+def test_a_wrong_read_of_a_new_case_leaves_the_classic_cases_right(printed):
+    lines = printed(edited(first(case="d"), f"{SUPPLY:.4f}"))
+    assert {"read_word_correct = 0", "read_correct = 1", "read_errors = 1"} <= set(lines)
 
 
-def test_good_log_prints_every_figure(tmp_path, monkeypatch, capsys):
-    folder = tmp_path / "run"
-    folder.mkdir()
-    (folder / "run.log").write_text(GOOD)
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    assert read.main() == 0
-    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines() if not line.startswith("#")]
+def test_a_wrong_read_of_a_classic_case_fails_both_rows(printed):
+    lines = printed(edited(first(case="b"), f"{SUPPLY:.4f}"))
+    assert {"read_word_correct = 0", "read_correct = 0"} <= set(lines)
+
+
+def test_good_log_prints_every_figure(printed):
+    names = [line.split(" = ")[0] for line in printed(GOOD) if not line.startswith("#")]
     assert names == ["read_samples", "read_errors", "read_word_correct", "read_correct", "read_margin_zero_mv",
                      "read_margin_one_mv", "read_run_s", "read_run_points"]
 
