@@ -672,6 +672,58 @@ within 10 mV 5.3 to 7.3 ns after WE at 1.8 V and 7.6 to 11.3 ns at 1.62 V. A
 step of 50 uA dips VWR by 12 to 17 mV with no more than 0.9 mV of bounce, and
 a word of 0s moves it by less than 0.2 mV.
 
+7.2 Start-up
+~~~~~~~~~~~~
+
+gc_bias makes VBN, VMID and VWR from VDD, and the first write must wait
+until they have settled. 30 ns after a ramp of VDD they stand far below
+their levels, VBN at 0.48 V against 0.87 V and VWR at 1.29 V against 1.60 V
+at SKY130 tt in the runs below. The extracted
+gc_bias of the run of ``signoff run`` on commit 395b123 was started from 0 V
+on every node, without initial conditions, with VDD ramped to its level in
+10 ns, in scratch ngspice runs of 100 us outside the project at tt, ss and
+ff, which took 0.6 to 1.7 s of one core each. The next table gives the time
+from the start of the ramp until each line stays within 1 % of its level at
+100 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Kit, corner
+     - VBN (us)
+     - VMID (us)
+     - VWR (us)
+   * - SKY130 tt
+     - 0.15
+     - 14.4
+     - 8.4
+   * - SKY130 ss
+     - 0.19
+     - 39.4
+     - 25.7
+   * - SKY130 ff
+     - 0.17
+     - 5.1
+     - 2.8
+   * - SG13G2 tt
+     - 0.05
+     - 0.88
+     - 0.01
+   * - SG13G2 ss
+     - 0.08
+     - 3.4
+     - 0.01
+   * - SG13G2 ff
+     - 0.06
+     - 0.26
+     - 0.01
+
+The first write after power-up must therefore wait 40 us on SKY130 and
+3.4 us on SG13G2 after VDD reaches its level, VMID being the last to settle
+at ss on both kits. On SG13G2 VWR is VDD through a pass held on, so it follows
+the ramp.
+
 8. Write bench
 --------------
 
@@ -1081,8 +1133,10 @@ MID, and the boot capacitor. The cascode is as long as its well and the
 connectors beside it allow, six fingers on SKY130 and four on SG13G2, since its
 junctions and gates are a fixed load of WWL that keeps a short row from
 booting deeper than a long one. In each series pair of the logic, the device
-on the row's own select stands at the supply, so that the node between them
-never floats in an unselected row.
+on the row's own select stands at the supply. The node between the two
+devices floats while the other device is off, and the fall of SEL at the end
+of a selected cycle kicks it past the device range on SKY130 (section
+16.3).
 
 A write runs as follows. KEEPB and LIFTB fall together, so that the pull-up
 of the selected row lets go as the pull-down takes WWL to 0 V. KEEPB rises
@@ -1235,10 +1289,22 @@ left as they are. The gated row underdrive_spread_pct judges the writes of
      - 0.259 to 0.330, 21.6 %
 
 Rows of 0s over kicked 1s boot deepest, as finding 18 of the design review
-expected, and stay inside the device range: device_excess_underdrive_mv is
+expected. The underdrive bench holds SEL of every driver at VDD through the
+whole run, and with SEL held high the rows stay inside the device range:
+device_excess_underdrive_mv is
 -2.4, -17.2 and -17.1 mV at SKY130 tt, ss and ff, where the drain of the
 pull-down on WWL comes nearest its junction bound, and -207.6 to -225.5 mV on
-SG13G2.
+SG13G2. No bench of the project lets SEL fall, so the end of a selected
+cycle is not simulated. When SEL falls through an ordinary buffer at the end
+of a write on SKY130, the node between the two PMOS of the read NOR, the
+device on READB and the device on the inverted select, floats while READB
+is high, and the rise of the inverted select lifts it above VDD past the
+forward bound of pfet_01v8. The node between the NMOS on SEL and the NMOS on
+BOOT of the PLATE NAND is pushed below ground by the fall of SEL while PLATE
+is at VDD, so that the device on BOOT passes the drain-source range of
+nfet_01v8. The fall of SEL at the end of a selected cycle therefore fails
+the device check in the row driver, and the case stands on the pending list
+as sel_fall_devices.
 
 16.4 Depth at the end of the pulse
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1260,7 +1326,8 @@ hold WWL for more than 20 ns, so write_settle_ns includes the loss.
 
 The write bench drives its measured row from the outer tier of a gc_rowpair,
 with seven idle pairs on the same gc_rowtime, its row of 19 cells written as
-a word. The next table gives its figures from the run of ``signoff run`` on
+a word and SEL held at VDD through the whole run, so that its device figures
+cover a row whose select stays high (section 16.3). The next table gives its figures from the run of ``signoff run`` on
 commit 395b123, whose 19-cell pair commit f71d765 left as it is.
 
 .. list-table::

@@ -154,9 +154,9 @@ def arrangements(kit, cells, wire):
 
     # SEL inverted, the NORs of NG and of the pull-up gate PG, and the NAND
     # of PLATE. In each series pair the device on the row's own select
-    # stands at the supply, so that the node between them never floats in
-    # an unselected row, where an edge of a timing line would lift it above
-    # VDD
+    # stands at the supply. The node between them floats while the other
+    # device is off, and on SKY130 the fall of SEL at the end of a selected
+    # cycle kicks it past the device range
     inverter_n = n("SEL SEL BOOT", "SB VSS PN PLATE")
     nor_n = n("SB LIFTB", "VSS PG VSS")
     nor_p = p("KEEPB SB SEL", "NG P2 VDD SB")
