@@ -445,6 +445,11 @@ def main(argv=None):
     try:
         placed = flatten(kit, *read_deck(folder))
         names, data = read_raw(folder / RAW)
+
+        # A read run leaves about 230 MB of waveforms, and the 43 runs of a
+        # bench would fill a CI disk, so the table below is the record
+        (folder / RAW).unlink()
+
         voltage = voltages(names, data)
         time = np.array(data[:, 0], dtype=float)
         peaks = [measure(one, voltage, time) for one in placed]

@@ -91,9 +91,10 @@ vrwl14 rwl14 0  {vdd}
 vwrite write 0  pwl(0n 0 7.55n 0 7.65n {vdd} 12.55n {vdd} 12.65n 0 47.55n 0 47.65n {vdd} 52.55n {vdd} 52.65n 0 87.55n 0 87.65n {vdd} 92.55n {vdd} 92.65n 0)
 vselect select 0  {vdd}
 
-* the error control sets the steps, at a seventh of the default truncation
-* tolerance, so that the quiet halves of the cycles pass in long steps
-.option trtol=1
+* the error control sets the steps, at two sevenths of the default
+* truncation tolerance, so that the quiet halves of the cycles pass in
+* long steps
+.option trtol=2
 
 .control
 set num_threads=1

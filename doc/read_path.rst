@@ -426,6 +426,13 @@ reads a 1 and whose bit line faces that of column 7 in the array, with the
 fewest columns pulling RBLR down. Each Q is taken at the next rising CLK
 edge, and where writes follow a read, again at the edge of the next read.
 
+Reads back to back at a 10 ns period with CLK high for 5 ns, the cycle of
+the earlier bench, fail. The sense enables of this design come 6.1 to
+8.0 ns after the CLK edge (section 9), after the end of such a read phase.
+Two reads in a row at the 20 ns cycle are right at every corner and in
+every sample. The least time from one read to the next is not measured
+yet.
+
 The post step ``benches/read.py`` judges every Q, 96 samples in a run, as 1
 above 80 % of VDD and 0 below 20 %. read_word_correct is 1 when every one is
 right, and read_correct when every one of a fresh 1 beside cells holding 1,
@@ -437,50 +444,71 @@ read_swing_ns is the larger of column 0 in the read of cycle 3 and column 7
 in that of cycle 1, the shallowest and the deepest tier, each reading a fresh
 1 beside fifteen cells holding 1.
 
-The error control sets the steps, at a truncation tolerance of 1 and a
+The error control sets the steps, at a truncation tolerance of 2 and a
 largest step of 1 ns. The deck was compared with the same deck run with a
-largest step of 5 ps everywhere and with a largest step of 50 ps at the
-default tolerance, scratch runs outside ``signoff`` on its extracted
-netlists. The next table gives how far each figure of the chosen steps and
-of the 50 ps steps lay from the 5 ps run, at SKY130 tt on the cells with a
-chain of six stages, before the NAND of section 4.1, and at SKY130 ss on the
-cells of commit 395b123.
+largest step of 5 ps everywhere, and with a truncation tolerance of 1, in
+scratch runs outside ``signoff`` on the extracted netlists of the run of
+``signoff run`` on commit 395b123, with the start-up file of ``signoff``, at
+SKY130 tt and ss and at SG13G2 tt. The next table gives how far each figure
+of both tolerances lay from the 5 ps run, and the seconds of one core and
+the accepted points of each transient.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 22 16 16 16 14 16
 
-   * - Figure
-     - Chosen, tt
-     - 50 ps, tt
-     - Chosen, ss
-     - 50 ps, ss
-   * - Margins of a 0 (mV)
-     - +1.1 to +3.5
-     - -2.5 to +2.4
+   * - Kit, corner, tolerance
+     - Margins of a 0 (mV)
+     - Margins of a 1 (mV)
+     - read_swing_ns and SAED times (%)
+     - Device excess (mV)
+     - Transient (s, points)
+   * - SKY130 tt, 2
+     - -7.6 to +3.1
+     - -6.8 to +4.9
+     - +0.45 to +1.75
+     - -11.0
+     - 110.5, 1358
+   * - SKY130 tt, 1
+     - -2.6 to +2.3
+     - -5.5 to +1.9
+     - +0.18 to +0.88
+     - -10.5
+     - 131.4, 1716
+   * - SKY130 ss, 2
+     - +1.1 to +4.9
+     - -5.8 to -2.4
+     - +0.39 to +0.66
+     - -20.5
+     - 112.2, 1347
+   * - SKY130 ss, 1
      - -0.4 to +4.3
-     - -15.0 to -12.5
-   * - Margins of a 1 (mV)
-     - -6.9 to -2.4
-     - -16.0 to -3.4
      - -6.0 to -0.4
-     - +11.8 to +16.4
-   * - read_swing_ns and SAED times (%)
-     - +0.19 to +0.29
-     - +0.10 to +0.16
      - +0.18 to +1.28
-     - -0.66 to +0.03
-   * - Device excess (mV)
-     - -16.9
-     - -1.2
      - -12.7
-     - -1.0
+     - 131.5, 1741
+   * - SG13G2 tt, 2
+     - -8.8 to -0.9
+     - +2.6 to +8.4
+     - +0.46 to +0.63
+     - -13.8
+     - 126.5, 1388
+   * - SG13G2 tt, 1
+     - -0.6 to +0.3
+     - -1.5 to +1.2
+     - -0.03 to +0.38
+     - -13.6
+     - 149.3, 1787
 
-The 50 ps deck costs 1.5 times as much. The chosen steps read the device
-peak 13 to 17 mV low, since it falls between steps, and the row it decides
-fails on SKY130 by some 220 mV either way. At SKY130 ff and on SG13G2 the
-chosen steps moved the margins of a 0 by up to 12.5 mV from the 50 ps deck,
-whose 5 ps counterpart was not run.
+The 5 ps runs took 1643 s over 29303 points at SKY130 tt and 1741 s at
+SG13G2 tt. A tolerance of 2 costs 14 to 16 % less than a tolerance of 1 and
+moves the margins by at most 8.8 mV from the 5 ps run, against 6.0 mV. On
+SG13G2 it reads the margins of a 0 up to 8.8 mV low and those of a 1 up to
+8.4 mV high. Both tolerances read the device peak 10 to 21 mV low, since it
+falls between steps, and the row it decides fails on SKY130 by some 220 mV
+either way. The tolerance of 2 keeps the two sign-off runs of CI within its
+hour (section 10). Gear integration was also tried at SKY130 tt, at the
+default tolerance and at 2, and moved the margins by up to 22 mV.
 
 9. Results
 ----------
@@ -617,11 +645,12 @@ by 34.9 mV at SKY130 ss, to -27.2 mV in column 6, since the latches reset
 through the whole chain after the fall of CLK and lifted RBLR as the next
 read began.
 
-The margins were read a second time from the node voltages of the tt runs by
-a numpy script that finds the rise of SAED and takes RBL and RBLR there
-itself. Over the 64 margins of each run it agreed with the printed ones
-within 3.5 mV on SKY130 and 1.3 mV on SG13G2, the print step of 50 ps set
-against the solver's own points. The script is not part of the project.
+The margins were read a second time from the node voltages of the tt runs of
+commit 395b123, at a tolerance of 1, by a numpy script that finds the rise
+of SAED and takes RBL and RBLR there itself. Over the 64 margins of each run
+it agreed with the printed ones within 3.5 mV on SKY130 and 1.3 mV on
+SG13G2, the print step of 50 ps set against the solver's own points. The
+script is not part of the project.
 
 On SG13G2 the device check passes with margin. On SKY130 it does not, and
 the row device_excess_read_mv stays on ``signoff/pending``. The words of the
@@ -701,12 +730,13 @@ bench, where the cell sat 39 to 105 mV below the middle on SKY130.
 
 The bench was run once outside CI at ss with VDD 10 % below nominal on both
 kits (``signoff sim signoff/geomat_<kit>.toml read --corner ss --samples 0
---at vdd=1.62`` and ``--at vdd=1.08`` on the cells of commit f71d765,
-whose read bench is that of commit 395b123). The next table gives its figures. Both kits read every word
-right, but the sense enables rise 10.2 ns (SKY130) and 9.9 ns (SG13G2) after
-the CLK edge, as CLK falls and READ with it, so the enables of these reads
-were cut short by the fall of READ two stages later, and a read phase of
-10 ns leaves no margin at low supply.
+--at vdd=1.62`` and ``--at vdd=1.08``, on the cells of commit f71d765, which
+the later commits leave as they are, with the steps of section 8). The next
+table gives its figures. Both kits read every word right, but the sense
+enables rise 10.2 ns (SKY130) and 9.9 ns (SG13G2) after the CLK edge, as CLK
+falls and READ with it, so the enables of these reads were cut short by the
+fall of READ two stages later, and a read phase of 10 ns leaves no margin at
+low supply.
 
 .. list-table::
    :header-rows: 1
@@ -720,19 +750,19 @@ were cut short by the fall of READ two stages later, and a read phase of
      - read_word_correct
      - Device excess (mV)
    * - SKY130 ss, 1.62 V
-     - 0.302
-     - 10.21
-     - 96.9
-     - 931.4
+     - 0.296
+     - 10.24
+     - 99.2
+     - 933.1
      - 1
-     - 237.7
+     - 228.8
    * - SG13G2 ss, 1.08 V
      - 0.571
-     - 9.88
-     - 65.4
-     - 518.0
+     - 9.89
+     - 68.3
+     - 516.8
      - 1
-     - -333.9
+     - -348.3
 
 10. Cost
 --------

@@ -281,6 +281,14 @@ def test_good_input_passes(tmp_path, capsys):
     assert abs(figures["device_excess_mv"] - (1.8 - 1.95) * 1000) < 0.01
 
 
+def test_waveforms_are_removed_once_read(tmp_path, capsys):
+    good(tmp_path)
+    status, figures, texts, err = check(tmp_path, capsys)
+    assert status == 0, err
+    assert not (tmp_path / "devices.raw").exists()
+    assert (tmp_path / "devices.txt").exists()
+
+
 # ------------------------------------------------------------------
 # hierarchy
 # ------------------------------------------------------------------

@@ -351,6 +351,6 @@ def test_run_reports_its_usage():
 
 
 def test_steps_follow_the_error_control_up_to_the_largest_step():
-    assert ".option trtol=1" in LINES[:LINES.index(".control")]
+    assert ".option trtol=2" in LINES[:LINES.index(".control")]
     tran, = [line.split() for line in control() if line.startswith("tran ")]
     assert tran[4] == f"{read_deck.LARGEST_STEP:g}n"

@@ -21,7 +21,7 @@ The read bench `benches/read.sp` runs on two extracted `gc_group`, so that every
 
 The write bench `benches/write.sp`, typed out by `benches/write_deck.py`, writes through the extracted `gc_rowpair` and `gc_rowtime`, the two write stacks of a 16-column macro and `gc_bias` into a full extracted row of 19 cells, 16 data cells and 3 reference cells, one word with every column writing 1, and its post step `benches/write.py` gives `write_settle_ns`, the project row `write_zero_worst_ns`, the slowest cell of the row and the time from WE to a settled WBL. The bench itself prints the droop of VWR. The underdrive bench `benches/underdrive.sp`, typed out by `benches/underdrive_deck.py`, drives rows of 5, 11 and 19 cells in both tiers, the rows of macros of 2, 8 and 16 data columns with their reference cells, and `benches/underdrive.py` gives the project rows `underdrive_spread_pct` and `underdrive_end_pct`. Their figures are reported in Write path of the gain-cell macro.
 
-Sign-off does not judge the voltages across devices. The project's device voltage check, `benches/devices.py`, runs after every transient bench, holds each device against the operating range that its kit documents (kit data under `[devices.<kind>.range]`), and prints the largest excess as the project rows `device_excess_mv`, `device_excess_hold_mv`, `device_excess_read_mv`, `device_excess_write_mv` and `device_excess_underdrive_mv`.
+Sign-off does not judge the voltages across devices. The project's device voltage check, `benches/devices.py`, runs after every transient bench, holds each device against the operating range that its kit documents (kit data under `[devices.<kind>.range]`), and prints the largest excess as the project rows `device_excess_mv`, `device_excess_hold_mv`, `device_excess_read_mv`, `device_excess_write_mv` and `device_excess_underdrive_mv`. It removes the waveform file `devices.raw` of each run once read, since the runs of one sign-off would fill a disk, and keeps its table `devices.txt`. The benches hold SEL of the row driver at VDD through each run, so these rows cover rows whose select stays high. The fall of SEL at the end of a selected cycle fails the device check in the row driver on SKY130, and stands on `signoff/pending`.
 
 ```sh
 make signoff
