@@ -734,3 +734,11 @@ extracted cells at SKY130 tt while the slices were drawn.
      - Breaks read_word_correct and pattern_errors.
      - Three reference cells a row, and later sense enables that fall early.
      - read_word_correct and its mismatch row.
+   * - 55
+     - Each sign-off run kept the node voltages of every transient for the
+       device check, about 230 MB a read run and 26 GB in one clean-clone run
+       of ``.ci/run``.
+     - CI stops when its disk fills.
+     - The device check removes the node voltages of its run once read.
+     - test_waveforms_are_removed_once_read, and the clean-clone run of
+       commit accdd5d (259 MB under build/signoff).

@@ -163,16 +163,16 @@ reset drains from RBLR well before the next read. CLK and WE run on the
 lowest tracks of ``gc_timing`` between the supplies, since beside a chain
 node the edge of CLK lifted it 0.5 V above VDD.
 
-The latch itself was measured apart, on the extracted ``gc_rslice`` with its
+The latch itself was measured apart, in scratch ngspice runs outside the
+project on the extracted ``gc_rslice`` of the run of commit 395b123, with its
 lines held by sources and then left floating on 75 fF and 190 fF through the
-decision, with ideal sense enables. It reads a 0 until RBL falls
-54 mV below RBLR on SKY130 and 78 mV below on SG13G2 at tt,
-and the schematic gives 6 and 8 mV the other way, so
-the systematic part comes from the layout, chiefly SAED coupling 2.0 fF to
-OUTB against 0.84 fF to OUTA on SKY130. Over 40 mismatch samples at tt the
-offset has a mean of -42 mV and a standard deviation of 51 mV on SKY130,
-and -71 and 18 mV on SG13G2. The least margin of a 0 at the decision (section 9) against these
-figures is given there.
+decision, with ideal sense enables. It reads a 0 until RBL falls 54 mV below
+RBLR on SKY130 and 78 mV below on SG13G2 at tt, and the schematic gives 6
+and 8 mV the other way, so the systematic part comes from the layout,
+chiefly SAED coupling 2.0 fF to OUTB against 0.84 fF to OUTA on SKY130. Over
+40 mismatch samples at tt the offset has a mean of -42 mV and a standard
+deviation of 51 mV on SKY130, and -71 and 18 mV on SG13G2. Section 9 gives
+the least margin of a 0 at the decision against these figures.
 
 5. Ports
 --------
@@ -427,8 +427,9 @@ fewest columns pulling RBLR down. Each Q is taken at the next rising CLK
 edge, and where writes follow a read, again at the edge of the next read.
 
 Reads back to back at a 10 ns period with CLK high for 5 ns, the cycle of
-the earlier bench, fail. The sense enables of this design come 6.1 to
-8.0 ns after the CLK edge (section 9), after the end of such a read phase.
+the earlier bench, fail. The sense enables of this design come 5.9 to
+8.1 ns after the CLK edge at tt and ss (section 9), after the end of such a
+read phase.
 Two reads in a row at the 20 ns cycle are right at every corner and in
 every sample. The least time from one read to the next is not measured
 yet.
@@ -513,12 +514,13 @@ default tolerance and at 2, and moved the margins by up to 22 mV.
 9. Results
 ----------
 
-Every figure of this section comes from ``signoff run -j 4`` of both
-configurations on commit 395b123, which simulates the read bench on the
-extracted cells at tt, ss and ff and over 40 mismatch samples at tt on each
-kit, unless a paragraph names another run. Commit f71d765 refitted the trim
-of the short SKY130 rows alone, which leaves the read bench, whose row 15
-stands on a 19-cell pair without a trim, unchanged.
+Every figure of this section comes from the clean-clone run of ``.ci/run``
+on commit accdd5d, whose ``signoff run -j 4`` of both configurations
+simulates the read bench on the extracted cells at tt, ss and ff and over 40
+mismatch samples at tt on each kit, unless a paragraph names another run.
+Commit f71d765 refitted the trim of the short SKY130 rows alone, which
+leaves the read bench, whose row 15 stands on a 19-cell pair without a trim,
+unchanged.
 The next table gives the figures of each corner. The margins are the least
 over every read and column, in mV, with the read and column that give them.
 
@@ -534,47 +536,47 @@ over every read and column, in mV, with the read and column that give them.
      - read_word_correct
      - Device excess (mV)
    * - SKY130 tt
-     - 0.170
-     - 6.12
-     - 253.8 (cycle 3, 15)
-     - 772.6 (cycle 1, 1)
+     - 0.172
+     - 6.14
+     - 252.9 (cycle 3, 15)
+     - 769.8 (cycle 1, 1)
      - 1
-     - 225.5
+     - 225.0
    * - SKY130 ss
-     - 0.215
-     - 8.04
-     - 215.7 (cycle 3, 15)
-     - 861.0 (cycle 1, 9)
+     - 0.214
+     - 8.07
+     - 213.7 (cycle 3, 15)
+     - 862.4 (cycle 1, 9)
      - 1
-     - 233.8
+     - 226.0
    * - SKY130 ff
      - 0.137
-     - 4.73
-     - 319.4 (cycle 3, 15)
-     - 658.4 (cycle 1, 1)
+     - 4.74
+     - 316.1 (cycle 3, 15)
+     - 660.5 (cycle 1, 1)
      - 1
-     - 219.8
+     - 216.4
    * - SG13G2 tt
-     - 0.305
-     - 5.86
-     - 137.4 (cycle 3, 11)
-     - 471.5 (cycle 1, 13)
+     - 0.307
+     - 5.87
+     - 134.8 (cycle 6, 6)
+     - 473.2 (cycle 1, 13)
      - 1
-     - -230.1
+     - -230.3
    * - SG13G2 ss
-     - 0.384
-     - 7.43
-     - 111.9 (cycle 5, 6)
-     - 521.0 (cycle 1, 13)
+     - 0.383
+     - 7.45
+     - 103.5 (cycle 5, 6)
+     - 522.4 (cycle 1, 13)
      - 1
-     - -209.6
+     - -225.6
    * - SG13G2 ff
-     - 0.258
-     - 4.56
-     - 160.0 (cycle 3, 11)
-     - 412.0 (cycle 1, 13)
+     - 0.261
+     - 4.58
+     - 159.4 (cycle 3, 11)
+     - 412.6 (cycle 1, 13)
      - 1
-     - -211.4
+     - -218.7
 
 read_correct is 1 at every corner on both kits. The 40 mismatch samples at
 tt are summed up in the next table.
@@ -592,18 +594,18 @@ tt are summed up in the next table.
      - Worst device excess (mV)
    * - SKY130
      - 40 of 40
-     - 163.1, 266.8, 54.8
-     - 566.7
-     - 0.242
-     - 5.85 to 6.44
-     - 240.0
+     - 166.5, 267.2, 54.6
+     - 564.9
+     - 0.238
+     - 5.86 to 6.46
+     - 235.4
    * - SG13G2
      - 40 of 40
-     - 110.3, 140.3, 16.4
-     - 413.1
-     - 0.341
-     - 5.79 to 5.93
-     - -207.0
+     - 101.1, 137.5, 17.0
+     - 417.7
+     - 0.342
+     - 5.79 to 5.95
+     - -211.5
 
 The latch reads a 0 until RBL falls below RBLR by its offset, whose mean and
 deviation over 40 samples are -42 and 51 mV on SKY130 and -71 and 18 mV on
@@ -621,14 +623,14 @@ where the offset lies below -m.
      - SKY130
      - SG13G2
    * - A 0, tt, ss and ff without mismatch
-     - 5.8, 5.1, 7.1
-     - 11.6, 10.2, 12.8
+     - 5.8, 5.0, 7.0
+     - 11.4, 9.7, 12.8
    * - A 0, least of the 40 samples
-     - 4.0
-     - 10.1
+     - 4.1
+     - 9.6
    * - A 1, least of the 40 samples
      - 10.3
-     - 19.0
+     - 19.3
 
 Before the change of section 4.1 the same bench, on the cells of commit
 65dec5d, gave a least margin of a 0 of 18.4 mV at SKY130 tt, in column 6 of
@@ -636,14 +638,14 @@ the second read of 0x00A0, and about 6 mV on SG13G2, without mismatch, and
 the reads were still right (scratch runs of the deck on the extracted
 cells).
 
-The sense enables now come 8.0 ns after the CLK edge at SKY130 ss and 7.4 ns
-at SG13G2 ss, so the read phase, CLK high, must last at least that and the
-latching of Q after it, and they fall two stages after the fall of READ. The
-margin of a 0 in the second of two reads in a row is within 1.2 mV of the
-first at every corner on both kits. On the cells of commit 65dec5d it fell
-by 34.9 mV at SKY130 ss, to -27.2 mV in column 6, since the latches reset
-through the whole chain after the fall of CLK and lifted RBLR as the next
-read began.
+The sense enables now come 8.07 ns after the CLK edge at SKY130 ss and
+7.45 ns at SG13G2 ss, so the read phase, CLK high, must last at least that
+and the latching of Q after it, and they fall two stages after the fall of
+READ. The margin of a 0 in the second of two reads in a row is within 1.3 mV
+of the first at every corner on both kits. On the cells of commit 65dec5d
+it fell by 34.9 mV at SKY130 ss, to -27.2 mV in column 6, since the latches
+reset through the whole chain after the fall of CLK and lifted RBLR as the
+next read began.
 
 The margins were read a second time from the node voltages of the tt runs of
 commit 395b123, at a tolerance of 1, by a numpy script that finds the rise
@@ -653,21 +655,24 @@ SG13G2, the print step of 50 ps set against the solver's own points. The
 script is not part of the project.
 
 On SG13G2 the device check passes with margin. On SKY130 it does not, and
-the row device_excess_read_mv stays on ``signoff/pending``. The words of the
-bench switch the outputs of neighbouring columns in opposite ways: as Q0
-and Q2 rise while Q1 falls, Q1 is lifted to 2.13 V at tt under the deeper
-tiers, where the Q lines pass side by side, and the drain of the off PMOS
-beside it is 0.33 V forward-biased into its well. The same bench on the
-cells of commit 65dec5d gave 227.2 mV at tt from the same node, so the
-excess comes with the words and not with the change of section 4.1. The
-node S5 of the sense chain of ``gc_timing`` reaches 2.10 V at the edge of WE
-in a write, 204 mV past the junction bound, which the earlier bench did not
-show either. RBLR itself reaches 1.953 to 1.967 V at the reset of the latches,
-just above the 1.95 V of pfet_01v8.
+the row device_excess_read_mv stays on ``signoff/pending``. Its worst device
+is the same PMOS of the read slice at every corner. The words of the bench
+switch the outputs of neighbouring columns in opposite ways. In the node
+voltages of the run of commit 395b123, as Q0 and Q2 rise while Q1 falls, Q1
+is lifted to 2.13 V at tt under the deeper tiers, where the Q lines pass
+side by side, and the drain of the off PMOS beside it is 0.33 V
+forward-biased into its well. The same bench on the cells of commit 65dec5d
+gave 227.2 mV at tt from the same node, so the excess comes with the words
+and not with the change of section 4.1. The node S5 of the sense chain of
+``gc_timing`` reaches 2.10 V at the edge of WE in a write, 204 mV past the
+junction bound, which the earlier bench did not show either. RBLR itself
+reaches 1.953 to 1.967 V at the reset of the latches, just above the 1.95 V
+of pfet_01v8.
 
 The next table compares the levels of the three reference cells of row 15
 with those of the data cells of row 15 after the kick of their writes, read
-from the node voltages of the runs at tt, ss and ff, 0.5 ns before the reads
+from the node voltages of the runs of commit 395b123 at tt, ss and ff, at a
+tolerance of 1, 0.5 ns before the reads
 of cycles 3 and 5. The data cells are those of columns 0 and 1 for cycle 3
 and 5 and 4 for cycle 5. The reference cells carry no names in the extracted
 netlist, since three alike cells on the same nets cannot be told apart by
@@ -769,18 +774,25 @@ low supply.
 
 The bench prints the seconds of one core and the accepted time points of its
 transient, from the run's own usage lines. In the run of section 9 a read
-took 131.4 s over 1716 points at SKY130 tt and 149.3 s over 1787 points at
+took 106.7 s over 1358 points at SKY130 tt and 115.0 s over 1388 points at
 SG13G2 tt, for 2961 extracted devices over 145 ns, and the 40 samples took
-136.5 and 146.7 s on average. The bench of the earlier 10 ns cycles took
-69.0 and 69.9 s for 2116 devices over 75 ns, and the same deck with a
-largest step of 50 ps at the default tolerance took 195 s at SKY130 tt
-(section 8). The 43 read runs of a kit come to about 98 core-minutes on
-SKY130 and 105 on SG13G2, and the row read_run_cost stays on
-``signoff/pending``. A SKY130 run holds about 3.3 GB of memory, against
-2.1 GB for the earlier bench, so CI runs the two configurations side by side
-with four cores each.
+126.2 and 133.3 s on average. The printed seconds leave out the reading of
+the models and the netlist, about 20 s a run. The bench of the earlier 10 ns
+cycles took 69.0 and 69.9 s for 2116 devices over 75 ns. From the times of
+their files, the 43 read runs of a kit took 105.7 core-minutes on SKY130 and
+108.2 on SG13G2, and the row read_run_cost stays on ``signoff/pending``. A
+SKY130 run holds about 3.3 GB of memory, against 2.1 GB for the earlier
+bench, so CI runs the two configurations side by side with four cores each.
+Each run also writes about 230 MB of node voltages, which the device check
+removes once it has read them.
 
-{CI}
+The clean-clone run of ``.ci/run`` on commit accdd5d, with an empty HOME,
+took 50 min 29 s of wall time and 384.2 core-minutes (22772 s of user and
+280 s of system time) on 8 cores. That is within the hour of CI and 184.2
+core-minutes over the 200 of Geomat architecture, section 13, and the row
+ci_budget stays on ``signoff/pending``. The same run on commit 11fcf79, at a
+tolerance of 1, took 53 min 53 s and 412.3 core-minutes, of which the read
+runs took 121.0 core-minutes on SKY130 and 127.8 on SG13G2.
 
 11. Retired cells
 -----------------
@@ -828,5 +840,5 @@ of the slice (rslice_area_um2), the device check on SKY130
 reference level (reference_level), the number of reference cells and the
 RBLR load of the smaller macros (rblr_load_per_size) and the state of the
 reference cells (reference_state). The control must hold the read phase
-past the sense enables, 8.0 ns after the CLK edge at SKY130 ss and about
+past the sense enables, 8.07 ns after the CLK edge at SKY130 ss and about
 10 ns at low supply (gc_ctrl).

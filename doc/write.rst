@@ -1488,12 +1488,14 @@ deck with 10 ps gives 0.219 V. The wiring of WWL inside the driver fell from
 16.8 Cost
 ~~~~~~~~~
 
-The clean-clone run of ``.ci/run`` on commit 6bd36f8 took 36 min 27 s of
-wall time and 272.5 core-minutes (16028 s of user and 324 s of system time)
+The clean-clone run of ``.ci/run`` on commit accdd5d took 50 min 29 s of
+wall time and 384.2 core-minutes (22772 s of user and 280 s of system time)
 on 8 cores. That is within the 60 minutes of Geomat architecture, section 13,
-and 72.5 core-minutes over its 200. The spec groups took 2018 s on SKY130 and
-1894 s on SG13G2, side by side. A write run now takes about 2 minutes of one
-core at SKY130 tt (116 s at trtol=1), against 38 s before this change, since
-the bench carries gc_rowtime and eight pairs of extracted drivers, so the 43
-write runs of a kit cost about 80 core-minutes. The write row with 40 samples
-reached 1.626 ns on SKY130 and 1.741 ns on SG13G2 in the same run.
+and 184.2 core-minutes over its 200. The spec groups took 2852 s on SKY130
+and 2833 s on SG13G2, side by side. A write run takes about 2 minutes of one
+core, since the bench carries gc_rowtime and eight pairs of extracted
+drivers, and from the times of their files the 43 write runs took 78.4
+core-minutes on SKY130 and 74.3 on SG13G2. The read runs take the larger
+part (Column read path of the gain-cell macro, section 10). The write row
+with 40 samples reached 1.651 ns on SKY130 and 1.740 ns on SG13G2 in the
+same run.
